@@ -1,0 +1,75 @@
+# enkamp: 2.44 GHz differential class-AB PA driver on IHP SG13G2
+
+SHELL := bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+PYTHON := .venv/bin/python
+CONFIG := signoff/enkamp.toml
+CELLS := stab driver output_stage replica opamp bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BENCHES := tone sparam power quiescent loop startup
+
+CORNER ?= tt
+VDD ?=
+T ?=
+corner_name = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(filter -%,$(T)),cold,hot),$(CORNER)))
+corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
+
+.PHONY: all typ corners test netlist venv sizing layout pex model datasheet clean
+
+all: typ
+
+venv: .venv/done
+.venv/done: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+netlist: $(NETLISTS)
+build/xschem/%.spice: xschem/%.sch scripts/netlist
+	scripts/netlist $< build/xschem
+
+# one bench at a time, each through signoff sim
+typ: venv netlist
+	@$(MAKE) --no-print-directory run-benches CORNER=tt VDD= T=
+
+corners: venv netlist
+	@$(MAKE) --no-print-directory run-benches
+
+run-benches:
+	@mkdir -p build/figures
+	@rm -f build/figures/$(corner_name).log
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at $(corner_name) $(corner_at)"; \
+	  signoff sim $(CONFIG) $$bench --corner $(corner_name) $(corner_at) | tee -a build/figures/$(corner_name).log \
+	    || exit 1; \
+	done
+	@$(PYTHON) -m enkamp.table build/figures/$(corner_name).log
+
+test: venv netlist
+	$(PYTHON) -m pytest -q tests
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "$$config: $$(( $$(date +%s) - start )) s wall"; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $${status:-0}
+
+# kit sweeps behind the sizing notes
+sizing:
+	@for deck in sizing/*.sp; do scripts/kitsim tt $$deck build/sizing/$$(basename $$deck .sp); done
+
+layout:
+	@echo "make layout: the drawn core (driver, output_stage, replica) is not built yet" >&2; exit 1
+pex:
+	@echo "make pex: no layout to extract yet" >&2; exit 1
+model:
+	@echo "make model: the Verilog-A behavioural model is not built yet" >&2; exit 1
+datasheet:
+	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1
+
+clean:
+	rm -rf build

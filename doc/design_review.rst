@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reading and hand calculation from the kit's
+process figures and model cards. A later reading of the plan and the specification added cases
+13 to 15. Each case is kept here with what changed and the run or test that covers it. Figures
+named below come from the runs listed in the design notes.
+
+Serious
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The gain budget credited the devices with more gm than they give and the output stage
+       with the differential load line, so S21 came out 14 to 18 dB at tt.
+     - serious
+     - Driver about 300 um and output stage about 600 um, gain recomputed as transducer gain
+       including the input match's voltage step-up, gm taken from kit sweeps.
+     - ``s21`` row at every corner; gm/Id sweeps ``sizing/gm_id.sp`` at tt and ss, 85 C
+   * - 2
+     - mu sat at about 1.00 at 10 MHz, because a series DC block leaves each port looking into an
+       open with almost no loss.
+     - serious
+     - Every RF pin has a resistive path to ground on the port side of its DC block.
+     - ``mu_differential`` and ``mu_common`` rows over exactly 10 MHz to 10 GHz
+   * - 3
+     - Compression at ss, 3.0 V, 85 C passed 1 dB once the choke's DC drop, the cascode's triode
+       drop and the output stage's loss of large-signal Gm were counted.
+     - serious
+     - Output devices widened to about 600 um, quiescent current chosen from the output stage's
+       AM-AM sweep, compression budgeted per stage.
+     - ``compression`` row at every corner; knee and AM-AM sweeps in ``sizing/``
+   * - 4
+     - The class-AB second harmonic is common-mode. Separate chokes would let each drain swing 1 to
+       2 V at 2f0, into the knee at 3.0 V and past the stress budget at 3.6 V.
+     - serious
+     - Centre-tapped coupled balun with the tap on VDD, so the common mode sees L(1-k).
+     - ``power`` bench prints the common-mode 2f0 drain amplitude and the peak device voltages at
+       14 dBm and at saturation
+   * - 5
+     - The replica loop can rest at zero current after enable, with x and y both at VDD and the
+       op-amp blind.
+     - serious
+     - A 20 uA sink from y, switched by ``en``, sets x - y to about 40 mV at zero current.
+     - ``startup`` row at every corner, and the project's ``startup_mismatch`` row (10 samples at
+       ss_cold and ff_hot); ``loop`` fails when it finds no unity-gain crossing
+   * - 6
+     - PAE at 3.6 V had little room against the 46.4 mA that 15 % allows.
+     - serious
+     - One current ledger at 3.6 V and 14 dBm, kept in the design notes.
+     - ``pae`` row at every corner; the ledger in the design notes
+   * - 7
+     - The CPU budget left out the fault runs and the extracted netlist.
+     - serious
+     - Ten power levels, the model fault at one corner, and bench times on the extracted core
+       before the budget is set.
+     - ``.ci/run`` prints its wall time and each configuration's; bench CPU times in the design
+       notes
+   * - 13
+     - With the fixed-R Q7 model a centre-tapped pair has a differential Q of 7(1+k), about 12.6,
+       so winding loss is understated by nearly half.
+     - serious
+     - Each half-winding carries R = 2 pi f0 L (1+k) / 7, so the complete winding has a
+       differential Q of 7; efficiency, Ropt and clip margin recomputed from that network.
+     - ``spice/networks.spice`` (balun); ``power`` and ``sparam`` rows
+   * - 14
+     - A model agreement figure taken as a signed difference passes any large negative error.
+     - serious
+     - ``compression_error_db`` is to be the absolute difference, with tests in both orders.
+     - not built yet: listed under ``model`` in ``signoff/pending``
+   * - 15
+     - The stress budget compared Vds with BVDSS, but the cascode's body sits on the grounded
+       substrate, so its drain-to-body voltage reaches the full drain peak.
+     - serious
+     - The ``power`` bench prints the peak drain-to-body voltage, compared in the design notes with
+       the kit's figure for a grounded body.
+     - ``power`` bench figures ``vdb_peak_14`` and ``vdb_peak_sat``; design notes
+
+Minor
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 8
+     - A tone at -10 dBm drives past Psat and hides lost small-signal gain.
+     - The function rows drive at -25 dBm.
+     - ``tone`` bench
+   * - 9
+     - The S-parameter ports and the power load saw different DC circuits.
+     - DC blocks toward every port, every bench loads 50 ohm per leg to ground.
+     - every bench (shared fixture)
+   * - 10
+     - At the driver gate the 10 ohm network barely changes out-of-band loss.
+     - ``stab`` sits on the 50 ohm side of the input match.
+     - ``sparam`` bench; mu with and without it is for the datasheet
+   * - 11
+     - Body effect puts y near 1.6 V at ss, 3.0 V, -40 C, leaving little room under the op-amp
+       pair.
+     - Simple uncascoded tail.
+     - ``quiescent`` and ``loop`` rows at ss_cold
+   * - 12
+     - A 1 MHz GBW with an undegenerated pair needs a 32 to 48 pF Miller capacitor.
+     - Degenerated input pair, Cc under 10 pF.
+     - ``opamp`` schematic; ``loop`` rows
