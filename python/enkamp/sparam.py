@@ -40,13 +40,12 @@ def merge_sweeps(*sweeps):
 def mixed_mode(frequency, s):
     """Generalized mixed-mode S, ordered d1 d2 c1 c2, for ports rfin_p rfin_n rfout_p rfout_n.
 
-    scikit-rf's se2gmm pairs port k with port k + p, so the ports are put in
-    the order rfin_p rfout_p rfin_n rfout_n before the conversion.
+    scikit-rf's se2gmm pairs ports (1, 2) and (3, 4) in that order, which is
+    already the order of the bench's ports.
     """
-    order = [0, 2, 1, 3]
     network = skrf.Network(
         frequency=skrf.Frequency.from_f(frequency, unit="hz"),
-        s=s[:, order][:, :, order],
+        s=np.array(s, dtype=complex),
         z0=Z0,
     )
     network.se2gmm(p=2)

@@ -63,3 +63,22 @@ def column(table, name, path="table"):
     if key not in table:
         raise MeasurementError(f"{path}: no column {name} (has {', '.join(table)})")
     return table[key]
+
+
+def read_params(path):
+    """{name: float} from lines 'name = number' written by a deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            if not equals:
+                raise ValueError("no '='")
+            params[name.strip()] = float(value)
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from None
+    return params

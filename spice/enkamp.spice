@@ -1,0 +1,43 @@
+* enkamp top level
+.include spice/networks.spice
+
+.subckt enkamp_core rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 rail_drv rail
+
+* input networks and stability
+Xinp rfin_p sap sbp gdp vss input_leg
+Xinn rfin_n san sbn gdn vss input_leg
+Xstabp sap sbp stab
+Xstabn san sbn stab
+
+* driver and its Q7 loads, tuned with the output-stage gates
+Xdrv gdp gdn ddp ddn vcas_d vbias_d vdd vss driver
+Xldp vdd ddp l_q7 l=4.2n
+Xldn vdd ddn l_q7 l=4.2n
+
+* coupling to the output gates, bias from the rail
+XCcp ddp gp cap_cmim w=57.7u l=57.7u
+XCcn ddn gn cap_cmim w=57.7u l=57.7u
+XRgp rail gp vss rppd w=1u l=38u b=0 m=1
+XRgn rail gn vss rppd w=1u l=38u b=0 m=1
+
+* output stage, balun and L-match
+Xout gp gn dp dn vdd vss output_stage
+Xbal dp dn vdd balun
+Xoutp dp rfout_p vss output_leg
+Xoutn dn rfout_n vss output_leg
+
+* replica loop and bias
+Xbias iref en ib0 ib1 xrep itail vbias_d vcas_d vdd vss bias
+Xrep rail xrep yrep vdd en vdd vss replica
+Xamp xrep yrep rail_drv itail en vdd vss opamp
+
+* supply decoupling, 30 pF
+XCd1 vdd vss cap_cmim w=70u l=70u
+XCd2 vdd vss cap_cmim w=70u l=70u
+XCd3 vdd vss cap_cmim w=70u l=70u
+XCd4 vdd vss cap_cmim w=70u l=70u
+.ends
+
+.subckt enkamp rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1
+Xcore rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 rail rail enkamp_core
+.ends
