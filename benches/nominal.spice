@@ -1,2 +1,2 @@
-* Output-stage quiescent current that the replica loop is designed to hold
+* nominal output-stage quiescent current, both halves
 .param iout_nominal=7m

@@ -1,51 +1,27 @@
-enkamp quiescent: idle supply power and output-stage current, no drive
+* quiescent: idle supply power and output-stage current, no drive
 .include spice/enkamp.spice
 .include benches/nominal.spice
-.csparam balun_rw={balun_rw}
-.csparam iout_nominal={iout_nominal}
+.param en_start=0
+.include benches/fixture.spice
+.csparam iout_nominal=iout_nominal
+.csparam balun_rw=balun_rw
 
-Xdut rfin_p rfin_n rfout_p rfout_n vdd_pin vss_pin iref en_pin ib0 ib1 enkamp
-
-* quiet 50 ohm source and load per leg
 Rsp rfin_p 0 50
 Rsn rfin_n 0 50
 Rlp rfout_p 0 50
 Rln rfout_n 0 50
-
-* bench supply and bond wires
-Vbench vdd_bench 0 dc {vdd}
-Lvdd1 vdd_bench vdd_w1 1n
-Rvdd1 vdd_w1 vdd_pin 0.1
-Lvdd2 vdd_bench vdd_w2 1n
-Rvdd2 vdd_w2 vdd_pin 0.1
-Lvss1 0 vss_w1 1n
-Rvss1 vss_w1 vss_pin 0.1
-Lvss2 0 vss_w2 1n
-Rvss2 vss_w2 vss_pin 0.1
-Lvss3 0 vss_w3 1n
-Rvss3 vss_w3 vss_pin 0.1
-Lvss4 0 vss_w4 1n
-Rvss4 vss_w4 vss_pin 0.1
-
-* reference, enable and code 10
-Iref vdd_bench iref dc 50u
-* enable from an off state, so the idle current is reached by a real start-up
-Ven en_src 0 dc 0 pulse(0 {vdd} 100n 10n 10n 1 2)
-Ren en_src en_pin 1k
-Rib1 vdd_bench ib1 1k
-Rib0 ib0 0 1k
-
-.option method=gear reltol=1e-4
+Xdut rfin_p rfin_n rfout_p rfout_n vdd_pin vss_pin iref en_pin ib0 ib1 enkamp
 
 .control
-set wr_singlescale
-set wr_vecnames
-save v(xdut.xcore.vddi) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn) v(vdd_bench) vbench#branch
-tran 10n 20u 0 10n
-let iout = (v(xdut.xcore.vddi)-v(xdut.xcore.xbal.np))/balun_rw + (v(xdut.xcore.vddi)-v(xdut.xcore.xbal.nn))/balun_rw
-let inom = iout*0 + iout_nominal
-let vsupply = v(vdd_bench)
-let isupply = -vbench#branch
-wrdata quiescent.data iout inom vsupply isupply
+save v(vsup) i(vsup) v(vdd_pin) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn)
+tran 10n 20u 0 10n uic
+let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw
+let psup = -v(vsup) * i(vsup)
+meas tran iout_avg avg iout from=18u to=20u
+meas tran psup_avg avg psup from=18u to=20u
+let power_mw = psup_avg * 1e3
+let iout_ma = iout_avg * 1e3
+let iout_error_pct = 100 * (iout_avg - iout_nominal) / iout_nominal
+print power_mw iout_ma iout_error_pct
 .endc
 .end

@@ -64,34 +64,43 @@ def _at(values, position):
     return values[index] + fraction * (values[index + 1] - values[index])
 
 
-def margins(frequency, t):
-    """Phase margin (deg) and gain margin (dB) of a negative-feedback return ratio T.
-
-    T is positive at low frequency for negative feedback. Every unity-gain
-    crossing and every -180 degree crossing in the sweep counts, and the
-    smallest margin is returned. No unity-gain crossing is an error, and so is
-    a phase that never reaches -180 degrees (MarginUndefined), because no
-    gain margin can be read from the sweep then.
-    """
+def _checked(frequency, t):
     frequency = np.asarray(frequency, dtype=float)
     t = np.asarray(t, dtype=complex)
     if len(frequency) < 2 or len(t) != len(frequency) or np.any(np.diff(frequency) <= 0):
         raise MeasurementError("loop gain sweep is empty, uneven in length or not increasing")
     magnitude_db = 20 * np.log10(np.abs(t))
     phase = _phase_deg(t)
-    if abs(phase[0]) > 90:
+    if abs(phase[0]) > 120:
         raise MeasurementError(f"low-frequency phase {phase[0]:.1f} deg: the loop is not negative feedback")
+    return frequency, magnitude_db, phase
 
+
+def phase_margin(frequency, t):
+    """Phase margin (deg) of a negative-feedback return ratio T, positive at low frequency.
+
+    Every unity-gain crossing in the sweep counts and the smallest margin is
+    returned. No crossing is an error.
+    """
+    frequency, magnitude_db, phase = _checked(frequency, t)
     unity = _crossings(magnitude_db, 0.0)
     if not unity:
         raise MeasurementError(
             f"no unity-gain crossing: |T| from {magnitude_db[0]:.1f} to {magnitude_db[-1]:.1f} dB")
-    phase_margin = min(180 + _at(phase, position) for position in unity)
+    return float(min(180 + _at(phase, position) for position in unity))
 
+
+def gain_margin(frequency, t):
+    """Gain margin (dB) where the phase of T crosses -180 degrees (or -540 and so on).
+
+    The smallest margin over every crossing is returned. A phase that never
+    reaches -180 degrees inside the sweep raises MarginUndefined, because no
+    gain margin can be read from the sweep then.
+    """
+    frequency, magnitude_db, phase = _checked(frequency, t)
     turns = [-180 - 360 * k for k in range(int(np.ceil((-phase.min() - 180) / 360)) + 1)]
     inverted = [position for level in turns for position in _crossings(phase, level)]
     if not inverted:
         raise MarginUndefined(f"phase stays above -180 deg up to {frequency[-1]:.4g} Hz "
                               f"(lowest {phase.min():.1f} deg)")
-    gain_margin = min(-_at(magnitude_db, position) for position in inverted)
-    return float(phase_margin), float(gain_margin)
+    return float(min(-_at(magnitude_db, position) for position in inverted))

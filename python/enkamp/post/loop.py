@@ -7,7 +7,8 @@ on a number that was not measured.
 
 import numpy as np
 
-from enkamp.loop import margins, tian
+from enkamp import MeasurementError
+from enkamp.loop import gain_margin, phase_margin, tian
 from enkamp.post.common import check_op, emit, main, run_dir
 from enkamp.wrdata import column, read_table
 
@@ -20,14 +21,13 @@ def measure():
     voltage, current = read_table(voltage_path), read_table(current_path)
     frequency = np.real(column(voltage, "frequency", voltage_path))
     if not np.allclose(frequency, np.real(column(current, "frequency", current_path)), rtol=1e-6):
-        raise ValueError("the two probe runs have different frequencies")
+        raise MeasurementError("the two probe runs have different frequencies")
 
     loop_gain = tian((column(voltage, "v(rail)", voltage_path), column(voltage, "v(rail_drv)", voltage_path)),
                      column(current, "i(vprobe)", current_path))
     emit("loop_gain_dc_db", 20 * np.log10(abs(loop_gain[0])))
-    phase_margin, gain_margin = margins(frequency, loop_gain)
-    emit("phase_margin_deg", phase_margin)
-    emit("gain_margin_db", gain_margin)
+    emit("phase_margin_deg", phase_margin(frequency, loop_gain))
+    emit("gain_margin_db", gain_margin(frequency, loop_gain))
 
 
 if __name__ == "__main__":
