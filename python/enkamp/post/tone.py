@@ -1,30 +1,24 @@
-"""Figure of the tone bench: transducer gain of the whole amplifier."""
+"""Transducer gain of the tone bench."""
 
-import numpy as np
+import os
+import sys
+from pathlib import Path
 
-from enkamp.post.common import check_op, emit, main, run_dir
-from enkamp.post.power import PINS
-from enkamp.waveform import Level, dbm
-from enkamp.wrdata import column, read_table
-
-F0 = 2.44e9
-CYCLES = 20
+from enkamp import MeasurementError
+from enkamp.wrdata import column, read_table, read_params
+from enkamp.waveform import fundamental_power, transducer_gain_db
 
 
-def measure():
-    folder = run_dir()
-    check_op(folder / "tone_op.data", "op")
-
-    path = folder / "tone.data"
-    table = read_table(path)
-    waves = {key: np.real(column(table, name, path)) for key, name in PINS.items()}
-    waves["time"] = column(table, "time", path)
-    level = Level(waves, F0, CYCLES)
-
-    emit("pin_avail_dbm", float(dbm(level.available)))
-    emit("pout_dbm", level.pout_dbm)
-    emit("gain_db", level.gain_db)
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    params = read_params(folder / "tone.param")
+    table = read_table(folder / "tone.data")
+    pout = fundamental_power(column(table, "time"), column(table, "vout"), params["f0"], cycles=20)
+    print(f"gain_db = {transducer_gain_db(pout, params['pav_dbm']):.4f}")
 
 
 if __name__ == "__main__":
-    main(measure)
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"tone: {error}")
