@@ -44,13 +44,13 @@ Rib0 ib0 0 1k
 set wr_singlescale
 set wr_vecnames
 save v(src_p) v(src_n) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vdd_bench) vbench#branch
-save v(xdut.xcore.vddi) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn) v(xdut.xcore.vssi)
+save v(vdd_pin) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn) v(xdut.xcore.vssi)
 save v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn)
 save v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg)
 
 * bias point the transients start from
 op
-let iout = (v(xdut.xcore.vddi)-v(xdut.xcore.xbal.np))/balun_rw + (v(xdut.xcore.vddi)-v(xdut.xcore.xbal.nn))/balun_rw
+let iout = (v(vdd_pin)-v(xdut.xcore.xbal.np))/balun_rw + (v(vdd_pin)-v(xdut.xcore.xbal.nn))/balun_rw
 let inom = iout*0 + iout_nominal
 wrdata power_op.data iout inom
 destroy all

@@ -40,7 +40,7 @@ set wr_vecnames
 
 * bias point the small-signal runs start from
 op
-let iout = (v(xdut.xcore.vddi)-v(xdut.xcore.xbal.np))/balun_rw + (v(xdut.xcore.vddi)-v(xdut.xcore.xbal.nn))/balun_rw
+let iout = (v(vdd_pin)-v(xdut.xcore.xbal.np))/balun_rw + (v(vdd_pin)-v(xdut.xcore.xbal.nn))/balun_rw
 let inom = iout*0 + iout_nominal
 wrdata sparam_op.data iout inom
 

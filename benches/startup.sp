@@ -40,9 +40,9 @@ Rib0 ib0 0 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xcore.vddi) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn) v(en_src)
+save v(vdd_pin) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn) v(en_src)
 tran 5n 15u 0 5n
-let iout = (v(xdut.xcore.vddi)-v(xdut.xcore.xbal.np))/balun_rw + (v(xdut.xcore.vddi)-v(xdut.xcore.xbal.nn))/balun_rw
+let iout = (v(vdd_pin)-v(xdut.xcore.xbal.np))/balun_rw + (v(vdd_pin)-v(xdut.xcore.xbal.nn))/balun_rw
 let inom = iout*0 + iout_nominal
 wrdata startup.data iout inom v(en_src)
 .endc
