@@ -1,0 +1,92 @@
+import numpy as np
+import pytest
+
+from enkamp import MeasurementError
+from enkamp import sparam
+from enkamp.waveform import fundamental_power, pae_pct, transducer_gain_db
+from enkamp.wrdata import read_params, read_table
+
+F0 = 2.44e9
+
+
+def tone(amplitude, cycles=30, points=4000):
+    # uneven steps, as ngspice writes them
+    time = np.sort(np.random.default_rng(1).uniform(0, cycles / F0, points))
+    return time, amplitude * np.sin(2 * np.pi * F0 * time + 0.3)
+
+
+def test_fundamental_power_known_tone():
+    # 1 V peak across 100 ohm is 5 mW
+    time, volts = tone(1.0)
+    assert fundamental_power(time, volts, F0, cycles=20) == pytest.approx(5e-3, rel=1e-2)
+
+
+def test_gain_and_pae_signs():
+    # 10 mW out for -20 dBm available is 30 dB
+    assert transducer_gain_db(10e-3, -20.0) == pytest.approx(30.0)
+    assert pae_pct(25e-3, 1e-3, 120e-3) == pytest.approx(20.0)
+    assert pae_pct(1e-3, 25e-3, 120e-3) < 0
+
+
+def test_short_record_fails():
+    time, volts = tone(1.0, cycles=5)
+    with pytest.raises(MeasurementError):
+        fundamental_power(time, volts, F0, cycles=20)
+
+
+def unilateral(s11, s22, s21=3.0):
+    s = np.zeros((1, 2, 2), dtype=complex)
+    s[0, 0, 0], s[0, 1, 1], s[0, 1, 0] = s11, s22, s21
+    return s
+
+
+def test_mu_unilateral():
+    # with S12 = 0, mu = (1 - |S11|^2) / (|S22| (1 - |S11|^2)) = 1 / |S22|
+    assert sparam.mu(unilateral(0.3, 0.8))[0] == pytest.approx(1.25)
+    assert sparam.mu(unilateral(0.5j, -0.5))[0] == pytest.approx(2.0)
+
+
+def test_mixed_mode_port_order():
+    # p to p and n to n through lines of gain 2 give Sdd21 = Scc21 = 2 and no conversion
+    s = np.zeros((1, 4, 4), dtype=complex)
+    s[0, 2, 0] = s[0, 3, 1] = 2.0
+    mm = sparam.mixed_mode(np.array([F0]), s)
+    assert mm[0, 1, 0] == pytest.approx(2.0)
+    assert mm[0, 3, 2] == pytest.approx(2.0)
+    assert abs(mm[0, 3, 0]) < 1e-12
+    # a crossed pair is differential gain of -2
+    s = np.zeros((1, 4, 4), dtype=complex)
+    s[0, 3, 0] = s[0, 2, 1] = 2.0
+    assert sparam.mixed_mode(np.array([F0]), s)[0, 1, 0] == pytest.approx(-2.0)
+
+
+def test_band_worst_either_order():
+    frequency = np.linspace(2.3e9, 2.6e9, 31)
+    for gains in (np.linspace(10, 5, 31), np.linspace(5, 10, 31)):
+        s = np.zeros((31, 4, 4), dtype=complex)
+        s[:, 2, 0] = s[:, 3, 1] = gains
+        s[:, 0, 0] = s[:, 1, 1] = 0.1
+        figures = sparam.band_figures(frequency, s)
+        # the worst lies on a band edge
+        edges = np.interp([2.4e9, 2.4835e9], frequency, gains)
+        assert figures["s21_db_min"] == pytest.approx(20 * np.log10(edges.min()), abs=0.02)
+        assert figures["s11_db_max"] == pytest.approx(-20.0, abs=1e-6)
+
+
+def test_band_not_covered_fails():
+    frequency = np.linspace(2.41e9, 2.6e9, 31)
+    with pytest.raises(MeasurementError):
+        sparam.band_figures(frequency, np.zeros((31, 4, 4), dtype=complex))
+
+
+def test_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "absent.data")
+    garbled = tmp_path / "garbled.data"
+    garbled.write_text(" time vout\n 1.0 2.0\n 2.0 abc\n")
+    with pytest.raises(MeasurementError):
+        read_table(garbled)
+    params = tmp_path / "bad.param"
+    params.write_text("f0 2.44e9\n")
+    with pytest.raises(MeasurementError):
+        read_params(params)
