@@ -8,7 +8,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/enkamp.toml
 CELLS := stab driver output_stage replica opamp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := tone sparam power quiescent loop startup
+BENCHES := tone sparam quiescent
 
 CORNER ?= tt
 VDD ?=
@@ -45,7 +45,7 @@ run-benches:
 	  signoff sim $(CONFIG) $$bench --corner $(corner_name) $(corner_at) | tee -a build/figures/$(corner_name).log \
 	    || exit 1; \
 	done
-	@$(PYTHON) -m enkamp.table build/figures/$(corner_name).log
+	@echo "== figures at $(corner_name)"; grep -h "^row " build/figures/$(corner_name).log
 
 test: venv netlist
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,62 @@
+Design notes
+============
+
+Sizing from the kit
+-------------------
+
+The figures below come from ``sizing/gm_id.sp`` (a DC sweep of the hv NMOS at Vds 1.2 V), run with
+``scripts/kitsim`` at tt 27 C and at ss 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device and bias
+     - tt, 27 C
+     - ss, 85 C
+   * - Driver, 300 um, 4.5 mA: Vgs, gm, gm/Id
+     - 0.919 V, 27.7 mS, 6.2 /V
+     - 1.001 V, 23.7 mS, 5.3 /V
+   * - Output device, 600 um, 3.5 mA: Vgs, gm, gm/Id
+     - 0.795 V, 32.8 mS, 9.4 /V
+     - 0.855 V, 28.1 mS, 8.0 /V
+   * - Output device, 600 um, 43 mA peak: Vgs, gm
+     - 1.320 V, 107 mS
+     - 1.473 V, 91 mS
+
+The hv devices give about 6 /V at the driver's current density, so the driver gets its gain from a
+high-Q tank rather than from gm. The knee sweep at 43 mA and the AM-AM sweep of the output stage
+have not been run yet, so the output-stage quiescent current is still the plan's 3.5 mA per side.
+The kit's hv NMOS breakdown (process specification, HV NMOS section) is BVDSS 5.3 V minimum and
+6.1 V typical, with 12 V for the n+ to p-well junction; the peak drain-to-body voltage of the
+cascode is to be compared with these once the power bench runs on the circuit.
+
+Every transistor of the RF path is an array of 30 um cells with 6 fingers. The kit's card adds its
+gate resistance offset once per instance, so one wide instance would carry about 36 ohm of gate
+resistance (see the failure notes).
+
+Networks
+--------
+
+All values are in ``spice/networks.spice`` and ``spice/enkamp.spice``. Each half of the output
+winding is 2.1 nH with k = 0.8, carrying R = 2 pi f0 L (1+k) / 7 so that the complete winding has a
+differential Q of 7. The drains then see 3.8 nH per side in the differential mode and 0.42 nH
+(13 ohm at 4.88 GHz) in the common mode. The L-match is a series 1.84 pF per leg, which steps the
+50 ohm load to about 75 ohm at the drain and also blocks DC. The driver loads are 4.2 nH, tuned
+with the output-stage gates through 5 pF couplings. The input leg is a 5 pF DC block, the stability
+network, and a 5.7 nH series inductor into a gate shunted by 200 ohm to a decoupled bias node. Each
+RF pin has 1.5 kohm (rppd) to ground on its port side.
+
+Current ledger
+--------------
+
+At 3.3 V and tt with no drive, the quiescent bench gives 55.5 mW from the bench supply
+(``quiescent``, schematic, tt). The bias-loop blocks draw 0.72 mA of that (bias 0.35 mA, op-amp
+0.13 mA, replica 0.20 mA, reference 0.05 mA), from the block decks in ``sizing/loop`` at tt. The
+ledger at 3.6 V and 14 dBm against the 46.4 mA that 15 % PAE allows waits for the power bench.
+
+Bench CPU time
+--------------
+
+Measured with ``signoff sim`` at tt on this machine, one ngspice thread: tone about 20 s, sparam
+about 10 s, quiescent about 15 s. The power, loop and startup benches have not been timed on the
+whole circuit.

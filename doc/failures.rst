@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Output-stage gate input with a real part of 36 ohm
+--------------------------------------------------
+
+The first RF chain gave 11 dB of differential S21 where about 25 dB was expected. The driver's tank
+was loaded by the output-stage gate, which read 36 - j62 ohm at 2.44 GHz. The kit's hv MOS card
+adds its gate resistance offset (rgo) once per instance, whatever the finger count, so a single
+600 um instance with 120 fingers carried the gate resistance of one small cell. The devices are now
+arrays of 30 um cells (6 fingers each), 10 per driver half and 20 per output half, which is also how
+they will be drawn. The gate then reads 2.6 ohm in series, and S21 rose to 23 dB.
+
+Balun windings in the wrong sense
+---------------------------------
+
+With both halves written from the tap to the drain and a positive coupling, the common mode saw
+L(1+k) and the differential mode L(1-k). The halves are now written as one series winding from one
+drain through the tap to the other, so the differential mode sees L(1+k) and the 2f0 common mode
+L(1-k).
+
+Mixed-mode port pairing
+-----------------------
+
+The first mixed-mode conversion paired rfin_p with rfout_p and gave Sdd11 above 0 dB. scikit-rf's
+se2gmm pairs ports 1 with 2 and 3 with 4, which is the bench's own order, so no reordering is done.
+A test with through lines in both senses now guards the pairing.
+
+Common-mode mu below 1.05 at tt
+-------------------------------
+
+The sparam bench gives a common-mode mu of 0.968 at tt (the row needs 1.05). The driver loads are
+separate inductors, so the common mode has the full driver gain. Not fixed yet; it stays in
+`signoff/pending`.
