@@ -3,7 +3,8 @@ import pytest
 
 from enkamp import MeasurementError
 from enkamp import sparam
-from enkamp.waveform import fundamental_power, pae_pct, transducer_gain_db
+from enkamp.waveform import (compression_db, first_rise, fundamental_power, pae_pct, settling_time,
+                             transducer_gain_db)
 from enkamp.wrdata import read_params, read_table
 
 F0 = 2.44e9
@@ -90,3 +91,41 @@ def test_missing_and_garbled_files(tmp_path):
     params.write_text("f0 2.44e9\n")
     with pytest.raises(MeasurementError):
         read_params(params)
+
+
+def test_settling_known_answer():
+    # a current that steps to 0.5 of nominal, then reaches nominal 3 us after the edge at 1 us
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.where(time < 4e-6, 0.5e-3, 1.0e-3)
+    assert settling_time(time, current, 1e-3, 1e-6) == pytest.approx(3e-6, abs=2e-8)
+    # overshoot that leaves the band late is counted
+    current = current.copy()
+    current[(time > 6e-6) & (time < 7e-6)] = 1.2e-3
+    assert settling_time(time, current, 1e-3, 1e-6) == pytest.approx(6e-6, abs=2e-8)
+
+
+def test_settling_never_settles_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasurementError):
+        settling_time(time, np.full_like(time, 0.5e-3), 1e-3, 1e-6)
+    with pytest.raises(MeasurementError):
+        settling_time(time, np.full_like(time, 1e-3), 0.0, 1e-6)
+
+
+def test_first_rise():
+    time = np.linspace(0, 2e-6, 201)
+    enable = np.clip((time - 1e-6) / 10e-9, 0, 1) * 3.3
+    assert first_rise(time, enable, 1.65) == pytest.approx(1.005e-6, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        first_rise(time, np.zeros_like(time), 1.65)
+
+
+def test_compression_known_curve():
+    # gain 20 dB, falling by 1 dB at exactly 14 dBm out
+    pout = np.array([0.0, 10.0, 13.0, 15.0, 17.0])
+    gain = np.array([20.0, 20.0, 19.5, 18.5, 17.0])
+    assert compression_db(pout, gain, 14.0) == pytest.approx(1.0)
+    # an expanding stage gives a negative figure, not its magnitude
+    assert compression_db(pout, 40 - gain, 14.0) == pytest.approx(-1.0)
+    with pytest.raises(MeasurementError):
+        compression_db(pout[:3], gain[:3], 14.0)
