@@ -24,7 +24,7 @@ def measure():
         raise MeasurementError("the two probe runs have different frequencies")
 
     loop_gain = tian((column(voltage, "v(rail)", voltage_path), column(voltage, "v(rail_drv)", voltage_path)),
-                     column(current, "i(vprobe)", current_path))
+                     column(current, "vprobe#branch", current_path))
     emit("loop_gain_dc_db", 20 * np.log10(abs(loop_gain[0])))
     emit("phase_margin_deg", phase_margin(frequency, loop_gain))
     emit("gain_margin_db", gain_margin(frequency, loop_gain))
