@@ -8,7 +8,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/enkamp.toml
 CELLS := stab driver output_stage replica opamp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := tone sparam quiescent
+BENCHES := tone sparam quiescent loop startup power
 
 CORNER ?= tt
 VDD ?=

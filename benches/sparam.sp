@@ -1,8 +1,10 @@
-enkamp sparam: mixed-mode S-parameters and mu from four 50 ohm ports
+* sparam: mixed-mode S-parameters and mu from four 50 ohm ports
 .include spice/enkamp.spice
 .include benches/nominal.spice
-.csparam balun_rw={balun_rw}
-.csparam iout_nominal={iout_nominal}
+.param en_start=0
+.include benches/fixture.spice
+.csparam balun_rw=balun_rw
+.csparam iout_nominal=iout_nominal
 
 Xdut rfin_p rfin_n rfout_p rfout_n vdd_pin vss_pin iref en_pin ib0 ib1 enkamp
 
@@ -12,35 +14,13 @@ V2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
 V3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
 V4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 
-* bench supply and bond wires
-Vbench vdd_bench 0 dc {vdd}
-Lvdd1 vdd_bench vdd_w1 1n
-Rvdd1 vdd_w1 vdd_pin 0.1
-Lvdd2 vdd_bench vdd_w2 1n
-Rvdd2 vdd_w2 vdd_pin 0.1
-Lvss1 0 vss_w1 1n
-Rvss1 vss_w1 vss_pin 0.1
-Lvss2 0 vss_w2 1n
-Rvss2 vss_w2 vss_pin 0.1
-Lvss3 0 vss_w3 1n
-Rvss3 vss_w3 vss_pin 0.1
-Lvss4 0 vss_w4 1n
-Rvss4 vss_w4 vss_pin 0.1
-
-* reference, enable and code 10
-Iref vdd_bench iref dc 50u
-Ven en_src 0 dc {vdd}
-Ren en_src en_pin 1k
-Rib1 vdd_bench ib1 1k
-Rib0 ib0 0 1k
-
 .control
 set wr_singlescale
 set wr_vecnames
 
 * bias point the small-signal runs start from
 op
-let iout = (v(vdd_pin)-v(xdut.xcore.xbal.np))/balun_rw + (v(vdd_pin)-v(xdut.xcore.xbal.nn))/balun_rw
+let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw
 let inom = iout*0 + iout_nominal
 wrdata sparam_op.data iout inom
 
