@@ -54,6 +54,53 @@ At 3.3 V and tt with no drive, the quiescent bench gives 55.5 mW from the bench 
 0.13 mA, replica 0.20 mA, reference 0.05 mA), from the block decks in ``sizing/loop`` at tt. The
 ledger at 3.6 V and 14 dBm against the 46.4 mA that 15 % PAE allows waits for the power bench.
 
+Replica loop and start-up
+-------------------------
+
+The loop bench breaks the gate rail between the op-amp output and the output-stage gates with
+Tian's probe and runs two AC sweeps from 1 Hz to 10 GHz. The startup bench raises ``en`` at 1 us
+through 1 kohm with a 10 ns edge and times the output-stage current until it stays within 10 % of
+its nominal 7.0 mA. Figures from ``signoff sim signoff/enkamp.toml loop|startup --corner C``,
+schematic; the start-up spread is over 10 fixed-seed mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin
+     - Gain margin
+     - Start-up, nominal
+     - Start-up, worst of 10 samples
+   * - tt
+     - 77.2 deg
+     - 25.1 dB
+     - 3.69 us
+     - not run
+   * - ss_hot
+     - 76.8 deg
+     - 26.0 dB
+     - 5.57 us
+     - 6.24 us
+   * - ss_cold
+     - 82.8 deg
+     - 22.2 dB
+     - 5.61 us
+     - 6.46 us
+   * - ff_hot
+     - 72.7 deg
+     - 27.7 dB
+     - 2.57 us
+     - 2.77 us
+   * - ff_cold
+     - 78.0 deg
+     - 23.8 dB
+     - 2.56 us
+     - 2.80 us
+
+Most of the start-up time is dead time. At ff_cold the output-stage current is still zero 2 us
+after the enable edge and then reaches its final value within about 1 us (startup bench, ff_cold,
+schematic). The node that sets the dead time has not been traced yet.
+
 Bench CPU time
 --------------
 
