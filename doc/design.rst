@@ -24,8 +24,21 @@ The figures below come from ``sizing/gm_id.sp`` (a DC sweep of the hv NMOS at Vd
      - 1.473 V, 91 mS
 
 The hv devices give about 6 /V at the driver's current density, so the driver gets its gain from a
-high-Q tank rather than from gm. The knee sweep at 43 mA and the AM-AM sweep of the output stage
-have not been run yet, so the output-stage quiescent current is still the plan's 3.5 mA per side.
+high-Q tank rather than from gm.
+
+The knee of one output half at 43 mA is 0.825 V at tt and 0.823 V at ss, 85 C, where the current has
+fallen 10 % (``sizing/knee.sp``, schematic). With the balun half-winding's DC drop the knee is 1.18 V at
+43 mA or 0.96 V at the 16 mA average that a side draws at 14 dBm, against the 0.85 V of the budget.
+14 dBm then sits 3.7 dB below the clip point at tt and 2.5 dB below it at ss, 3.0 V.
+
+The AM-AM sweep of the output stage on its real balun and load (``sizing/amam.sp``, tt 27 C and ss
+85 C, gates driven from a stiff source) shows that the first cut's 3.5 mA per side expands by 1.76 dB
+at tt and 1.67 dB at ss at 14 dBm. The stage alone is flattest at 6.5 mA per side (+0.02 and
+-0.10 dB), at a cost of 6 mA more idle current and about 1.2 mA more at 14 dBm. The circuit still runs
+3.5 mA per side, and the choice between 5 and 6.5 mA is left to power runs on the whole amplifier,
+because the driver and the gate network take off part of the expansion. The figures and the CPU time
+of both decks are in ``sizing/output_stage.md``.
+
 The kit's hv NMOS breakdown (process specification, HV NMOS section) is BVDSS 5.3 V minimum and
 6.1 V typical, with 12 V for the n+ to p-well junction; the peak drain-to-body voltage of the
 cascode is to be compared with these once the power bench runs on the circuit.
