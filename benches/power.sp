@@ -1,68 +1,56 @@
-enkamp power: drive sweep at 2.44 GHz for compression, PAE, Psat and drain stress
+* power: drive sweep at 2.44 GHz for compression, PAE, Psat and drain stress
 .include spice/enkamp.spice
 .include benches/nominal.spice
-.csparam balun_rw={balun_rw}
-.csparam iout_nominal={iout_nominal}
+.param en_start=0
+.include benches/fixture.spice
+.param f0=2.44g
+.csparam f0=f0
+.csparam balun_rw=balun_rw
+.csparam iout_nominal=iout_nominal
 
-Xdut rfin_p rfin_n rfout_p rfout_n vdd_pin vss_pin iref en_pin ib0 ib1 enkamp
-
-* anti-phase drive from 50 ohm per leg, amplitude set per level below
-Vsp src_p 0 dc 0 sin(0 10m 2.44g 0 0 0)
-Rsp src_p rfin_p 50
-Vsn src_n 0 dc 0 sin(0 10m 2.44g 0 0 180)
-Rsn src_n rfin_n 50
-
-* load
+* anti-phase drive from 50 ohm per leg, amplitude set per level
+Vinp sp 0 dc 0 sin(0 10m {f0} 0 0 0)
+Vinn sn 0 dc 0 sin(0 10m {f0} 0 0 180)
+Rsp sp rfin_p 50
+Rsn sn rfin_n 50
 Rlp rfout_p 0 50
 Rln rfout_n 0 50
-
-* bench supply and bond wires
-Vbench vdd_bench 0 dc {vdd}
-Lvdd1 vdd_bench vdd_w1 1n
-Rvdd1 vdd_w1 vdd_pin 0.1
-Lvdd2 vdd_bench vdd_w2 1n
-Rvdd2 vdd_w2 vdd_pin 0.1
-Lvss1 0 vss_w1 1n
-Rvss1 vss_w1 vss_pin 0.1
-Lvss2 0 vss_w2 1n
-Rvss2 vss_w2 vss_pin 0.1
-Lvss3 0 vss_w3 1n
-Rvss3 vss_w3 vss_pin 0.1
-Lvss4 0 vss_w4 1n
-Rvss4 vss_w4 vss_pin 0.1
-
-* reference, enable and code 10
-Iref vdd_bench iref dc 50u
-Ven en_src 0 dc {vdd}
-Ren en_src en_pin 1k
-Rib1 vdd_bench ib1 1k
-Rib0 ib0 0 1k
-
-.option method=gear reltol=1e-4
+Xdut rfin_p rfin_n rfout_p rfout_n vdd_pin vss_pin iref en_pin ib0 ib1 enkamp
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(src_p) v(src_n) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vdd_bench) vbench#branch
-save v(vdd_pin) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn) v(xdut.xcore.vssi)
-save v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn)
-save v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg)
 
-* bias point the transients start from
-op
-let iout = (v(vdd_pin)-v(xdut.xcore.xbal.np))/balun_rw + (v(vdd_pin)-v(xdut.xcore.xbal.nn))/balun_rw
-let inom = iout*0 + iout_nominal
-wrdata power_op.data iout inom
-destroy all
+* open-circuit volts per leg, sqrt(200 * 1e-3 * 10^(P/10)) for P dBm available:
+* -30 (small signal), -14.75 to -5.75 in 2.25 dB steps, 0 (near saturation)
+* 14 dBm out needs -13.3 dBm at ff_cold and -7.2 dBm at ss_hot, so the middle five bracket it
+* with about 1.5 dB to spare at either end.
+set amps = ( 0.014142 0.081849 0.106051 0.137409 0.178039 0.230683 0.447214 )
 
-* source amplitudes (V peak per leg) for -30 to -3 dBm available, 3 dB steps
-foreach amp 0.014142 0.019976 0.028217 0.039858 0.056300 0.079527 0.11234 0.15868 0.22414 0.31623
-  alter @vsp[sin] = [ 0 $amp 2.44g 0 0 0 ]
-  alter @vsn[sin] = [ 0 $amp 2.44g 0 0 180 ]
-  tran 4p 16.3935n 0 4p
-  let vsupply = v(vdd_bench)
-  let isupply = -vbench#branch
-  wrdata power_$amp.data v(src_p) v(src_n) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) vsupply isupply v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg) v(xdut.xcore.vssi)
+* The tanks settle by cycle 12 and the post script reads cycles 12 to 20. The output-stage
+* gate bias then recovers over about 600 more cycles, which we leave out for run time.
+let ncyc = 20
+let tstop = ncyc / f0
+
+echo "f0 = $&f0" > power.param
+echo "cycles = $&ncyc" >> power.param
+echo "levels = $#amps" >> power.param
+echo "iout_nominal = $&iout_nominal" >> power.param
+
+* reset before the alter, so that every level starts from the same bias point
+foreach amp $amps
+  reset
+  alter @vinp[sin] = [ 0 $amp $&f0 0 0 0 ]
+  alter @vinn[sin] = [ 0 $amp $&f0 0 0 180 ]
+  save v(sp) v(sn) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vsup) i(vsup)
+  save v(vdd_pin) v(vss_pin) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn)
+  save v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn)
+  save v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg)
+  tran 4p $&tstop 0 4p
+
+  * output-stage current, whose first row is the level's starting idle current
+  let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw
+  wrdata power_{$amp}.data iout v(sp) v(sn) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vsup) i(vsup) v(vss_pin) v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg)
   destroy all
 end
 .endc

@@ -99,3 +99,89 @@ def first_rise(time, values, level):
         raise MeasurementError("enable edge not found in the record")
     k = above[0]
     return float(np.interp(level, [values[k - 1], values[k]], [time[k - 1], time[k]]))
+
+
+def cycle_mean(time, values, frequency, cycles):
+    """Mean over the last whole cycles, by the trapezoidal rule on the samples as written.
+
+    The window starts exactly `cycles` periods before the last sample, so a steady waveform
+    averages to its DC part whatever its harmonics.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasurementError("waveform: time and values must be one-dimensional and of "
+                               "equal length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("waveform: time is not increasing")
+    span = cycles / frequency
+    start = time[-1] - span
+    if start < time[0] - 1e-9 * span:
+        raise MeasurementError(f"waveform: record shorter than {cycles} cycles")
+    inside = time > start
+    t = np.concatenate(([start], time[inside]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside]))
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / span)
+
+
+def available_power(time, source_p, source_n, frequency, cycles, source_ohm=50.0):
+    """Available power in watts at the fundamental of an anti-phase pair of sources.
+
+    Each leg is an open-circuit voltage behind source_ohm. The pair is a differential source of
+    amplitude Vd behind 2 * source_ohm, which makes Vd^2 / (16 * source_ohm) available (A^2 / 200
+    for A volts a leg from 50 ohm).
+    """
+    source = np.asarray(source_p, dtype=float) - np.asarray(source_n, dtype=float)
+    amplitude = harmonic(time, source, frequency, cycles)
+    return amplitude ** 2 / (8 * 2 * source_ohm)
+
+
+def delivered_power(time, source, pin, frequency, cycles, source_ohm=50.0):
+    """Average power in watts into a pin fed from a source voltage through source_ohm.
+
+    The current comes from the voltages either side of the source resistor. Harmonics that the
+    pin sends back into the resistor count against the power.
+    """
+    source = np.asarray(source, dtype=float)
+    pin = np.asarray(pin, dtype=float)
+    return cycle_mean(time, pin * (source - pin) / source_ohm, frequency, cycles)
+
+
+def common_mode_2f0(time, vp, vn, frequency, cycles):
+    """Peak amplitude at 2 f0 of the common-mode voltage (vp + vn) / 2.
+
+    That is half the 2 f0 amplitude of vp + vn, the second-harmonic swing both drains share.
+    """
+    common = (np.asarray(vp, dtype=float) + np.asarray(vn, dtype=float)) / 2
+    return harmonic(time, common, frequency, cycles, order=2)
+
+
+def drive_level(waves, frequency, cycles, source_ohm=50.0, load_ohm=100.0):
+    """Power figures of one drive level, over the last whole cycles.
+
+    waves holds time, the open-circuit sources (src_p, src_n), the input pins behind their
+    source resistors (rfin_p, rfin_n), the output pins across load_ohm differential (rfout_p,
+    rfout_n), and the supply's voltage and the current it delivers (vsup, isup).
+
+    Gain is transducer gain. PAE is taken against the available input power, which is never
+    less than the delivered power (pin_w), so the input match can't flatter it.
+    """
+    t = waves["time"]
+    pav = available_power(t, waves["src_p"], waves["src_n"], frequency, cycles, source_ohm)
+    pin = (delivered_power(t, waves["src_p"], waves["rfin_p"], frequency, cycles, source_ohm)
+           + delivered_power(t, waves["src_n"], waves["rfin_n"], frequency, cycles, source_ohm))
+    pout = fundamental_power(t, np.asarray(waves["rfout_p"]) - np.asarray(waves["rfout_n"]),
+                             frequency, cycles, load_ohm)
+    idc = cycle_mean(t, waves["isup"], frequency, cycles)
+    pdc = cycle_mean(t, np.asarray(waves["vsup"]) * np.asarray(waves["isup"]), frequency, cycles)
+    return {
+        "pav_w": pav,
+        "pav_dbm": dbm(pav),
+        "pin_w": pin,
+        "pout_w": pout,
+        "pout_dbm": dbm(pout),
+        "gain_db": transducer_gain_db(pout, dbm(pav)),
+        "idc_a": idc,
+        "pdc_w": pdc,
+        "pae_pct": pae_pct(pout, pav, pdc),
+    }

@@ -1,82 +1,187 @@
-"""Figures of the power bench: compression, PAE, Psat and drain stress over the drive sweep.
+"""Figures of the power bench: compression, PAE, Psat and drain stress over the drive sweep."""
 
-psat_dbm is the largest output power that the sweep reached at its top drive
-level, not an extrapolated saturation power.
-"""
+import re
 
 import numpy as np
 
 from enkamp import MeasurementError
-from enkamp.post.common import check_op, emit, main, run_dir
-from enkamp.waveform import (Level, at_output, common_mode_2f0, compression_db, peak,
-                             saturated_dbm)
-from enkamp.wrdata import column, read_table
+from enkamp.post.common import OP_TOLERANCE, emit, main, run_dir
+from enkamp.waveform import (common_mode_2f0, compression_db, dbm, drive_level, interpolate_at,
+                             pae_pct, peak)
+from enkamp.wrdata import column, read_params, read_table
 
-F0 = 2.44e9
-CYCLES = 10
+# The drive's start-up transient in the Q7 tanks is over by cycle 12, so we read cycles 12 to 20.
+# The output gates (R_g with the coupling capacitor) and the cascode gate lose some DC bias to
+# the drive and take about 600 cycles (time constant about 50 ns) to recover it, which the
+# bench leaves out for run time. Measured with 600-cycle runs of the two levels beside 14 dBm,
+# a continuous wave reads about 0.5 dB more expansion, 0.1 points less PAE and 0.3 to 0.4 mA
+# more supply current at 14 dBm than these figures (tt and ff_hot).
+SETTLE_CYCLES = 12
+CYCLES = 8
 TARGET_DBM = 14.0
-LEVELS_MIN = 5
+LEVELS_MIN = 6
+SMALL_SIGNAL_BACKOFF_DB = 10.0
+MAX_BRACKET_DB = 3.0
 
-PINS = {"src_p": "v(src_p)", "src_n": "v(src_n)", "rfin_p": "v(rfin_p)", "rfin_n": "v(rfin_n)",
-        "rfout_p": "v(rfout_p)", "rfout_n": "v(rfout_n)", "vsupply": "vsupply", "isupply": "isupply"}
+WAVES = {"time": "time", "src_p": "v(sp)", "src_n": "v(sn)", "rfin_p": "v(rfin_p)",
+         "rfin_n": "v(rfin_n)", "rfout_p": "v(rfout_p)", "rfout_n": "v(rfout_n)",
+         "vsup": "v(vsup)", "isup_into": "i(vsup)", "iout": "iout", "vss": "v(vss_pin)"}
 CORE = "v(xdut.xcore.{})"
+CORE_NODES = ("dp", "dn", "gp", "gn", "xout.mp", "xout.mn", "xout.cg")
+STRESS = ("cm2f0_v", "vds_cascode_v", "vds_lower_v", "vgd_v", "vdb_v")
 
 
-def stress(table, path):
-    """Peak voltages of the four output devices over the last whole cycles."""
-    t = column(table, "time", path)
+def stress(waves, frequency, cycles):
+    """Peak voltages of the output devices and the drains' 2 f0 common mode.
 
-    def node(name):
-        return column(table, CORE.format(name), path)
-
-    body = node("vssi")
+    cm2f0_v is the 2 f0 peak amplitude of (v(dp) + v(dn)) / 2. vds_cascode_v is the peak of
+    dp - mp, vds_lower_v of mp - vss_pin, vgd_v of |drain - gate| of either device (cascode
+    gate cg, lower gate gp), and vdb_v of dp - vss_pin, the body being the cell's vss. Each is
+    the larger of the two halves.
+    """
+    t, body, cascode_gate = waves["time"], waves["vss"], waves["xout.cg"]
     cascode_vds, lower_vds, vgd, vdb = [], [], [], []
     for side in "pn":
-        drain, middle, gate = node(f"d{side}"), node(f"xout.m{side}"), node(f"g{side}")
-        cascode_gate = node("xout.cg")
-        cascode_vds.append(peak(t, drain - middle, F0, CYCLES))
-        lower_vds.append(peak(t, middle - body, F0, CYCLES))
-        vgd.append(max(peak(t, cascode_gate - drain, F0, CYCLES), peak(t, gate - middle, F0, CYCLES)))
-        vdb.append(max(peak(t, drain - body, F0, CYCLES), peak(t, middle - body, F0, CYCLES)))
+        drain, middle, gate = waves[f"d{side}"], waves[f"xout.m{side}"], waves[f"g{side}"]
+        cascode_vds.append(peak(t, drain - middle, frequency, cycles))
+        lower_vds.append(peak(t, middle - body, frequency, cycles))
+        vgd.append(max(peak(t, np.abs(drain - cascode_gate), frequency, cycles),
+                       peak(t, np.abs(middle - gate), frequency, cycles)))
+        vdb.append(peak(t, drain - body, frequency, cycles))
     return {
-        "cm2f0_v": common_mode_2f0(t, node("dp"), node("dn"), F0, CYCLES),
-        "vds_peak": max(cascode_vds + lower_vds),
-        "vds_lower_peak": max(lower_vds),
-        "vgd_peak": max(vgd),
-        "vdb_peak": max(vdb),
+        "cm2f0_v": common_mode_2f0(t, waves["dp"], waves["dn"], frequency, cycles),
+        "vds_cascode_v": max(cascode_vds),
+        "vds_lower_v": max(lower_vds),
+        "vgd_v": max(vgd),
+        "vdb_v": max(vdb),
     }
 
 
+def check_idle(name, idle, nominal):
+    error = idle / nominal - 1
+    if not abs(error) <= OP_TOLERANCE:
+        raise MeasurementError(
+            f"{name}: the level starts with {idle * 1e3:.3f} mA in the output stage against "
+            f"{nominal * 1e3:.3f} mA nominal ({100 * error:+.1f} %), so it did not start from "
+            f"the verified bias")
+
+
+def read_level(path, frequency, cycles, nominal):
+    """One level's figures from its file, once its starting idle current has been checked."""
+    table = read_table(path)
+    waves = {key: np.real(column(table, name, path)) for key, name in WAVES.items()}
+    check_idle(path.name, float(waves["iout"][0]), nominal)
+    for node in CORE_NODES:
+        waves[node] = np.real(column(table, CORE.format(node), path))
+
+    # ngspice's i(vsup) flows into the source's positive terminal
+    waves["isup"] = -waves["isup_into"]
+    level = drive_level(waves, frequency, cycles)
+    level.update(stress(waves, frequency, cycles))
+    level["pin_dbm"] = dbm(level["pin_w"])
+    level["idle_a"] = float(waves["iout"][0])
+    return level
+
+
+def sweep_figures(levels, target_dbm=TARGET_DBM):
+    """Figures of a sweep, from its levels in any order.
+
+    The levels are sorted by available power, and a figure at the target is interpolated
+    linearly in output dBm between the first pair of levels that brackets it with rising
+    drive, so an output that falls back past saturation is ignored.
+
+    compression_db is the small-signal gain (lowest level) less the gain at the target, and
+    is negative when the stage expands. psat_dbm is the largest output that the sweep reached,
+    not an extrapolated saturation power, so it reads low when the top level is short of
+    saturation (compression_top_db shows how far in it was). pae_pct is taken at the target
+    output from the available input and the supply power interpolated there, which follows the
+    sweep's curvature better than interpolating each level's PAE. Each stress figure is given
+    at the target (_14) and at the top level (_top).
+    """
+    if len(levels) < 2:
+        raise MeasurementError(f"{len(levels)} drive levels, two or more needed")
+    levels = sorted(levels, key=lambda level: level["pav_dbm"])
+    pav = np.array([level["pav_dbm"] for level in levels])
+    if np.any(np.diff(pav) <= 0):
+        raise MeasurementError("two levels have the same available power")
+    pout = np.array([level["pout_dbm"] for level in levels])
+    gain = np.array([level["gain_db"] for level in levels])
+
+    if pout[0] > target_dbm - SMALL_SIGNAL_BACKOFF_DB:
+        raise MeasurementError(f"the lowest level gives {pout[0]:.2f} dBm out, less than "
+                               f"{SMALL_SIGNAL_BACKOFF_DB} dB under {target_dbm} dBm, so it is "
+                               f"no small-signal level")
+    rising = np.nonzero((pout[:-1] <= target_dbm) & (pout[1:] >= target_dbm))[0]
+    if len(rising) == 0:
+        raise MeasurementError(f"the sweep ({pout.min():.2f} to {pout.max():.2f} dBm out) does "
+                               f"not bracket {target_dbm} dBm")
+    below = rising[0]
+    if pav[below + 1] - pav[below] > MAX_BRACKET_DB:
+        raise MeasurementError(
+            f"{target_dbm} dBm out lies between the levels at {pav[below]:.2f} and "
+            f"{pav[below + 1]:.2f} dBm available, more than {MAX_BRACKET_DB} dB apart")
+
+    def at_target(name):
+        return interpolate_at(pout, [level[name] for level in levels], target_dbm)
+
+    # supply power and current rise about as the output amplitude, so they are interpolated in dB
+    def at_target_log(name):
+        return 10 ** interpolate_at(pout, np.log10([level[name] for level in levels]), target_dbm)
+
+    pav_dbm = at_target("pav_dbm")
+    pdc_w = at_target_log("pdc_w")
+    figures = {
+        "gain_small_db": float(gain[0]),
+        "compression_db": compression_db(pout, gain, target_dbm),
+        "pae_pct": pae_pct(10 ** (target_dbm / 10) * 1e-3, 10 ** (pav_dbm / 10) * 1e-3, pdc_w),
+        "psat_dbm": float(pout.max()),
+        "compression_top_db": float(gain[0] - gain[-1]),
+        "idc_ma_14": 1e3 * at_target_log("idc_a"),
+        "pdc_mw_14": 1e3 * pdc_w,
+        "pav_dbm_14": pav_dbm,
+        "pin_dbm_14": at_target("pin_dbm"),
+    }
+    for name in STRESS:
+        figures[f"{name}_14"] = at_target(name)
+        figures[f"{name}_top"] = float(levels[-1][name])
+    for number, level in enumerate(levels, start=1):
+        figures[f"level{number}_idle_ma"] = 1e3 * level["idle_a"]
+        figures[f"level{number}_pav_dbm"] = level["pav_dbm"]
+        figures[f"level{number}_pin_dbm"] = level["pin_dbm"]
+        figures[f"level{number}_pout_dbm"] = level["pout_dbm"]
+        figures[f"level{number}_gain_db"] = level["gain_db"]
+        figures[f"level{number}_pae_pct"] = level["pae_pct"]
+    return figures
+
+
+def level_files(folder, count):
+    files = [path for path in folder.glob("power_*.data")
+             if re.fullmatch(r"power_[0-9.eE+-]+\.data", path.name)]
+    expected = max(count, LEVELS_MIN)
+    if len(files) < expected:
+        raise MeasurementError(f"{len(files)} drive levels in {folder}, {expected} expected "
+                               f"(the deck ran {count}), so a level failed or was not written")
+    if len(files) > count:
+        raise MeasurementError(f"{len(files)} drive level files in {folder}, the deck ran {count}")
+    return sorted(files)
+
+
+def measure_folder(folder):
+    params = read_params(folder / "power.param")
+    for name in ("f0", "cycles", "levels", "iout_nominal"):
+        if name not in params:
+            raise MeasurementError(f"{folder / 'power.param'}: no {name}")
+    if params["cycles"] < SETTLE_CYCLES + CYCLES:
+        raise MeasurementError(f"the deck ran {params['cycles']:g} cycles a level, "
+                               f"{SETTLE_CYCLES + CYCLES} needed")
+    files = level_files(folder, int(round(params["levels"])))
+    levels = [read_level(path, params["f0"], CYCLES, params["iout_nominal"]) for path in files]
+    return sweep_figures(levels)
+
+
 def measure():
-    folder = run_dir()
-    check_op(folder / "power_op.data", "op")
-
-    files = sorted(folder.glob("power_*.data"))
-    files = [path for path in files if path.name != "power_op.data"]
-    if len(files) < LEVELS_MIN:
-        raise MeasurementError(f"{len(files)} drive levels in {folder}, {LEVELS_MIN} or more needed")
-
-    levels = []
-    for path in files:
-        table = read_table(path)
-        waves = {key: np.real(column(table, name, path)) for key, name in PINS.items()}
-        waves["time"] = column(table, "time", path)
-        levels.append((Level(waves, F0, CYCLES), stress(table, path)))
-    levels.sort(key=lambda level: level[0].available)
-
-    pout = [level.pout_dbm for level, _ in levels]
-    gain = [level.gain_db for level, _ in levels]
-    pae = [level.pae for level, _ in levels]
-
-    emit("gain_small_db", gain[0])
-    emit("compression_db", compression_db(pout, gain, TARGET_DBM))
-    emit("pae_pct", 100 * at_output(pout, pae, TARGET_DBM))
-    emit("psat_dbm", saturated_dbm(pout))
-
-    saturated = int(np.argmax(pout))
-    for name in levels[0][1]:
-        emit(f"{name}_14", at_output(pout, [figures[name] for _, figures in levels], TARGET_DBM))
-        emit(f"{name}_sat", levels[saturated][1][name])
+    for name, value in measure_folder(run_dir()).items():
+        emit(name, value)
 
 
 if __name__ == "__main__":
