@@ -59,13 +59,84 @@ with the output-stage gates through 5 pF couplings. The input leg is a 5 pF DC b
 network, and a 5.7 nH series inductor into a gate shunted by 200 ohm to a decoupled bias node. Each
 RF pin has 1.5 kohm (rppd) to ground on its port side.
 
+Power sweep
+-----------
+
+The power bench drives the amplifier at seven levels (-30 dBm available for small signal, five
+levels from -14.75 to -5.75 dBm in 2.25 dB steps around 14 dBm out, and 0 dBm near saturation). Each
+level starts from the same verified bias (``reset``, then the level's ``alter``, then ``tran``), and
+the post script checks every level's starting output-stage current against the nominal 7.0 mA. The
+figures come from ``signoff sim signoff/enkamp.toml power --corner C``, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal gain
+     - Gain change at 14 dBm
+     - PAE at 14 dBm
+     - Supply current at 14 dBm
+     - Top output
+   * - tt
+     - 23.40 dB
+     - +0.84 dB
+     - 17.3 %
+     - 43.9 mA
+     - 19.7 dBm
+   * - ss_hot
+     - 20.46 dB
+     - +0.71 dB
+     - 18.9 %
+     - 43.9 mA
+     - 18.0 dBm
+   * - ss_cold
+     - 25.39 dB
+     - +1.00 dB
+     - 19.3 %
+     - 43.3 mA
+     - 19.5 dBm
+   * - ff_hot
+     - 21.38 dB
+     - +0.69 dB
+     - 15.6 %
+     - 44.5 mA
+     - 19.7 dBm
+   * - ff_cold
+     - 26.57 dB
+     - +0.73 dB
+     - 15.7 %
+     - 44.4 mA
+     - 21.1 dBm
+
+The gain rises towards 14 dBm at every corner, because the output stage at 3.5 mA per side expands
+(see the AM-AM sweep above), so ``compression_db`` is negative and the bench lists it in
+``as_printed``. The top output is the output at the 0 dBm level, not an extrapolated saturation
+power.
+
+Each level runs 20 cycles and the figures are read over cycles 12 to 20, where the tanks have
+settled. That costs 61 s of CPU at tt against 230 s for the first draft's ten levels of 40 cycles.
+It measures a burst, not a continuous wave. The drive pulls down the DC bias of the output gates
+(R_g of 10 kohm with the 5 pF coupling capacitor) and of the cascode gate, which recovers over about
+600 cycles. Runs of 600 cycles on the two levels beside 14 dBm gave 0.5 dB more expansion, 0.1 points
+less PAE and 0.3 to 0.4 mA more supply current at 14 dBm (tt and ff_hot, schematic). This stands in
+``signoff/pending`` until the bias network is faster or the bench reads a continuous wave.
+
+Device stress at 3.6 V, from the same runs: at 14 dBm the largest drain-to-body peak of an output
+device is 4.82 V and the largest gate-drain peak 2.85 V (ff_hot). At the 0 dBm drive level they reach
+5.89 V and 3.69 V at ff_hot and 6.37 V and 3.99 V at ff_cold, beyond the kit's 5.3 V minimum BVDSS and
+3.3 V gate rating. The drains' common-mode 2f0 amplitude is 0.10 to 0.12 V at every corner run.
+
 Current ledger
 --------------
 
 At 3.3 V and tt with no drive, the quiescent bench gives 55.5 mW from the bench supply
 (``quiescent``, schematic, tt). The bias-loop blocks draw 0.72 mA of that (bias 0.35 mA, op-amp
-0.13 mA, replica 0.20 mA, reference 0.05 mA), from the block decks in ``sizing/loop`` at tt. The
-ledger at 3.6 V and 14 dBm against the 46.4 mA that 15 % PAE allows waits for the power bench.
+0.13 mA, replica 0.20 mA, reference 0.05 mA), from the block decks in ``sizing/loop`` at tt.
+
+At 3.6 V and 14 dBm the power bench at ff_hot gives 44.5 mA and 160.1 mW from the supply, against
+the 46.4 mA that 15 % PAE allows. That leaves 1.9 mA, or 1.5 mA once the continuous-wave offset
+above is taken. Of the 44.5 mA the driver takes about 9 mA and the bias loop 0.7 mA at their idle
+values, which leaves about 35 mA for the output stage by difference.
 
 Replica loop and start-up
 -------------------------
@@ -117,6 +188,22 @@ schematic). The node that sets the dead time has not been traced yet.
 Bench CPU time
 --------------
 
-Measured with ``signoff sim`` at tt on this machine, one ngspice thread: tone about 20 s, sparam
-about 10 s, quiescent about 15 s. The power, loop and startup benches have not been timed on the
-whole circuit.
+Measured with ``signoff sim`` at tt on this machine, one ngspice thread a run, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU a run
+   * - tone
+     - 42 s
+   * - sparam
+     - 9 s
+   * - quiescent
+     - 11 s (the 30 mismatch samples run in parallel)
+   * - loop
+     - 9 s
+   * - startup
+     - 11 s
+   * - power
+     - 61 s (65 to 72 s at ff_hot and ss_hot)

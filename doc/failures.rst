@@ -26,9 +26,29 @@ The first mixed-mode conversion paired rfin_p with rfout_p and gave Sdd11 above 
 se2gmm pairs ports 1 with 2 and 3 with 4, which is the bench's own order, so no reordering is done.
 A test with through lines in both senses now guards the pairing.
 
-Common-mode mu below 1.05 at tt
+Common-mode mu below 1.05
+-------------------------
+
+The sparam bench gives a common-mode mu of 0.968 at tt and 0.778 at ff_cold, near 2.37 GHz (the
+row needs 1.05). The driver loads are separate inductors, so the common mode has the full driver
+gain. Not fixed yet, so it stays in ``signoff/pending``.
+
+Power bench that could not run
+------------------------------
+
+The first power deck saved nodes that do not exist (``xdut.xcore.vssi``), wrote every level to one
+file (``power_$amp.data`` reads a variable named ``amp.data``), and ran each ``tran`` from the last
+solution, so later levels began with the drains near 0 V. Its post script imported functions that
+had never been written. The deck now runs ``reset``, the level's ``alter`` and ``tran`` for each
+level, writes ``power_{$amp}.data``, and puts the starting output-stage current in each file, which
+the post script checks against the nominal. The loop deck had the same kind of fault
+(``xdut.vddi``) and now probes ``vdd_pin``.
+
+Gate bias that sags under drive
 -------------------------------
 
-The sparam bench gives a common-mode mu of 0.968 at tt (the row needs 1.05). The driver loads are
-separate inductors, so the common mode has the full driver gain. Not fixed yet; it stays in
-`signoff/pending`.
+With drive applied, the output-stage gates lose part of their DC bias and take about 600 cycles to
+recover through R_g (10 kohm) and the coupling capacitor. A 20-cycle level therefore reads a burst:
+at 14 dBm a continuous wave gave 0.5 dB more expansion than the bench (600-cycle runs at tt and
+ff_hot). Not fixed yet. The offsets are recorded in the design notes and the item stands in
+``signoff/pending``.
