@@ -22,27 +22,32 @@ a replica loop that holds the output-stage quiescent current.
 ## Results
 
 Every figure below is from the schematic (transistors, no layout yet), run with
-`signoff sim signoff/enkamp.toml BENCH --corner tt` (tt, 3.3 V, 27 C). Rows with no figure have
-no bench on the circuit yet and stand in `signoff/pending`.
+`signoff sim signoff/enkamp.toml BENCH --corner tt` (tt, 3.3 V, 27 C). The worst corner is from the
+same command at the five corners of `signoff/enkamp.limits.toml`. Rows that are not met stand in
+`signoff/pending` with their reasons.
 
-| Row | Limit | tt figure | Met | Run |
-|---|---|---|---|---|
-| Differential S21, 2.400 to 2.4835 GHz | at least 20 dB | 23.1 dB | yes | sparam, schematic, tt |
-| S11 in band | -8 dB or lower | -17.0 dB | yes | sparam, schematic, tt |
-| Differential mu, 10 MHz to 10 GHz | at least 1.05 | 1.070 | yes | sparam, schematic, tt |
-| Common-mode mu, 10 MHz to 10 GHz | at least 1.05 | 0.968 | no | sparam, schematic, tt |
-| Compression at 14 dBm | at most 1 dB | none | no | power bench not yet run on the circuit |
-| PAE at 14 dBm | at least 15 % | none | no | power bench not yet run on the circuit |
-| Quiescent power, 3.3 V, 27 C | at most 190 mW | 55.5 mW | yes | quiescent, schematic, tt |
-| Output-stage quiescent current error | within 10 % | +0.25 % | yes | quiescent, schematic, tt |
-| Same, under mismatch (30 samples) | within 10 % | see signoff report | | quiescent, schematic, tt mismatch |
-| Replica loop phase margin | at least 45 deg | none | no | loop bench not yet run on the circuit |
-| Replica loop gain margin | at least 10 dB | none | no | loop bench not yet run on the circuit |
-| Start-up after enable | at most 10 us | none | no | startup bench not yet run on the circuit |
-| Tone gain at -25 dBm (function) | at least 20 dB | 23.4 dB | yes | tone, schematic, tt |
-| Model compression agreement | within 0.5 dB | none | no | no model yet |
-| Saturated output (stretch) | at least 18 dBm | none | | power bench not yet run |
-| Two-tone IM3 (stretch) | -30 dBc or lower | none | | no model yet |
+| Row | Limit | tt figure | Worst corner | Met | Run |
+|---|---|---|---|---|---|
+| Differential S21, 2.400 to 2.4835 GHz | at least 20 dB | 23.1 dB | 20.2 dB at ss_hot | yes | sparam, schematic |
+| S11 in band | -8 dB or lower | -17.0 dB | -15.6 dB at ss_hot | yes | sparam, schematic |
+| Differential mu, 10 MHz to 10 GHz | at least 1.05 | 1.070 | 1.063 at ss_hot | yes | sparam, schematic |
+| Common-mode mu, 10 MHz to 10 GHz | at least 1.05 | 0.968 | 0.778 at ff_cold | no | sparam, schematic |
+| Gain change at 14 dBm (compression) | at most 1 dB | -0.84 dB (expansion) | -0.69 dB at ff_hot | yes | power, schematic |
+| PAE at 14 dBm | at least 15 % | 17.3 % | 15.6 % at ff_hot | yes | power, schematic |
+| Quiescent power, 3.3 V, 27 C | at most 190 mW | 55.5 mW | tt only | yes | quiescent, schematic |
+| Output-stage quiescent current error | within 10 % | +0.25 % | see below | yes | quiescent, schematic |
+| Same, under mismatch (30 samples) | within 10 % | -6.7 to +7.5 % | tt only | yes | quiescent, schematic, tt mismatch |
+| Replica loop phase margin | at least 45 deg | 77.2 deg | 72.7 deg at ff_hot | yes | loop, schematic |
+| Replica loop gain margin | at least 10 dB | 25.1 dB | 22.2 dB at ss_cold | yes | loop, schematic |
+| Start-up after enable | at most 10 us | 3.7 us | 5.6 us at ss_cold | yes | startup, schematic |
+| Start-up under mismatch (project's row, 10 samples) | at most 10 us | | 6.5 us at ss_cold | yes | startup, schematic, ss_cold and ff_hot mismatch |
+| Tone gain at -25 dBm (function) | at least 20 dB | 23.4 dB | see below | yes | tone, schematic |
+| Model compression agreement | within 0.5 dB | none | | no | no model yet |
+| Saturated output (stretch) | at least 18 dBm | 19.7 dBm | tt only | yes | power, schematic, output at 0 dBm drive |
+| Two-tone IM3 (stretch) | -30 dBc or lower | none | | | no model yet |
+
+The power figures read cycles 12 to 20 of each drive level. A continuous wave reads about 0.5 dB
+more expansion and 0.1 points less PAE at 14 dBm (design notes, power sweep).
 
 ## Use
 
@@ -67,6 +72,6 @@ make test     # pytest, then signoff run on each configuration, then signoff/pen
 
 ## Not built yet
 
-The layout of the core, extraction, the Verilog-A model, the datasheet, the planted faults, and the
-power, loop and startup benches on the whole circuit. The list with reasons is `signoff/pending`.
-Corners and mismatch are not closed; the figures above are tt only.
+The layout of the core, extraction, the Verilog-A model, the datasheet and the planted faults.
+Common-mode mu is below its limit, and the power bench measures a burst rather than a continuous
+wave. The list with reasons is `signoff/pending`.
