@@ -138,6 +138,35 @@ the 46.4 mA that 15 % PAE allows. That leaves 1.9 mA, or 1.5 mA once the continu
 above is taken. Of the 44.5 mA the driver takes about 9 mA and the bias loop 0.7 mA at their idle
 values, which leaves about 35 mA for the output stage by difference.
 
+Against the plan at tt
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Plan
+     - Schematic, tt
+     - Cause of the difference
+   * - Differential S21
+     - about 30 dB
+     - 23.1 dB (sparam)
+     - The driver reaches only about 6 /V gm/Id at its current, and the 200 ohm gate shunt that
+       sets the input match costs about 3 dB.
+   * - PAE at 14 dBm
+     - 19.8 %
+     - 17.3 % (power)
+     - The whole amplifier draws 43.9 mA at 14 dBm against 37.8 mA in the plan, and the knee with
+       the balun's DC drop is 0.96 V rather than 0.85 V.
+   * - Quiescent power
+     - 56 mW
+     - 55.5 mW (quiescent)
+     - met
+   * - Replica loop phase margin
+     - 60 deg
+     - 77.2 deg (loop)
+     - met
+
 Replica loop and start-up
 -------------------------
 
