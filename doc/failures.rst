@@ -52,3 +52,13 @@ recover through R_g (10 kohm) and the coupling capacitor. A 20-cycle level there
 at 14 dBm a continuous wave gave 0.5 dB more expansion than the bench (600-cycle runs at tt and
 ff_hot). Not fixed yet. The offsets are recorded in the design notes and the item stands in
 ``signoff/pending``.
+
+Operating points reached only through the transient fallback
+------------------------------------------------------------
+
+In the sparam, loop, power and tone benches the whole circuit's operating point fails both gmin
+stepping methods and converges only through source stepping or ngspice's transient fallback, which
+signoff reports as a note. Every bench that starts from an operating point checks the output-stage
+current there against its nominal and fails when it is more than 25 % off, and at every corner run
+it was within 0.6 %. The cause, most likely the replica loop's high DC gain around the gate rail,
+has not been traced yet.

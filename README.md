@@ -22,8 +22,9 @@ a replica loop that holds the output-stage quiescent current.
 ## Results
 
 Every figure below is from the schematic (transistors, no layout yet), run with
-`signoff sim signoff/enkamp.toml BENCH --corner tt` (tt, 3.3 V, 27 C). The worst corner is from the
-same command at the five corners of `signoff/enkamp.limits.toml`. Rows that are not met stand in
+`signoff sim signoff/enkamp.toml BENCH --corner tt` (tt, 3.3 V, 27 C). The worst corner is from
+`signoff run signoff/enkamp.toml` (as `make test` runs it) over the five corners of
+`signoff/enkamp.limits.toml`, schematic. Rows that are not met stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | tt figure | Worst corner | Met | Run |
@@ -35,13 +36,13 @@ same command at the five corners of `signoff/enkamp.limits.toml`. Rows that are 
 | Gain change at 14 dBm (compression) | at most 1 dB | -0.84 dB (expansion) | -0.69 dB at ff_hot | yes | power, schematic |
 | PAE at 14 dBm | at least 15 % | 17.3 % | 15.6 % at ff_hot | yes | power, schematic |
 | Quiescent power, 3.3 V, 27 C | at most 190 mW | 55.5 mW | tt only | yes | quiescent, schematic |
-| Output-stage quiescent current error | within 10 % | +0.25 % | see below | yes | quiescent, schematic |
+| Output-stage quiescent current error | within 10 % | +0.25 % | +0.51 % at ff_hot | yes | quiescent, schematic |
 | Same, under mismatch (30 samples) | within 10 % | -6.7 to +7.5 % | tt only | yes | quiescent, schematic, tt mismatch |
 | Replica loop phase margin | at least 45 deg | 77.2 deg | 72.7 deg at ff_hot | yes | loop, schematic |
 | Replica loop gain margin | at least 10 dB | 25.1 dB | 22.2 dB at ss_cold | yes | loop, schematic |
 | Start-up after enable | at most 10 us | 3.7 us | 5.6 us at ss_cold | yes | startup, schematic |
 | Start-up under mismatch (project's row, 10 samples) | at most 10 us | | 6.5 us at ss_cold | yes | startup, schematic, ss_cold and ff_hot mismatch |
-| Tone gain at -25 dBm (function) | at least 20 dB | 23.4 dB | see below | yes | tone, schematic |
+| Tone gain at -25 dBm (function) | at least 20 dB | 23.4 dB | 20.4 dB at ss_hot | yes | tone, schematic |
 | Model compression agreement | within 0.5 dB | none | | no | no model yet |
 | Saturated output (stretch) | at least 18 dBm | 19.7 dBm | tt only | yes | power, schematic, output at 0 dBm drive |
 | Two-tone IM3 (stretch) | -30 dBc or lower | none | | | no model yet |
