@@ -58,7 +58,7 @@ Operating points reached only through the transient fallback
 
 In the sparam, loop, power and tone benches the whole circuit's operating point fails both gmin
 stepping methods and converges only through source stepping or ngspice's transient fallback, which
-signoff reports as a note. Every bench that starts from an operating point checks the output-stage
-current there against its nominal and fails when it is more than 25 % off, and at every corner run
-it was within 0.6 %. The cause, most likely the replica loop's high DC gain around the gate rail,
+signoff reports as a note. The sparam, loop and power benches check the output-stage current at
+that point against its nominal and fail when it is more than 25 % off, and at every corner run it
+was within 0.6 %. The tone bench has no such check yet. The cause, most likely the replica loop's high DC gain around the gate rail,
 has not been traced yet.
