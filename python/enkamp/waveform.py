@@ -5,14 +5,19 @@ import numpy as np
 from enkamp import MeasurementError
 
 
-def last_cycles(time, values, frequency, cycles):
-    """The last whole cycles of a record, resampled onto a uniform grid of 64 points a cycle."""
+def _record(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
         raise MeasurementError("waveform: time and values must be one-dimensional and of equal length")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("waveform: time is not increasing")
+    return time, values
+
+
+def last_cycles(time, values, frequency, cycles):
+    """The last whole cycles of a record, resampled onto a uniform grid of 64 points a cycle."""
+    time, values = _record(time, values)
     period = 1.0 / frequency
     if time[-1] - time[0] < cycles * period * (1 - 1e-9):
         raise MeasurementError(f"waveform: record shorter than {cycles} cycles")
@@ -107,13 +112,7 @@ def cycle_mean(time, values, frequency, cycles):
     The window starts exactly `cycles` periods before the last sample, so a steady waveform
     averages to its DC part whatever its harmonics.
     """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
-        raise MeasurementError("waveform: time and values must be one-dimensional and of "
-                               "equal length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("waveform: time is not increasing")
+    time, values = _record(time, values)
     span = cycles / frequency
     start = time[-1] - span
     if start < time[0] - 1e-9 * span:
