@@ -60,19 +60,26 @@ def peak(time, values, frequency, cycles):
     return float(np.max(last_cycles(time, values, frequency, cycles)[1]))
 
 
+def rising_bracket(pout_dbm, target_dbm):
+    """Index of the first level whose output and the next one's bracket the target."""
+    pout_dbm = np.asarray(pout_dbm, dtype=float)
+    for index in range(len(pout_dbm) - 1):
+        if pout_dbm[index] <= target_dbm <= pout_dbm[index + 1]:
+            return index
+    raise MeasurementError(f"the sweep ({pout_dbm.min():.2f} to {pout_dbm.max():.2f} dBm out) "
+                           f"does not bracket {target_dbm} dBm rising")
+
+
 def interpolate_at(pout_dbm, values, target_dbm):
     """A figure at a target output power, linear between the two levels that bracket it."""
     pout_dbm = np.asarray(pout_dbm, dtype=float)
     values = np.asarray(values, dtype=float)
-    for index in range(len(pout_dbm) - 1):
-        low, high = pout_dbm[index], pout_dbm[index + 1]
-        if low <= target_dbm <= high:
-            if high == low:
-                return float(values[index])
-            fraction = (target_dbm - low) / (high - low)
-            return float(values[index] + fraction * (values[index + 1] - values[index]))
-    raise MeasurementError(f"the sweep ({pout_dbm.min():.2f} to {pout_dbm.max():.2f} dBm out) "
-                           f"does not bracket {target_dbm} dBm rising")
+    index = rising_bracket(pout_dbm, target_dbm)
+    low, high = pout_dbm[index], pout_dbm[index + 1]
+    if high == low:
+        return float(values[index])
+    fraction = (target_dbm - low) / (high - low)
+    return float(values[index] + fraction * (values[index + 1] - values[index]))
 
 
 def compression_db(pout_dbm, gain_db, target_dbm):

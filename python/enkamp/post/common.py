@@ -39,16 +39,22 @@ def single(table, name, path):
     return float(values[0])
 
 
+def check_idle(what, current, nominal):
+    """Fail when the output-stage current a run started from is far from nominal."""
+    error = current / nominal - 1
+    if not abs(error) <= OP_TOLERANCE:
+        raise MeasurementError(
+            f"{what} carries {current * 1e3:.3f} mA in the output stage against "
+            f"{nominal * 1e3:.3f} mA nominal ({100 * error:+.1f} %), so it did not start from "
+            f"the verified bias")
+
+
 def check_op(path, prefix):
     """Print the output-stage current of the .op and fail when it is far from nominal."""
     table = read_table(path)
     current = single(table, "iout", path)
-    nominal = single(table, "inom", path)
     emit(f"{prefix}_iout_ma", current * 1e3)
-    if abs(current / nominal - 1) > OP_TOLERANCE:
-        raise MeasurementError(
-            f"operating point carries {current * 1e3:.3f} mA in the output stage against "
-            f"{nominal * 1e3:.3f} mA nominal")
+    check_idle("operating point", current, single(table, "inom", path))
 
 
 def main(measure):

@@ -5,9 +5,9 @@ import re
 import numpy as np
 
 from enkamp import MeasurementError
-from enkamp.post.common import OP_TOLERANCE, emit, main, run_dir
+from enkamp.post.common import check_idle, emit, main, run_dir
 from enkamp.waveform import (common_mode_2f0, compression_db, dbm, drive_level, interpolate_at,
-                             pae_pct, peak)
+                             pae_pct, peak, rising_bracket)
 from enkamp.wrdata import column, read_params, read_table
 
 # The drive's start-up transient in the Q7 tanks is over by cycle 12, so we read cycles 12 to 20.
@@ -57,20 +57,11 @@ def stress(waves, frequency, cycles):
     }
 
 
-def check_idle(name, idle, nominal):
-    error = idle / nominal - 1
-    if not abs(error) <= OP_TOLERANCE:
-        raise MeasurementError(
-            f"{name}: the level starts with {idle * 1e3:.3f} mA in the output stage against "
-            f"{nominal * 1e3:.3f} mA nominal ({100 * error:+.1f} %), so it did not start from "
-            f"the verified bias")
-
-
 def read_level(path, frequency, cycles, nominal):
     """One level's figures from its file, once its starting idle current has been checked."""
     table = read_table(path)
     waves = {key: np.real(column(table, name, path)) for key, name in WAVES.items()}
-    check_idle(path.name, float(waves["iout"][0]), nominal)
+    check_idle(f"{path.name} at its start", float(waves["iout"][0]), nominal)
     for node in CORE_NODES:
         waves[node] = np.real(column(table, CORE.format(node), path))
 
@@ -111,11 +102,7 @@ def sweep_figures(levels, target_dbm=TARGET_DBM):
         raise MeasurementError(f"the lowest level gives {pout[0]:.2f} dBm out, less than "
                                f"{SMALL_SIGNAL_BACKOFF_DB} dB under {target_dbm} dBm, so it is "
                                f"no small-signal level")
-    rising = np.nonzero((pout[:-1] <= target_dbm) & (pout[1:] >= target_dbm))[0]
-    if len(rising) == 0:
-        raise MeasurementError(f"the sweep ({pout.min():.2f} to {pout.max():.2f} dBm out) does "
-                               f"not bracket {target_dbm} dBm")
-    below = rising[0]
+    below = rising_bracket(pout, target_dbm)
     if pav[below + 1] - pav[below] > MAX_BRACKET_DB:
         raise MeasurementError(
             f"{target_dbm} dBm out lies between the levels at {pav[below]:.2f} and "

@@ -1,24 +1,19 @@
 """Transducer gain of the tone bench."""
 
-import os
-import sys
-from pathlib import Path
-
-from enkamp import MeasurementError
-from enkamp.wrdata import column, read_table, read_params
+from enkamp.post.common import emit, main, run_dir
 from enkamp.waveform import fundamental_power, transducer_gain_db
+from enkamp.wrdata import column, read_params, read_table
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def measure():
+    folder = run_dir()
     params = read_params(folder / "tone.param")
-    table = read_table(folder / "tone.data")
-    pout = fundamental_power(column(table, "time"), column(table, "vout"), params["f0"], cycles=20)
-    print(f"gain_db = {transducer_gain_db(pout, params['pav_dbm']):.4f}")
+    path = folder / "tone.data"
+    table = read_table(path)
+    pout = fundamental_power(column(table, "time", path), column(table, "vout", path), params["f0"],
+                             cycles=20)
+    emit("gain_db", transducer_gain_db(pout, params["pav_dbm"]))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"tone: {error}")
+    main(measure)
