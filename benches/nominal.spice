@@ -1,2 +1,2 @@
 * nominal output-stage quiescent current, both halves
-.param iout_nominal=7m
+.param iout_nominal=12m

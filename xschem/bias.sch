@@ -106,25 +106,25 @@ C {devices/lab_pin.sym} 1060 520 0 0 {name=l58 lab=en}
 C {devices/lab_pin.sym} 1100 490 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1100 520 0 0 {name=l60 lab=vdd}
 T {PMOS gates to VDD when off} 1120 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 520 0 0 {name=Mp1 l=2u w=28u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 520 0 0 {name=Mp1 l=2u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 550 0 0 {name=l61 lab=p1}
 C {devices/lab_pin.sym} 1420 520 0 0 {name=l62 lab=pb}
 C {devices/lab_pin.sym} 1460 490 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1460 520 0 0 {name=l64 lab=vdd}
-T {i_rep base, 14 units = 87.5 uA} 1480 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 520 0 0 {name=Mpc1 l=1u w=28u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {i_rep base, 24 units = 150 uA: 6 mA a side at code 10, from the AM-AM sweep} 1480 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 520 0 0 {name=Mpc1 l=1u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 550 0 0 {name=l65 lab=i_rep}
 C {devices/lab_pin.sym} 1780 520 0 0 {name=l66 lab=pa}
 C {devices/lab_pin.sym} 1820 490 0 0 {name=l67 lab=p1}
 C {devices/lab_pin.sym} 1820 520 0 0 {name=l68 lab=vdd}
 T {cascode} 1840 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=Mp2 l=2u w=14u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=Mp2 l=2u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l69 lab=p2}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l70 lab=pb}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l72 lab=vdd}
-T {ib0 step, 7 units = 43.75 uA} 40 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 780 0 0 {name=Mpc2 l=1u w=14u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ib0 step, 12 units = 75 uA} 40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 780 0 0 {name=Mpc2 l=1u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 810 0 0 {name=l73 lab=r0}
 C {devices/lab_pin.sym} 340 780 0 0 {name=l74 lab=pa}
 C {devices/lab_pin.sym} 380 750 0 0 {name=l75 lab=p2}
@@ -136,13 +136,13 @@ C {devices/lab_pin.sym} 700 780 0 0 {name=l78 lab=ib0b}
 C {devices/lab_pin.sym} 740 750 0 0 {name=l79 lab=r0}
 C {devices/lab_pin.sym} 740 780 0 0 {name=l80 lab=vdd}
 T {ib0 leg switch} 760 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 780 0 0 {name=Mp3 l=2u w=28u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 780 0 0 {name=Mp3 l=2u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 810 0 0 {name=l81 lab=p3}
 C {devices/lab_pin.sym} 1060 780 0 0 {name=l82 lab=pb}
 C {devices/lab_pin.sym} 1100 750 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1100 780 0 0 {name=l84 lab=vdd}
-T {ib1 step, 14 units = 87.5 uA} 1120 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 780 0 0 {name=Mpc3 l=1u w=28u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ib1 step, 24 units = 150 uA} 1120 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 780 0 0 {name=Mpc3 l=1u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 810 0 0 {name=l85 lab=r1}
 C {devices/lab_pin.sym} 1420 780 0 0 {name=l86 lab=pa}
 C {devices/lab_pin.sym} 1460 750 0 0 {name=l87 lab=p3}
