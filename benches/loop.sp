@@ -10,7 +10,10 @@ Rsp rfin_p 0 50
 Rsn rfin_n 0 50
 Rlp rfout_p 0 50
 Rln rfout_n 0 50
-Xdut rfin_p rfin_n rfout_p rfout_n vdd_pin vss_pin iref en_pin ib0 ib1 rail_drv rail enkamp_core
+Xdut rfin_p rfin_n rfout_p rfout_n vdd_pin vss_pin iref en_pin ib0 ib1 rail_drv rail
++ stab_ap stab_bp stab_an stab_bn enkamp_core
+Xstabp stab_ap stab_bp vss_pin stab
+Xstabn stab_an stab_bn vss_pin stab
 
 * probe: 0 V from the rail (+) to the op-amp output, 0 A pushed into the rail
 Vprobe rail rail_drv dc 0 ac 1

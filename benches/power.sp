@@ -22,10 +22,10 @@ set wr_singlescale
 set wr_vecnames
 
 * open-circuit volts per leg, sqrt(200 * 1e-3 * 10^(P/10)) for P dBm available:
-* -30 (small signal), -14.75 to -5.75 in 2.25 dB steps, 0 (near saturation)
-* 14 dBm out needs -13.3 dBm at ff_cold and -7.2 dBm at ss_hot, so the middle five bracket it
-* with about 1.5 dB to spare at either end.
-set amps = ( 0.014142 0.081849 0.106051 0.137409 0.178039 0.230683 0.447214 )
+* -30 (small signal), -19 to -9 in 2.5 dB steps, 0 (near saturation)
+* 14 dBm out needs about -17 dBm at ff_cold and -10.6 dBm at ss_hot, so the middle five bracket
+* it with about 2 dB to spare below and 1.5 dB above.
+set amps = ( 0.014142 0.050178 0.066914 0.089231 0.118991 0.158677 0.447214 )
 
 * The tanks settle by cycle 12 and the post script reads cycles 12 to 20. The output-stage
 * gate bias then recovers over about 600 more cycles, which we leave out for run time.

@@ -116,3 +116,57 @@ Minor
      - A 1 MHz GBW with an undegenerated pair needs a 32 to 48 pF Miller capacitor.
      - Degenerated input pair, Cc under 10 pF.
      - ``opamp`` schematic; ``loop`` rows
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was run at the five corners on the schematic and read against the
+plan. Each case below was seen in one of those runs. Where the first cut's last landing had already
+fixed a case, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the power levels in separate files, every level after the first started from the last
+       solution, with the drains at -0.04 to -0.09 V and 3 to 8 mA from the supply, and
+       ``wrdata power_$amp.data`` wrote every level to one file.
+     - serious
+     - Already fixed in the first cut's last landing: each level runs ``reset``, its ``alter``,
+       then ``tran``, writes ``power_{$amp}.data``, and the post script fails when a level's
+       starting idle current is more than 25 % off nominal.
+     - ``power`` bench at every corner; ``test_wrong_starting_idle_current_fails``,
+       ``test_missing_level_fails``
+   * - R2
+     - ``loop.sp`` saved ``xdut.vddi`` and ``power.sp`` saved ``xdut.xcore.vssi``, nodes that do
+       not exist.
+     - minor
+     - Already fixed in the first cut's last landing: both decks save only nodes of the netlist.
+     - ``loop`` and ``power`` benches (ngspice voids a run on an unknown vector)
+   * - R7
+     - At 14 dBm the gain stood 0.69 to 0.84 dB above small signal, so ``compression_db`` was
+       negative and met the lone maximum only by its sign.
+     - minor
+     - ``compression_db`` is listed in the power bench's ``as_printed`` (the first cut's last
+       landing), and the output-stage idle current was raised from 3.5 to 6 mA a side from the
+       AM-AM sweep, which turns the expansion into a small compression.
+     - ``compression`` row at every corner; AM-AM sweep in ``sizing/output_stage.md``
+   * - R9
+     - The power sweep cost 230 s a corner at tt (ten levels of 40 cycles).
+     - minor
+     - Seven levels (small signal, five around 14 dBm, one near saturation) of 20 cycles, read
+       over cycles 12 to 20 (the first cut's last landing): 61 s at tt.
+     - bench CPU times in the design notes
+   * - R11
+     - ``python/enkamp.egg-info`` was in git, the bench fixture was written out again in four
+       decks, and the rsil of ``stab`` had its body on a signal terminal.
+     - minor
+     - The egg-info is ignored and out of git, and every bench includes ``benches/fixture.spice``
+       (the first cut's last landing).
+     - ``.gitignore``; every bench deck

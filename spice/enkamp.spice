@@ -2,17 +2,15 @@
 .include spice/networks.spice
 
 .subckt enkamp_core rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 rail_drv rail
++ stab_ap stab_bp stab_an stab_bn
 
-* input networks and stability
-Xinp rfin_p sap sbp gdp vss input_leg
-Xinn rfin_n san sbn gdn vss input_leg
-Xstabp sap sbp stab
-Xstabn san sbn stab
+* input networks, whose stability networks sit in the wrapper
+Xinp rfin_p stab_ap stab_bp gdp vss input_leg
+Xinn rfin_n stab_an stab_bn gdn vss input_leg
 
-* driver and its Q7 loads, tuned with the output-stage gates
+* driver and its centre-tapped Q7 load, tuned with the output-stage gates
 Xdrv gdp gdn ddp ddn vcas_d vbias_d vdd vss driver
-Xldp vdd ddp l_q7 l=4.2n
-Xldn vdd ddn l_q7 l=4.2n
+Xld ddp ddn vdd driver_load
 
 * coupling to the output gates, bias from the rail
 XCcp ddp gp cap_cmim w=57.7u l=57.7u
@@ -39,5 +37,10 @@ XCd4 vdd vss cap_cmim w=70u l=70u
 .ends
 
 .subckt enkamp rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1
-Xcore rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 rail rail enkamp_core
+Xcore rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 rail rail
++ stab_ap stab_bp stab_an stab_bn enkamp_core
+
+* Stability networks outside the core, so that sparam_nostab can join their nodes instead.
+Xstabp stab_ap stab_bp vss stab
+Xstabn stab_an stab_bn vss stab
 .ends

@@ -166,13 +166,13 @@ C {devices/lab_pin.sym} 340 1040 0 0 {name=l98 lab=pa}
 C {devices/lab_pin.sym} 380 1010 0 0 {name=l99 lab=p4}
 C {devices/lab_pin.sym} 380 1040 0 0 {name=l100 lab=vdd}
 T {cascode} 400 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1040 0 0 {name=Mp5 l=2u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1040 0 0 {name=Mp5 l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1070 0 0 {name=l101 lab=p5}
 C {devices/lab_pin.sym} 700 1040 0 0 {name=l102 lab=pb}
 C {devices/lab_pin.sym} 740 1010 0 0 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 740 1040 0 0 {name=l104 lab=vdd}
-T {driver reference, 12 units = 75 uA} 760 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1040 0 0 {name=Mpc5 l=1u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {driver reference, 8 units = 50 uA} 760 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1040 0 0 {name=Mpc5 l=1u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1070 0 0 {name=l105 lab=vbias_d}
 C {devices/lab_pin.sym} 1060 1040 0 0 {name=l106 lab=pa}
 C {devices/lab_pin.sym} 1100 1010 0 0 {name=l107 lab=p5}

@@ -24,10 +24,10 @@ C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=vcas}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l7 lab=sp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
 T {cascode, same size as the input device} 400 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Rshp w=2e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Rshp w=2e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l9 lab=inp}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l10 lab=vbi}
-T {200 ohm: sets the gate's real part for the input match} 760 50 0 0 0.2 0.2 {}
+T {800 ohm: sets the gate's real part for the input match} 760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1080 0 0 0 {name=Cwp model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -30 0 0 {name=l11 lab=outp}
 C {devices/lab_pin.sym} 1080 30 0 0 {name=l12 lab=vss}
@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 lab=vcas}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l19 lab=sn}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l20 lab=vss}
 T {cascode, same size as the input device} 1840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2160 0 0 0 {name=Rshn w=2e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2160 0 0 0 {name=Rshn w=2e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2160 -30 0 0 {name=l21 lab=inn}
 C {devices/lab_pin.sym} 2160 30 0 0 {name=l22 lab=vbi}
-T {200 ohm: sets the gate's real part for the input match} 2200 50 0 0 0.2 0.2 {}
+T {800 ohm: sets the gate's real part for the input match} 2200 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2520 0 0 0 {name=Cwn model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l23 lab=outn}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l24 lab=vss}

@@ -1,4 +1,4 @@
-"""Figures of the sparam bench: Sdd21, Sdd11 and mu from the deck's wrdata tables."""
+"""Figures of the sparam benches: Sdd21, Sdd11 and mu from the deck's wrdata tables."""
 
 from enkamp.post.common import check_op, emit, main, run_dir
 from enkamp.sparam import band_figures, merge_sweeps, read_sp, stability_figures
