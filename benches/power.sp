@@ -1,21 +1,5 @@
 * power: drive sweep at 2.44 GHz for compression, PAE, Psat and drain stress
-.include spice/enkamp.spice
-.include benches/nominal.spice
-.param en_start=0
-.include benches/fixture.spice
-.param f0=2.44g
-.csparam f0=f0
-.csparam balun_rw=balun_rw
-.csparam iout_nominal=iout_nominal
-
-* anti-phase drive from 50 ohm per leg, amplitude set per level
-Vinp sp 0 dc 0 sin(0 10m {f0} 0 0 0)
-Vinn sn 0 dc 0 sin(0 10m {f0} 0 0 180)
-Rsp sp rfin_p 50
-Rsn sn rfin_n 50
-Rlp rfout_p 0 50
-Rln rfout_n 0 50
-Xdut rfin_p rfin_n rfout_p rfout_n vdd_pin vss_pin iref en_pin ib0 ib1 enkamp
+.include benches/power_drive.spice
 
 .control
 set wr_singlescale
@@ -28,7 +12,8 @@ set wr_vecnames
 set amps = ( 0.014142 0.050178 0.066914 0.089231 0.118991 0.158677 0.447214 )
 
 * The tanks settle by cycle 12 and the post script reads cycles 12 to 20. The output-stage
-* gate bias then recovers over about 600 more cycles, which we leave out for run time.
+* gate bias and the rail take a few hundred cycles more to recover from the drive's onset, so
+* these levels read a burst; power_cw reads the continuous wave at ff_hot.
 let ncyc = 20
 let tstop = ncyc / f0
 

@@ -245,3 +245,20 @@ def test_wrong_starting_idle_current_fails(tmp_path, monkeypatch, capsys):
         main(power.measure)
     assert stop.value.code == 1
     assert "verified bias" in capsys.readouterr().err
+
+
+def test_continuous_wave_three_levels(tmp_path):
+    write_bench(tmp_path, levels=[-30.0, -11.0, -8.0])
+    figures = power.measure_folder(tmp_path, power.LEVELS_MIN_CONTINUOUS)
+    assert figures["gain_small_db"] == pytest.approx(23.0, abs=0.01)
+    assert 0 < figures["compression_db"] < 1.5
+    # the full sweep's minimum still holds without the flag
+    with pytest.raises(MeasurementError, match="expected"):
+        power.measure_folder(tmp_path)
+
+
+def test_continuous_wave_missing_level_fails(tmp_path):
+    paths = write_bench(tmp_path, levels=[-30.0, -11.0, -8.0])
+    paths[1].unlink()
+    with pytest.raises(MeasurementError, match="expected"):
+        power.measure_folder(tmp_path, power.LEVELS_MIN_CONTINUOUS)

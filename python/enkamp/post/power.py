@@ -1,6 +1,7 @@
 """Figures of the power bench: compression, PAE, Psat and drain stress over the drive sweep."""
 
 import re
+import sys
 
 import numpy as np
 
@@ -10,16 +11,13 @@ from enkamp.waveform import (common_mode_2f0, compression_db, dbm, drive_level, 
                              pae_pct, peak, rising_bracket)
 from enkamp.wrdata import column, read_params, read_table
 
-# The drive's start-up transient in the Q7 tanks is over by cycle 12, so we read cycles 12 to 20.
-# The output gates (R_g with the coupling capacitor) and the cascode gate lose some DC bias to
-# the drive and take about 600 cycles (time constant about 50 ns) to recover it, which the
-# bench leaves out for run time. Measured with 600-cycle runs of the two levels beside 14 dBm,
-# a continuous wave reads about 0.5 dB more expansion, 0.1 points less PAE and 0.3 to 0.4 mA
-# more supply current at 14 dBm than these figures (tt and ff_hot).
+# We read the last 8 cycles of each level. In the power bench that is cycles 12 to 20, once the
+# Q7 tanks have settled, and in power_cw the end of a 300-cycle continuous wave.
 SETTLE_CYCLES = 12
 CYCLES = 8
 TARGET_DBM = 14.0
 LEVELS_MIN = 6
+LEVELS_MIN_CONTINUOUS = 3
 SMALL_SIGNAL_BACKOFF_DB = 10.0
 MAX_BRACKET_DB = 3.0
 
@@ -141,10 +139,10 @@ def sweep_figures(levels, target_dbm=TARGET_DBM):
     return figures
 
 
-def level_files(folder, count):
+def level_files(folder, count, levels_min=LEVELS_MIN):
     files = [path for path in folder.glob("power_*.data")
              if re.fullmatch(r"power_[0-9.eE+-]+\.data", path.name)]
-    expected = max(count, LEVELS_MIN)
+    expected = max(count, levels_min)
     if len(files) < expected:
         raise MeasurementError(f"{len(files)} drive levels in {folder}, {expected} expected "
                                f"(the deck ran {count}), so a level failed or was not written")
@@ -153,7 +151,7 @@ def level_files(folder, count):
     return sorted(files)
 
 
-def measure_folder(folder):
+def measure_folder(folder, levels_min=LEVELS_MIN):
     params = read_params(folder / "power.param")
     for name in ("f0", "cycles", "levels", "iout_nominal"):
         if name not in params:
@@ -161,13 +159,15 @@ def measure_folder(folder):
     if params["cycles"] < SETTLE_CYCLES + CYCLES:
         raise MeasurementError(f"the deck ran {params['cycles']:g} cycles a level, "
                                f"{SETTLE_CYCLES + CYCLES} needed")
-    files = level_files(folder, int(round(params["levels"])))
+    files = level_files(folder, int(round(params["levels"])), levels_min)
     levels = [read_level(path, params["f0"], CYCLES, params["iout_nominal"]) for path in files]
     return sweep_figures(levels)
 
 
 def measure():
-    for name, value in measure_folder(run_dir()).items():
+    # power_cw runs only the small-signal level and the two around 14 dBm
+    levels_min = LEVELS_MIN_CONTINUOUS if "--continuous" in sys.argv[1:] else LEVELS_MIN
+    for name, value in measure_folder(run_dir(), levels_min).items():
         emit(name, value)
 
 
