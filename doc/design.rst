@@ -54,10 +54,148 @@ All values are in ``spice/networks.spice`` and ``spice/enkamp.spice``. Each half
 winding is 2.1 nH with k = 0.8, carrying R = 2 pi f0 L (1+k) / 7 so that the complete winding has a
 differential Q of 7. The drains then see 3.8 nH per side in the differential mode and 0.42 nH
 (13 ohm at 4.88 GHz) in the common mode. The L-match is a series 1.84 pF per leg, which steps the
-50 ohm load to about 75 ohm at the drain and also blocks DC. The driver loads are 4.2 nH, tuned
-with the output-stage gates through 5 pF couplings. The input leg is a 5 pF DC block, the stability
-network, and a 5.7 nH series inductor into a gate shunted by 200 ohm to a decoupled bias node. Each
-RF pin has 1.5 kohm (rppd) to ground on its port side.
+50 ohm load to about 75 ohm at the drain and also blocks DC.
+
+The driver load is a centre-tapped winding of the same kind (``driver_load``, halves of 2.33 nH,
+k = 0.8, each half with its share of the Q7 loss), tuned with the output-stage gates through 5 pF
+couplings. Its tap is fed straight from the decoupled VDD. The first cut used two separate 4.2 nH
+loads, which gave the common mode the full driver gain (Scc21 up to +16 dB) and mu_cc down to 0.778
+at ff_cold. With the coupled winding the common mode sees only L(1-k) and the winding loss. A tap
+resistor adds to that common-mode load and gives gain back, so we ran the three tap values below
+with the centre-tapped load as the only change to the first cut (``sparam``, schematic; mu_cc in
+band is the minimum over 2 to 3 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap
+     - Corner
+     - Sdd21
+     - mu_cc in band
+     - mu_cc, 5 to 10 GHz
+     - Scc21 in band
+   * - 0 ohm
+     - tt / ff_cold / ss_cold / ss_hot
+     - 25.49 / 28.60 / 27.21 / 22.58 dB
+     - 1.488 / 1.475 / 1.474 / 1.494
+     - 1.843 / 1.704 / 1.751 / 1.920
+     - -17.6 / -14.1 / -15.4 / -20.9 dB
+   * - 5 ohm
+     - tt / ff_cold / ss_cold / ss_hot
+     - 25.48 / 28.59 / 27.19 / 22.57 dB
+     - 1.476 / 1.454 / 1.454 / 1.489
+     - 1.835 / 1.721 / 1.765 / 1.896
+     - -15.5 / -11.4 / -12.3 / -20.0 dB
+   * - 10 ohm
+     - tt / ff_cold / ss_cold / ss_hot
+     - 25.47 / 28.58 / 27.18 / 22.56 dB
+     - 1.463 / 1.432 / 1.434 / 1.481
+     - 1.831 / 1.727 / 1.772 / 1.888
+     - -12.7 / -8.8 / -9.5 / -16.7 dB
+
+Every step of tap resistance raises Scc21 in band and buys at most 0.02 of mu_cc from 5 to 10 GHz,
+where the minimum sits at 5.0 to 5.6 GHz rather than at the L(1-k) resonance near 7.4 GHz. The tap
+therefore has no resistor.
+
+The input leg is a 10 pF DC block, the stability network, and a 6.8 nH series inductor into the
+driver gate, which is shunted by 810 ohm (rppd, 2 um by 6 um) to a decoupled bias node. The first
+cut's 200 ohm shunt cost about 3 dB of gain, which the hot corners could not spare. At 810 ohm the
+gate reads about 22.5 - j104 ohm at 2.44 GHz, and the series inductor's own Q7 loss (about 15 ohm)
+lifts the real part towards 50 ohm, so the two-part leg still matches once its reactance is
+redone. Each RF pin has 1.5 kohm (rppd) to ground on its port side.
+
+At low frequency the output pins see only their port paths, so both mu figures at 10 MHz are
+1/|S22| of those paths: 1.063 at ss_hot with 1.5 kohm alone. A lower resistor would cost output
+power at every frequency. Each output pin therefore also has 655 ohm (rppd) behind a 100 nH Q7
+inductor to ground, which loads the pin at 10 MHz and looks like about 3.6 kohm in band. It costs
+0.13 dB of output at tt and 0.12 dB at ss_hot, and raises the 10 MHz minimum to 1.18 (table below).
+A 150 nH part halves the cost, but 100 nH is the more ordinary part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output path per pin
+     - Corner
+     - Sdd21
+     - mu_dd minimum
+     - mu_cc minimum
+   * - 1.5 kohm only
+     - tt / ss_hot
+     - 28.95 / 26.02 dB
+     - 1.070 / 1.063 (10 MHz)
+     - 1.070 / 1.063 (10 MHz)
+   * - and 100 nH with 655 ohm
+     - tt / ss_hot
+     - 28.82 / 25.90 dB
+     - 1.192 (6.31 GHz) / 1.182 (10 MHz)
+     - 1.200 / 1.182 (10 MHz)
+
+These two runs were made before the driver current was lowered (see below), so their Sdd21 is
+higher than the final figures.
+
+Stability network
+~~~~~~~~~~~~~~~~~
+
+``stab`` is the original's 10 ohm resistor in parallel with a series 1.0 nH and 4.25 pF, resonant at
+2.44 GHz, one in each input leg on the 50 ohm side of the match. The inductor carries its Q7 loss,
+2 pi f0 L / 7 = 2.19 ohm, written as that expression in the cell. The first cut had 6.28 ohm there
+(Q 2.4) and a 13.5 ohm rsil at tt where 10 ohm was meant, so the network was about 3.9 ohm in band
+instead of 1.8. The rsil is now 3 um by 3 um (9.95 ohm at tt), with its body on ``vss``.
+
+The ``sparam_nostab`` bench joins each network's two nodes straight through, so the same circuit
+runs with and without it (``sparam`` and ``sparam_nostab``, schematic, final circuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sdd21 with / without
+     - Sdd11 with / without
+     - mu_dd minimum with / without
+     - mu_cc minimum with / without
+   * - tt
+     - 27.11 / 27.28 dB
+     - -15.74 / -15.09 dB
+     - 1.192 / 1.192
+     - 1.200 / 1.200
+   * - ss_hot
+     - 24.19 / 24.38 dB
+     - -14.45 / -13.60 dB
+     - 1.182 / 1.182
+     - 1.182 / 1.182
+   * - ss_cold
+     - 28.69 / 28.88 dB
+     - -15.24 / -14.27 dB
+     - 1.185 / 1.185
+     - 1.185 / 1.185
+   * - ff_hot
+     - 25.47 / 25.65 dB
+     - -16.54 / -16.21 dB
+     - 1.198 / 1.198
+     - 1.218 / 1.218
+   * - ff_cold
+     - 30.24 / 30.41 dB
+     - -17.35 / -16.51 dB
+     - 1.200 / 1.200
+     - 1.220 / 1.220
+
+On the schematic the network costs 0.17 to 0.19 dB of Sdd21, improves Sdd11 by 0.3 to 1.0 dB and
+raises mu_cc from 5 to 10 GHz by 0.01 to 0.04. It does not move either minimum, which the port
+paths set at 10 MHz and the differential mode near 6.5 GHz. The cascodes' reverse isolation is what
+keeps mu above 1 here. The network stays, as the specification asks, and the figures
+with and without it are kept for the datasheet.
+
+Gain and PAE over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The driver runs at a fixed current, so its gm falls with temperature, and the first cut's gain spread
+from 20.2 dB at ss_hot to 26.2 dB at ff_cold. Holding gm with the bias would have spent the PAE that
+ff_hot did not have. The hot gain came passively instead: the 810 ohm gate shunt, and the output
+stage's idle current raised from 3.5 to 6 mA a side from its AM-AM sweep. That gain then allowed
+the driver current to be lowered from 4.5 to about 3.0 mA a side (8 units of the bias cell's driver
+reference, 50 uA, mirrored 1:60), which raised PAE at ff_hot from 15.2 % to 17.3 %. With 7 units
+PAE at ff_hot was 17.6 % but Sdd21 at ss_hot fell to 23.58 dB, so we kept 8 units, which leaves
+1.2 dB over the 23 dB aim for extraction.
 
 Power sweep
 -----------
