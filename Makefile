@@ -31,10 +31,10 @@ build/xschem/%.spice: xschem/%.sch scripts/netlist
 	scripts/netlist $< build/xschem
 
 # one bench at a time, each through signoff sim
-typ: venv netlist
+typ: venv netlist layout
 	@$(MAKE) --no-print-directory run-benches CORNER=tt VDD= T=
 
-corners: venv netlist
+corners: venv netlist layout
 	@$(MAKE) --no-print-directory run-benches
 
 run-benches:
@@ -47,7 +47,7 @@ run-benches:
 	done
 	@echo "== figures at $(corner_name)"; grep -h "^row " build/figures/$(corner_name).log
 
-test: venv netlist
+test: venv netlist layout
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -63,9 +63,11 @@ sizing:
 	@for deck in sizing/*.sp; do scripts/kitsim tt $$deck build/sizing/$$(basename $$deck .sp); done
 
 layout:
-	@echo "make layout: the drawn core (driver, output_stage, replica) is not built yet" >&2; exit 1
-pex:
-	@echo "make pex: no layout to extract yet" >&2; exit 1
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+pex: layout netlist
+	signoff extract signoff/core.toml driver output_stage replica
+
 model:
 	@echo "make model: the Verilog-A behavioural model is not built yet" >&2; exit 1
 datasheet:

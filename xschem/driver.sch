@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=sp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {10 x 30u: 300u, gm about 28 mS at 4.5 mA; one cell per 30u keeps gate resistance low} 40 50 0 0 0.2 0.2 {}
+T {10 x 30u: 300u at about 3 mA; one cell per 30u keeps gate resistance low} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=M2p[9:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=vcas}
@@ -28,16 +28,12 @@ C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Rshp w=2e-6 l=6e-6 model=rppd body=vss sp
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l9 lab=inp}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l10 lab=vbi}
 T {800 ohm: sets the gate's real part for the input match} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 0 0 0 {name=Cwp model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -30 0 0 {name=l11 lab=outp}
-C {devices/lab_pin.sym} 1080 30 0 0 {name=l12 lab=vss}
-T {drain wire to the output-stage gate} 1120 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=M1n[9:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l13 lab=sn}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l16 lab=vss}
-T {10 x 30u: 300u, gm about 28 mS at 4.5 mA; one cell per 30u keeps gate resistance low} 1480 50 0 0 0.2 0.2 {}
+T {10 x 30u: 300u at about 3 mA; one cell per 30u keeps gate resistance low} 1480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=M2n[9:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l17 lab=outn}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 lab=vcas}
@@ -48,10 +44,6 @@ C {sg13g2_pr/rppd.sym} 2160 0 0 0 {name=Rshn w=2e-6 l=6e-6 model=rppd body=vss s
 C {devices/lab_pin.sym} 2160 -30 0 0 {name=l21 lab=inn}
 C {devices/lab_pin.sym} 2160 30 0 0 {name=l22 lab=vbi}
 T {800 ohm: sets the gate's real part for the input match} 2200 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2520 0 0 0 {name=Cwn model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -30 0 0 {name=l23 lab=outn}
-C {devices/lab_pin.sym} 2520 30 0 0 {name=l24 lab=vss}
-T {drain wire to the output-stage gate} 2560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2880 0 0 0 {name=Rb w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2880 -30 0 0 {name=l25 lab=vbias}
 C {devices/lab_pin.sym} 2880 30 0 0 {name=l26 lab=vbi}

@@ -47,7 +47,3 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l20 lab=en}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l22 lab=vss}
 T {sink switch, on with en} 40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 360 260 0 0 {name=Cw model=cparasitic C=60f spiceprefix=X}
-C {devices/lab_pin.sym} 360 230 0 0 {name=l23 lab=g}
-C {devices/lab_pin.sym} 360 290 0 0 {name=l24 lab=vss}
-T {rail wire to the output gates, ~400 um} 400 310 0 0 0.2 0.2 {}
