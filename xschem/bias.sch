@@ -50,12 +50,12 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 lab=ib1}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l24 lab=vss}
 T {ib1 inverter} 1840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=Mn0 l=4u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=Mn0 l=8u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l25 lab=n0}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=nb}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
-T {50 uA reference, 80 um2 for matching} 40 310 0 0 0.2 0.2 {}
+T {50 uA reference, 320 um2 for matching} 40 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 260 0 0 {name=Mnc0 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 230 0 0 {name=l29 lab=nb}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l30 lab=iref}
@@ -66,7 +66,7 @@ C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=Rn w=1e-6 l=30e-6 model=rppd body=vss s
 C {devices/lab_pin.sym} 720 230 0 0 {name=l33 lab=iref}
 C {devices/lab_pin.sym} 720 290 0 0 {name=l34 lab=nb}
 T {8k: 0.4 V cascode offset} 760 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 260 0 0 {name=Mn1 l=4u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 260 0 0 {name=Mn1 l=8u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 230 0 0 {name=l35 lab=n1}
 C {devices/lab_pin.sym} 1060 260 0 0 {name=l36 lab=nb}
 C {devices/lab_pin.sym} 1100 290 0 0 {name=l37 lab=vss}

@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 lab=inp}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l19 lab=s2}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l20 lab=vss}
 T {input pair} 1840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M3 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M3 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l21 lab=d1}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l22 lab=d1}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l24 lab=vdd}
-T {load diode, 16 um2 for offset} 40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 260 0 0 {name=M4 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load diode, 64 um2 for offset} 40 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 260 0 0 {name=M4 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 290 0 0 {name=l25 lab=o1}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l26 lab=d1}
 C {devices/lab_pin.sym} 380 230 0 0 {name=l27 lab=vdd}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 740 290 0 0 {name=l29 lab=out}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l30 lab=o1}
 C {devices/lab_pin.sym} 740 230 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 740 260 0 0 {name=l32 lab=vdd}
-T {8 x M4: 100 uA, no systematic offset} 760 310 0 0 0.2 0.2 {}
+T {8 x M4 in W/L: 100 uA, no systematic offset} 760 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 260 0 0 {name=M7 l=2u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 230 0 0 {name=l33 lab=out}
 C {devices/lab_pin.sym} 1060 260 0 0 {name=l34 lab=ibias}
@@ -105,3 +105,27 @@ C {devices/lab_pin.sym} 1420 520 0 0 {name=l58 lab=enb}
 C {devices/lab_pin.sym} 1460 550 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1460 520 0 0 {name=l60 lab=vss}
 T {mirror gates to VSS when off} 1480 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=Mkp l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l61 lab=kick}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l62 lab=d1}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l64 lab=vdd}
+T {start-up detector load, M3 / 4: 3 uA} 40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 780 0 0 {name=Mkd l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 750 0 0 {name=l65 lab=kick}
+C {devices/lab_pin.sym} 340 780 0 0 {name=l66 lab=out}
+C {devices/lab_pin.sym} 380 810 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 380 780 0 0 {name=l68 lab=vss}
+T {output-finger length, so it tracks the rail} 400 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 780 0 0 {name=Mk l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 750 0 0 {name=l69 lab=o1}
+C {devices/lab_pin.sym} 700 780 0 0 {name=l70 lab=kick}
+C {devices/lab_pin.sym} 740 810 0 0 {name=l71 lab=k}
+C {devices/lab_pin.sym} 740 780 0 0 {name=l72 lab=vss}
+T {pulls o1 down while the rail is low} 760 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 780 0 0 {name=Mkt l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 750 0 0 {name=l73 lab=k}
+C {devices/lab_pin.sym} 1060 780 0 0 {name=l74 lab=ibias}
+C {devices/lab_pin.sym} 1100 810 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1100 780 0 0 {name=l76 lab=vss}
+T {25 uA, 1:1 with Mb} 1120 830 0 0 0.2 0.2 {}

@@ -9,6 +9,8 @@ enkamp loop quiescent with mismatch, seed SEED
 .include XS/opamp.spice
 .include XS/replica.spice
 .include LOOP/stage.inc
+.include BENCHES/nominal.spice
+.csparam iout_nominal=iout_nominal
 
 vdd vdd 0 pwl 0 0 1u {vsup}
 iref vdd iref 50u
@@ -37,7 +39,7 @@ meas tran vbias_d avg v(vbd) from=18u to=20u
 meas tran vcas_d avg v(vcd) from=18u to=20u
 let dxyv = v(x) - v(y)
 meas tran dxy avg dxyv from=18u to=20u
-let err = (iq/7m - 1)*100
+let err = (iq/iout_nominal - 1)*100
 print err
 rusage cputime
 .endc

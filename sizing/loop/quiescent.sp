@@ -6,6 +6,8 @@ enkamp loop quiescent, supply ramp with en tied high
 .include XS/opamp.spice
 .include XS/replica.spice
 .include LOOP/stage.inc
+.include BENCHES/nominal.spice
+.csparam iout_nominal=iout_nominal
 
 vdd vdd 0 pwl 0 0 1u {vsup}
 iref vdd iref 50u
@@ -39,7 +41,7 @@ meas tran vy avg v(y) from=18u to=20u
 meas tran vrail avg v(rail) from=18u to=20u
 meas tran vbias_d avg v(vbd) from=18u to=20u
 meas tran vcas_d avg v(vcd) from=18u to=20u
-let err = (iq/7m - 1)*100
+let err = (iq/iout_nominal - 1)*100
 print err
 .endc
 .end

@@ -6,6 +6,8 @@ enkamp loop start-up, en rises at 1 us
 .include XS/opamp.spice
 .include XS/replica.spice
 .include LOOP/stage.inc
+.include BENCHES/nominal.spice
+.csparam iout_nominal=iout_nominal
 
 vdd vdd 0 {vsup}
 iref vdd iref 50u
@@ -21,7 +23,7 @@ xout rail vdd vbd vcd stand_in
 .control
 tran 5n 20u
 let iout = i(v.xout.vidp) + i(v.xout.vidn)
-let off = abs(iout/7m - 1) gt 0.1
+let off = abs(iout/iout_nominal - 1) gt 0.1
 let k = length(off) - 1
 while k > 0
   if off[k] = 1
