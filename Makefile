@@ -31,10 +31,10 @@ build/xschem/%.spice: xschem/%.sch scripts/netlist
 	scripts/netlist $< build/xschem
 
 # one bench at a time, each through signoff sim
-typ: venv netlist layout
+typ: venv netlist pex
 	@$(MAKE) --no-print-directory run-benches CORNER=tt VDD= T=
 
-corners: venv netlist layout
+corners: venv netlist pex
 	@$(MAKE) --no-print-directory run-benches
 
 run-benches:
@@ -47,7 +47,7 @@ run-benches:
 	done
 	@echo "== figures at $(corner_name)"; grep -h "^row " build/figures/$(corner_name).log
 
-test: venv netlist layout
+test: venv netlist pex
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -65,8 +65,13 @@ sizing:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
-pex: layout netlist
+# fingers merged back into the schematic's instances for the benches of signoff/enkamp.toml
+pex: venv layout netlist
 	signoff extract signoff/core.toml driver output_stage replica
+	@mkdir -p build/pex
+	@for cell in driver output_stage replica; do \
+	  $(PYTHON) -m enkamp.pex build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	done
 
 model:
 	@echo "make model: the Verilog-A behavioural model is not built yet" >&2; exit 1

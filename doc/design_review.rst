@@ -149,6 +149,38 @@ fixed a case, the row says so.
      - minor
      - Already fixed in the first cut's last landing: both decks save only nodes of the netlist.
      - ``loop`` and ``power`` benches (ngspice voids a run on an unknown vector)
+   * - R3
+     - mu_cc was 0.968 at tt and 0.778 at ff_cold near 2.37 GHz (Scc21 +11 to +16 dB), because the
+       driver's separate load inductors gave the common mode the full driver gain.
+     - serious
+     - The driver load is a centre-tapped coupled winding (``driver_load``, 2.33 nH halves,
+       k 0.8) with its tap straight on the decoupled VDD. Tap resistors of 0, 5 and 10 ohm were
+       run at four corners and 0 ohm kept (design notes).
+     - ``mu_common`` row at every corner; the tap runs in the design notes
+   * - R4
+     - Sdd21 was 20.16 dB at ss_hot and 26.2 dB at ff_cold, with no margin for extraction at the hot
+       corner.
+     - serious
+     - Gate shunt raised from 200 to 810 ohm with the input leg redone (10 pF, 6.8 nH), output-stage
+       idle current raised to 6 mA a side, driver current lowered to 3 mA a side. The stability
+       network stays, and ``sparam_nostab`` records what it does.
+     - ``s21`` and ``s11`` rows at every corner; ``sparam_nostab`` figures in the design notes
+   * - R5
+     - PAE at 14 dBm was 15.4 % at ff_hot (162 mW at 3.6 V), too close to the 15 % row before
+       extraction.
+     - serious
+     - Driver current lowered to 3 mA a side with the gain that the shunt and the output-stage idle
+       current returned; the ledger at 3.6 V comes from the power bench at ff_hot. The power bench
+       reads a burst, so ``power_cw`` reads a 300-cycle continuous wave at ff_hot.
+     - ``pae`` row at every corner; the project's ``pae_continuous_wave`` row at ff_hot; the ledger
+       in the design notes
+   * - R6
+     - The minimum of mu_dd, 1.063 at ss_hot, was 1/|Sdd22| of the 1.5 kohm output port paths at
+       10 MHz.
+     - minor
+     - Each output pin also has 655 ohm behind a 100 nH Q7 inductor to ground, which loads it at
+       10 MHz and costs 0.12 to 0.13 dB of output in band.
+     - ``mu_differential`` and ``mu_common`` rows at every corner
    * - R7
      - At 14 dBm the gain stood 0.69 to 0.84 dB above small signal, so ``compression_db`` was
        negative and met the lone maximum only by its sign.
@@ -157,16 +189,95 @@ fixed a case, the row says so.
        landing), and the output-stage idle current was raised from 3.5 to 6 mA a side from the
        AM-AM sweep, which turns the expansion into a small compression.
      - ``compression`` row at every corner; AM-AM sweep in ``sizing/output_stage.md``
+   * - R8
+     - After enable the output-stage current stayed at zero for about 3.5 us (tt) and 5.9 us
+       (ss_cold). The op-amp's first-stage output slewed on about 2 uA, because with the rail at
+       0 V the replica squeezes ``i_rep`` and the input pair sees 65 mV.
+     - minor
+     - A start-up pull-down in the op-amp sinks 25 uA from that node while the rail is low and lets
+       go before the rail reaches its working value. Start-up is 0.52 to 0.81 us at the five
+       corners (schematic).
+     - ``startup`` row at every corner and the project's ``startup_mismatch`` row (10 samples at
+       ss_cold and ff_hot)
    * - R9
      - The power sweep cost 230 s a corner at tt (ten levels of 40 cycles).
      - minor
      - Seven levels (small signal, five around 14 dBm, one near saturation) of 20 cycles, read
        over cycles 12 to 20 (the first cut's last landing): 61 s at tt.
      - bench CPU times in the design notes
+   * - R10
+     - The loss of the stability network's 1.0 nH inductor was 6.28 ohm (Q 2.4) where its comment
+       said 2 pi f0 L / 7, and its rsil read 13.5 ohm at tt where 10 ohm was meant.
+     - minor
+     - The loss is written as ``{twopi*f0*1.0n/7}`` (2.19 ohm) in the cell, and the rsil is 3 um
+       by 3 um (9.95 ohm at tt).
+     - ``sparam`` and ``sparam_nostab`` at every corner
    * - R11
      - ``python/enkamp.egg-info`` was in git, the bench fixture was written out again in four
        decks, and the rsil of ``stab`` had its body on a signal terminal.
      - minor
      - The egg-info is ignored and out of git, and every bench includes ``benches/fixture.spice``
-       (the first cut's last landing).
+       (the first cut's last landing). The rsil's body is now on ``vss``, a new pin of ``stab``.
      - ``.gitignore``; every bench deck
+
+Second round
+------------
+
+The revision after the first cut was read by a reviewer who had no part in it, with the
+specification, the plan and the first cut's netlists, and checked against the first cut's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A tap resistor of some tens of ohm in the driver's centre-tapped load adds to the
+       common-mode load and returns the common-mode gain (+2.9 dB with 30 ohm at tt).
+     - serious
+     - Tap fed straight from the decoupled VDD, chosen from runs at 0, 5 and 10 ohm.
+     - ``mu_common`` row at every corner; the tap runs in the design notes
+   * - 17
+     - A gm-holding driver bias would spend the PAE margin at ff_hot (about 2.7 mA more).
+     - serious
+     - Hot gain taken passively (gate shunt, output-stage idle current), driver current lowered;
+       no gm-holding bias.
+     - ``s21`` and ``pae`` rows at every corner; the ledger from ``power`` at ff_hot
+   * - 18
+     - A polynomial AM-AM on a Rapp curve is unbounded or folds over.
+     - serious
+     - Expansion inside the limiter, bounded and monotonic for 0 <= b2 <= 3 a2.
+     - not built yet: the model is listed under ``model`` in ``signoff/pending``
+   * - 19
+     - Fitting the driver into a fixed capacitor drops the tank's detuning by the swinging output
+       gate capacitance (up to 0.6 dB).
+     - serious
+     - The model's driver run loads its tank with the biased output stage on its balun and load.
+     - not built yet: ``model`` and ``model_agreement`` in ``signoff/pending``
+   * - 20
+     - The CPU budget no longer held with the measured power bench, faults and extraction.
+     - serious
+     - Seven 20-cycle power levels; the continuous wave only at ff_hot; faults aimed at ``sparam``
+       and ``quiescent``; every bench timed on the extracted netlist.
+     - ``.ci/run`` prints its wall time; bench CPU times in the design notes
+   * - 21
+     - ``reset`` undoes earlier ``alter`` commands, so a ``reset`` between a level's ``alter`` and
+       its ``tran`` runs every level at the deck's own amplitude.
+     - minor
+     - Order per level: ``reset``, ``alter``, ``tran``.
+     - ``power`` and ``power_cw`` decks; the post script's check of each level's starting current
+   * - 22
+     - The stage expanded by 0.84 dB at 14 dBm at tt with the plan's idle current.
+     - minor
+     - Idle current chosen from the AM-AM sweep (6 mA a side); ``compression_db`` in
+       ``as_printed``.
+     - ``compression`` row at every corner; ``compression_continuous_wave`` at ff_hot
+   * - 23
+     - The envelope has an infinite derivative at zero drive, so the model's operating point fails.
+     - minor
+     - Work in A^2 or with a small floor; p >= 1.
+     - not built yet: ``model`` in ``signoff/pending``

@@ -29,9 +29,10 @@ A test with through lines in both senses now guards the pairing.
 Common-mode mu below 1.05
 -------------------------
 
-The sparam bench gives a common-mode mu of 0.968 at tt and 0.778 at ff_cold, near 2.37 GHz (the
-row needs 1.05). The driver loads are separate inductors, so the common mode has the full driver
-gain. Not fixed yet, so it stays in ``signoff/pending``.
+The sparam bench gave a common-mode mu of 0.968 at tt and 0.778 at ff_cold, near 2.37 GHz (the row
+needs 1.05). The driver loads were separate inductors, so the common mode had the full driver gain.
+The load is now a centre-tapped winding with its tap on VDD, and mu_cc in band is about 1.48 at
+every corner (sparam, schematic).
 
 Power bench that could not run
 ------------------------------
@@ -47,11 +48,12 @@ the post script checks against the nominal. The loop deck had the same kind of f
 Gate bias that sags under drive
 -------------------------------
 
-With drive applied, the output-stage gates lose part of their DC bias and take about 600 cycles to
-recover through R_g (10 kohm) and the coupling capacitor. A 20-cycle level therefore reads a burst:
-at 14 dBm a continuous wave gave 0.5 dB more expansion than the bench (600-cycle runs at tt and
-ff_hot). Not fixed yet. The offsets are recorded in the design notes and the item stands in
-``signoff/pending``.
+When the drive starts, the nonlinear gate capacitance of the output devices takes charge, and the
+output gates and the rail both drop by 10 to 15 mV. They come back through R_g (10 kohm) and the
+replica loop over a few hundred cycles, so a 20-cycle level reads a burst with a sagged bias. At
+ff_hot and 14 dBm the supply current rose by 1.0 mA and the output by 0.2 dB between cycle 20 and
+cycle 300 (300-cycle run, schematic). The power bench keeps its short levels for the sweep, and
+``power_cw`` reads the two levels around 14 dBm after 300 cycles at ff_hot, where PAE is least.
 
 Operating points reached only through the transient fallback
 ------------------------------------------------------------
@@ -60,5 +62,53 @@ In the sparam, loop, power and tone benches the whole circuit's operating point 
 stepping methods and converges only through source stepping or ngspice's transient fallback, which
 signoff reports as a note. The sparam, loop and power benches check the output-stage current at
 that point against its nominal and fail when it is more than 25 % off, and at every corner run it
-was within 0.6 %. The tone bench has no such check yet. The cause, most likely the replica loop's high DC gain around the gate rail,
+was within 0.6 %. The tone bench now makes the same check at the start of its transient. The cause, most likely the replica loop's high DC gain around the gate rail,
 has not been traced yet.
+
+Power levels that no longer bracketed 14 dBm
+--------------------------------------------
+
+Once the gain rose by the gate shunt, the cold corners reached 14 dBm below the lowest of the
+middle levels, and the post script failed at ss_cold and ff_cold, as it should. The middle levels
+are now -19 to -9 dBm available in 2.5 dB steps.
+
+Stability network's resistor at 13.5 ohm
+-----------------------------------------
+
+The rsil of ``stab`` was drawn 2 um by 2.6 um and read 13.5 ohm at tt, where the original network
+has 10 ohm. It is now 3 um by 3 um, 9.95 ohm at tt.
+
+Start-up dead time
+------------------
+
+After enable the rail stayed at 0 V for 2 to 5 us. With the rail low, the replica crushes ``i_rep``
+against VDD, so the op-amp's input pair sees only 65 mV and its first-stage output slews on about
+2 uA into the 5 pF compensation capacitor. A start-up pull-down on that node, released by the rail
+itself, brought start-up to 0.52 to 0.81 us at the five corners (startup, schematic).
+
+MIM above the kit's largest device
+----------------------------------
+
+The 10 pF cascode-gate capacitor of ``output_stage`` was one 81.6 um square MIM, which fails MIM.g
+(at most 5625 um2 a device) in DRC. It is now two 57.7 um MIMs (``m=2``).
+
+Drawn rppd with an even number of segments
+------------------------------------------
+
+The replica's 190 um sink resistor is drawn as eight PCell segments. With an even count the PCell
+leaves both free ends at its bottom, and LVS found five resistors against three until the resistor
+was placed upside down.
+
+Gate-bus via beyond the strap and a notch at the MIM stub
+----------------------------------------------------------
+
+The first drawn cells had one Via1 gate tap too many at the outer end of each gate bus (V1.c1) and
+a 0.5 um notch where the MIM top-plate stub started below the inset plate (TM1.a). Taps now sit only
+between devices, and the stub starts level with the plate.
+
+Drain-to-source coupling in the output rows
+-------------------------------------------
+
+The first extracted output stage gave mu_dd 1.022 at 7.5 GHz. Full-height source and drain Metal2
+stripes side by side put 84 fF between dp and mp. Source vias and stripes now sit on the lower half
+of each row and drain ones on the upper half, which leaves 39 fF.
