@@ -32,16 +32,15 @@ fallen 10 % (``sizing/knee.sp``, schematic). With the balun half-winding's DC dr
 14 dBm then sits 3.7 dB below the clip point at tt and 2.5 dB below it at ss, 3.0 V.
 
 The AM-AM sweep of the output stage on its real balun and load (``sizing/amam.sp``, tt 27 C and ss
-85 C, gates driven from a stiff source) shows that the first cut's 3.5 mA per side expands by 1.76 dB
-at tt and 1.67 dB at ss at 14 dBm. The stage alone is flattest at 6.5 mA per side (+0.02 and
--0.10 dB), at a cost of 6 mA more idle current and about 1.2 mA more at 14 dBm. The circuit still runs
-3.5 mA per side, and the choice between 5 and 6.5 mA is left to power runs on the whole amplifier,
-because the driver and the gate network take off part of the expansion. The figures and the CPU time
-of both decks are in ``sizing/output_stage.md``.
+85 C, gates driven from a stiff source) showed that the first cut's 3.5 mA per side expands by 1.76 dB
+at tt and 1.67 dB at ss at 14 dBm. The stage alone is flattest at 6 to 6.5 mA per side (+0.19 and
++0.07 dB at 6 mA). The circuit now idles at 6 mA per side (12 mA in all, ``i_rep`` 300 uA at code
+10). The whole amplifier then changes its gain by -0.4 to -0.1 dB at 14 dBm at the five corners
+(power bench below). The figures and the CPU time of both decks are in ``sizing/output_stage.md``.
 
 The kit's hv NMOS breakdown (process specification, HV NMOS section) is BVDSS 5.3 V minimum and
-6.1 V typical, with 12 V for the n+ to p-well junction; the peak drain-to-body voltage of the
-cascode is to be compared with these once the power bench runs on the circuit.
+6.1 V typical, with 12 V for the n+ to p-well junction. The power bench prints the peak
+drain-to-body voltage of the cascode for comparison with these.
 
 Every transistor of the RF path is an array of 30 um cells with 6 fingers. The kit's card adds its
 gate resistance offset once per instance, so one wide instance would carry about 36 ohm of gate
@@ -201,10 +200,10 @@ Power sweep
 -----------
 
 The power bench drives the amplifier at seven levels (-30 dBm available for small signal, five
-levels from -14.75 to -5.75 dBm in 2.25 dB steps around 14 dBm out, and 0 dBm near saturation). Each
-level starts from the same verified bias (``reset``, then the level's ``alter``, then ``tran``), and
-the post script checks every level's starting output-stage current against the nominal 7.0 mA. The
-figures come from ``signoff sim signoff/enkamp.toml power --corner C``, schematic.
+levels from -19 to -9 dBm in 2.5 dB steps around 14 dBm out, and 0 dBm near saturation). Each level
+starts from the same verified bias (``reset``, then the level's ``alter``, then ``tran``), and the
+post script checks every level's starting output-stage current against the nominal 12 mA. Figures
+from ``signoff run signoff/enkamp.toml``, extracted core, 2026-12-22:
 
 .. list-table::
    :header-rows: 1
@@ -216,93 +215,99 @@ figures come from ``signoff sim signoff/enkamp.toml power --corner C``, schemati
      - Supply current at 14 dBm
      - Top output
    * - tt
-     - 23.40 dB
-     - +0.84 dB
-     - 17.3 %
-     - 43.9 mA
-     - 19.7 dBm
+     - 28.02 dB
+     - -0.23 dB
+     - 19.4 %
+     - 39.3 mA
+     - 20.0 dBm
    * - ss_hot
-     - 20.46 dB
-     - +0.71 dB
-     - 18.9 %
-     - 43.9 mA
-     - 18.0 dBm
+     - 25.11 dB
+     - -0.02 dB
+     - 21.2 %
+     - 39.4 mA
+     - 18.4 dBm
    * - ss_cold
-     - 25.39 dB
-     - +1.00 dB
-     - 19.3 %
-     - 43.3 mA
-     - 19.5 dBm
+     - 29.74 dB
+     - -0.24 dB
+     - 21.7 %
+     - 38.6 mA
+     - 19.6 dBm
    * - ff_hot
-     - 21.38 dB
-     - +0.69 dB
-     - 15.6 %
-     - 44.5 mA
-     - 19.7 dBm
+     - 26.23 dB
+     - -0.18 dB
+     - 17.4 %
+     - 40.0 mA
+     - 20.3 dBm
    * - ff_cold
-     - 26.57 dB
-     - +0.73 dB
-     - 15.7 %
-     - 44.4 mA
-     - 21.1 dBm
+     - 31.15 dB
+     - -0.21 dB
+     - 17.7 %
+     - 39.3 mA
+     - 21.3 dBm
 
-The gain rises towards 14 dBm at every corner, because the output stage at 3.5 mA per side expands
-(see the AM-AM sweep above), so ``compression_db`` is negative and the bench lists it in
-``as_printed``. The top output is the output at the 0 dBm level, not an extrapolated saturation
-power.
+A negative gain change is expansion, so the bench lists ``compression_db`` in ``as_printed``. On
+the schematic the same bench reads +0.30 to +0.67 dB at four corners (``signoff run`` of the
+schematic copy, same day), because the kit's schematic models carry a layout allowance that the
+extracted devices replace with their drawn areas. The top output is the output at the 0 dBm level,
+not an extrapolated saturation power.
 
 Each level runs 20 cycles and the figures are read over cycles 12 to 20, where the tanks have
-settled. That costs 61 s of CPU at tt against 230 s for the first draft's ten levels of 40 cycles.
-It measures a burst, not a continuous wave. The drive pulls down the DC bias of the output gates
-(R_g of 10 kohm with the 5 pF coupling capacitor) and of the cascode gate, which recovers over about
-600 cycles. Runs of 600 cycles on the two levels beside 14 dBm gave 0.5 dB more expansion, 0.1 points
-less PAE and 0.3 to 0.4 mA more supply current at 14 dBm (tt and ff_hot, schematic). This stands in
-``signoff/pending`` until the bias network is faster or the bench reads a continuous wave.
+settled. That reads a burst. When the drive starts, the output gates and the rail drop by 10 to
+15 mV and recover over a few hundred cycles through R_g and the replica loop (see the failure
+notes). ``power_cw`` therefore runs the small-signal level and the two levels around 14 dBm at
+ff_hot for 300 cycles: PAE 17.26 % and a gain change of -0.37 dB there (extracted, same run), against
+17.40 % and -0.18 dB from the burst.
 
-Device stress at 3.6 V, from the same runs: at 14 dBm the largest drain-to-body peak of an output
-device is 4.82 V and the largest gate-drain peak 2.85 V (ff_hot). At the 0 dBm drive level they reach
-5.89 V and 3.69 V at ff_hot and 6.37 V and 3.99 V at ff_cold, beyond the kit's 5.3 V minimum BVDSS and
-3.3 V gate rating. The drains' common-mode 2f0 amplitude is 0.10 to 0.12 V at every corner run.
+Device stress at 3.6 V, extracted: at 14 dBm the largest drain-to-body peak of an output device is
+4.84 V and the largest gate-drain peak 2.45 V (ff_hot). At the 0 dBm drive level they reach 6.05 V
+and 3.61 V at ff_hot and 6.46 V and 4.00 V at ff_cold, beyond the kit's 5.3 V minimum BVDSS and
+3.3 V gate rating. That level is 9 to 12 dB past the 14 dBm drive, and the datasheet must state the
+limit on drive.
 
 Current ledger
 --------------
 
-At 3.3 V and tt with no drive, the quiescent bench gives 55.5 mW from the bench supply
-(``quiescent``, schematic, tt). The bias-loop blocks draw 0.72 mA of that (bias 0.35 mA, op-amp
-0.13 mA, replica 0.20 mA, reference 0.05 mA), from the block decks in ``sizing/loop`` at tt.
+At 3.3 V and tt with no drive, the quiescent bench gives 63.2 mW from the bench supply
+(``quiescent``, extracted, tt): the output stage idles at 12.0 mA, the driver at about 6 mA
+(3 mA a side) and the bias loop at about 1 mA.
 
-At 3.6 V and 14 dBm the power bench at ff_hot gives 44.5 mA and 160.1 mW from the supply, against
-the 46.4 mA that 15 % PAE allows. That leaves 1.9 mA, or 1.5 mA once the continuous-wave offset
-above is taken. Of the 44.5 mA the driver takes about 9 mA and the bias loop 0.7 mA at their idle
-values, which leaves about 35 mA for the output stage by difference.
+At 3.6 V and 14 dBm the power bench at ff_hot gives 40.0 mA from the supply (burst), and
+``power_cw`` gives 40.3 mA for a continuous wave (both extracted, ``signoff run``), against the
+46.4 mA that 15 % PAE allows. That leaves 6.1 mA. The first cut drew 44.5 mA there;
+the driver's current went from 9 to 6 mA, and the output stage's idle rose from 7 to 12 mA but
+adds little at 14 dBm, because class AB takes most of its current from the drive.
 
 Against the plan at tt
----------------------
+----------------------
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Plan
-     - Schematic, tt
+     - First cut, schematic
+     - Extracted core, this revision
      - Cause of the difference
    * - Differential S21
      - about 30 dB
-     - 23.1 dB (sparam)
-     - The driver reaches only about 6 /V gm/Id at its current, and the 200 ohm gate shunt that
-       sets the input match costs about 3 dB.
+     - 23.1 dB
+     - 27.4 dB (sparam)
+     - The hv devices give about 6 /V gm/Id at the driver's current. The 810 ohm gate shunt and
+       the 6 mA idle current returned most of what the first cut lost.
    * - PAE at 14 dBm
      - 19.8 %
-     - 17.3 % (power)
-     - The whole amplifier draws 43.9 mA at 14 dBm against 37.8 mA in the plan, and the knee with
-       the balun's DC drop is 0.96 V rather than 0.85 V.
+     - 17.3 %
+     - 19.4 % (power)
+     - The knee with the balun's DC drop is 0.96 V rather than 0.85 V.
    * - Quiescent power
      - 56 mW
-     - 55.5 mW (quiescent)
-     - met
+     - 55.5 mW
+     - 63.2 mW (quiescent)
+     - The output stage idles at 12 mA instead of 7 mA, for a flat AM-AM.
    * - Replica loop phase margin
      - 60 deg
-     - 77.2 deg (loop)
+     - 77.2 deg
+     - 73.6 deg (loop)
      - met
 
 Replica loop and start-up
@@ -311,8 +316,8 @@ Replica loop and start-up
 The loop bench breaks the gate rail between the op-amp output and the output-stage gates with
 Tian's probe and runs two AC sweeps from 1 Hz to 10 GHz. The startup bench raises ``en`` at 1 us
 through 1 kohm with a 10 ns edge and times the output-stage current until it stays within 10 % of
-its nominal 7.0 mA. Figures from ``signoff sim signoff/enkamp.toml loop|startup --corner C``,
-schematic; the start-up spread is over 10 fixed-seed mismatch samples.
+its nominal 12 mA. Figures from ``signoff run signoff/enkamp.toml``, extracted core; the start-up
+spread is over 10 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -323,54 +328,203 @@ schematic; the start-up spread is over 10 fixed-seed mismatch samples.
      - Start-up, nominal
      - Start-up, worst of 10 samples
    * - tt
-     - 77.2 deg
-     - 25.1 dB
-     - 3.69 us
+     - 73.6 deg
+     - 24.1 dB
+     - 0.66 us
      - not run
    * - ss_hot
-     - 76.8 deg
-     - 26.0 dB
-     - 5.57 us
-     - 6.24 us
+     - 73.3 deg
+     - 24.5 dB
+     - 0.81 us
+     - not run
    * - ss_cold
-     - 82.8 deg
-     - 22.2 dB
-     - 5.61 us
-     - 6.46 us
+     - 80.5 deg
+     - 21.0 dB
+     - 0.76 us
+     - 0.78 us
    * - ff_hot
-     - 72.7 deg
-     - 27.7 dB
-     - 2.57 us
-     - 2.77 us
+     - 67.7 deg
+     - 26.9 dB
+     - 0.55 us
+     - 0.55 us
    * - ff_cold
-     - 78.0 deg
-     - 23.8 dB
-     - 2.56 us
-     - 2.80 us
+     - 73.9 deg
+     - 22.9 dB
+     - 0.51 us
+     - not run
 
-Most of the start-up time is dead time. At ff_cold the output-stage current is still zero 2 us
-after the enable edge and then reaches its final value within about 1 us (startup bench, ff_cold,
-schematic). The node that sets the dead time has not been traced yet.
+The first cut took 2.6 to 5.9 us, mostly dead time. With the rail at 0 V the replica squeezes
+``i_rep`` against VDD, the op-amp's input pair sees only 65 mV, and its first-stage output slewed
+on about 2 uA into the 5 pF compensation capacitor. A pull-down of 25 uA on that node, held on by
+a small sense device while the rail is low, now starts the loop. In steady state its control node
+sits at 7 to 16 mV at every corner and bias code checked, so it adds no offset (the nominal current
+moved by 0.01 %). The larger op-amp load and reference pair cost about 4 deg of phase margin.
+
+Quiescent current under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked row samples 30 fixed seeds at tt: -4.78 to +6.93 % extracted, -7.05 to +6.78 % on the
+schematic. The spread is widest at ff_cold, so the project adds its own row there: up to +9.75 %
+extracted (``signoff sim ... quiescent --corner ff_cold``), inside the 10 % limit by only 0.25
+points, and up to +8.64 % on the schematic. The replica's ``Mr`` dominates (2.7 % sigma alone at tt,
+4.2 % at ff_cold, schematic), mostly through the kit's gate-length error, which is drawn once for a
+whole 6-finger instance. The op-amp load and the reference pair were made larger, which halved their
+share but barely moved the total. Real margin at ff_cold needs a larger replica at more current,
+about 1 mW more. It has not been done in this revision.
+
+Crossings of the ranges
+-----------------------
+
+``scripts/crossings`` runs the shortest benches once at the crossings that the named corners leave
+out: slow and cold at 3.6 V, fast and hot at 3.0 V, and the passives against the transistors (ss MOS
+with bcs resistors and capacitors at 85 C and 3.0 V, ff MOS with wcs at -40 C and 3.6 V, corners of
+a small configuration the script writes, because ``--at`` can't set the passive corner). Run on
+2026-12-22 on the extracted core, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 3.6 V
+     - ff, 85 C, 3.0 V
+     - ss MOS, bcs R and C
+     - ff MOS, wcs R and C
+   * - Quiescent current error
+     - +0.14 %
+     - -0.14 %
+     - -0.60 %
+     - +0.17 %
+   * - Loop phase / gain margin
+     - 80.6 deg / 21.0 dB
+     - 67.6 deg / 26.5 dB
+     - 67.1 deg / 27.0 dB
+     - 81.7 deg / 19.9 dB
+   * - Start-up
+     - 0.73 us
+     - 0.58 us
+     - 0.64 us
+     - 0.67 us
+   * - S21 / S11 in band
+     - 29.87 / -14.99 dB
+     - 24.97 / -16.73 dB
+     - 24.63 / -15.26 dB
+     - 30.24 / -15.67 dB
+   * - mu_dd / mu_cc minimum
+     - 1.119 / 1.185
+     - 1.120 / 1.218
+     - 1.125 / 1.218
+     - 1.114 / 1.185
+   * - Gain change at 14 dBm
+     - -0.34 dB
+     - +0.005 dB
+     - +0.33 dB
+     - -0.42 dB
+   * - PAE at 14 dBm
+     - 17.9 %
+     - 21.0 %
+     - 21.1 %
+     - 17.7 %
+
+Every block works and every row is met at the four crossings. The first run of the script, on the
+revision before the driver's changes, had found mu_cc below 1 at all four, 1.05 dB of compression
+with ss MOS and bcs passives, and a power sweep whose levels did not bracket 14 dBm with ff MOS and
+wcs passives; the driver load, the gain changes and the new power levels closed those.
+
+Drawn core
+----------
+
+``layout/core.py`` draws ``driver``, ``output_stage`` and ``replica`` from the kit's PCells
+(``make layout``, GDS in ``build/layout``), and ``doc/layout`` holds a picture of each with the
+floorplan. Each cascode half is built from the bottom up: a 16 um Metal2 vss bar over a ptap row,
+the lower row of 30 um cells, a 3 um middle bar over a second ptap row, the cascode row and a 16 um
+Metal2 drain bar. Metal2 is rated at 2 mA/um (process specification, 11 years at 105 C), so the
+vss and drain bars carry 32 mA against the 30 mA a side. Each row ends in a tied-off dummy, and
+one ThickGateOx rectangle covers it. The two halves are mirrored about x = 0, and in the floorplan
+``Mr`` sits on that line in the output stage's lower row, with the same cell and orientation as
+the devices it copies. Gates are strapped on Metal1 and fed from a Metal3 bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring capacitance, all nets
+     - Main nets
+   * - driver
+     - 22,253 um2
+     - 423 fF
+     - outp/outn 64 fF each (the estimate was 50 fF)
+   * - output_stage
+     - 33,503 um2
+     - 739 fF
+     - dp/dn 120 fF each (the estimate was 80 fF), 39 fF of it to mp
+   * - replica
+     - 2,306 um2
+     - 73 fF
+     - g 12 fF
+
+Areas are from ``signoff run signoff/core.toml``, wiring from ``signoff extract`` (both on the drawn
+cells). That configuration runs DRC, LVS and extraction of the three cells, one row on each block
+alone at the five corners (driver gain into its tanks, output-stage gain into balun and load, the
+replica's headroom under VDD), and the layout fault. It took 21 s of wall time on this machine.
+
+Magic extracts every finger as a device of its own, and the kit's card then gives each 5 um finger
+its own gate-resistance offset and internal nodes. Simulated that way, the power bench took about
+13 minutes at tt against 1 minute on the schematic, and the continuous-wave bench would have taken
+about an hour. ``make pex`` therefore merges the fingers that share their nets back into the
+schematic's 30 um, 6-finger instances (``python/enkamp/pex.py``, with the junction areas summed
+and shorted dummies dropped) and keeps every wiring capacitance. ``signoff/enkamp.toml`` names these
+netlists as the cells' ``extracted`` netlists, and signoff checks them against the schematic and
+Magic's capacitance. Finger by finger, the gate resistance is lower, and S21 at ss_hot read 25.4 dB
+against 24.2 dB on the schematic (sparam, one run each).
 
 Bench CPU time
 --------------
 
-Measured with ``signoff sim`` at tt on this machine, one ngspice thread a run, schematic.
+Measured once with ``signoff sim`` on this machine on the extracted core (fingers merged), one
+ngspice thread a run, with eight benches running side by side. The CPU time includes signoff's own
+work; quiescent and startup include their mismatch samples, which run in parallel.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU a run
+     - Corner
+     - CPU
+     - Wall
    * - tone
-     - 42 s
+     - tt
+     - 43 s
+     - 79 s
    * - sparam
-     - 9 s
-   * - quiescent
-     - 11 s (the 30 mismatch samples run in parallel)
+     - tt
+     - 12 s
+     - 28 s
+   * - sparam_nostab
+     - tt
+     - 13 s
+     - 29 s
+   * - quiescent (30 samples)
+     - tt
+     - 319 s
+     - 84 s
    * - loop
-     - 9 s
-   * - startup
-     - 11 s
+     - tt
+     - 13 s
+     - 32 s
+   * - startup (20 samples of the project's row)
+     - tt
+     - 152 s
+     - 74 s
    * - power
-     - 61 s (65 to 72 s at ff_hot and ss_hot)
+     - tt
+     - 77 s
+     - 113 s
+   * - power_cw
+     - ff_hot
+     - 207 s
+     - 246 s
+
+On Magic's finger-by-finger extraction the power bench had taken about 13 minutes at tt. The whole
+``signoff run signoff/enkamp.toml`` (five corners, both faults) took 10.5 minutes of wall time while
+the crossings ran beside it.

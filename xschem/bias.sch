@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1460 1010 0 0 {name=l109 lab=vbias_d}
 C {devices/lab_pin.sym} 1420 1040 0 0 {name=l110 lab=vbias_d}
 C {devices/lab_pin.sym} 1460 1070 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1460 1040 0 0 {name=l112 lab=vss}
-T {driver finger / 60 at 75 uA} 1480 1090 0 0 0.2 0.2 {}
+T {driver finger / 60 at 50 uA} 1480 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1040 0 0 {name=Msd l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1010 0 0 {name=l113 lab=vbias_d}
 C {devices/lab_pin.sym} 1780 1040 0 0 {name=l114 lab=enb}

@@ -11,7 +11,7 @@ a replica loop that holds the output-stage quiescent current.
           +----------+  +----------+  +-------------+  +-------------+  +------------+
  rfin --->| stab     |->| input    |->| driver      |->| output      |->| output     |---> rfout
  100 ohm  | 10 ohm   |  | match Q7 |  | cascode,    |  | stage       |  | balun (CT  |    100 ohm
- diff     | || LC    |  |          |  | L load Q7   |  | class AB    |  | to VDD),   |    diff
+ diff     | || LC    |  |          |  | CT load Q7  |  | class AB    |  | to VDD),   |    diff
           +----------+  +----------+  +-------------+  +-------------+  | L-match Q7 |
                                             ^ vbias_d         ^ rail    +------------+
   iref -->+------+                          |                 | via R_g
@@ -21,40 +21,54 @@ a replica loop that holds the output-stage quiescent current.
 
 ## Results
 
-Every figure below is from the schematic (transistors, no layout yet), run with
-`signoff sim signoff/enkamp.toml BENCH --corner tt` (tt, 3.3 V, 27 C). The worst corner is from
-`signoff run signoff/enkamp.toml` (as `make test` runs it) over the five corners of
-`signoff/enkamp.limits.toml`, schematic. Rows that are not met stand in
+Each row shows its worst corner over the five corners of `signoff/enkamp.limits.toml`, on the
+schematic and on the extracted core side by side. The extracted column is from
+`signoff run signoff/enkamp.toml` (as `make test` runs it), where `driver`, `output_stage` and
+`replica` are simulated from their extraction with the fingers merged back into the schematic's
+instances (`make pex`) and the other cells from their schematics. The schematic column is from
+`signoff run` on a copy of that configuration without the drawn cells' `layout` and `extracted`
+keys, rows only. Both runs were made on 2026-12-22 on this machine. Rows not met stand in
 `signoff/pending` with their reasons.
 
-| Row | Limit | tt figure | Worst corner | Met | Run |
+| Row | Limit | Schematic, worst | Extracted, worst | Met | Bench |
 |---|---|---|---|---|---|
-| Differential S21, 2.400 to 2.4835 GHz | at least 20 dB | 23.1 dB | 20.2 dB at ss_hot | yes | sparam, schematic |
-| S11 in band | -8 dB or lower | -17.0 dB | -15.6 dB at ss_hot | yes | sparam, schematic |
-| Differential mu, 10 MHz to 10 GHz | at least 1.05 | 1.070 | 1.063 at ss_hot | yes | sparam, schematic |
-| Common-mode mu, 10 MHz to 10 GHz | at least 1.05 | 0.968 | 0.778 at ff_cold | no | sparam, schematic |
-| Gain change at 14 dBm (compression) | at most 1 dB | -0.84 dB (expansion) | -0.69 dB at ff_hot | yes | power, schematic |
-| PAE at 14 dBm | at least 15 % | 17.3 % | 15.6 % at ff_hot | yes | power, schematic |
-| Quiescent power, 3.3 V, 27 C | at most 190 mW | 55.5 mW | tt only | yes | quiescent, schematic |
-| Output-stage quiescent current error | within 10 % | +0.25 % | +0.51 % at ff_hot | yes | quiescent, schematic |
-| Same, under mismatch (30 samples) | within 10 % | -6.7 to +7.5 % | tt only | yes | quiescent, schematic, tt mismatch |
-| Replica loop phase margin | at least 45 deg | 77.2 deg | 72.7 deg at ff_hot | yes | loop, schematic |
-| Replica loop gain margin | at least 10 dB | 25.1 dB | 22.2 dB at ss_cold | yes | loop, schematic |
-| Start-up after enable | at most 10 us | 3.7 us | 5.6 us at ss_cold | yes | startup, schematic |
-| Start-up under mismatch (project's row, 10 samples) | at most 10 us | | 6.5 us at ss_cold | yes | startup, schematic, ss_cold and ff_hot mismatch |
-| Tone gain at -25 dBm (function) | at least 20 dB | 23.4 dB | 20.4 dB at ss_hot | yes | tone, schematic |
-| Model compression agreement | within 0.5 dB | none | | no | no model yet |
-| Saturated output (stretch) | at least 18 dBm | 19.7 dBm | tt only | yes | power, schematic, output at 0 dBm drive |
-| Two-tone IM3 (stretch) | -30 dBc or lower | none | | | no model yet |
+| Differential S21, 2.400 to 2.4835 GHz | at least 20 dB | 24.93 dB at ss_hot | 24.58 dB at ss_hot | yes | sparam |
+| S11 in band | -8 dB or lower | -14.35 dB at ss_hot | -14.66 dB at ss_hot | yes | sparam |
+| Differential mu, 10 MHz to 10 GHz | at least 1.05 | 1.182 at ss_hot | 1.113 at ss_hot | yes | sparam |
+| Common-mode mu, 10 MHz to 10 GHz | at least 1.05 | 1.182 at ss_hot | 1.182 at ss_hot | yes | sparam |
+| Gain change at 14 dBm (compression) | at most 1 dB | +0.67 dB at ss_hot (ss_cold: +0.40 dB, see below) | -0.02 dB at ss_hot | yes | power |
+| PAE at 14 dBm | at least 15 % | 17.18 % at ff_hot | 17.40 % at ff_hot | yes | power |
+| Quiescent power, 3.3 V, 27 C | at most 190 mW | 63.2 mW | 63.2 mW | yes | quiescent, tt |
+| Output-stage quiescent current error | within 10 % | -0.67 % at ss_hot | -0.67 % at ss_hot | yes | quiescent |
+| Same, 30 mismatch samples at tt | within 10 % | -7.05 to +6.78 % | -4.78 to +6.93 % | yes | quiescent |
+| Same, 30 samples at ff_cold (project's row) | within 10 % | up to +8.64 % | -6.06 to +9.75 % | yes | quiescent |
+| Replica loop phase margin | at least 45 deg | 67.7 deg at ff_hot | 67.7 deg at ff_hot | yes | loop |
+| Replica loop gain margin | at least 10 dB | 20.9 dB at ss_cold | 21.0 dB at ss_cold | yes | loop |
+| Start-up after enable | at most 10 us | 0.80 us at ss_hot | 0.81 us at ss_hot | yes | startup |
+| Start-up, 10 samples at ss_cold and ff_hot (project's row) | at most 10 us | 0.78 us at ss_cold | 0.78 us at ss_cold | yes | startup |
+| Tone gain at -25 dBm (function) | at least 20 dB | 25.14 dB at ss_hot | 25.14 dB at ss_hot | yes | tone |
+| PAE at 14 dBm, continuous wave (project's row) | at least 15 % | 17.02 % at ff_hot | 17.26 % at ff_hot | yes | power_cw, ff_hot only |
+| Compression, continuous wave (project's row) | at most 1 dB | +0.06 dB at ff_hot | -0.37 dB at ff_hot | yes | power_cw, ff_hot only |
+| Model compression agreement | within 0.5 dB | none | none | no | no model yet |
+| Saturated output (stretch), tt | at least 18 dBm | 19.97 dBm | 20.00 dBm | yes | power, output at 0 dBm drive |
+| Two-tone IM3 (stretch) | -30 dBc or lower | none | none | | no model yet |
 
-The power figures read cycles 12 to 20 of each drive level. A continuous wave reads about 0.5 dB
-more expansion and 0.1 points less PAE at 14 dBm (design notes, power sweep).
+In the schematic run the power bench failed its operating point at three levels at ss_cold. The
+power decks now give ngspice a hint at the gate rail (`.nodeset`), and `signoff sim` of that bench
+at ss_cold on the schematic then gave +0.40 dB and 21.35 % PAE. The ff_cold mismatch figure on the
+schematic is from `signoff sim ... quiescent --corner ff_cold`, not from that run. The schematic
+reads 0.3 to 0.7 dB more compression than the extracted core because the kit's schematic models
+carry a layout allowance that the extracted devices replace with their drawn areas and wiring.
+
+The power bench reads cycles 12 to 20 of each drive level, a burst. `power_cw` reads a 300-cycle
+continuous wave around 14 dBm at ff_hot, where PAE is least.
 
 ## Use
 
 ```
 make typ      # Python environment, netlists, every bench at tt, table of figures
 make test     # pytest, then signoff run on each configuration, then signoff/pending
+scripts/crossings   # the shortest benches at the crossings of the ranges, outside CI
 ```
 
 | Target | What it does |
@@ -63,16 +77,17 @@ make test     # pytest, then signoff run on each configuration, then signoff/pen
 | `make corners CORNER=ss VDD=3.0 T=85` | the same at one process, supply and temperature (ss and ff map to the hot or cold named corner by T) |
 | `make test` | the project's tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sizing` | the kit sweeps behind the design notes |
-| `make layout`, `make pex`, `make model`, `make datasheet` | not built yet; each exits non-zero and says so |
+| `make layout` | draws `driver`, `output_stage` and `replica` with `layout/core.py` into `build/layout` |
+| `make pex` | extracts the three drawn cells (`signoff extract`) and merges their fingers into `build/pex` |
+| `make model`, `make datasheet` | not built yet; each exits non-zero and says so |
 
 ## Tools
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-- ngspice with OSDI (the kit's PSP models), xschem, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- ngspice with OSDI (the kit's PSP models), xschem, KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`.
 - Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, installed into `.venv` by the Makefile.
 
 ## Not built yet
 
-The layout of the core, extraction, the Verilog-A model, the datasheet and the planted faults.
-Common-mode mu is below its limit, and the power bench measures a burst rather than a continuous
-wave. The list with reasons is `signoff/pending`.
+The Verilog-A model (and so the model agreement and IM3 rows and the model's fault) and the
+datasheet. The list with reasons is `signoff/pending`.

@@ -69,7 +69,7 @@ Every figure in the table is from `amam.sp` on the schematic, tt at 27 C and 3.3
 the table gives the output at the top level (1.4 V), where the gain still stood 3.1 dB (2 mA), 0.85 dB
 (3 mA) and 0.04 dB (3.5 mA) above it at both corners.
 
-The sweep points to 6.5 mA per side, although the circuit still runs the first cut's 3.5 mA. It gives the smallest gain change at 14 dBm at both corners (+0.02 dB at tt,
+The sweep points to 6 to 6.5 mA per side, and the circuit now runs 6 mA. 6.5 mA gives the smallest gain change at 14 dBm at both corners (+0.02 dB at tt,
 -0.10 dB at ss), well inside the 0.4 dB that the compression budget gives the output stage, while 3.5 mA
 expands by 1.7 to 1.8 dB. 6 mA is nearly as flat (+0.19 and +0.07 dB) for 1 mA less. The small-signal
 gain also rises by 3.2 dB at both corners from 3.5 to 6.5 mA (output at the 20 mV level), which helps the
