@@ -512,7 +512,7 @@ work; quiescent and startup include their mismatch samples, which run in paralle
      - tt
      - 13 s
      - 32 s
-   * - startup (20 samples of the project's row)
+   * - startup (10 samples of the project's row)
      - tt
      - 152 s
      - 74 s
