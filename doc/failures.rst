@@ -112,3 +112,19 @@ Drain-to-source coupling in the output rows
 The first extracted output stage gave mu_dd 1.022 at 7.5 GHz. Full-height source and drain Metal2
 stripes side by side put 84 fF between dp and mp. Source vias and stripes now sit on the lower half
 of each row and drain ones on the upper half, which leaves 39 fF.
+
+Extracted core ten times slower
+-------------------------------
+
+Simulated from Magic's extraction, the power bench took about 13 minutes at tt against 1 minute on
+the schematic, and the continuous-wave bench would have taken about an hour. Magic writes each
+5 um finger as a device, and the kit's card gives each its own gate-resistance offset and internal
+nodes. ``make pex`` now merges the fingers back into the schematic's 30 um instances and keeps
+every wiring capacitance, and the benches take about the schematic's time.
+
+Operating point lost at ss_cold
+-------------------------------
+
+In a run of the power bench on the schematic, three of the seven levels at ss_cold stopped with
+'Transient op failed, timestep too small', though every level starts from the same deck. The power
+decks now give ngspice a ``.nodeset`` at the gate rail's working value, and the levels converge.
