@@ -81,6 +81,17 @@ scripts/crossings   # the shortest benches at the crossings of the ranges, outsi
 | `make pex` | extracts the three drawn cells (`signoff extract`) and merges their fingers into `build/pex` |
 | `make model`, `make datasheet` | not built yet; each exits non-zero and says so |
 
+## Planted faults
+
+Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn
+a passing row into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `driver_load_wrong_sense` | the driver load's second half written from its drain to the tap, so the coupling subtracts | `s21` (sparam), `signoff/enkamp.toml` |
+| `bias_code_bits_swapped` | the two bias-code bits swapped where the core instantiates the bias cell | `quiescent_current` (quiescent), `signoff/enkamp.toml` |
+| `drain_bar_left_out` | the Metal2 drain bar of each cascode half left out of the layout script | LVS, `signoff/core.toml` |
+
 ## Tools
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
