@@ -1,11 +1,10 @@
-* core_driver: driver alone, peak differential gain into its Q7 tanks at 4.5 mA a side
+* core_driver: driver alone, peak differential gain into its centre-tapped Q7 load at 3 mA a side
 .include spice/networks.spice
-.param i_side=4.5m
+.param i_side=3m
 
 Vsup vsup 0 {vdd}
 Vsense vsup tap 0
-Xldp tap outp l_q7 l=4.2n
-Xldn tap outn l_q7 l=4.2n
+Xld outp outn tap driver_load
 
 * output-stage gates behind their 5 pF couplings, as an ideal load
 XCcp outp gp cap_cmim w=57.7u l=57.7u
