@@ -184,6 +184,46 @@ paths set at 10 MHz and the differential mode near 6.5 GHz. The cascodes' revers
 keeps mu above 1 here. The network stays, as the specification asks, and the figures
 with and without it are kept for the datasheet.
 
+On the extracted core (``sparam`` from ``signoff run`` in CI, ``sparam_nostab`` from
+``signoff sim`` at each corner, both 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sdd21 with / without
+     - Sdd11 with / without
+     - mu_dd minimum with / without
+     - mu_cc minimum with / without
+   * - tt
+     - 27.44 / 27.63 dB
+     - -15.64 / -14.83 dB
+     - 1.118 / 1.118
+     - 1.200 / 1.200
+   * - ss_hot
+     - 24.58 / 24.77 dB
+     - -14.66 / -13.68 dB
+     - 1.113 / 1.113
+     - 1.182 / 1.182
+   * - ss_cold
+     - 29.09 / 29.28 dB
+     - -15.14 / -14.08 dB
+     - 1.119 / 1.119
+     - 1.185 / 1.185
+   * - ff_hot
+     - 25.75 / 25.94 dB
+     - -16.43 / -15.83 dB
+     - 1.120 / 1.120
+     - 1.218 / 1.218
+   * - ff_cold
+     - 30.51 / 30.69 dB
+     - -16.76 / -15.75 dB
+     - 1.126 / 1.126
+     - 1.220 / 1.220
+
+Extracted, the differential minimum moves to 7.5 to 8.4 GHz, where it is 1/|Sdd22| of the output
+network with the drawn drain capacitance, and the network again leaves both minima where they are.
+
 Gain and PAE over the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
