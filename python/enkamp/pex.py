@@ -1,11 +1,9 @@
 """Merge the per-finger devices of an extracted cell back into the schematic's instances.
 
-Magic writes every finger of a multi-finger MOS as a device of its own. The kit's card then adds
-its gate-resistance offset and its internal nodes once per finger, which makes the flat netlist
-several times slower to simulate and unlike the schematic, where one instance is a 30 um cell of
-6 fingers. We group fingers that share gate, body, length and the pair of source and drain nets,
-drop shorted dummies, and write each group as instances of the schematic's cell. Every other
-element, the wiring capacitance included, is kept as it is.
+Magic writes each finger as a device, and the kit's card gives each its own gate-resistance offset
+and internal nodes. Fingers that share gate, body, length and their pair of source and drain nets
+become the schematic's 30 um, 6-finger cells again; shorted dummies are dropped, and every other
+element, the wiring capacitance included, is kept.
 """
 
 import re
