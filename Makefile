@@ -8,7 +8,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/enkamp.toml
 CELLS := stab driver output_stage replica opamp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := tone sparam quiescent loop startup power
+BENCHES := tone sparam quiescent loop startup power model
 
 CORNER ?= tt
 VDD ?=
@@ -16,7 +16,7 @@ T ?=
 corner_name = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(filter -%,$(T)),cold,hot),$(CORNER)))
 corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all typ corners test netlist venv sizing layout pex model datasheet clean
+.PHONY: all typ corners test netlist venv sizing layout pex model model-osdi datasheet clean
 
 all: typ
 
@@ -31,10 +31,10 @@ build/xschem/%.spice: xschem/%.sch scripts/netlist
 	scripts/netlist $< build/xschem
 
 # one bench at a time, each through signoff sim
-typ: venv netlist pex
+typ: venv netlist pex model-osdi
 	@$(MAKE) --no-print-directory run-benches CORNER=tt VDD= T=
 
-corners: venv netlist pex
+corners: venv netlist pex model-osdi
 	@$(MAKE) --no-print-directory run-benches
 
 run-benches:
@@ -47,7 +47,7 @@ run-benches:
 	done
 	@echo "== figures at $(corner_name)"; grep -h "^row " build/figures/$(corner_name).log
 
-test: venv netlist pex
+test: venv netlist pex model-osdi
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -73,8 +73,14 @@ pex: venv layout netlist
 	  $(PYTHON) -m enkamp.pex build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
 	done
 
-model:
-	@echo "make model: the Verilog-A behavioural model is not built yet" >&2; exit 1
+model-osdi: build/model/enkamp_model.osdi
+build/model/enkamp_model.osdi: model/enkamp_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# block runs, fit, the model's sweeps and the whole amplifier, at tt
+model: venv netlist pex model-osdi
+	signoff sim $(CONFIG) model --corner tt --out build/model/run
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from enkamp import MeasurementError
-from enkamp import sparam
+from enkamp import sparam, waveform
 from enkamp.waveform import (compression_db, first_rise, fundamental_power, pae_pct, settling_time,
                              transducer_gain_db)
 from enkamp.wrdata import read_params, read_table
@@ -129,3 +129,12 @@ def test_compression_known_curve():
     assert compression_db(pout, 40 - gain, 14.0) == pytest.approx(-1.0)
     with pytest.raises(MeasurementError):
         compression_db(pout[:3], gain[:3], 14.0)
+
+
+def test_phasor_known_phase():
+    t = np.linspace(0, 20 / F0, 20 * 200 + 1)
+    lead = waveform.phasor(t, 0.8 * np.cos(2 * np.pi * F0 * t + 0.5), F0, 8)
+    lag = waveform.phasor(t, 0.8 * np.cos(2 * np.pi * F0 * t - 0.5), F0, 8)
+    assert abs(lead) == pytest.approx(0.8, rel=1e-3)
+    assert np.angle(lead) == pytest.approx(0.5, abs=1e-3)
+    assert np.angle(lag) == pytest.approx(-0.5, abs=1e-3)

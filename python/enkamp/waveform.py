@@ -25,11 +25,16 @@ def last_cycles(time, values, frequency, cycles):
     return grid, np.interp(grid, time, values)
 
 
-def harmonic(time, values, frequency, cycles, order=1):
-    """Peak amplitude of one harmonic over the last whole cycles."""
+def phasor(time, values, frequency, cycles, order=1):
+    """Complex amplitude of one harmonic over the last whole cycles, A cos(w t + phi) as A e^(j phi)."""
     grid, uniform = last_cycles(time, values, frequency, cycles)
     phase = 2 * np.pi * order * frequency * grid
-    return 2 * abs(np.mean(uniform * np.exp(-1j * phase)))
+    return complex(2 * np.mean(uniform * np.exp(-1j * phase)))
+
+
+def harmonic(time, values, frequency, cycles, order=1):
+    """Peak amplitude of one harmonic over the last whole cycles."""
+    return abs(phasor(time, values, frequency, cycles, order))
 
 
 def fundamental_power(time, vout, frequency, cycles, load_ohm=100.0):

@@ -1,0 +1,59 @@
+// enkamp behavioural model: AM-AM and AM-PM on the input's envelope at f0
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module enkamp_model(inp, inn, outp, outn);
+    inout inp, inn, outp, outn;
+    electrical inp, inn, outp, outn;
+    electrical q;
+
+    parameter real f0 = 2.44e9 from (0:inf);
+    parameter real rin = 100 from (0:inf);
+    parameter real rout = 100 from (0:inf);
+    // floor is a Verilog-A keyword, so the floor of the squared envelope is a2_floor
+    parameter real a2_floor = 1e-18 from (0:inf);
+
+    // small-signal gain into rout, limit, knee, expansion (bounded and monotonic for
+    // 0 <= b <= 3 a), Saleh AM-PM and the small-signal phase
+    parameter real g = 1 from (0:inf);
+    parameter real vsat = 1 from (0:inf);
+    parameter real p = 2 from [1:inf);
+    parameter real a = 0 from [0:inf);
+    parameter real b = 0 from [0:inf);
+    parameter real alpha = 0;
+    parameter real beta = 0 from [0:inf);
+    parameter real phi0 = 0;
+
+    real w0, x, a2, expand, u2, r, phi, y;
+
+    analog begin
+        w0 = 2 * `M_PI * f0;
+
+        // input
+        I(inp, inn) <+ V(inp, inn) / rin;
+        x = V(inp, inn);
+
+        // quadrature, V(q) = (dx/dt) / w0
+        I(q) <+ V(q);
+        I(q) <+ -ddt(x) / w0;
+
+        // The floor keeps a2 positive at zero drive, where the derivatives of pow() would
+        // otherwise be nan.
+        a2 = x * x + V(q) * V(q) + a2_floor;
+
+        // Vout = vsat u / (1 + u^(2p))^(1/(2p)), u = g A (1 + a A^2) / (1 + b A^2) / vsat,
+        // as the ratio r = Vout / A
+        expand = (1 + a * a2) / (1 + b * a2);
+        u2 = g * g * a2 * expand * expand / (vsat * vsat);
+        r = g * expand / pow(1 + pow(u2, p), 1 / (2 * p));
+        phi = phi0 + alpha * a2 / (1 + beta * a2);
+
+        // With x = A cos(w0 t) and V(q) = -A sin(w0 t), y = r A cos(w0 t + phi), so a positive
+        // phi (and a positive alpha) is a phase lead of the output.
+        y = r * (x * cos(phi) + V(q) * sin(phi));
+
+        // Thevenin output, 2 y behind rout, so a load of rout sees y
+        I(outp, outn) <+ (V(outp, outn) - 2 * y) / rout;
+    end
+endmodule

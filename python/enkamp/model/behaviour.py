@@ -1,0 +1,432 @@
+"""The behavioural model's equations in Python, and its power sweeps and two-tone runs in ngspice."""
+
+import re
+import subprocess
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from enkamp import MeasurementError
+from enkamp.waveform import interpolate_at, phasor
+from enkamp.wrdata import column, read_table
+
+SOURCE_OHM = 50.0
+LOAD_OHM = 100.0
+
+# single tone: 20 cycles a level, the last 8 read, about 100 steps a cycle
+SWEEP_CYCLES = 20
+CYCLES = 8
+STEPS_PER_CYCLE = 100
+
+# two tones: 3 us with 10 ps steps, the last 2 us on exact bins
+TWOTONE_STOP = 3e-6
+TWOTONE_WINDOW = 2e-6
+TWOTONE_STEP = 10e-12
+
+# ngspice keeps its first point a little after the start of saving, so saving starts early
+TWOTONE_SAVE = 0.99e-6
+
+NGSPICE_TIMEOUT_S = 120
+FAILURE = re.compile(r"error|aborted|unrecognized parameter|timestep too small", re.IGNORECASE)
+
+
+@dataclass
+class Params:
+    """Gain g into rout, limit vsat, knee p, expansion a and b, AM-PM alpha and beta, phase phi0."""
+
+    g: float = 1.0
+    vsat: float = 1.0
+    p: float = 2.0
+    a: float = 0.0
+    b: float = 0.0
+    alpha: float = 0.0
+    beta: float = 0.0
+    phi0: float = 0.0
+    f0: float = 2.44e9
+    rin: float = 100.0
+    rout: float = 100.0
+    floor: float = 1e-18
+
+    def card_values(self):
+        """{model parameter: value} as the Verilog-A module names them."""
+        values = {item.name: getattr(self, item.name) for item in fields(self)}
+        # floor is a Verilog-A keyword, so the module calls it a2_floor
+        values["a2_floor"] = values.pop("floor")
+        return values
+
+    def model_line(self, name="enkamp"):
+        pairs = " ".join(f"{key}={float(value)!r}" for key, value in self.card_values().items())
+        return f".model {name} enkamp_model {pairs}"
+
+
+# equations
+
+def ratio(params, a2):
+    """Output over input amplitude at a squared input amplitude a2."""
+    a2 = np.asarray(a2, dtype=float)
+    expand = (1 + params.a * a2) / (1 + params.b * a2)
+    u2 = params.g ** 2 * a2 * expand ** 2 / params.vsat ** 2
+
+    # (1 + u2^p)^(1/(2p)) in logs, so a large p can't overflow
+    with np.errstate(divide="ignore"):
+        limit = np.exp(np.logaddexp(0.0, params.p * np.log(u2)) / (2 * params.p))
+    return params.g * expand / limit
+
+
+def phase(params, a2):
+    """AM-PM in radians at a squared input amplitude a2, less the small-signal phase."""
+    a2 = np.asarray(a2, dtype=float)
+    return params.alpha * a2 / (1 + params.beta * a2)
+
+
+def amam(params, amplitude):
+    """Output amplitude into a load of rout and phase (radians) for differential input amplitudes."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    a2 = amplitude ** 2 + params.floor
+    return ratio(params, a2) * amplitude, params.phi0 + phase(params, a2)
+
+
+def leg_amplitude(pin_dbm):
+    """Open-circuit amplitude per leg of an anti-phase 50 ohm pair with pin_dbm available.
+
+    The pair is 2 A behind 100 ohm differential, which makes A^2 / 200 available.
+    """
+    return np.sqrt(4 * SOURCE_OHM * 1e-3 * 10 ** (np.asarray(pin_dbm, dtype=float) / 10))
+
+
+def dbm_of(amplitude, ohm=LOAD_OHM):
+    return 10 * np.log10(np.asarray(amplitude, dtype=float) ** 2 / (2 * ohm) / 1e-3)
+
+
+def mirror_sweep(params, pin_dbm):
+    """The rows that run_sweep should give, from the equations."""
+    pin_dbm = np.asarray(pin_dbm, dtype=float)
+    source = 2 * leg_amplitude(pin_dbm)
+    x = source * params.rin / (params.rin + 2 * SOURCE_OHM)
+    y, phase = amam(params, x)
+    load = 2 * y * LOAD_OHM / (params.rout + LOAD_OHM)
+    pout = dbm_of(load)
+    return np.column_stack([pin_dbm, pout, pout - pin_dbm, np.degrees(phase)])
+
+
+# ngspice
+
+def run_ngspice(folder, deck, osdi, outputs):
+    """Run a deck in batch mode in its folder and fail unless it ran cleanly and wrote outputs."""
+    folder = Path(folder)
+    osdi = Path(osdi).resolve()
+    if not osdi.is_file():
+        raise MeasurementError(f"{osdi}: no compiled model (make model-osdi)")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+
+    path = folder / deck["name"]
+    path.write_text(deck["text"].replace("@OSDI@", str(osdi)))
+    log = folder / (path.stem + ".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=NGSPICE_TIMEOUT_S)
+    except FileNotFoundError:
+        raise MeasurementError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"{path}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+
+    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or failures:
+        first = failures[0] if failures else "no error message"
+        raise MeasurementError(f"{path}: ngspice exited with {result.returncode}, {first} "
+                               f"(see {log})")
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise MeasurementError(f"{path}: ngspice wrote no {', '.join(missing)} (see {log})")
+
+
+def circuit(params, sources):
+    return "\n".join([
+        *sources,
+        f"Rsp sp inp {SOURCE_OHM:g}",
+        f"Rsn sn inn {SOURCE_OHM:g}",
+        "N1 inp inn outp outn enkamp",
+        f"Rlp outp 0 {LOAD_OHM / 2:g}",
+        f"Rln outn 0 {LOAD_OHM / 2:g}",
+        params.model_line("enkamp"),
+
+        # With the default reltol of 1e-3 the output settles up to 2e-4 of its swing off its
+        # equation, which moves an IM3 near -55 dBc by 0.2 dB. trtol holds the step at its
+        # maximum, which the tighter reltol would otherwise shrink.
+        ".options reltol=1e-5 vntol=1e-9 trtol=100",
+    ])
+
+
+def sweep_file(index):
+    return f"sweep_{index:03d}.data"
+
+
+def sweep_deck(params, pin_dbm):
+    f0 = params.f0
+    step = 1 / (f0 * STEPS_PER_CYCLE)
+    stop = SWEEP_CYCLES / f0
+    lines = [
+        "* enkamp_model: single-tone drive sweep",
+        circuit(params, [f"Vinp sp 0 dc 0 sin(0 10m {f0!r} 0 0 0)",
+                         f"Vinn sn 0 dc 0 sin(0 10m {f0!r} 0 0 180)"]),
+        ".control",
+        "pre_osdi @OSDI@",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+
+    # reset before each alter, so every level starts from the same operating point
+    for index, level in enumerate(pin_dbm):
+        amplitude = float(leg_amplitude(level))
+        lines += [
+            "reset",
+            f"alter @vinp[sin] = [ 0 {amplitude!r} {f0!r} 0 0 0 ]",
+            f"alter @vinn[sin] = [ 0 {amplitude!r} {f0!r} 0 0 180 ]",
+            f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+            f"wrdata {sweep_file(index)} v(sp) v(sn) v(outp) v(outn)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return {"name": "sweep.sp", "text": "\n".join(lines)}
+
+
+def read_level(path, frequency, stop):
+    """Available input power, output power into the load (dBm) and phase (deg) of one level."""
+    table = read_table(path)
+    time = np.real(column(table, "time", path))
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"{path}: ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    source = np.real(column(table, "v(sp)", path) - column(table, "v(sn)", path))
+    output = np.real(column(table, "v(outp)", path) - column(table, "v(outn)", path))
+    source = phasor(time, source, frequency, CYCLES)
+    output = phasor(time, output, frequency, CYCLES)
+    if source == 0 or output == 0:
+        raise MeasurementError(f"{path}: no signal at {frequency:.6g} Hz")
+
+    # the pair makes |Vd|^2 / (16 * 50 ohm) available
+    pav = abs(source) ** 2 / (16 * SOURCE_OHM)
+    pout = abs(output) ** 2 / (2 * LOAD_OHM)
+    return (10 * np.log10(pav / 1e-3), 10 * np.log10(pout / 1e-3),
+            np.degrees(np.angle(output / source)))
+
+
+def read_sweep(folder, pin_dbm, frequency):
+    """Rows (pin_dbm, pout_dbm, gain_db, phase_deg) from a sweep's level files."""
+    folder = Path(folder)
+    stop = SWEEP_CYCLES / frequency
+    rows = []
+    for index, level in enumerate(pin_dbm):
+        pav, pout, phase = read_level(folder / sweep_file(index), frequency, stop)
+        if abs(pav - level) > 0.01:
+            raise MeasurementError(f"{sweep_file(index)}: the source makes {pav:.3f} dBm "
+                                   f"available, {level:.3f} dBm was asked for")
+        rows.append((level, pout, pout - level, phase))
+    rows = np.array(rows, dtype=float).reshape(-1, 4)
+
+    # phase follows the sweep across +-180 deg
+    rows[:, 3] = np.unwrap(rows[:, 3], period=360.0)
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{folder}: values that are not finite")
+    return rows
+
+
+def run_sweep(params, folder, pin_dbm, osdi):
+    """Single-tone sweep of the compiled model, rows (pin_dbm, pout_dbm, gain_db, phase_deg).
+
+    Every level is its own transient from 50 ohm a leg into 50 ohm a leg. Power is the
+    fundamental into the 100 ohm load against the available input power, and phase is the
+    output's fundamental against the source's.
+    """
+    pin_dbm = np.asarray(pin_dbm, dtype=float).ravel()
+    if len(pin_dbm) == 0:
+        raise MeasurementError("no drive levels")
+    if np.any(np.diff(pin_dbm) <= 0):
+        raise MeasurementError("drive levels must rise")
+    outputs = [sweep_file(index) for index in range(len(pin_dbm))]
+    run_ngspice(folder, sweep_deck(params, pin_dbm), osdi, outputs)
+    return read_sweep(folder, pin_dbm, params.f0)
+
+
+# figures of a sweep
+
+def sweep_rows(sweep):
+    sweep = np.asarray(sweep, dtype=float)
+    if sweep.ndim != 2 or sweep.shape[1] != 4 or len(sweep) < 2:
+        raise MeasurementError("a sweep is two or more rows of (pin_dbm, pout_dbm, gain_db, "
+                               "phase_deg)")
+    if np.any(np.diff(sweep[:, 0]) <= 0):
+        raise MeasurementError("the sweep's drive levels do not rise")
+    return sweep
+
+
+def p1db(sweep):
+    """Output power (dBm) where the gain first falls 1 dB under the lowest level's."""
+    sweep = sweep_rows(sweep)
+    pout, gain = sweep[:, 1], sweep[:, 2]
+    target = gain[0] - 1.0
+    below = np.nonzero(gain <= target)[0]
+    if len(below) == 0:
+        raise MeasurementError(f"the sweep compresses by {gain[0] - gain.min():.2f} dB at most, "
+                               f"never 1 dB")
+    index = below[0]
+    fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+    return float(pout[index - 1] + fraction * (pout[index] - pout[index - 1]))
+
+
+def at_output(sweep, pout_dbm):
+    """Gain (dB) and phase (deg, against the lowest level's) at an output power."""
+    sweep = sweep_rows(sweep)
+    pout = sweep[:, 1]
+    gain = interpolate_at(pout, sweep[:, 2], pout_dbm)
+    phase = interpolate_at(pout, sweep[:, 3] - sweep[0, 3], pout_dbm)
+    return gain, phase
+
+
+def drive_for(sweep, pout_dbm):
+    """Available input power (dBm) at which the sweep reaches an output power."""
+    sweep = sweep_rows(sweep)
+    return interpolate_at(sweep[:, 1], sweep[:, 0], pout_dbm)
+
+
+# two tones
+
+def twotone_deck(params, pin_dbm_total, spacing):
+    low, high = params.f0 - spacing / 2, params.f0 + spacing / 2
+    amplitude = float(leg_amplitude(pin_dbm_total - 10 * np.log10(2)))
+    lines = [
+        "* enkamp_model: two-tone drive",
+        circuit(params, [
+            f"Vinp1 sp mp dc 0 sin(0 {amplitude!r} {low!r} 0 0 0)",
+            f"Vinp2 mp 0 dc 0 sin(0 {amplitude!r} {high!r} 0 0 0)",
+            f"Vinn1 sn mn dc 0 sin(0 {amplitude!r} {low!r} 0 0 180)",
+            f"Vinn2 mn 0 dc 0 sin(0 {amplitude!r} {high!r} 0 0 180)",
+        ]),
+        ".control",
+        "pre_osdi @OSDI@",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        # time to 12 digits, so the resampling grid sees no rounding of the steps
+        "set numdgt=12",
+        f"tran {TWOTONE_STEP:.6e} {TWOTONE_STOP:.6e} {TWOTONE_SAVE:.6e} {TWOTONE_STEP:.6e}",
+        "let vout = v(outp) - v(outn)",
+        "wrdata twotone.data vout",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return {"name": "twotone.sp", "text": "\n".join(lines)}
+
+
+def spectrum_of(time, values, window=TWOTONE_WINDOW, step=TWOTONE_STEP):
+    """Rows (frequency_hz, pout_dbm) into the load over the record's last window.
+
+    The record is resampled onto a uniform grid, so with tones on whole cycles of the window a
+    rectangular window puts each on one bin.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    count = int(round(window / step))
+    if len(time) < 2 or time[-1] - time[0] < window * (1 - 1e-9):
+        raise MeasurementError(f"the record is shorter than {window:.3g} s")
+    grid = time[-1] - window + np.arange(count) * step
+    uniform = np.interp(grid, time, values)
+    amplitude = 2 * np.abs(np.fft.rfft(uniform)) / count
+    amplitude[0] /= 2
+    watts = amplitude ** 2 / (2 * LOAD_OHM)
+    pout = 10 * np.log10(np.maximum(watts, 1e-30) / 1e-3)
+    return np.column_stack([np.arange(len(amplitude)) / window, pout])
+
+
+def bin_at(spectrum, frequency):
+    """pout_dbm of the bin that lies exactly on frequency."""
+    frequency_hz = spectrum[:, 0]
+    spacing = frequency_hz[1] - frequency_hz[0]
+    index = int(round((frequency - frequency_hz[0]) / spacing))
+    if not 0 <= index < len(frequency_hz) or abs(frequency_hz[index] - frequency) > 1e-6 * spacing:
+        raise MeasurementError(f"{frequency:.9g} Hz lies on no bin of the spectrum")
+    return float(spectrum[index, 1])
+
+
+def twotone_figures(spectrum, f0, spacing):
+    """Tone powers and IM3 of a two-tone spectrum.
+
+    pout_dbm_total is the two tones' power together. IM3 of each side is its third-order
+    product against the mean power of the two tones, and im3_dbc is the worse side.
+    """
+    spectrum = np.asarray(spectrum, dtype=float)
+    if spectrum.ndim != 2 or spectrum.shape[1] != 2 or len(spectrum) < 2:
+        raise MeasurementError("a spectrum is rows of (frequency_hz, pout_dbm)")
+    tones = [bin_at(spectrum, f0 - spacing / 2), bin_at(spectrum, f0 + spacing / 2)]
+    products = [bin_at(spectrum, f0 - 1.5 * spacing), bin_at(spectrum, f0 + 1.5 * spacing)]
+    watts = 10 ** (np.array(tones) / 10)
+    mean_dbm = 10 * np.log10(watts.mean())
+    figures = {
+        "tone_low_dbm": tones[0],
+        "tone_high_dbm": tones[1],
+        "pout_dbm_total": float(10 * np.log10(watts.sum())),
+        "im3_low_dbc": float(products[0] - mean_dbm),
+        "im3_high_dbc": float(products[1] - mean_dbm),
+    }
+    figures["im3_dbc"] = max(figures["im3_low_dbc"], figures["im3_high_dbc"])
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"two-tone {name} is not finite")
+    return figures
+
+
+def read_twotone(path, f0, spacing):
+    table = read_table(path)
+    time = np.real(column(table, "time", path))
+    if time[-1] < TWOTONE_STOP * (1 - 1e-6):
+        raise MeasurementError(f"{path}: ends at {time[-1]:.4g} s, before {TWOTONE_STOP:.4g} s")
+    spectrum = spectrum_of(time, np.real(column(table, "vout", path)))
+    return spectrum, twotone_figures(spectrum, f0, spacing)
+
+
+def run_twotone(params, folder, pin_dbm_total, osdi, spacing=1e6):
+    """Two equal tones at f0 -+ spacing / 2 with pin_dbm_total available between them.
+
+    Returns the output spectrum, rows (frequency_hz, pout_dbm) into the 100 ohm load, and the
+    figures of twotone_figures with the drive added.
+    """
+    beats = TWOTONE_WINDOW * spacing
+    if abs(beats - round(beats)) > 1e-9 or round(beats) < 1:
+        raise MeasurementError(f"a spacing of {spacing:g} Hz puts no whole number of beats in "
+                               f"the {TWOTONE_WINDOW:g} s window")
+    run_ngspice(folder, twotone_deck(params, pin_dbm_total, spacing), osdi, ["twotone.data"])
+    spectrum, figures = read_twotone(Path(folder) / "twotone.data", params.f0, spacing)
+    figures["pin_dbm_total"] = float(pin_dbm_total)
+    return spectrum, figures
+
+
+def compression_levels(params, above_db=4.0, below_db=16.0, step_db=0.5):
+    """Drive levels around the equations' 1 dB compression point."""
+    coarse = mirror_sweep(params, np.arange(-80.0, 40.0, 0.25))
+    pin_1db = drive_for(coarse, p1db(coarse))
+    return np.arange(pin_1db - below_db, pin_1db + above_db + step_db / 2, step_db)
+
+
+def im3_at_backoff(params, folder, osdi, backoff_db=6.0, spacing=1e6):
+    """Two-tone at a total output power backoff_db under the model's single-tone P1dB.
+
+    The drive comes from the single-tone sweep and is corrected once from the two-tone
+    output, since the two tones' peaks compress more than a single tone of the same power.
+    """
+    folder = Path(folder)
+    sweep = run_sweep(params, folder, compression_levels(params), osdi)
+    compression = p1db(sweep)
+    target = compression - backoff_db
+    drive = drive_for(sweep, target)
+
+    _, first = run_twotone(params, folder, drive, osdi, spacing)
+    drive += target - first["pout_dbm_total"]
+    spectrum, figures = run_twotone(params, folder, drive, osdi, spacing)
+    figures.update({"p1db_dbm": compression, "target_dbm": target, "backoff_db": backoff_db})
+    return spectrum, figures

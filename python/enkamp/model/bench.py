@@ -1,0 +1,133 @@
+"""The model bench: block runs, the fit, the behavioural model's sweeps and the whole amplifier.
+
+signoff runs this once a corner with the corner's header and cells. It prints the figures as
+'name = value' lines and exits non-zero when a simulation, the fit or a bracket fails.
+"""
+
+import csv
+from pathlib import Path
+
+import numpy as np
+
+from enkamp import MeasurementError
+from enkamp.model import behaviour
+from enkamp.model.fit import fit_model
+from enkamp.model.runs import run_blocks, run_chain
+from enkamp.post.common import emit, main, run_dir
+from enkamp.waveform import compression_db, interpolate_at
+
+TARGET_DBM = 14.0
+# available input power per level: small signal, the knee around 14 dBm out at every corner
+# (-17 dBm at ff_cold to -10.6 dBm at ss_hot), then into saturation for the limit
+BLOCK_LEVELS_DBM = (-30.0, -20.0, -17.0, -14.5, -12.0, -9.5, -7.0, -3.5, 0.0)
+SMALL_SIGNAL_DBM = -30.0
+# the whole amplifier runs at small signal and at three levels about the model's 14 dBm drive
+CHAIN_STEP_DB = 1.5
+MODEL_LEVELS_DBM = tuple(np.round(np.arange(-30.0, 5.01, 0.5), 2))
+OSDI = "build/model/enkamp_model.osdi"
+
+
+def block_data(rows):
+    """Per level: the matched port's input amplitude, the output-stage gate and load amplitudes
+    (V), and the phase from the port to the load (rad)."""
+    source = np.array([row["source"] for row in rows])
+    gate = np.array([row["gate"] for row in rows])
+    load = np.array([row["load"] for row in rows])
+    a_in = np.abs(source) / 2
+    phase = np.unwrap(np.angle(load / (source / 2)))
+    return a_in, np.abs(gate), np.abs(load), phase
+
+
+def sweep_rows(pav_dbm, pout_dbm, phase_deg):
+    gain = np.asarray(pout_dbm) - np.asarray(pav_dbm)
+    return [(p, o, g, f) for p, o, g, f in zip(pav_dbm, pout_dbm, gain, phase_deg)]
+
+
+def write_amam(path, tables):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["kind", "pin_dbm", "pout_dbm", "gain_db", "phase_deg"])
+        for kind, rows in tables.items():
+            for row in rows:
+                writer.writerow([kind] + [f"{value:.6g}" for value in row])
+
+
+def measure():
+    folder = run_dir()
+    root = Path.cwd()
+    osdi = root / OSDI
+    if not osdi.is_file():
+        raise MeasurementError(f"{OSDI}: not built (make model-osdi)")
+    figures = {}
+
+    # block run and fit
+    blocks = run_blocks(folder, root, BLOCK_LEVELS_DBM)
+    a_in, a_gate, a_load, phase = block_data(blocks)
+    params, amam_rms, ampm_rms = fit_model(a_in, a_load, phase - phase[0], phase[0])
+    figures["fit_amam_rms_db"] = amam_rms
+    figures["fit_ampm_rms_deg"] = ampm_rms
+    block_pout = 10 * np.log10(a_load ** 2 / 200 / 1e-3)
+    block_gain = block_pout - np.array(BLOCK_LEVELS_DBM)
+    figures["blocks_compression_db"] = compression_db(block_pout, block_gain, TARGET_DBM)
+
+    # The driver's gate swing first rises as the output gates retune its tank and then sags,
+    # which the limiter can't follow (see the design notes), so the model is fitted from port
+    # to load. The output stage alone against its gate swing shows where the limit sits.
+    stage, stage_rms, _ = fit_model(a_gate, a_load, np.zeros(len(a_gate)))
+    figures["output_stage_vsat_v"] = stage.vsat
+    figures["output_stage_fit_rms_db"] = stage_rms
+    for name, swing in (("driver", a_gate / a_in), ("output_stage", a_load / a_gate)):
+        gain = 20 * np.log10(swing)
+        figures[f"{name}_compression_db"] = float(
+            gain[0] - interpolate_at(block_pout, gain, TARGET_DBM))
+
+    # the model's own sweep
+    sweep = behaviour.run_sweep(params, folder / "model_sweep", MODEL_LEVELS_DBM, osdi)
+    model_pin, model_pout = sweep[:, 0], sweep[:, 1]
+    model_gain = model_pout - model_pin
+    figures["compression_model_db"] = compression_db(model_pout, model_gain, TARGET_DBM)
+    figures["p1db_dbm"] = behaviour.p1db(sweep)
+    gain14, phase14 = behaviour.at_output(sweep, TARGET_DBM)
+    figures["ampm_deg"] = phase14
+    drive14 = interpolate_at(model_pout, model_pin, TARGET_DBM)
+
+    # the whole amplifier at small signal and about the model's 14 dBm drive
+    levels = (SMALL_SIGNAL_DBM, drive14 - CHAIN_STEP_DB, drive14, drive14 + CHAIN_STEP_DB)
+    chain = run_chain(folder, root, levels)
+    chain_pout = np.array([row["pout_dbm"] for row in chain])
+    chain_gain = np.array([row["gain_db"] for row in chain])
+    figures["compression_chain_db"] = compression_db(chain_pout, chain_gain, TARGET_DBM)
+    figures["compression_error_db"] = abs(figures["compression_model_db"]
+                                          - figures["compression_chain_db"])
+    chain_phase = np.degrees(np.unwrap([np.angle(row["load"] / row["source"]) for row in chain]))
+    chain_phase -= chain_phase[0]
+    figures["ampm_chain_deg"] = interpolate_at(chain_pout, chain_phase, TARGET_DBM)
+
+    # two tones at 6 dB output back-off from the model's P1dB
+    spectrum, twotone = behaviour.im3_at_backoff(params, folder / "model_twotone", osdi)
+    figures["im3_dbc"] = twotone["im3_dbc"]
+    figures["twotone_pout_dbm"] = twotone["pout_dbm_total"]
+
+    # records for the datasheet
+    block_phase = np.degrees(phase - phase[0])
+    write_amam(folder / "model_amam.csv", {
+        "blocks": sweep_rows(BLOCK_LEVELS_DBM, block_pout, block_phase),
+        "chain": sweep_rows(levels, chain_pout, chain_phase),
+        "model": [tuple(row) for row in sweep],
+    })
+    with open(folder / "model_twotone.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz", "pout_dbm"])
+        for frequency, power in spectrum:
+            writer.writerow([f"{frequency:.9g}", f"{power:.6g}"])
+    with open(folder / "figures.txt", "w") as handle:
+        for name, value in figures.items():
+            handle.write(f"{name} = {value:.6g}\n")
+    for name in ("g", "vsat", "p", "a", "b", "alpha", "beta", "phi0"):
+        emit(f"model_{name}", getattr(params, name))
+    for name, value in figures.items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main(measure)

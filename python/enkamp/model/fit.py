@@ -1,0 +1,108 @@
+"""Fit of the behavioural model to the block runs of one corner."""
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from enkamp import MeasurementError
+from enkamp.model.behaviour import Params, ratio
+
+# A stage fitted worse than this follows its transistors too loosely to carry 0.5 dB rows.
+AMAM_RMS_MAX_DB = 0.15
+AMPM_RMS_MAX_DEG = 10.0
+POINTS_MIN = 6
+AMPM_POINTS_MIN = 4
+P_MAX = 20.0
+
+
+def check_sweep(a_in, a_out, phase):
+    """Arrays of a sweep, rising in drive, finite and positive, or a MeasurementError."""
+    a_in, a_out, phase = (np.asarray(x, dtype=float) for x in (a_in, a_out, phase))
+    if not (a_in.ndim == 1 and a_in.shape == a_out.shape == phase.shape):
+        raise MeasurementError("fit: input, output and phase must be one-dimensional, of one length")
+    if len(a_in) < POINTS_MIN:
+        raise MeasurementError(f"fit: {len(a_in)} levels, {POINTS_MIN} needed")
+    if not (np.all(np.isfinite(a_in)) and np.all(np.isfinite(a_out)) and np.all(np.isfinite(phase))):
+        raise MeasurementError("fit: values that are not finite")
+    if np.any(a_in <= 0) or np.any(a_out <= 0):
+        raise MeasurementError("fit: amplitudes must be positive")
+    if np.any(np.diff(a_in) <= 0):
+        raise MeasurementError("fit: input amplitudes must rise")
+    return a_in, a_out, phase
+
+
+def _params(x):
+    # b = 3 a s with 0 <= s <= 1 keeps the curve monotonic
+    gain, vsat, p, a, s = x
+    return Params(g=gain, vsat=vsat, p=p, a=a, b=3 * a * s)
+
+
+def fit_amam(a_in, a_out):
+    """Stage gain, limit and expansion from amplitudes in and out; rms error in dB."""
+    a2 = a_in ** 2
+    target = 20 * np.log10(a_out)
+
+    def residual(x):
+        return 20 * np.log10(ratio(_params(x), a2) * a_in) - target
+
+    small = a_out[0] / a_in[0]
+    top = a_out.max()
+    best = None
+    # starts from plain Rapp to expansion with its knee across the sweep; the best one is kept
+    for p0 in (1.0, 1.5, 2.5, 5.0):
+        for knee in (0.0, 0.1, 0.3, 1.0):
+            for s0 in (0.34, 0.6):
+                a0 = 0.0 if knee == 0 else 1 / (knee * a_in[-1]) ** 2
+                x0 = [small, 1.2 * top, p0, a0, s0]
+                result = least_squares(residual, x0,
+                                       bounds=([small / 3, top / 2, 1.0, 0.0, 0.0],
+                                               [small * 3, top * 20, P_MAX, np.inf, 1.0]),
+                                       x_scale="jac", max_nfev=4000)
+                if result.success and (best is None or result.cost < best.cost):
+                    best = result
+    if best is None:
+        raise MeasurementError("fit: the AM-AM fit did not converge from any start")
+    rms = float(np.sqrt(np.mean(best.fun ** 2)))
+    return _params(best.x), rms
+
+
+def fit_ampm(a_in, phase):
+    """Saleh AM-PM, alpha A^2 / (1 + beta A^2), from phases relative to small signal (rad)."""
+    a2 = a_in ** 2
+
+    def residual(x):
+        return x[0] * a2 / (1 + x[1] * a2) - phase
+
+    slope = phase[-1] / a2[-1]
+    result = least_squares(residual, [slope, 1 / a2[len(a2) // 2]],
+                           bounds=([-np.inf, 0.0], [np.inf, np.inf]),
+                           x_scale="jac", max_nfev=4000)
+    if not result.success:
+        raise MeasurementError("fit: the AM-PM fit did not converge")
+    rms = float(np.degrees(np.sqrt(np.mean(result.fun ** 2))))
+    return float(result.x[0]), float(result.x[1]), rms
+
+
+def fit_model(a_in, a_out, phase, phi0=0.0):
+    """The model from a sweep: amplitudes in and out (V), the phase (rad) relative to small
+    signal, and the small-signal phase. Returns the parameters and the rms errors (dB, deg);
+    fails when either fit is loose."""
+    a_in, a_out, phase = check_sweep(a_in, a_out, phase)
+    params, amam_rms = fit_amam(a_in, a_out)
+    if amam_rms > AMAM_RMS_MAX_DB:
+        raise MeasurementError(f"fit: AM-AM rms error {amam_rms:.3f} dB, over "
+                               f"{AMAM_RMS_MAX_DB} dB")
+    # The transistors' phase rises and then folds back in saturation, which no Saleh curve
+    # follows, so AM-PM is fitted up to the first level 1 dB into compression, where the
+    # model is used.
+    gain_db = 20 * np.log10(a_out / a_in)
+    compressed = np.nonzero(gain_db <= gain_db[0] - 1.0)[0]
+    count = compressed[0] + 1 if len(compressed) else len(a_in)
+    if count < AMPM_POINTS_MIN:
+        raise MeasurementError(f"fit: {count} levels up to 1 dB compression, "
+                               f"{AMPM_POINTS_MIN} needed for AM-PM")
+    alpha, beta, ampm_rms = fit_ampm(a_in[:count], phase[:count])
+    if ampm_rms > AMPM_RMS_MAX_DEG:
+        raise MeasurementError(f"fit: AM-PM rms error {ampm_rms:.2f} deg, over "
+                               f"{AMPM_RMS_MAX_DEG} deg")
+    params.alpha, params.beta, params.phi0 = alpha, beta, float(phi0)
+    return params, amam_rms, ampm_rms

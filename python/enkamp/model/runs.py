@@ -1,0 +1,161 @@
+"""ngspice runs of the model bench's transistor circuits: the block runs and the whole amplifier."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from enkamp import MeasurementError
+from enkamp.model.behaviour import leg_amplitude
+from enkamp.post.common import check_idle
+from enkamp.waveform import drive_level, phasor
+from enkamp.wrdata import column, read_params, read_table
+
+F0 = 2.44e9
+CYCLES = 20
+READ_CYCLES = 8
+TIMEOUT_S = 1800
+# lines of an ngspice log that void its results
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|interrupted due to error|simulation\(s\) aborted|"
+                   r"timestep too small|no such command|unable to open input file|"
+                   r"^undefined parameter|too (few|many) parameters for subcircuit", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def inline(path, root):
+    """A bench file with its project-relative .include lines expanded in place."""
+    lines = []
+    for line in (root / path).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(1)):
+            lines.append(f"* from {match.group(1)}")
+            lines.extend(inline(match.group(1), root))
+        else:
+            lines.append(line)
+    return lines
+
+
+def compose(title, circuit, control, root):
+    """A deck on the corner's header and the configured cells, as signoff gives them."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise MeasurementError(f"{path}: no such file")
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += inline(circuit, root)
+    lines += control
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def level_control(amps, saves, columns, prefix):
+    """Control lines that run each drive level from the same bias: reset, alter, tran."""
+    tstop = CYCLES / F0
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for number, amp in enumerate(amps, start=1):
+        lines += [
+            "reset",
+            f"alter @vinp[sin] = [ 0 {amp:.6g} {F0:.6g} 0 0 0 ]",
+            f"alter @vinn[sin] = [ 0 {amp:.6g} {F0:.6g} 0 0 180 ]",
+            f"save {' '.join(saves)}",
+            f"tran 4p {tstop:.6g} 0 4p",
+            f"wrdata {prefix}_{number}.data {' '.join(columns)}",
+            "destroy all",
+        ]
+    lines.append(".endc")
+    return lines
+
+
+def simulate(deck, folder, name):
+    """Run one deck in batch mode; a non-zero exit or an error line voids it."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise MeasurementError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exited {done.returncode}, see {name}.log")
+    for line in text.splitlines():
+        if ERROR.search(line):
+            raise MeasurementError(f"{name}: {line.strip()}")
+
+
+def level_files(folder, prefix, amps):
+    files = []
+    for number in range(1, len(amps) + 1):
+        path = folder / f"{prefix}_{number}.data"
+        if not path.is_file():
+            raise MeasurementError(f"{path.name}: the level was not written")
+        files.append(path)
+    return files
+
+
+BLOCK_SAVES = ("v(sp)", "v(sn)", "v(rfin_p)", "v(rfin_n)", "v(gp)", "v(gn)", "v(rfout_p)",
+               "v(rfout_n)", "i(vsense)")
+
+
+def run_blocks(folder, root, levels_dbm):
+    """Block run: source, input network and driver, output-stage gates, load, per level."""
+    amps = [float(leg_amplitude(level)) for level in levels_dbm]
+    control = level_control(amps, BLOCK_SAVES, BLOCK_SAVES, "blocks")
+    control.insert(3, "echo \"iout_nominal = $&iout_nominal\" > blocks.param")
+    deck = compose("model blocks", "benches/model_blocks.spice", control, root)
+    simulate(deck, folder, "blocks")
+    nominal = read_params(folder / "blocks.param")["iout_nominal"]
+    rows = []
+    for level, path in zip(levels_dbm, level_files(folder, "blocks", amps)):
+        table = read_table(path)
+        wave = {name: np.real(column(table, name, path)) for name in BLOCK_SAVES}
+        time = np.real(column(table, "time", path))
+        check_idle(f"{path.name} at its start", float(wave["i(vsense)"][0]), nominal)
+        source = phasor(time, wave["v(sp)"] - wave["v(sn)"], F0, READ_CYCLES)
+        gate = phasor(time, wave["v(gp)"] - wave["v(gn)"], F0, READ_CYCLES)
+        load = phasor(time, wave["v(rfout_p)"] - wave["v(rfout_n)"], F0, READ_CYCLES)
+        rows.append({"pav_dbm": level, "source": source, "gate": gate, "load": load})
+    return rows
+
+
+CHAIN_SAVES = ("v(sp)", "v(sn)", "v(rfin_p)", "v(rfin_n)", "v(rfout_p)", "v(rfout_n)", "v(vsup)",
+               "i(vsup)", "v(vdd_pin)", "v(xdut.xcore.xbal.np)", "v(xdut.xcore.xbal.nn)")
+CHAIN_COLUMNS = ("iout",) + CHAIN_SAVES
+CHAIN_WAVES = {"src_p": "v(sp)", "src_n": "v(sn)", "rfin_p": "v(rfin_p)", "rfin_n": "v(rfin_n)",
+               "rfout_p": "v(rfout_p)", "rfout_n": "v(rfout_n)", "vsup": "v(vsup)"}
+
+
+def run_chain(folder, root, levels_dbm):
+    """The whole amplifier's transistors, as the power bench drives and loads them."""
+    amps = [float(leg_amplitude(level)) for level in levels_dbm]
+    control = level_control(amps, CHAIN_SAVES, CHAIN_COLUMNS, "chain")
+    control[3:3] = ["echo \"iout_nominal = $&iout_nominal\" > chain.param",
+                    "echo \"balun_rw = $&balun_rw\" >> chain.param"]
+    # the output-stage current from the balun's winding drop, as the power bench takes it
+    iout = "let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw"
+    control = [line for step in control
+               for line in ((step, iout) if step.startswith("tran ") else (step,))]
+    deck = compose("model chain", "benches/power_drive.spice", control, root)
+    simulate(deck, folder, "chain")
+    params = read_params(folder / "chain.param")
+    rows = []
+    for level, path in zip(levels_dbm, level_files(folder, "chain", amps)):
+        table = read_table(path)
+        time = np.real(column(table, "time", path))
+        waves = {key: np.real(column(table, name, path)) for key, name in CHAIN_WAVES.items()}
+        waves["time"] = time
+        waves["isup"] = -np.real(column(table, "i(vsup)", path))
+        check_idle(f"{path.name} at its start", float(np.real(column(table, "iout", path))[0]),
+                   params["iout_nominal"])
+        figures = drive_level(waves, F0, READ_CYCLES)
+        source = phasor(time, waves["src_p"] - waves["src_n"], F0, READ_CYCLES)
+        load = phasor(time, waves["rfout_p"] - waves["rfout_n"], F0, READ_CYCLES)
+        rows.append({"pav_dbm": level, "source": source, "load": load,
+                     "pout_dbm": figures["pout_dbm"], "gain_db": figures["gain_db"]})
+    return rows

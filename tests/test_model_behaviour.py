@@ -1,0 +1,293 @@
+"""The behavioural model through ngspice against its equations and known answers, and its figures."""
+
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from enkamp import MeasurementError
+from enkamp.model import behaviour
+from enkamp.model.behaviour import Params
+
+ROOT = Path(__file__).parent.parent
+OSDI = ROOT / "build" / "model" / "enkamp_model.osdi"
+CASES = Path(__file__).parent / "cases" / "model"
+F0 = 2.44e9
+
+# expansion, AM-PM and a small-signal phase
+EXPANDING = Params(g=15.0, vsat=5.0, p=2.5, a=10.0, b=4.0, alpha=0.8, beta=0.5, phi0=0.6)
+
+# 28 dB small-signal gain, a little expansion and a 1 dB compression point near 17 dBm, much as
+# the block runs give at tt
+PLAUSIBLE = Params(g=25.0, vsat=4.1, p=1.2, a=130.0, b=95.0, alpha=0.5, beta=3.0, phi0=-1.8)
+
+# the same without expansion and with a harder knee, whose IM3 at 6 dB back-off is near -40 dBc
+LIMITER = Params(g=25.0, vsat=4.1, p=2.0, alpha=0.5, beta=3.0, phi0=-1.8)
+
+
+@pytest.fixture(scope="module")
+def osdi():
+    # make rebuilds the model when its source is newer, so no test runs a stale build
+    result = subprocess.run(["make", "--no-print-directory", "model-osdi"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"make model-osdi failed\n{result.stdout}{result.stderr}")
+    return OSDI
+
+
+def envelope_twotone(params, amplitude):
+    """Tone and IM3 amplitudes from the equations on the complex envelope of two tones.
+
+    Each tone has amplitude volts at the model's input, and two beats are sampled.
+    """
+    theta = 4 * np.pi * np.arange(8192) / 8192
+    envelope = amplitude * (np.exp(-0.5j * theta) + np.exp(0.5j * theta))
+    output, phase = behaviour.amam(params, np.abs(envelope))
+    lines = np.fft.fft(output * np.exp(1j * (np.angle(envelope) + phase))) / len(theta)
+    return abs(lines[-1]), abs(lines[-3])
+
+
+# model against its equations
+
+def test_card_names_every_parameter():
+    line = PLAUSIBLE.model_line("amp")
+    assert line.startswith(".model amp enkamp_model ")
+    names = [pair.split("=")[0] for pair in line.split()[3:]]
+    expected = ["g", "vsat", "p", "a", "b", "alpha", "beta", "phi0", "f0", "rin", "rout",
+                "a2_floor"]
+    assert sorted(names) == sorted(expected)
+    assert "vsat=4.1" in line
+
+
+@pytest.mark.parametrize("params", [EXPANDING, replace(EXPANDING, rin=60.0, rout=150.0)])
+def test_model_matches_equations(tmp_path, params, osdi):
+    levels = np.array([-30.0, -15.0, -8.0, -4.0, 0.0, 5.0])
+    sweep = behaviour.run_sweep(params, tmp_path, levels, osdi)
+    mirror = behaviour.mirror_sweep(params, levels)
+
+    # the set must reach past expansion into compression to test anything
+    assert mirror[:, 2].max() > mirror[0, 2] + 1
+    assert mirror[-1, 2] < mirror[0, 2] - 5
+    assert np.ptp(mirror[:, 3]) > 10
+    np.testing.assert_allclose(sweep[:, 0], levels)
+    np.testing.assert_allclose(sweep[:, 2], mirror[:, 2], atol=0.05)
+    np.testing.assert_allclose(sweep[:, 3], mirror[:, 3], atol=0.5)
+
+
+def test_floor_reaches_the_model(tmp_path, osdi):
+    # a floor of 0.01 V^2 drives a 0.1 V limit of gain 10 hard at any level, about -20 dB
+    params = Params(g=10.0, vsat=0.1, p=1.0, floor=1e-2)
+    sweep = behaviour.run_sweep(params, tmp_path, [-60.0], osdi)
+    mirror = behaviour.mirror_sweep(params, [-60.0])
+    assert mirror[0, 2] < 20.0 - 15.0
+    assert sweep[0, 2] == pytest.approx(mirror[0, 2], abs=0.05)
+
+
+def test_small_signal_gain_is_g(tmp_path, osdi):
+    params = Params(g=15.0, vsat=10.0, p=50.0)
+    sweep = behaviour.run_sweep(params, tmp_path, [-40.0, -35.0], osdi)
+    np.testing.assert_allclose(sweep[:, 2], 20 * np.log10(15.0), atol=0.05)
+    np.testing.assert_allclose(sweep[:, 3], 0.0, atol=0.5)
+
+
+@pytest.mark.parametrize("alpha", [2.0, -2.0])
+def test_positive_alpha_leads(tmp_path, alpha, osdi):
+    params = Params(g=15.0, vsat=10.0, alpha=alpha, phi0=0.3)
+    sweep = behaviour.run_sweep(params, tmp_path, [-40.0, 0.0], osdi)
+
+    # 0 dBm puts 0.447 V on the matched input, about 23 deg
+    expected = np.degrees(alpha * behaviour.leg_amplitude(0.0) ** 2)
+    assert abs(expected) > 15
+    assert sweep[0, 3] == pytest.approx(np.degrees(0.3), abs=0.5)
+    assert sweep[1, 3] - sweep[0, 3] == pytest.approx(expected, rel=0.02)
+
+
+def test_output_monotonic_and_below_vsat(tmp_path, osdi):
+    coarse = behaviour.mirror_sweep(PLAUSIBLE, np.arange(-40.0, 10.0, 0.25))
+    assert behaviour.p1db(coarse) == pytest.approx(17.0, abs=0.5)
+    top = behaviour.drive_for(coarse, behaviour.p1db(coarse))
+
+    levels = np.arange(-30.0, top + 10.25, 0.5)
+    sweep = behaviour.run_sweep(PLAUSIBLE, tmp_path, levels, osdi)
+    assert np.all(np.diff(sweep[:, 1]) > 0)
+    load_amplitude = np.sqrt(2 * 100 * 1e-3 * 10 ** (sweep[:, 1] / 10))
+    assert load_amplitude.max() < PLAUSIBLE.vsat
+    assert behaviour.p1db(sweep) == pytest.approx(behaviour.p1db(coarse), abs=0.05)
+
+
+# two tones
+
+def test_twotone_of_a_cubic_compression(tmp_path, osdi):
+    # a Rapp limiter of p = 1, whose gain falls as 1 - k at first, so the textbook IM3 is
+    # k / (1 - 3 k) with k = (G A)^2 / (2 Vsat^2) for A per tone at the input
+    params = Params(g=10.0, vsat=3.0, p=1.0)
+    spectrum, figures = behaviour.run_twotone(params, tmp_path, -25.0, osdi)
+
+    tone = float(behaviour.leg_amplitude(-25.0 - 10 * np.log10(2)))
+    k = (10.0 * tone) ** 2 / (2 * 3.0 ** 2)
+    assert figures["im3_low_dbc"] == pytest.approx(20 * np.log10(k / (1 - 3 * k)), abs=0.25)
+    assert figures["im3_high_dbc"] == pytest.approx(figures["im3_low_dbc"], abs=0.05)
+    tone_out = 10.0 * tone * (1 - 3 * k)
+    assert figures["pout_dbm_total"] == pytest.approx(
+        10 * np.log10(2 * tone_out ** 2 / 200 / 1e-3), abs=0.05)
+
+    # the equations on the envelope, to the fifth order and past
+    lines = envelope_twotone(params, tone)
+    assert figures["im3_dbc"] == pytest.approx(20 * np.log10(lines[1] / lines[0]), abs=0.05)
+
+    # 0.5 MHz bins, a clean floor
+    assert spectrum[1, 0] - spectrum[0, 0] == pytest.approx(0.5e6)
+    outside = np.abs(spectrum[:, 0] - F0) > 5e6
+    assert spectrum[outside, 1].max() < figures["tone_low_dbm"] - 100
+
+
+def test_im3_at_six_db_backoff(tmp_path, osdi):
+    spectrum, figures = behaviour.im3_at_backoff(LIMITER, tmp_path, osdi)
+    assert figures["p1db_dbm"] == pytest.approx(17.0, abs=0.5)
+    assert figures["pout_dbm_total"] == pytest.approx(figures["p1db_dbm"] - 6.0, abs=0.2)
+
+    tone = float(behaviour.leg_amplitude(figures["pin_dbm_total"] - 10 * np.log10(2)))
+    lines = envelope_twotone(LIMITER, tone)
+    assert figures["im3_dbc"] == pytest.approx(20 * np.log10(lines[1] / lines[0]), abs=0.2)
+    assert figures["im3_dbc"] == pytest.approx(max(figures["im3_low_dbc"],
+                                                   figures["im3_high_dbc"]))
+
+
+def synthetic_spectrum(tones_dbm, products_dbm):
+    frequency = F0 + 0.5e6 * np.arange(-40, 41)
+    pout = np.full(len(frequency), -150.0)
+    for offset, value in zip((-0.5e6, 0.5e6, -1.5e6, 1.5e6), (*tones_dbm, *products_dbm)):
+        pout[np.argmin(np.abs(frequency - F0 - offset))] = value
+    return np.column_stack([frequency, pout])
+
+
+@pytest.mark.parametrize("products, worst", [((-31.25, -41.25), "low"),
+                                              ((-41.25, -31.25), "high")])
+def test_worse_im3_side_either_order(products, worst):
+    # tones of 1 and 0.5 mW have a mean of -1.25 dBm
+    figures = behaviour.twotone_figures(synthetic_spectrum((0.0, -3.0103), products), F0, 1e6)
+    assert figures["im3_dbc"] == pytest.approx(-30.0, abs=1e-3)
+    assert figures[f"im3_{worst}_dbc"] == pytest.approx(-30.0, abs=1e-3)
+    assert figures["pout_dbm_total"] == pytest.approx(10 * np.log10(1.5), abs=1e-3)
+
+
+def test_tone_off_the_bins_fails():
+    with pytest.raises(MeasurementError, match="no bin"):
+        behaviour.twotone_figures(synthetic_spectrum((0.0, 0.0), (-40.0, -40.0)), F0 + 0.2e6, 1e6)
+
+
+def test_spectrum_of_a_known_tone():
+    # 1 V at f0 across 100 ohm is 5 mW, read from 10 ps steps off the grid as ngspice writes them
+    time = np.append(0.99e-6 + 2.8e-12 + 1e-11 * np.arange(201000), 3e-6)
+    spectrum = behaviour.spectrum_of(time, np.cos(2 * np.pi * F0 * time + 0.4))
+    assert behaviour.bin_at(spectrum, F0) == pytest.approx(10 * np.log10(5.0), abs=0.03)
+    assert behaviour.bin_at(spectrum, F0 + 0.5e6) < -100
+
+
+# figures of a sweep
+
+def synthetic_sweep(pout, gain, phase=None):
+    pout = np.asarray(pout, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    phase = np.zeros(len(pout)) if phase is None else np.asarray(phase, dtype=float)
+    return np.column_stack([pout - gain, pout, gain, phase])
+
+
+def test_p1db_of_a_synthetic_sweep():
+    # gain expands, then falls through 19 dB halfway between 14 and 16 dBm out
+    sweep = synthetic_sweep([0, 5, 10, 14, 16, 18], [20.0, 20.3, 20.1, 19.5, 18.5, 17.0])
+    assert behaviour.p1db(sweep) == 15.0
+
+    # a level on the point itself, and a later recovery that must not count
+    sweep = synthetic_sweep([0, 5, 10, 12, 14], [20.0, 19.6, 19.0, 18.5, 19.4])
+    assert behaviour.p1db(sweep) == 10.0
+
+
+def test_p1db_not_reached_fails():
+    sweep = synthetic_sweep([0, 5, 10, 14], [20.0, 19.8, 19.5, 19.1])
+    with pytest.raises(MeasurementError, match="never 1 dB"):
+        behaviour.p1db(sweep)
+
+
+def test_at_output_of_a_synthetic_sweep():
+    sweep = synthetic_sweep([0, 10, 14, 16], [20.0, 19.8, 19.2, 18.0], [40.0, 41.0, 44.0, 50.0])
+    gain, phase = behaviour.at_output(sweep, 15.0)
+    assert gain == pytest.approx(18.6)
+    assert phase == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("pout", [-1.0, 16.5])
+def test_at_output_outside_the_sweep_fails(pout):
+    sweep = synthetic_sweep([0, 10, 14, 16], [20.0, 19.8, 19.2, 18.0])
+    with pytest.raises(MeasurementError, match="bracket"):
+        behaviour.at_output(sweep, pout)
+
+
+def test_falling_drive_fails():
+    sweep = synthetic_sweep([0, 10, 14], [20.0, 19.8, 19.2])[::-1]
+    with pytest.raises(MeasurementError, match="rise"):
+        behaviour.p1db(sweep)
+
+
+# failures of a run
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no compiled model"):
+        behaviour.run_sweep(PLAUSIBLE, tmp_path, [-30.0], tmp_path / "none.osdi")
+
+
+def test_model_that_does_not_load_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="osdi"):
+        behaviour.run_sweep(PLAUSIBLE, tmp_path, [-30.0], ROOT / "model" / "enkamp_model.va")
+
+
+def test_unknown_model_parameter_fails(tmp_path, monkeypatch, osdi):
+    # ngspice only warns about a parameter it does not know and runs on the default
+    values = PLAUSIBLE.card_values()
+    monkeypatch.setattr(Params, "card_values", lambda self: {**values, "floor": 1e-3})
+    with pytest.raises(MeasurementError, match="unrecognized parameter"):
+        behaviour.run_sweep(PLAUSIBLE, tmp_path, [-30.0], osdi)
+
+
+@pytest.mark.parametrize("case, message", [("sweep_garbled.data", "fields"),
+                                           ("sweep_nan.data", "not finite")])
+def test_bad_sweep_file_fails(tmp_path, case, message):
+    shutil.copy(CASES / case, tmp_path / "sweep_000.data")
+    with pytest.raises(MeasurementError, match=message):
+        behaviour.read_sweep(tmp_path, [-30.0], F0)
+
+
+def test_missing_level_fails(tmp_path, osdi):
+    behaviour.run_sweep(PLAUSIBLE, tmp_path, [-30.0, -20.0], osdi)
+    (tmp_path / "sweep_001.data").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        behaviour.read_sweep(tmp_path, [-30.0, -20.0], F0)
+
+
+def test_short_sweep_record_fails(tmp_path):
+    time = np.linspace(0, 10 / F0, 1001)
+    wave = np.sin(2 * np.pi * F0 * time)
+    with (tmp_path / "sweep_000.data").open("w") as handle:
+        handle.write("time v(sp) v(sn) v(outp) v(outn)\n")
+        np.savetxt(handle, np.column_stack([time, wave, -wave, wave, -wave]))
+    with pytest.raises(MeasurementError, match="before"):
+        behaviour.read_sweep(tmp_path, [-30.0], F0)
+
+
+def test_bad_twotone_file_fails(tmp_path):
+    shutil.copy(CASES / "twotone_garbled.data", tmp_path / "twotone.data")
+    with pytest.raises(MeasurementError, match="fields"):
+        behaviour.read_twotone(tmp_path / "twotone.data", F0, 1e6)
+    with pytest.raises(MeasurementError, match="no such file"):
+        behaviour.read_twotone(tmp_path / "none.data", F0, 1e6)
+
+
+def test_stale_output_is_removed(tmp_path):
+    # a level left by an earlier run must not stand in for one that failed
+    (tmp_path / "sweep_000.data").write_text("stale\n")
+    with pytest.raises(MeasurementError):
+        behaviour.run_sweep(PLAUSIBLE, tmp_path, [-30.0], ROOT / "model" / "enkamp_model.va")
+    assert not (tmp_path / "sweep_000.data").exists()

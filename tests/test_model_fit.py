@@ -1,0 +1,113 @@
+import numpy as np
+import pytest
+
+from enkamp import MeasurementError
+from enkamp.model.behaviour import Params, phase, ratio
+from enkamp.model.fit import fit_model
+from enkamp.model.runs import inline, level_control
+
+# available powers of the block run, as matched-port amplitudes
+A_IN = np.sqrt(200 * 1e-3 * 10 ** (np.array([-30, -20, -17, -14.5, -12, -9.5, -7, -3.5, 0]) / 10)) / 2
+KNOWN = Params(g=25.0, vsat=4.7, p=1.6, a=130.0, b=95.0, alpha=1.5, beta=40.0, phi0=-1.2)
+
+
+def known_sweep(params=KNOWN):
+    a2 = A_IN ** 2
+    return A_IN, ratio(params, a2) * A_IN, phase(params, a2)
+
+
+def test_known_curve_comes_back():
+    a_in, a_out, ph = known_sweep()
+    fitted, amam_rms, ampm_rms = fit_model(a_in, a_out, ph, KNOWN.phi0)
+    assert amam_rms < 0.005 and ampm_rms < 0.05
+    dense = np.linspace(A_IN[0], A_IN[-1], 200) ** 2
+    error_db = 20 * np.log10(ratio(fitted, dense) / ratio(KNOWN, dense))
+    assert np.max(np.abs(error_db)) < 0.02
+    assert fitted.g == pytest.approx(KNOWN.g, rel=5e-3)
+    assert np.degrees(np.max(np.abs(phase(fitted, dense) - phase(KNOWN, dense)))) < 0.1
+    assert fitted.phi0 == KNOWN.phi0
+    assert 0 <= fitted.b <= 3 * fitted.a and fitted.p >= 1
+
+
+def test_gain_factor_and_phase_sign():
+    # twice the output is 6 dB more gain, and a lag comes back as a negative alpha
+    a_in, a_out, ph = known_sweep()
+    doubled, _, _ = fit_model(a_in, 2 * a_out, -ph)
+    assert doubled.g == pytest.approx(2 * KNOWN.g, rel=5e-3)
+    assert doubled.alpha < 0
+
+
+def test_plain_limiter_without_expansion():
+    plain = Params(g=20.0, vsat=3.0, p=2.0, a=0.0, b=0.0)
+    a_in, a_out, ph = known_sweep(plain)
+    fitted, amam_rms, _ = fit_model(a_in, a_out, ph)
+    assert amam_rms < 0.005
+    dense = np.linspace(A_IN[0], A_IN[-1], 200) ** 2
+    assert np.max(np.abs(20 * np.log10(ratio(fitted, dense) / ratio(plain, dense)))) < 0.02
+
+
+@pytest.mark.parametrize("garble", ["nan", "falling", "short", "negative", "ragged"])
+def test_garbled_sweep_fails(garble):
+    a_in, a_out, ph = (np.array(x, dtype=float) for x in known_sweep())
+    if garble == "nan":
+        a_out[3] = np.nan
+    elif garble == "falling":
+        a_in = a_in[::-1]
+    elif garble == "short":
+        a_in, a_out, ph = a_in[:4], a_out[:4], ph[:4]
+    elif garble == "negative":
+        a_out[0] = -a_out[0]
+    else:
+        ph = ph[:-1]
+    with pytest.raises(MeasurementError):
+        fit_model(a_in, a_out, ph)
+
+
+def test_curve_it_cannot_follow_fails():
+    # a gain that swings up and down by 3 dB is no limiter
+    a_in, a_out, ph = known_sweep()
+    with pytest.raises(MeasurementError, match="AM-AM"):
+        fit_model(a_in, a_out * 10 ** (1.5 * np.cos(np.arange(len(a_in)) * 2.0) / 20), ph)
+
+
+def test_level_control_resets_before_each_alter():
+    lines = level_control([0.1, 0.2], ["v(a)"], ["v(a)"], "x")
+    steps = [line.split()[0] for line in lines if line.split()[0] in ("reset", "alter", "tran")]
+    assert steps == ["reset", "alter", "alter", "tran"] * 2
+    assert "wrdata x_2.data v(a)" in lines
+
+
+def test_inline_expands_nested_includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "top.spice").write_text("* top\n.include sub/mid.spice\nR1 a b 1\n")
+    (tmp_path / "sub/mid.spice").write_text(".include sub/leaf.spice\nR2 b c 2\n")
+    (tmp_path / "sub/leaf.spice").write_text("R3 c d 3\n")
+    text = "\n".join(inline("top.spice", tmp_path))
+    assert text.index("R3") < text.index("R2") < text.index("R1")
+    with pytest.raises(FileNotFoundError):
+        inline("missing.spice", tmp_path)
+
+
+def test_ampm_fitted_up_to_compression():
+    # a phase that folds back past 1 dB compression must not pull the fit
+    a_in, a_out, ph = known_sweep()
+    gain = 20 * np.log10(a_out / a_in)
+    past = np.nonzero(gain <= gain[0] - 1.0)[0][0]
+    folded = ph.copy()
+    folded[past + 1:] = -folded[past + 1:]
+    fitted, _, ampm_rms = fit_model(a_in, a_out, folded)
+    assert ampm_rms < 0.05
+    assert fitted.alpha == pytest.approx(KNOWN.alpha, rel=0.02)
+
+
+def test_block_data_known_levels():
+    # a 0.2 V differential source is 0.1 V at a matched port; the load leads it by 30 deg
+    from enkamp.model.bench import block_data
+    rows = [{"source": 0.2 + 0j, "gate": 1.5j, "load": 2.5 * np.exp(1j * np.radians(30))},
+            {"source": 0.4 + 0j, "gate": 2.0j, "load": 3.0 * np.exp(1j * np.radians(-170))}]
+    a_in, a_gate, a_load, ph = block_data(rows)
+    np.testing.assert_allclose(a_in, [0.1, 0.2])
+    np.testing.assert_allclose(a_gate, [1.5, 2.0])
+    np.testing.assert_allclose(a_load, [2.5, 3.0])
+    # unwrapped: -170 deg follows 30 deg as +190 deg
+    np.testing.assert_allclose(np.degrees(ph), [30.0, 190.0])
