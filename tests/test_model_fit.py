@@ -111,3 +111,9 @@ def test_block_data_known_levels():
     np.testing.assert_allclose(a_load, [2.5, 3.0])
     # unwrapped: -170 deg follows 30 deg as +190 deg
     np.testing.assert_allclose(np.degrees(ph), [30.0, 190.0])
+
+
+@pytest.mark.parametrize("model, transistors", [(-0.15, 0.45), (0.45, -0.15)])
+def test_compression_error_is_a_size_either_way(model, transistors):
+    from enkamp.model.bench import compression_error
+    assert compression_error(model, transistors) == pytest.approx(0.6)

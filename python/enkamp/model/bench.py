@@ -38,6 +38,11 @@ def block_data(rows):
     return a_in, np.abs(gate), np.abs(load), phase
 
 
+def compression_error(model_db, transistors_db):
+    """The model's error in gain compression, as a size: either sign of error fails the row."""
+    return abs(model_db - transistors_db)
+
+
 def sweep_rows(pav_dbm, pout_dbm, phase_deg):
     gain = np.asarray(pout_dbm) - np.asarray(pav_dbm)
     return [(p, o, g, f) for p, o, g, f in zip(pav_dbm, pout_dbm, gain, phase_deg)]
@@ -97,8 +102,8 @@ def measure():
     chain_pout = np.array([row["pout_dbm"] for row in chain])
     chain_gain = np.array([row["gain_db"] for row in chain])
     figures["compression_chain_db"] = compression_db(chain_pout, chain_gain, TARGET_DBM)
-    figures["compression_error_db"] = abs(figures["compression_model_db"]
-                                          - figures["compression_chain_db"])
+    figures["compression_error_db"] = compression_error(figures["compression_model_db"],
+                                                       figures["compression_chain_db"])
     chain_phase = np.degrees(np.unwrap([np.angle(row["load"] / row["source"]) for row in chain]))
     chain_phase -= chain_phase[0]
     figures["ampm_chain_deg"] = interpolate_at(chain_pout, chain_phase, TARGET_DBM)

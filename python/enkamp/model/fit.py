@@ -12,6 +12,7 @@ AMPM_RMS_MAX_DEG = 10.0
 POINTS_MIN = 6
 AMPM_POINTS_MIN = 4
 P_MAX = 20.0
+ANCHOR = 10.0
 
 
 def check_sweep(a_in, a_out, phase):
@@ -38,11 +39,14 @@ def _params(x):
 
 def fit_amam(a_in, a_out):
     """Stage gain, limit and expansion from amplitudes in and out; rms error in dB."""
-    a2 = a_in ** 2
-    target = 20 * np.log10(a_out)
+    # The lowest level is small signal, so the gain is held flat below it by one more point
+    # a tenth of its amplitude. Without it a fit can put an expansion knee under the sweep and
+    # a small-signal gain many dB below the transistors'.
+    a2 = np.append(a_in ** 2, (a_in[0] / ANCHOR) ** 2)
+    target = np.append(20 * np.log10(a_out / a_in), 20 * np.log10(a_out[0] / a_in[0]))
 
     def residual(x):
-        return 20 * np.log10(ratio(_params(x), a2) * a_in) - target
+        return 20 * np.log10(ratio(_params(x), a2)) - target
 
     small = a_out[0] / a_in[0]
     top = a_out.max()
@@ -61,13 +65,14 @@ def fit_amam(a_in, a_out):
                     best = result
     if best is None:
         raise MeasurementError("fit: the AM-AM fit did not converge from any start")
-    rms = float(np.sqrt(np.mean(best.fun ** 2)))
+    rms = float(np.sqrt(np.mean(best.fun[:-1] ** 2)))
     return _params(best.x), rms
 
 
 def fit_ampm(a_in, phase):
     """Saleh AM-PM, alpha A^2 / (1 + beta A^2), from phases relative to small signal (rad)."""
-    a2 = a_in ** 2
+    a2 = np.append(a_in ** 2, (a_in[0] / ANCHOR) ** 2)
+    phase = np.append(phase, phase[0])
 
     def residual(x):
         return x[0] * a2 / (1 + x[1] * a2) - phase
@@ -78,7 +83,7 @@ def fit_ampm(a_in, phase):
                            x_scale="jac", max_nfev=4000)
     if not result.success:
         raise MeasurementError("fit: the AM-PM fit did not converge")
-    rms = float(np.degrees(np.sqrt(np.mean(result.fun ** 2))))
+    rms = float(np.degrees(np.sqrt(np.mean(result.fun[:-1] ** 2))))
     return float(result.x[0]), float(result.x[1]), rms
 
 
