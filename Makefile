@@ -16,7 +16,7 @@ T ?=
 corner_name = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(filter -%,$(T)),cold,hot),$(CORNER)))
 corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: all typ corners test netlist venv sizing layout pex model datasheet clean
+.PHONY: all typ corners test netlist schematics venv sizing layout pex model datasheet clean
 
 all: typ
 
@@ -29,6 +29,10 @@ venv: .venv/done
 netlist: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch scripts/netlist
 	scripts/netlist $< build/xschem
+
+# pictures of the leaf schematics for the datasheet
+schematics:
+	scripts/schematic-png doc/schematic $(CELLS:%=xschem/%.sch)
 
 # one bench at a time, each through signoff sim
 typ: venv netlist pex

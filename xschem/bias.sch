@@ -4,203 +4,257 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=iref}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=en}
-C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=ib0}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=ib1}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=i_rep}
-C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=i_tail}
-C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vbias_d}
-C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vcas_d}
-C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mi0p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=enb}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {en inverter} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=Mi0n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=l5 lab=enb}
-C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=en}
-C {devices/lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
-T {en inverter} 400 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=Mi1p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 30 0 0 {name=l9 lab=ib0b}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=ib0}
-C {devices/lab_pin.sym} 740 -30 0 0 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vdd}
-T {ib0 inverter} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=Mi1n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l13 lab=ib0b}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=ib0}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
-T {ib0 inverter} 1120 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 0 0 0 {name=Mi2p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 30 0 0 {name=l17 lab=ib1b}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=ib1}
-C {devices/lab_pin.sym} 1460 -30 0 0 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 1460 0 0 0 {name=l20 lab=vdd}
-T {ib1 inverter} 1480 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=Mi2n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l21 lab=ib1b}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 lab=ib1}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l24 lab=vss}
-T {ib1 inverter} 1840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=Mn0 l=8u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l25 lab=n0}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=nb}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
-T {50 uA reference, 320 um2 for matching} 40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 260 0 0 {name=Mnc0 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 380 230 0 0 {name=l29 lab=nb}
-C {devices/lab_pin.sym} 340 260 0 0 {name=l30 lab=iref}
-C {devices/lab_pin.sym} 380 290 0 0 {name=l31 lab=n0}
-C {devices/lab_pin.sym} 380 260 0 0 {name=l32 lab=vss}
-T {reference cascode} 400 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=Rn w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 720 230 0 0 {name=l33 lab=iref}
-C {devices/lab_pin.sym} 720 290 0 0 {name=l34 lab=nb}
-T {8k: 0.4 V cascode offset} 760 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 260 0 0 {name=Mn1 l=8u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 230 0 0 {name=l35 lab=n1}
-C {devices/lab_pin.sym} 1060 260 0 0 {name=l36 lab=nb}
-C {devices/lab_pin.sym} 1100 290 0 0 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 1100 260 0 0 {name=l38 lab=vss}
-T {1:1 to the PMOS reference} 1120 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 260 0 0 {name=Mnc1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 230 0 0 {name=l39 lab=pa}
-C {devices/lab_pin.sym} 1420 260 0 0 {name=l40 lab=iref}
-C {devices/lab_pin.sym} 1460 290 0 0 {name=l41 lab=n1}
-C {devices/lab_pin.sym} 1460 260 0 0 {name=l42 lab=vss}
-T {cascode} 1480 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 260 0 0 {name=Msr l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 230 0 0 {name=l43 lab=iref}
-C {devices/lab_pin.sym} 1780 260 0 0 {name=l44 lab=enb}
-C {devices/lab_pin.sym} 1820 290 0 0 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 1820 260 0 0 {name=l46 lab=vss}
-T {shunts iref when off} 1840 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=Mp0 l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 550 0 0 {name=l47 lab=p0}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l48 lab=pb}
-C {devices/lab_pin.sym} 20 490 0 0 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 20 520 0 0 {name=l50 lab=vdd}
-T {50 uA, 8 units of 6.25 uA (2u x 2u)} 40 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 520 0 0 {name=Mpc0 l=1u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 380 550 0 0 {name=l51 lab=pb}
-C {devices/lab_pin.sym} 340 520 0 0 {name=l52 lab=pa}
-C {devices/lab_pin.sym} 380 490 0 0 {name=l53 lab=p0}
-C {devices/lab_pin.sym} 380 520 0 0 {name=l54 lab=vdd}
-T {reference cascode} 400 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 520 0 0 {name=Rp w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 720 490 0 0 {name=l55 lab=pb}
-C {devices/lab_pin.sym} 720 550 0 0 {name=l56 lab=pa}
-T {8k: 0.4 V cascode offset} 760 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 520 0 0 {name=Msp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 550 0 0 {name=l57 lab=pb}
-C {devices/lab_pin.sym} 1060 520 0 0 {name=l58 lab=en}
-C {devices/lab_pin.sym} 1100 490 0 0 {name=l59 lab=vdd}
-C {devices/lab_pin.sym} 1100 520 0 0 {name=l60 lab=vdd}
-T {PMOS gates to VDD when off} 1120 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 520 0 0 {name=Mp1 l=2u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 550 0 0 {name=l61 lab=p1}
-C {devices/lab_pin.sym} 1420 520 0 0 {name=l62 lab=pb}
-C {devices/lab_pin.sym} 1460 490 0 0 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 1460 520 0 0 {name=l64 lab=vdd}
-T {i_rep base, 24 units = 150 uA: 6 mA a side at code 10, from the AM-AM sweep} 1480 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 520 0 0 {name=Mpc1 l=1u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 550 0 0 {name=l65 lab=i_rep}
-C {devices/lab_pin.sym} 1780 520 0 0 {name=l66 lab=pa}
-C {devices/lab_pin.sym} 1820 490 0 0 {name=l67 lab=p1}
-C {devices/lab_pin.sym} 1820 520 0 0 {name=l68 lab=vdd}
-T {cascode} 1840 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=Mp2 l=2u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 810 0 0 {name=l69 lab=p2}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l70 lab=pb}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} 20 780 0 0 {name=l72 lab=vdd}
-T {ib0 step, 12 units = 75 uA} 40 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 780 0 0 {name=Mpc2 l=1u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 380 810 0 0 {name=l73 lab=r0}
-C {devices/lab_pin.sym} 340 780 0 0 {name=l74 lab=pa}
-C {devices/lab_pin.sym} 380 750 0 0 {name=l75 lab=p2}
-C {devices/lab_pin.sym} 380 780 0 0 {name=l76 lab=vdd}
-T {cascode} 400 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 780 0 0 {name=Msw0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 810 0 0 {name=l77 lab=i_rep}
-C {devices/lab_pin.sym} 700 780 0 0 {name=l78 lab=ib0b}
-C {devices/lab_pin.sym} 740 750 0 0 {name=l79 lab=r0}
-C {devices/lab_pin.sym} 740 780 0 0 {name=l80 lab=vdd}
-T {ib0 leg switch} 760 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 780 0 0 {name=Mp3 l=2u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 810 0 0 {name=l81 lab=p3}
-C {devices/lab_pin.sym} 1060 780 0 0 {name=l82 lab=pb}
-C {devices/lab_pin.sym} 1100 750 0 0 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 1100 780 0 0 {name=l84 lab=vdd}
-T {ib1 step, 24 units = 150 uA} 1120 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 780 0 0 {name=Mpc3 l=1u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 810 0 0 {name=l85 lab=r1}
-C {devices/lab_pin.sym} 1420 780 0 0 {name=l86 lab=pa}
-C {devices/lab_pin.sym} 1460 750 0 0 {name=l87 lab=p3}
-C {devices/lab_pin.sym} 1460 780 0 0 {name=l88 lab=vdd}
-T {cascode} 1480 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 780 0 0 {name=Msw1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 810 0 0 {name=l89 lab=i_rep}
-C {devices/lab_pin.sym} 1780 780 0 0 {name=l90 lab=ib1b}
-C {devices/lab_pin.sym} 1820 750 0 0 {name=l91 lab=r1}
-C {devices/lab_pin.sym} 1820 780 0 0 {name=l92 lab=vdd}
-T {ib1 leg switch} 1840 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=Mp4 l=2u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l93 lab=p4}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l94 lab=pb}
-C {devices/lab_pin.sym} 20 1010 0 0 {name=l95 lab=vdd}
-C {devices/lab_pin.sym} 20 1040 0 0 {name=l96 lab=vdd}
-T {i_tail, 4 units = 25 uA} 40 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 1040 0 0 {name=Mpc4 l=1u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 380 1070 0 0 {name=l97 lab=i_tail}
-C {devices/lab_pin.sym} 340 1040 0 0 {name=l98 lab=pa}
-C {devices/lab_pin.sym} 380 1010 0 0 {name=l99 lab=p4}
-C {devices/lab_pin.sym} 380 1040 0 0 {name=l100 lab=vdd}
-T {cascode} 400 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1040 0 0 {name=Mp5 l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 1070 0 0 {name=l101 lab=p5}
-C {devices/lab_pin.sym} 700 1040 0 0 {name=l102 lab=pb}
-C {devices/lab_pin.sym} 740 1010 0 0 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 740 1040 0 0 {name=l104 lab=vdd}
-T {driver reference, 8 units = 50 uA} 760 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1040 0 0 {name=Mpc5 l=1u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1070 0 0 {name=l105 lab=vbias_d}
-C {devices/lab_pin.sym} 1060 1040 0 0 {name=l106 lab=pa}
-C {devices/lab_pin.sym} 1100 1010 0 0 {name=l107 lab=p5}
-C {devices/lab_pin.sym} 1100 1040 0 0 {name=l108 lab=vdd}
-T {cascode} 1120 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1040 0 0 {name=Md l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 1010 0 0 {name=l109 lab=vbias_d}
-C {devices/lab_pin.sym} 1420 1040 0 0 {name=l110 lab=vbias_d}
-C {devices/lab_pin.sym} 1460 1070 0 0 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 1460 1040 0 0 {name=l112 lab=vss}
-T {driver finger / 60 at 50 uA} 1480 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1040 0 0 {name=Msd l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1010 0 0 {name=l113 lab=vbias_d}
-C {devices/lab_pin.sym} 1780 1040 0 0 {name=l114 lab=enb}
-C {devices/lab_pin.sym} 1820 1070 0 0 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 1820 1040 0 0 {name=l116 lab=vss}
-T {vbias_d to VSS when off} 1840 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=Msc l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1330 0 0 {name=l117 lab=dt}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l118 lab=enb}
-C {devices/lab_pin.sym} 20 1270 0 0 {name=l119 lab=vdd}
-C {devices/lab_pin.sym} 20 1300 0 0 {name=l120 lab=vdd}
-T {divider switch} 40 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 360 1300 0 0 {name=Rc1 w=1e-6 l=39e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 360 1270 0 0 {name=l121 lab=dt}
-C {devices/lab_pin.sym} 360 1330 0 0 {name=l122 lab=vcas_d}
-T {~60k upper leg} 400 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 1300 0 0 {name=Rc2 w=1e-6 l=66e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 720 1270 0 0 {name=l123 lab=vcas_d}
-C {devices/lab_pin.sym} 720 1330 0 0 {name=l124 lab=vss}
-T {~100k: vcas_d = 0.62 VDD, 20 uA} 760 1350 0 0 0.2 0.2 {}
+T {reference cascode} 30 184 0 0 0.2 0.2 {}
+T {1:1 to the PMOS reference} 390 344 0 0 0.2 0.2 {}
+T {cascode} 390 184 0 0 0.2 0.2 {}
+T {reference cascode} 390 -236 0 0 0.2 0.2 {}
+T {shunts iref when off} -270 264 0 0 0.2 0.2 {}
+T {PMOS gates to VDD when off} 710 -256 0 0 0.2 0.2 {}
+T {driver finger / 60 at 50 uA} 950 304 0 0 0.2 0.2 {}
+T {vbias_d to VSS when off} 1150 224 0 0 0.2 0.2 {}
+T {divider switch} 1350 -396 0 0 0.2 0.2 {}
+T {i_rep base, 24 units = 150 uA: 6 mA a side at code 10, from the AM-AM sweep} 390 684 0 0 0.2 0.2 {}
+T {cascode} 390 844 0 0 0.2 0.2 {}
+T {ib0 step, 12 units = 75 uA} -250 684 0 0 0.2 0.2 {}
+T {cascode} -250 844 0 0 0.2 0.2 {}
+T {ib1 step, 24 units = 150 uA} 70 684 0 0 0.2 0.2 {}
+T {cascode} 70 844 0 0 0.2 0.2 {}
+T {i_tail, 4 units = 25 uA} 1650 -396 0 0 0.2 0.2 {}
+T {cascode} 1650 -236 0 0 0.2 0.2 {}
+T {driver reference, 8 units = 50 uA} 950 -396 0 0 0.2 0.2 {}
+T {cascode} 950 -236 0 0 0.2 0.2 {}
+T {ib0 leg switch} -250 1004 0 0 0.2 0.2 {}
+T {ib1 leg switch} 70 1004 0 0 0.2 0.2 {}
+T {en inverter} 1080 724 0 0 0.2 0.2 {}
+T {en inverter} 1080 1084 0 0 0.2 0.2 {}
+T {ib0 inverter} 1560 724 0 0 0.2 0.2 {}
+T {ib0 inverter} 1560 1084 0 0 0.2 0.2 {}
+T {ib1 inverter} 2040 724 0 0 0.2 0.2 {}
+T {ib1 inverter} 2040 1084 0 0 0.2 0.2 {}
+T {50 uA reference, 320 um2 for matching} -30 344 0 1 0.2 0.2 {}
+T {50 uA, 8 units of 6.25 uA (2u x 2u)} 330 -396 0 1 0.2 0.2 {}
+T {8k: 0.4 V cascode offset} 100 -35 0 0 0.2 0.2 {}
+T {8k: 0.4 V cascode offset} 460 -135 0 0 0.2 0.2 {}
+T {~60k upper leg} 1420 -315 0 0 0.2 0.2 {}
+T {~100k: vcas_d = 0.62 VDD, 20 uA} 1420 185 0 0 0.2 0.2 {}
+N -100 -80 0 -80 {lab=iref}
+N 0 -80 0 -50 {lab=iref}
+N 0 60 0 110 {lab=nb}
+N -100 -80 -100 140 {lab=iref}
+N -100 140 -40 140 {lab=iref}
+N 0 170 0 270 {lab=n0}
+N 0 300 0 400 {lab=vss}
+N 0 140 80 140 {lab=vss}
+N 40 300 140 300 {lab=nb}
+N 140 300 320 300 {lab=nb}
+N 140 60 140 300 {lab=nb}
+N 0 60 140 60 {lab=nb}
+N 0 -80 240 -80 {lab=iref}
+N 240 -80 240 140 {lab=iref}
+N 240 140 320 140 {lab=iref}
+N 360 170 360 270 {lab=n1}
+N 360 300 360 400 {lab=vss}
+N 360 140 440 140 {lab=vss}
+N 360 -560 360 -440 {lab=vdd}
+N 360 -410 360 -310 {lab=p0}
+N 360 -280 440 -280 {lab=vdd}
+N 360 -180 360 -150 {lab=pb}
+N 360 -20 360 110 {lab=pa}
+N 400 -440 520 -440 {lab=pb}
+N 520 -440 520 -180 {lab=pb}
+N 360 -180 520 -180 {lab=pb}
+N 280 -280 320 -280 {lab=pa}
+N 280 -280 280 -20 {lab=pa}
+N 280 -20 360 -20 {lab=pa}
+N -300 -80 -300 190 {lab=iref}
+N -300 220 -300 400 {lab=vss}
+N 680 -560 680 -300 {lab=vdd}
+N 680 -270 680 -180 {lab=pb}
+N 520 -180 680 -180 {lab=pb}
+N 920 -560 920 -440 {lab=vdd}
+N 920 -410 920 -310 {lab=p5}
+N 920 -280 1000 -280 {lab=vdd}
+N 920 120 920 230 {lab=vbias_d}
+N 880 120 880 260 {lab=vbias_d}
+N 880 120 920 120 {lab=vbias_d}
+N 920 260 920 400 {lab=vss}
+N 1120 100 1120 150 {lab=vbias_d}
+N 920 100 1120 100 {lab=vbias_d}
+N 1120 180 1120 400 {lab=vss}
+N 800 20 920 20 {lab=vbias_d}
+N 1320 -560 1320 -440 {lab=vdd}
+N 1320 -410 1320 -330 {lab=dt}
+N 1320 20 1320 170 {lab=vcas_d}
+N 1320 230 1320 400 {lab=vss}
+N 1320 20 1420 20 {lab=vcas_d}
+N 1620 -560 1620 -440 {lab=vdd}
+N 1620 -410 1620 -310 {lab=p4}
+N 1620 -280 1700 -280 {lab=vdd}
+N 1620 -250 1620 20 {lab=i_tail}
+N 1620 20 1720 20 {lab=i_tail}
+N 1320 -560 1620 -560 {lab=vdd}
+N 1120 400 1320 400 {lab=vss}
+N 1530 520 2010 520 {lab=vdd}
+N 1530 1200 2010 1200 {lab=vss}
+N -280 520 -280 640 {lab=vdd}
+N -280 670 -280 770 {lab=p2}
+N -280 800 -200 800 {lab=vdd}
+N 40 520 40 640 {lab=vdd}
+N 40 670 40 770 {lab=p3}
+N 40 800 120 800 {lab=vdd}
+N 360 520 360 640 {lab=vdd}
+N 360 670 360 770 {lab=p1}
+N 360 800 440 800 {lab=vdd}
+N -280 830 -280 930 {lab=r0}
+N -280 960 -200 960 {lab=vdd}
+N -280 990 -280 1140 {lab=i_rep}
+N 40 830 40 930 {lab=r1}
+N 40 960 120 960 {lab=vdd}
+N 40 990 40 1140 {lab=i_rep}
+N 360 830 360 1140 {lab=i_rep}
+N 360 1140 520 1140 {lab=i_rep}
+N 970 680 1010 680 {lab=en}
+N 970 860 970 1040 {lab=en}
+N 970 1040 1010 1040 {lab=en}
+N 850 860 970 860 {lab=en}
+N 1050 520 1050 680 {lab=vdd}
+N 1050 1040 1050 1200 {lab=vss}
+N 1050 860 1050 1010 {lab=enb}
+N 1050 860 1170 860 {lab=enb}
+N 1450 680 1490 680 {lab=ib0}
+N 1450 860 1450 1040 {lab=ib0}
+N 1450 1040 1490 1040 {lab=ib0}
+N 1330 860 1450 860 {lab=ib0}
+N 1530 520 1530 680 {lab=vdd}
+N 1530 1040 1530 1200 {lab=vss}
+N 1530 860 1530 1010 {lab=ib0b}
+N 1530 860 1650 860 {lab=ib0b}
+N 1930 680 1970 680 {lab=ib1}
+N 1930 860 1930 1040 {lab=ib1}
+N 1930 1040 1970 1040 {lab=ib1}
+N 1810 860 1930 860 {lab=ib1}
+N 2010 520 2010 680 {lab=vdd}
+N 2010 1040 2010 1200 {lab=vss}
+N 2010 860 2010 1010 {lab=ib1b}
+N 2010 860 2130 860 {lab=ib1b}
+N -300 -80 -100 -80 {lab=iref}
+N -300 400 0 400 {lab=vss}
+N 0 10 0 60 {lab=nb}
+N 0 400 360 400 {lab=vss}
+N -560 -560 360 -560 {lab=vdd}
+N 360 -250 360 -180 {lab=pb}
+N 360 -90 360 -20 {lab=pa}
+N -560 -80 -300 -80 {lab=iref}
+N -560 400 -300 400 {lab=vss}
+N 360 -560 680 -560 {lab=vdd}
+N 680 -560 920 -560 {lab=vdd}
+N 920 100 920 120 {lab=vbias_d}
+N 360 400 920 400 {lab=vss}
+N 920 20 920 100 {lab=vbias_d}
+N 920 400 1120 400 {lab=vss}
+N 920 -250 920 20 {lab=vbias_d}
+N 920 -560 1320 -560 {lab=vdd}
+N 1320 -270 1320 20 {lab=vcas_d}
+N -440 520 -280 520 {lab=vdd}
+N -280 520 40 520 {lab=vdd}
+N 40 520 360 520 {lab=vdd}
+N -280 1140 40 1140 {lab=i_rep}
+N 40 1140 360 1140 {lab=i_rep}
+N 970 680 970 860 {lab=en}
+N 360 520 1050 520 {lab=vdd}
+N -440 1200 1050 1200 {lab=vss}
+N 1050 710 1050 860 {lab=enb}
+N 1450 680 1450 860 {lab=ib0}
+N 1050 520 1530 520 {lab=vdd}
+N 1050 1200 1530 1200 {lab=vss}
+N 1530 710 1530 860 {lab=ib0b}
+N 1930 680 1930 860 {lab=ib1}
+N 2010 710 2010 860 {lab=ib1b}
+C {devices/iopin.sym} -560 -80 0 1 {name=p1 lab=iref}
+C {devices/iopin.sym} 850 860 0 1 {name=p2 lab=en}
+C {devices/iopin.sym} 1330 860 0 1 {name=p3 lab=ib0}
+C {devices/iopin.sym} 1810 860 0 1 {name=p4 lab=ib1}
+C {devices/iopin.sym} 520 1140 0 0 {name=p5 lab=i_rep}
+C {devices/iopin.sym} 1720 20 0 0 {name=p6 lab=i_tail}
+C {devices/iopin.sym} 800 20 0 1 {name=p7 lab=vbias_d}
+C {devices/iopin.sym} 1420 20 0 0 {name=p8 lab=vcas_d}
+C {devices/iopin.sym} -560 -560 0 1 {name=p9 lab=vdd}
+C {devices/iopin.sym} -560 400 0 1 {name=p10 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1030 680 0 0 {name=Mi0p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1030 1040 0 0 {name=Mi0n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1510 680 0 0 {name=Mi1p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1510 1040 0 0 {name=Mi1n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1990 680 0 0 {name=Mi2p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1990 1040 0 0 {name=Mi2n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 300 0 1 {name=Mn0 l=8u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 140 0 0 {name=Mnc0 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -20 0 0 {name=Rn w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 300 0 0 {name=Mn1 l=8u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 140 0 0 {name=Mnc1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -320 220 0 0 {name=Msr l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -440 0 1 {name=Mp0 l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -280 0 0 {name=Mpc0 l=1u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 360 -120 0 0 {name=Rp w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -300 0 0 {name=Msp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 640 0 0 {name=Mp1 l=2u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 800 0 0 {name=Mpc1 l=1u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 640 0 0 {name=Mp2 l=2u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 800 0 0 {name=Mpc2 l=1u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 960 0 0 {name=Msw0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 640 0 0 {name=Mp3 l=2u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 800 0 0 {name=Mpc3 l=1u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 960 0 0 {name=Msw1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -440 0 0 {name=Mp4 l=2u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -280 0 0 {name=Mpc4 l=1u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -440 0 0 {name=Mp5 l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -280 0 0 {name=Mpc5 l=1u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 260 0 0 {name=Md l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 180 0 0 {name=Msd l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -440 0 0 {name=Msc l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1320 -300 0 0 {name=Rc1 w=1e-6 l=39e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1320 200 0 0 {name=Rc2 w=1e-6 l=66e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 220 0 0 {name=l1 lab=n0}
+C {devices/lab_pin.sym} 80 140 2 0 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 0 35 0 0 {name=l3 lab=nb}
+C {devices/lab_pin.sym} 360 220 2 0 {name=l4 lab=n1}
+C {devices/lab_pin.sym} 440 140 2 0 {name=l5 lab=vss}
+C {devices/lab_pin.sym} 360 -360 0 0 {name=l6 lab=p0}
+C {devices/lab_pin.sym} 440 -280 2 0 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 520 -300 2 0 {name=l8 lab=pb}
+C {devices/lab_pin.sym} 360 40 2 0 {name=l9 lab=pa}
+C {devices/lab_pin.sym} -340 220 0 0 {name=l10 lab=enb}
+C {devices/lab_pin.sym} 640 -300 0 0 {name=l11 lab=en}
+C {devices/lab_pin.sym} 880 -440 0 0 {name=l12 lab=pb}
+C {devices/lab_pin.sym} 920 -360 2 0 {name=l13 lab=p5}
+C {devices/lab_pin.sym} 880 -280 0 0 {name=l14 lab=pa}
+C {devices/lab_pin.sym} 1000 -280 2 0 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 1080 180 0 0 {name=l16 lab=enb}
+C {devices/lab_pin.sym} 1280 -440 0 0 {name=l17 lab=enb}
+C {devices/lab_pin.sym} 1320 -380 2 0 {name=l18 lab=dt}
+C {devices/lab_pin.sym} 1580 -440 0 0 {name=l19 lab=pb}
+C {devices/lab_pin.sym} 1620 -360 2 0 {name=l20 lab=p4}
+C {devices/lab_pin.sym} 1580 -280 0 0 {name=l21 lab=pa}
+C {devices/lab_pin.sym} 1700 -280 2 0 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} -440 520 0 0 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} -440 1200 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} -320 640 0 0 {name=l25 lab=pb}
+C {devices/lab_pin.sym} -280 720 2 0 {name=l26 lab=p2}
+C {devices/lab_pin.sym} -320 800 0 0 {name=l27 lab=pa}
+C {devices/lab_pin.sym} -200 800 2 0 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 0 640 0 0 {name=l29 lab=pb}
+C {devices/lab_pin.sym} 40 720 2 0 {name=l30 lab=p3}
+C {devices/lab_pin.sym} 0 800 0 0 {name=l31 lab=pa}
+C {devices/lab_pin.sym} 120 800 2 0 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 320 640 0 0 {name=l33 lab=pb}
+C {devices/lab_pin.sym} 360 720 2 0 {name=l34 lab=p1}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l35 lab=pa}
+C {devices/lab_pin.sym} 440 800 2 0 {name=l36 lab=vdd}
+C {devices/lab_pin.sym} -280 880 2 0 {name=l37 lab=r0}
+C {devices/lab_pin.sym} -320 960 0 0 {name=l38 lab=ib0b}
+C {devices/lab_pin.sym} -200 960 2 0 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 40 880 2 0 {name=l40 lab=r1}
+C {devices/lab_pin.sym} 0 960 0 0 {name=l41 lab=ib1b}
+C {devices/lab_pin.sym} 120 960 2 0 {name=l42 lab=vdd}
+C {devices/lab_pin.sym} 1170 860 2 0 {name=l43 lab=enb}
+C {devices/lab_pin.sym} 1650 860 2 0 {name=l44 lab=ib0b}
+C {devices/lab_pin.sym} 2130 860 2 0 {name=l45 lab=ib1b}
