@@ -1,5 +1,6 @@
-* power: drive sweep at 2.44 GHz for compression, PAE, Psat and drain stress
+* power: drive sweep at 2.44 GHz for compression, PAE, Psat, branch currents and device stress
 .include benches/power_drive.spice
+.csparam driver_rw=driver_rw
 
 .control
 set wr_singlescale
@@ -31,11 +32,15 @@ foreach amp $amps
   save v(vdd_pin) v(vss_pin) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn)
   save v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn)
   save v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg)
+  save v(xdut.xcore.xld.np) v(xdut.xcore.xld.nn) v(xdut.xcore.ddp) v(xdut.xcore.ddn)
+  save v(xdut.xcore.gdp) v(xdut.xcore.gdn) v(xdut.xcore.vcas_d) v(xdut.xcore.xdrv.sp) v(xdut.xcore.xdrv.sn)
   tran 4p $&tstop 0 4p
 
-  * output-stage current, whose first row is the level's starting idle current
+  * output-stage and driver currents from their windings' drops, the first row at the level's
+  * starting idle current
   let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw
-  wrdata power_{$amp}.data iout v(sp) v(sn) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vsup) i(vsup) v(vss_pin) v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg)
+  let idrv = (2*v(vdd_pin) - v(xdut.xcore.xld.np) - v(xdut.xcore.xld.nn)) / driver_rw
+  wrdata power_{$amp}.data iout idrv v(sp) v(sn) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vsup) i(vsup) v(vss_pin) v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg) v(xdut.xcore.ddp) v(xdut.xcore.ddn) v(xdut.xcore.gdp) v(xdut.xcore.gdn) v(xdut.xcore.vcas_d) v(xdut.xcore.xdrv.sp) v(xdut.xcore.xdrv.sn)
   destroy all
 end
 .endc

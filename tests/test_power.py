@@ -165,8 +165,12 @@ def test_sweep_that_misses_14_dbm_fails():
 LEVELS_DBM = (-30.0, -14.75, -12.5, -10.25, -8.0, -5.75, 0.0)
 
 
-def write_level(folder, pav_dbm, idle=7e-3, cycles=None):
-    """A level file of a made-up amplifier: 23 dB, soft limit near 20 dBm, 64 points a cycle."""
+def write_level(folder, pav_dbm, idle=7e-3, cycles=None, driver=True):
+    """A level file of a made-up amplifier: 23 dB, soft limit near 20 dBm, 64 points a cycle.
+
+    The driver draws 6 mA, and its nodes swing as its input, with driver=False left out as in
+    power_cw's files.
+    """
     cycles = cycles or power.SETTLE_CYCLES + power.CYCLES
     t = np.arange(cycles * 64 + 1) / (64 * F0)
     amp = np.sqrt(200e-3 * 10 ** (pav_dbm / 10))
@@ -188,6 +192,13 @@ def write_level(folder, pav_dbm, idle=7e-3, cycles=None):
         columns[f"v(xdut.xcore.g{side})"] = 0.77 + sign * 0.1 * vd * sine
         columns[f"v(xdut.xcore.xout.m{side})"] = 2.1 + 0.1 * np.abs(sine) * vd
     columns["v(xdut.xcore.xout.cg)"] = np.full_like(t, 3.3)
+    if driver:
+        columns["idrv"] = np.full_like(t, 6e-3)
+        columns["v(xdut.xcore.vcas_d)"] = np.full_like(t, 2.0)
+        for side, sign in (("p", 1), ("n", -1)):
+            columns[f"v(xdut.xcore.dd{side})"] = 3.3 - sign * 20 * amp * sine
+            columns[f"v(xdut.xcore.gd{side})"] = 0.87 + sign * 0.5 * amp * sine
+            columns[f"v(xdut.xcore.xdrv.s{side})"] = 1.0 - sign * 0.2 * amp * sine
     names = ["time"] + list(columns)
     data = np.column_stack([t] + [columns[name] for name in names[1:]])
     path = folder / f"power_{amp:.6f}.data"
@@ -197,12 +208,12 @@ def write_level(folder, pav_dbm, idle=7e-3, cycles=None):
     return path
 
 
-def write_bench(folder, levels=LEVELS_DBM, nominal=7e-3):
+def write_bench(folder, levels=LEVELS_DBM, nominal=7e-3, driver=True):
     cycles = power.SETTLE_CYCLES + power.CYCLES
     with (folder / "power.param").open("w") as handle:
         handle.write(f"f0 = {F0}\ncycles = {cycles}\nlevels = {len(levels)}\n"
                      f"iout_nominal = {nominal}\n")
-    return [write_level(folder, level) for level in levels]
+    return [write_level(folder, level, driver=driver) for level in levels]
 
 
 def test_bench_folder_reads(tmp_path):
@@ -248,7 +259,7 @@ def test_wrong_starting_idle_current_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_continuous_wave_three_levels(tmp_path):
-    write_bench(tmp_path, levels=[-30.0, -11.0, -8.0])
+    write_bench(tmp_path, levels=[-30.0, -11.0, -8.0], driver=False)
     figures = power.measure_folder(tmp_path, power.LEVELS_MIN_CONTINUOUS)
     assert figures["gain_small_db"] == pytest.approx(23.0, abs=0.01)
     assert 0 < figures["compression_db"] < 1.5
@@ -258,7 +269,119 @@ def test_continuous_wave_three_levels(tmp_path):
 
 
 def test_continuous_wave_missing_level_fails(tmp_path):
-    paths = write_bench(tmp_path, levels=[-30.0, -11.0, -8.0])
+    paths = write_bench(tmp_path, levels=[-30.0, -11.0, -8.0], driver=False)
     paths[1].unlink()
     with pytest.raises(MeasurementError, match="expected"):
         power.measure_folder(tmp_path, power.LEVELS_MIN_CONTINUOUS)
+
+
+# the driver's devices and the branch currents
+
+def device_waves(scale_p=1.0, scale_n=0.8, vss=0.01):
+    """Nodes of both halves in anti-phase, each half's swing scaled; the peaks of a half at scale 1
+    are in STRESS_AT_ONE."""
+    t = uneven_time()
+    sine = np.sin(W * t + 0.2)
+    waves = {"time": t, "vss": np.full_like(t, vss), "xout.cg": np.full_like(t, 3.3),
+             "vcas_d": np.full_like(t, 2.04)}
+    for side, scale, sign in (("p", scale_p, 1), ("n", scale_n, -1)):
+        swing = scale * sign * sine
+        waves[f"d{side}"] = 3.3 + 2.0 * swing
+        waves[f"xout.m{side}"] = 1.5 + 0.5 * swing
+        waves[f"g{side}"] = 0.8 - 0.4 * swing
+        waves[f"dd{side}"] = 3.3 - 1.2 * swing
+        waves[f"gd{side}"] = 0.87 + 0.2 * swing
+        waves[f"xdrv.s{side}"] = 1.0 - 0.1 * swing
+    return waves
+
+
+# worked by hand from device_waves with vss at 10 mV
+STRESS_AT_ONE = {
+    "output_cascode": {"vds": 3.3, "vgs": 2.3, "vgd": 2.0, "vdb": 5.29},
+    "output_lower": {"vds": 1.99, "vgs": 1.19, "vgd": 1.6, "vdb": 1.99},
+    "driver_cascode": {"vds": 3.4, "vgs": 1.14, "vgd": 2.46, "vdb": 4.49},
+    "driver_input": {"vds": 1.09, "vgs": 1.06, "vgd": 0.43, "vdb": 1.09},
+}
+
+
+@pytest.mark.parametrize("scales", [(1.0, 0.8), (0.8, 1.0)])
+def test_device_stress_known_peaks_either_half(scales):
+    figures = power.device_stress(device_waves(*scales), F0, 20)
+    assert set(figures) == set(power.DEVICE_STRESS)
+    for device, peaks in STRESS_AT_ONE.items():
+        for quantity, value in peaks.items():
+            # 64 points a cycle read a sine's crest about 0.1 % low
+            assert figures[f"{device}_{quantity}_v"] == pytest.approx(value, rel=3e-3), \
+                (device, quantity)
+
+
+def test_device_stress_reads_the_body_at_vss():
+    # raising vss by 0.5 V lowers every drain-to-body peak by as much
+    low, high = (power.device_stress(device_waves(vss=vss), F0, 20) for vss in (0.0, 0.5))
+    for device in power.DEVICES:
+        assert low[f"{device}_vdb_v"] - high[f"{device}_vdb_v"] == pytest.approx(0.5, abs=1e-9)
+    # and leaves the cascodes' drain-to-source and gate peaks alone
+    assert low["output_cascode_vgd_v"] == pytest.approx(high["output_cascode_vgd_v"])
+
+
+def current_waves():
+    t = uneven_time()
+    ripple = np.cos(2 * W * t + 0.3)
+    waves = {"time": t, "isup": 0.040 + 0.01 * ripple, "iout": 0.028 + 0.008 * ripple,
+             "idrv": 0.006 + 0.001 * ripple}
+    # the first point is the idle bias before the drive
+    for name, idle in (("isup", 0.0195), ("iout", 0.012), ("idrv", 0.0065)):
+        waves[name][0] = idle
+    return waves
+
+
+def test_branch_currents_known_answer():
+    currents = power.branch_currents(current_waves(), F0, 20)
+    assert currents["iout_idle"] == pytest.approx(0.012)
+    assert currents["idrv_idle"] == pytest.approx(0.0065)
+    assert currents["ibias_idle"] == pytest.approx(0.001)
+    # the 2 f0 ripple averages out over whole cycles
+    assert currents["isup_a"] == pytest.approx(0.040, rel=1e-4)
+    assert currents["iout_a"] == pytest.approx(0.028, rel=1e-4)
+    assert currents["ibias_a"] == pytest.approx(0.006, rel=2e-3)
+
+
+@pytest.mark.parametrize("change", ["driver_reversed", "more_than_supply"])
+def test_branch_currents_that_do_not_add_up_fail(change):
+    waves = current_waves()
+    if change == "driver_reversed":
+        waves["idrv"] = -waves["idrv"]
+    else:
+        waves["iout"] = waves["iout"] + 0.010
+    with pytest.raises(MeasurementError, match="branch currents"):
+        power.branch_currents(waves, F0, 20)
+
+
+def test_bench_folder_with_driver(tmp_path):
+    write_bench(tmp_path)
+    figures = power.measure_folder(tmp_path, driver=True)
+    assert figures["idrv_idle_ma"] == pytest.approx(6.0)
+    assert figures["iout_idle_ma"] == pytest.approx(7.0)
+    # the made-up supply draws 20 mA plus 0.3 A times the lowest level's vd / vsat
+    vsat = np.sqrt(20.0)
+    vd_low = vsat * np.tanh(np.sqrt(200 * 10 ** -0.7 * 1e-3) / vsat)
+    assert figures["ibias_idle_ma"] == pytest.approx(20.0 + 300 * vd_low / vsat - 13.0, rel=1e-6)
+    assert figures["iout_ma_14"] + figures["idrv_ma_14"] + figures["ibias_ma_14"] == pytest.approx(
+        figures["idc_ma_14"])
+    # the top level's driver drain swings 20 times the 0 dBm source amplitude about 3.3 V
+    amp = np.sqrt(200e-3)
+    assert figures["driver_cascode_vdb_v_top"] == pytest.approx(3.3 + 20 * amp, rel=2e-3)
+    assert figures["driver_input_vgs_v_top"] == pytest.approx(0.87 + 0.5 * amp, rel=2e-3)
+    # the figures without the driver are those of a plain read
+    plain = power.measure_folder(tmp_path)
+    assert all(figures[name] == plain[name] for name in plain)
+
+
+def test_driver_columns_missing_fail(tmp_path):
+    write_bench(tmp_path, driver=False)
+    with pytest.raises(MeasurementError, match="no column"):
+        power.measure_folder(tmp_path, driver=True)
+    # levels read without the driver can't give its figures
+    levels = power.read_folder(tmp_path)[1]
+    with pytest.raises(MeasurementError, match="driver"):
+        power.sweep_figures(levels, driver=True)

@@ -1,4 +1,4 @@
-"""Figures of the power bench: compression, PAE, Psat and drain stress over the drive sweep."""
+"""Figures of the power bench's drive sweep: compression, PAE, Psat, currents and device stress."""
 
 import re
 import sys
@@ -7,8 +7,8 @@ import numpy as np
 
 from enkamp import MeasurementError
 from enkamp.post.common import check_idle, emit, main, run_dir
-from enkamp.waveform import (common_mode_2f0, compression_db, dbm, drive_level, interpolate_at,
-                             pae_pct, peak, rising_bracket)
+from enkamp.waveform import (common_mode_2f0, compression_db, cycle_mean, dbm, drive_level,
+                             interpolate_at, pae_pct, peak, rising_bracket)
 from enkamp.wrdata import column, read_params, read_table
 
 # We read the last 8 cycles of each level. In the power bench that is cycles 12 to 20, once the
@@ -27,6 +27,24 @@ WAVES = {"time": "time", "src_p": "v(sp)", "src_n": "v(sn)", "rfin_p": "v(rfin_p
 CORE = "v(xdut.xcore.{})"
 CORE_NODES = ("dp", "dn", "gp", "gn", "xout.mp", "xout.mn", "xout.cg")
 STRESS = ("cm2f0_v", "vds_cascode_v", "vds_lower_v", "vgd_v", "vdb_v")
+
+# the driver's nodes and its load current, which power.sp writes and power_cw.sp does not
+DRIVER_NODES = ("ddp", "ddn", "gdp", "gdn", "vcas_d", "xdrv.sp", "xdrv.sn")
+
+# drain, gate and source of each half's device, {} standing for p or n; the body is vss
+DEVICES = {
+    "output_cascode": ("d{}", "xout.cg", "xout.m{}"),
+    "output_lower": ("xout.m{}", "g{}", None),
+    "driver_cascode": ("dd{}", "vcas_d", "xdrv.s{}"),
+    "driver_input": ("xdrv.s{}", "gd{}", None),
+}
+QUANTITIES = ("vds", "vgs", "vgd", "vdb")
+DEVICE_STRESS = tuple(f"{device}_{quantity}_v" for device in DEVICES for quantity in QUANTITIES)
+
+# supply current by branch: the total, the output stage, the driver, and the bias cell with the
+# replica and the op-amp
+BRANCHES = ("isup", "iout", "idrv", "ibias")
+LEVEL_CURRENTS = tuple(f"{branch}_{suffix}" for branch in BRANCHES for suffix in ("idle", "a"))
 
 
 def stress(waves, frequency, cycles):
@@ -55,12 +73,39 @@ def stress(waves, frequency, cycles):
     }
 
 
-def read_level(path, frequency, cycles, nominal):
-    """One level's figures from its file, once its starting idle current has been checked."""
+def device_stress(waves, frequency, cycles):
+    """Peak |Vds|, |Vgs|, |Vgd| and Vdb of each output and driver device, the larger of two halves.
+
+    The body of every device is vss, and a lower device's source is vss too. Vds, Vgs and Vgd
+    are taken as magnitudes, since a device conducts either way and its oxide sees either sign.
+    Vdb is signed, the drain junction's reverse voltage.
+    """
+    t, body = waves["time"], waves["vss"]
+    figures = {}
+    for device, (drain, gate, source) in DEVICES.items():
+        peaks = {quantity: [] for quantity in QUANTITIES}
+        for side in "pn":
+            vd, vg = waves[drain.format(side)], waves[gate.format(side)]
+            vs = body if source is None else waves[source.format(side)]
+            peaks["vds"].append(peak(t, np.abs(vd - vs), frequency, cycles))
+            peaks["vgs"].append(peak(t, np.abs(vg - vs), frequency, cycles))
+            peaks["vgd"].append(peak(t, np.abs(vg - vd), frequency, cycles))
+            peaks["vdb"].append(peak(t, vd - body, frequency, cycles))
+        for quantity, values in peaks.items():
+            figures[f"{device}_{quantity}_v"] = max(values)
+    return figures
+
+
+def read_level(path, frequency, cycles, nominal, driver=False):
+    """One level's figures from its file, once its starting idle current has been checked.
+
+    With driver, the file must also hold the driver's nodes and load current (power.sp), and
+    the level gains the branch currents and the stress of every device.
+    """
     table = read_table(path)
     waves = {key: np.real(column(table, name, path)) for key, name in WAVES.items()}
     check_idle(f"{path.name} at its start", float(waves["iout"][0]), nominal)
-    for node in CORE_NODES:
+    for node in CORE_NODES + (DRIVER_NODES if driver else ()):
         waves[node] = np.real(column(table, CORE.format(node), path))
 
     # ngspice's i(vsup) flows into the source's positive terminal
@@ -69,10 +114,39 @@ def read_level(path, frequency, cycles, nominal):
     level.update(stress(waves, frequency, cycles))
     level["pin_dbm"] = dbm(level["pin_w"])
     level["idle_a"] = float(waves["iout"][0])
+    if driver:
+        waves["idrv"] = np.real(column(table, "idrv", path))
+        level.update(device_stress(waves, frequency, cycles))
+        level.update(branch_currents(waves, frequency, cycles))
     return level
 
 
-def sweep_figures(levels, target_dbm=TARGET_DBM):
+def branch_currents(waves, frequency, cycles):
+    """Supply current by branch, at the first point (the idle bias) and over the last cycles.
+
+    The output stage and the driver are read from their windings' drops. The rest of the supply
+    current is the bias cell's, the replica's and the op-amp's, and must not be negative.
+    """
+    t = waves["time"]
+    currents = {}
+    for suffix in ("idle", "a"):
+        def read(name):
+            if suffix == "idle":
+                return float(waves[name][0])
+            return cycle_mean(t, waves[name], frequency, cycles)
+
+        total, output, driver = read("isup"), read("iout"), read("idrv")
+        if not (output > 0 and driver > 0 and total >= output + driver):
+            raise MeasurementError(
+                f"branch currents ({suffix}): output stage {output * 1e3:.3f} mA and driver "
+                f"{driver * 1e3:.3f} mA must be positive and within the supply's "
+                f"{total * 1e3:.3f} mA")
+        currents.update({f"isup_{suffix}": total, f"iout_{suffix}": output,
+                         f"idrv_{suffix}": driver, f"ibias_{suffix}": total - output - driver})
+    return currents
+
+
+def sweep_figures(levels, target_dbm=TARGET_DBM, driver=False):
     """Figures of a sweep, from its levels in any order.
 
     The levels are sorted by available power, and a figure at the target is interpolated
@@ -85,7 +159,10 @@ def sweep_figures(levels, target_dbm=TARGET_DBM):
     saturation (compression_top_db shows how far in it was). pae_pct is taken at the target
     output from the available input and the supply power interpolated there, which follows the
     sweep's curvature better than interpolating each level's PAE. Each stress figure is given
-    at the target (_14) and at the top level (_top).
+    at the target (_14) and at the top level (_top). With driver, the levels must carry the
+    device stress and branch currents of read_level(driver=True), and so do the figures: each
+    device's stress at the target and the top level, each branch's idle current, and the output
+    stage's and driver's currents at the target, the bias branch taking the rest of idc_ma_14.
     """
     if len(levels) < 2:
         raise MeasurementError(f"{len(levels)} drive levels, two or more needed")
@@ -129,6 +206,7 @@ def sweep_figures(levels, target_dbm=TARGET_DBM):
     for name in STRESS:
         figures[f"{name}_14"] = at_target(name)
         figures[f"{name}_top"] = float(levels[-1][name])
+
     for number, level in enumerate(levels, start=1):
         figures[f"level{number}_idle_ma"] = 1e3 * level["idle_a"]
         figures[f"level{number}_pav_dbm"] = level["pav_dbm"]
@@ -136,6 +214,24 @@ def sweep_figures(levels, target_dbm=TARGET_DBM):
         figures[f"level{number}_pout_dbm"] = level["pout_dbm"]
         figures[f"level{number}_gain_db"] = level["gain_db"]
         figures[f"level{number}_pae_pct"] = level["pae_pct"]
+
+    if driver:
+        missing = sorted({name for level in levels for name in DEVICE_STRESS + LEVEL_CURRENTS
+                          if name not in level})
+        if missing:
+            raise MeasurementError(f"the levels carry no {', '.join(missing[:4])}, so they were "
+                                   f"not read with the driver's nodes")
+        for name in DEVICE_STRESS:
+            figures[f"{name}_14"] = at_target(name)
+            figures[f"{name}_top"] = float(levels[-1][name])
+
+        # every level starts from the same bias, so the lowest one's first point is the idle
+        for branch in BRANCHES:
+            figures[f"{branch}_idle_ma"] = 1e3 * levels[0][f"{branch}_idle"]
+        for branch in ("iout", "idrv"):
+            figures[f"{branch}_ma_14"] = 1e3 * at_target_log(f"{branch}_a")
+        figures["ibias_ma_14"] = (figures["idc_ma_14"] - figures["iout_ma_14"]
+                                  - figures["idrv_ma_14"])
     return figures
 
 
@@ -151,7 +247,8 @@ def level_files(folder, count, levels_min=LEVELS_MIN):
     return sorted(files)
 
 
-def measure_folder(folder, levels_min=LEVELS_MIN):
+def read_folder(folder, levels_min=LEVELS_MIN, driver=False):
+    """The deck's parameters and every level of a bench folder, in the order of their files."""
     params = read_params(folder / "power.param")
     for name in ("f0", "cycles", "levels", "iout_nominal"):
         if name not in params:
@@ -160,14 +257,20 @@ def measure_folder(folder, levels_min=LEVELS_MIN):
         raise MeasurementError(f"the deck ran {params['cycles']:g} cycles a level, "
                                f"{SETTLE_CYCLES + CYCLES} needed")
     files = level_files(folder, int(round(params["levels"])), levels_min)
-    levels = [read_level(path, params["f0"], CYCLES, params["iout_nominal"]) for path in files]
-    return sweep_figures(levels)
+    levels = [read_level(path, params["f0"], CYCLES, params["iout_nominal"], driver)
+              for path in files]
+    return params, levels
+
+
+def measure_folder(folder, levels_min=LEVELS_MIN, driver=False):
+    return sweep_figures(read_folder(folder, levels_min, driver)[1], driver=driver)
 
 
 def measure():
-    # power_cw runs only the small-signal level and the two around 14 dBm
-    levels_min = LEVELS_MIN_CONTINUOUS if "--continuous" in sys.argv[1:] else LEVELS_MIN
-    for name, value in measure_folder(run_dir(), levels_min).items():
+    # power_cw runs only the small-signal level and the two around 14 dBm, and not the driver
+    continuous = "--continuous" in sys.argv[1:]
+    levels_min = LEVELS_MIN_CONTINUOUS if continuous else LEVELS_MIN
+    for name, value in measure_folder(run_dir(), levels_min, driver=not continuous).items():
         emit(name, value)
 
 
