@@ -75,8 +75,9 @@ pex: venv layout netlist
 
 model:
 	@echo "make model: the Verilog-A behavioural model is not built yet" >&2; exit 1
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1
+# from the last signoff run of each configuration, which make test leaves in build/signoff
+datasheet: venv
+	$(PYTHON) -m enkamp.datasheet
 
 clean:
 	rm -rf build

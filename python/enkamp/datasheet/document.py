@@ -1,0 +1,498 @@
+"""The datasheet's text, from the runs' results, the benches' data and the drawn cells' pictures."""
+
+import re
+import textwrap
+from pathlib import Path
+
+from enkamp.datasheet import DatasheetError
+from enkamp.datasheet import data, plots
+from enkamp.datasheet.inputs import (close, load_run, operating_point, printed, printed_figures,
+                                     read_pending, require_png)
+from enkamp.datasheet.results import judge, limit_text, source
+from enkamp.post import power
+
+WHOLE = "signoff/enkamp.toml"
+CELLS = "signoff/core.toml"
+DOCUMENT = Path("doc/datasheet.md")
+PLOTS = Path("doc/datasheet")
+LINK = PLOTS.relative_to(DOCUMENT.parent).as_posix()
+LAYOUTS = ("core", "driver", "output_stage", "replica")
+SCHEMATICS = ("stab", "driver", "output_stage", "replica", "opamp", "bias")
+
+# sg13_hv_nmos ratings, SG13G2 Process Specification, section 2.4 (HV-NMOS)
+GATE_RATING_V = 3.3
+BVDSS_MIN_V = 5.3
+BVDSS_TYPICAL_V = 6.1
+JUNCTION_RATING_V = 12.0
+RATINGS = {"vds": BVDSS_MIN_V, "vgs": GATE_RATING_V, "vgd": GATE_RATING_V, "vdb": BVDSS_MIN_V}
+QUANTITY_NAMES = {"vds": "Vds", "vgs": "Vgs", "vgd": "Vgd", "vdb": "Vdb"}
+DEVICE_NAMES = {"output_cascode": "Output cascode (M4)", "output_lower": "Output lower device (M3)",
+                "driver_cascode": "Driver cascode (M2)", "driver_input": "Driver input device (M1)"}
+
+
+def fmt(value, digits=4):
+    """A figure to four significant digits, or whole above that."""
+    if abs(value) >= 10 ** digits:
+        return f"{round(value):,}"
+    text = f"{value:#.{digits}g}"
+    if "e" in text:
+        return f"{value:.{digits - 1}e}"
+    return text.rstrip(".")
+
+
+def dbm(value):
+    """A drive or output level in dBm, to 0.1 dB."""
+    text = f"{value:.1f}"
+    return "0.0" if text == "-0.0" else text
+
+
+def reflow(text, width=100):
+    """Paragraphs and list items wrapped to width; headings, tables, pictures and comments kept."""
+    blocks = []
+    for block in text.split("\n\n"):
+        first = block.lstrip()[:1]
+        if first in ("#", "|", "!", "<"):
+            blocks.append(block)
+            continue
+        wrapped = []
+        for item in re.split(r"\n(?=- )", block):
+            # code spans are kept whole on one line
+            words = re.sub(r"`[^`]*`", lambda span: span.group(0).replace(" ", "\0"),
+                           " ".join(item.split()))
+            indent = "  " if item.startswith("- ") else ""
+            wrapped.append(textwrap.fill(words, width, subsequent_indent=indent,
+                                         break_long_words=False, break_on_hyphens=False))
+        blocks.append("\n".join(wrapped).replace("\0", " "))
+    return "\n\n".join(blocks)
+
+
+def drive(level):
+    return f"{dbm(level['pav_dbm'])} dBm in, {dbm(level['pout_dbm'])} dBm out"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def named(run, bench, corners, what):
+    """The words that name a figure's run."""
+    return f"`signoff run {run.config}`, bench {bench}, {_corners(corners)}, {what}"
+
+
+def _corners(corners):
+    return f"corner {corners[0]}" if len(corners) == 1 else f"corners {', '.join(corners)}"
+
+
+class Datasheet:
+    """Everything the datasheet reads, checked, and the text made from it."""
+
+    def __init__(self, root):
+        self.root = Path(root)
+        build = self.root / "build" / "signoff"
+        self.whole = load_run(self.root, WHOLE, build / "enkamp")
+        self.cells = load_run(self.root, CELLS, build / "core")
+        pending = read_pending(self.root / "signoff" / "pending")
+        self.whole_results = judge(self.whole, pending)
+        self.cell_results = judge(self.cells, pending)
+        self.corners = [corner.name for corner in self.whole.corners]
+        self.core = source(self.whole, self.whole.row("power", "pae_pct"))
+
+        self.sweeps = [data.power_sweep(self.whole.bench_folder("power", corner), corner)
+                       for corner in self.corners]
+        self.with_stab = [data.sparam_response(self.whole.bench_folder("sparam", corner), corner)
+                          for corner in self.corners]
+        self.without_stab = [data.sparam_response(self.whole.bench_folder("sparam_nostab", corner),
+                                                  corner) for corner in self.corners]
+        self.models = [data.model_run(self.whole.bench_folder("model", corner), corner)
+                       for corner in self.corners]
+        self._check_rows_against_data()
+        self.layouts = [require_png(self.root / "doc" / "layout" / f"{cell}.png")
+                        for cell in LAYOUTS]
+        self.schematics = [require_png(self.root / "doc" / "schematic" / f"{cell}.png")
+                           for cell in SCHEMATICS]
+
+    def _check_rows_against_data(self):
+        """Every value of a row that these benches print must be what their data files give."""
+        figures = {"power": {sweep.corner: sweep.figures for sweep in self.sweeps},
+                   "sparam": {response.corner: response.figures for response in self.with_stab},
+                   "sparam_nostab": {response.corner: response.figures
+                                     for response in self.without_stab},
+                   "model": {model.corner: model.figures for model in self.models}}
+        for row in self.whole.rows.values():
+            for where, value in row.values if row.bench in figures else ():
+                found = figures[row.bench].get(where, {}).get(row.figure)
+                if found is None or not close(found, value, rel=6e-6):
+                    raise DatasheetError(f"row {row.name} at {where} reads {value:g} in values.csv, "
+                                         f"and the {row.bench} bench's files there give {found}, "
+                                         f"so they are not of one run")
+
+    # text
+
+    def write(self):
+        (self.root / PLOTS).mkdir(parents=True, exist_ok=True)
+        sections = [self.heading(), self.pins(), self.results(), self.power_section(),
+                    self.sparam_section(), self.model_section(), self.drawn_cells(), self.ledger(),
+                    self.stress(), self.changes()]
+        text = reflow("\n\n".join(sections)) + "\n"
+        (self.root / DOCUMENT).write_text(text)
+        return text
+
+    def heading(self):
+        nominal = self.sweeps[0].nominal_a * 1e3
+        corners = table(["Corner", "Process", "Supply", "Temperature"],
+                        [[corner.name, corner.process, f"{corner.vdd:.1f} V", f"{corner.temp:g} C"]
+                         for corner in self.whole.corners])
+        return f"""<!-- Generated by `make datasheet` from the last `signoff run`; do not edit. -->
+# enkamp datasheet
+
+enkamp is a fully differential class-AB PA driver for the 2.4 GHz ISM band, a hard IP block on IHP
+SG13G2. It is built from sg13_hv devices, runs from one 3.0 to 3.6 V supply between -40 and 85 C,
+and delivers 14 dBm at 1 dB compression into 100 ohm differential at 2.44 GHz. A class-A cascode
+driver with a centre-tapped inductive load drives a class-AB cascode output stage, whose drains
+reach the load through a centre-tapped balun and a series L-match. In each input leg a 10 ohm
+resistor, shorted in band by a series LC, adds loss away from the carrier. A replica loop holds the
+output stage's quiescent current at {fmt(nominal, 3)} mA against process, supply and temperature.
+
+The inductors, the balun and the matching capacitors are lumped models with a Q of 7, outside the
+drawn core, and every figure here assumes parts of that quality. The figures come from the last
+`signoff run {WHOLE}` (the whole amplifier) and `signoff run {CELLS}` (the drawn cells alone), as
+`make test` runs them. In the first, `driver`, `output_stage` and `replica` are simulated from their
+extraction and `stab`, `opamp` and `bias` from their schematics, which this datasheet calls the
+extracted core. Figures of the behavioural model are marked as such. The corners are:
+
+{corners}"""
+
+    def pins(self):
+        nominal = self.sweeps[0].nominal_a * 1e3
+        irefs = [operating_point(self.whole.bench_folder("power", corner) / "run.log", "iref")
+                 for corner in self.corners]
+        low = min(corner.vdd for corner in self.whole.corners)
+        high = max(corner.vdd for corner in self.whole.corners)
+        rows = [
+            ["rfin_p, rfin_n", "input", "0 V",
+             "Differential RF input, 100 ohm. Each pin has a 10 pF DC block and 1.5 kohm to vss "
+             "on its port side."],
+            ["rfout_p, rfout_n", "output", "0 V",
+             "Differential RF output into 100 ohm. Each pin sits behind the 1.84 pF series "
+             "capacitor of the L-match, with 1.5 kohm and 100 nH in series with 655 ohm to vss."],
+            ["vdd", "supply", f"{low:.1f} to {high:.1f} V", "Supply, also the tap of the balun and of "
+             "the driver load."],
+            ["vss", "ground", "0 V", "Ground and the body of every NMOS."],
+            ["iref", "input", f"{fmt(min(irefs), 3)} to {fmt(max(irefs), 3)} V",
+             "Reference current of 50 uA into the pin, from a source referred to vdd."],
+            ["en", "input", "vdd or vss", "High enables. Low turns every bias branch off and "
+             "pulls the gate rails to vss."],
+            ["ib1, ib0", "input", "vdd or vss", "Bias code. It scales the replica current, and "
+             "with it the output stage's quiescent current, by 0.5, 0.75, 1 and 1.25 for codes "
+             f"00 to 11. Every figure here is at code 10 ({fmt(nominal, 3)} mA)."],
+        ]
+        return f"""## Pins
+
+{table(["Pin", "Direction", "DC level", "Function"], rows)}
+
+The iref level is the pin's voltage at the operating point of the power bench at the five corners
+({named(self.whole, "power", self.corners, self.core)}). The benches drive each RF input from 50 ohm
+in anti-phase, load each output pin with 50 ohm to ground, reach vdd and vss through bond wires of
+1 nH and 0.1 ohm (two for vdd, four for vss), and drive en through 1 kohm with a 10 ns edge."""
+
+    def results(self):
+        def rows(results):
+            for result in results:
+                row = result.row
+                unit = f" {row.unit}" if row.unit else ""
+                if result.worst is None:
+                    worst, where, spread = "none", "", ""
+                else:
+                    worst = fmt(result.worst[1]) + unit
+                    where = result.worst[0]
+                    spread = ("" if len(row.values) == 1 else
+                              f"{fmt(result.least)} to {fmt(result.greatest)}{unit}")
+                yield [row.about, limit_text(row), worst, where, spread, result.source, row.bench,
+                       result.status]
+
+        header = ["Row", "Limit", "Worst", "At", "Range", "From", "Bench", "Status"]
+        return f"""## Results
+
+Each row gives its worst value, the one nearest its limit, over the corners and mismatch samples
+it is judged at. A stretch row gates nothing. A pending row stands in the project's pending list
+with the reason given here.
+
+### Whole amplifier
+
+From `signoff run {WHOLE}`, bench as listed.
+
+{table(header, rows(self.whole_results))}
+
+### Drawn cells alone
+
+From `signoff run {CELLS}`, bench as listed, each cell simulated from its own extraction.
+
+{table(header, rows(self.cell_results))}"""
+
+    def power_section(self):
+        run = named(self.whole, "power", self.corners, self.core)
+        plots.power_plot(self.root / PLOTS / "power.png", self.sweeps, power.TARGET_DBM,
+                         run.replace("`", ""))
+        cycles = " or ".join(sorted({str(sweep.cycles) for sweep in self.sweeps}))
+        rows = []
+        for sweep in self.sweeps:
+            figures, top = sweep.figures, sweep.levels[-1]
+            rows.append([sweep.corner, f"{fmt(figures['gain_small_db'])} dB",
+                         f"{fmt(figures['compression_db'], 3)} dB",
+                         f"{fmt(figures['pae_pct'], 3)} %",
+                         f"{fmt(figures['idc_ma_14'], 3)} mA", f"{dbm(figures['pav_dbm_14'])} dBm",
+                         f"{dbm(top['pout_dbm'])} dBm at {dbm(top['pav_dbm'])} dBm"])
+        return f"""## Power sweep
+
+![Output power, gain and PAE against available input power]({LINK}/power.png)
+
+Output power, transducer gain and PAE against available input power at 2.44 GHz, from
+{run}. PAE is taken against the available input power.
+
+{table(["Corner", "Small-signal gain", "Gain change at 14 dBm", "PAE at 14 dBm",
+        "Supply current at 14 dBm", "Drive for 14 dBm", "Top output, at drive"], rows)}
+
+The gain change is the small-signal gain less the gain at 14 dBm output, so a negative value is
+expansion, which class AB shows before it compresses. The figures at 14 dBm are interpolated between
+the two levels that bracket it. The top output is the output at the highest drive level, not an
+extrapolated saturation power. Each level runs {cycles} cycles and is read over cycles
+{power.SETTLE_CYCLES} to {power.SETTLE_CYCLES + power.CYCLES}, a burst in which the output stage's
+gate bias has not yet recovered from the onset of the drive, so the continuous-wave rows of the
+results table judge PAE and compression again on a longer run at the corner with the least PAE."""
+
+    def sparam_section(self):
+        run_with = named(self.whole, "sparam", self.corners, self.core)
+        run_without = named(self.whole, "sparam_nostab", self.corners, self.core)
+        limit = self.whole.row("sparam", "mu_dd_min").minimum
+        plots.sparam_plot(self.root / PLOTS / "sparam.png", self.with_stab, self.without_stab,
+                          limit, f"{run_with.replace('`', '')}; bench sparam_nostab, same corners")
+        rows, cost, match, mu_moved = [], [], [], []
+        for with_stab, without in zip(self.with_stab, self.without_stab):
+            a, b = with_stab.figures, without.figures
+            rows.append([with_stab.corner] + [f"{fmt(a[name])} / {fmt(b[name])}"
+                                              for name in data.SPARAM_FIGURES])
+            cost.append(b["s21_db_min"] - a["s21_db_min"])
+            match.append(b["s11_db_max"] - a["s11_db_max"])
+            mu_moved += [abs(a[name] - b[name]) for name in ("mu_dd_min", "mu_cc_min")]
+        moved = ("leaves both mu minima as they are to four digits, because the cascodes' reverse "
+                 "isolation, not the network, keeps mu above 1" if max(mu_moved) < 5e-4 else
+                 f"moves the mu minima by up to {fmt(max(mu_moved), 2)}")
+        return f"""## Small-signal response and stability
+
+![Sdd21, Sdd11 and mu with and without the stability network]({LINK}/sparam.png)
+
+Mixed-mode Sdd21, Sdd11, mu_dd and mu_cc from 10 MHz to 10 GHz with the input stability network
+(solid, {run_with}) and with each network's two nodes joined (dashed, {run_without}). The band is
+shaded, and the dotted line is the mu limit.
+
+{table(["Corner", "Sdd21 min in band (dB)", "Sdd11 max in band (dB)", "mu_dd min", "mu_cc min"],
+       rows)}
+
+Each cell gives the figure with the network / without it. The network costs {fmt(min(cost), 2)} to
+{fmt(max(cost), 2)} dB of Sdd21 in band, lowers Sdd11 by {fmt(min(match), 2)} to
+{fmt(max(match), 2)} dB, and {moved}."""
+
+    def model_section(self):
+        corners = [model.corner for model in self.models]
+        run = named(self.whole, "model", corners, "model")
+        spectrum_corner = corners[0]
+        plots.model_plot(self.root / PLOTS / "model.png", self.models, spectrum_corner,
+                         run.replace("`", "") + " with the extracted core's transistors")
+        header = ["Corner", "Compression error (dB)", "IM3 (dBc)", "P1dB (dBm)", "AM-PM (deg)",
+                  "Two-tone output (dBm)"]
+        rows = [[model.corner] + [fmt(model.figures[name]) for name in data.MODEL_FIGURES]
+                for model in self.models]
+        return f"""## Behavioural model
+
+![AM-AM, AM-PM and two-tone spectrum of the model and the transistors]({LINK}/model.png)
+
+Gain and phase change against available input power, and the model's two-tone output spectrum at
+{spectrum_corner} (power per FFT bin into 100 ohm), from {run}. The lines are the Verilog-A model,
+the circles the whole amplifier on the extracted core's transistors at a few levels, and the
+crosses the transistor block runs that the model is fitted from. Each phase is taken from its own
+small-signal phase.
+
+{table(header, rows)}
+
+The compression error is the difference in gain compression at 14 dBm output between the model and
+the transistors, and IM3 is taken at 6 dB output back-off from the 1 dB compression point. The
+columns are the model bench's {", ".join(f"`{name}`" for name in data.MODEL_FIGURES)}."""
+
+    def drawn_cells(self):
+        base = (self.root / DOCUMENT).parent
+        figures = self.cells.report["figures"]
+        rows = []
+        for cell in ("driver", "output_stage", "replica"):
+            try:
+                area, wiring = figures[f"{cell}.area_um2"], figures[f"{cell}.wiring_fF"]
+            except KeyError as error:
+                raise DatasheetError(f"{self.cells.folder}/report.json: no figure "
+                                     f"{error}") from None
+            rows.append([f"`{cell}`", f"{fmt(area)} um2", f"{fmt(wiring, 3)} fF"])
+        checks = self.cells.report["checks"]
+        verdicts = {name: checks.get(name, {}).get("status") for name in ("drc", "lvs")}
+        if verdicts != {"drc": "pass", "lvs": "pass"}:
+            raise DatasheetError(f"{self.cells.folder}/report.json: DRC and LVS are {verdicts}")
+        layouts = "\n\n".join(f"![Layout of {path.stem}]({path.relative_to(base).as_posix()})"
+                              for path in self.layouts)
+        schematics = "\n\n".join(f"![Schematic of {path.stem}]({path.relative_to(base).as_posix()})"
+                                 for path in self.schematics)
+        return f"""## Drawn cells
+
+The drawn core holds `driver`, `output_stage` and `replica`, each half mirrored about the centre
+line, with `Mr` on that line in the output stage's lower row. DRC and LVS pass on all three, and
+the wiring capacitance below is what the whole-amplifier benches carry (`signoff run {CELLS}`).
+
+{table(["Cell", "Area", "Wiring capacitance, all nets"], rows)}
+
+The floorplan, then each drawn cell (`make layout`):
+
+{layouts}
+
+The schematics of the six leaf cells (`make schematics`):
+
+{schematics}"""
+
+    def ledger(self):
+        corner = self.least_pae_corner()
+        sweep = next(sweep for sweep in self.sweeps if sweep.corner == corner)
+        figures = sweep.figures
+        vdd = self.whole.corner(corner).vdd
+        pae_row = self.whole.row("power", "pae_pct")
+        pout_w = 10 ** (power.TARGET_DBM / 10) * 1e-3
+        pav_w = 10 ** (figures["pav_dbm_14"] / 10) * 1e-3
+        allowed_ma = 1e3 * (pout_w - pav_w) / (pae_row.minimum / 100) / vdd
+        rows = [["Output stage", fmt(figures["iout_idle_ma"]), fmt(figures["iout_ma_14"])],
+                ["Driver", fmt(figures["idrv_idle_ma"]), fmt(figures["idrv_ma_14"])],
+                ["Bias cell, replica and op-amp", fmt(figures["ibias_idle_ma"], 3),
+                 fmt(figures["ibias_ma_14"], 3)],
+                ["Total", fmt(figures["isup_idle_ma"]), fmt(figures["idc_ma_14"])],
+                [f"Allowed by {pae_row.minimum:g} % PAE", "", fmt(allowed_ma, 3)]]
+        continuous = ""
+        folder = self.whole.bench_folder("power_cw", corner)
+        if folder.is_dir():
+            total = printed(printed_figures(folder), "idc_ma_14", folder)
+            continuous = (f" A continuous wave at 14 dBm draws {fmt(total, 3)} mA in all "
+                          f"({named(self.whole, 'power_cw', [corner], self.core)}).")
+        return f"""## Supply current
+
+Supply current by branch at {vdd:g} V on {corner}, the corner with the least PAE, in mA, from
+{named(self.whole, "power", [corner], self.core)}.
+
+{table(["Branch", "No drive", "At 14 dBm output"], rows)}
+
+The output stage's and the driver's currents are read from the DC drop across their windings' loss
+resistance, and the bias branch is the rest of the supply current. No drive is the operating point
+each level starts from, and 14 dBm is interpolated between the two levels that bracket it. With
+{fmt(figures["pav_dbm_14"], 3)} dBm available for 14 dBm out, {pae_row.minimum:g} % PAE allows
+{fmt(allowed_ma, 3)} mA at {vdd:g} V, which leaves {fmt(allowed_ma - figures["idc_ma_14"], 2)} mA.
+{continuous.strip()}"""
+
+    def least_pae_corner(self):
+        row = self.whole.row("power", "pae_pct")
+        result = next(result for result in self.whole_results if result.row is row)
+        if result.worst is None:
+            raise DatasheetError(f"row {row.name} has no values")
+        return result.worst[0]
+
+    def stress(self):
+        highest = max(corner.vdd for corner in self.whole.corners)
+        corners = [corner.name for corner in self.whole.corners if corner.vdd == highest]
+        sweeps = [sweep for sweep in self.sweeps if sweep.corner in corners]
+
+        def rows(suffix):
+            for device, label in DEVICE_NAMES.items():
+                for sweep in sweeps:
+                    cells = []
+                    for quantity in power.QUANTITIES:
+                        value = sweep.figures[f"{device}_{quantity}_v_{suffix}"]
+                        text = fmt(value, 3)
+                        cells.append(f"**{text}**" if value > RATINGS[quantity] else text)
+                    yield [label, sweep.corner] + cells
+
+        limits, safe_drives = [], []
+        for sweep in sweeps:
+            within, beyond = [], []
+            for level in sweep.levels:
+                over = [f"{DEVICE_NAMES[device].split(' (')[0].lower()} {QUANTITY_NAMES[quantity]}"
+                        for device in DEVICE_NAMES for quantity in power.QUANTITIES
+                        if level[f"{device}_{quantity}_v"] > RATINGS[quantity]]
+                (beyond if over else within).append((level, over))
+            if not within or within[0][0] is not sweep.levels[0] or \
+                    (beyond and beyond[0][0]["pav_dbm"] < within[-1][0]["pav_dbm"]):
+                raise DatasheetError(f"power at {sweep.corner}: the levels within the device "
+                                     f"ratings are not the lowest ones")
+            level = within[-1][0]
+            safe_drives.append(level["pav_dbm"])
+            row = [sweep.corner, drive(level)]
+            if beyond:
+                level, over = beyond[0]
+                row += [drive(level), ", ".join(over)]
+            else:
+                row += ["none", ""]
+            limits.append(row)
+        top = " and ".join(sorted({dbm(sweep.levels[-1]["pav_dbm"]) for sweep in sweeps}))
+        header = ["Device", "Corner", "abs(Vds)", "abs(Vgs)", "abs(Vgd)", "Vdb"]
+        return f"""## Device stress
+
+Peak voltages in V of the output and driver devices at {highest:g} V, each the larger of the two
+halves, from {named(self.whole, "power", corners, self.core)}. The body of every device is vss.
+The SG13G2 Process Specification (section 2.4, HV-NMOS) rates sg13_hv_nmos at a Vgs of at most
+{GATE_RATING_V:g} V, at 27 C and for gate lengths of 0.6 um and more, and gives a BVDSS of at least
+{BVDSS_MIN_V:g} V ({BVDSS_TYPICAL_V:g} V typical) and {JUNCTION_RATING_V:g} V for the n+ to p-well
+junction. The devices here are 0.45 um long, for which the specification states no gate rating, so
+we hold abs(Vgs) and abs(Vgd) to {GATE_RATING_V:g} V, and abs(Vds) and Vdb to the minimum BVDSS.
+Values beyond these are in bold.
+
+At 14 dBm output, interpolated between the levels that bracket it:
+
+{table(header, rows("14"))}
+
+At the highest drive level of the sweep ({top} dBm available):
+
+{table(header, rows("top"))}
+
+Every level up to the one given here stays within the ratings, and the next one exceeds them:
+
+{table(["Corner", "Highest level within the ratings", "Next level", "Beyond the ratings there"],
+       limits)}
+
+The sweep has no level in between, so the limit lies somewhere between the two. At {highest:g} V the
+available drive must therefore be held at or below {dbm(min(safe_drives))} dBm, the lower of the
+highest levels within the ratings, until a finer sweep places the limit. The stress at the lower
+supplies has not been checked against the ratings."""
+
+    def changes(self):
+        return """## Changes from the 0.25 um original
+
+enkamp carries the two-stage, fully differential cascode PA of *A 2.4 GHz high-output-power CMOS
+power amplifier using MOS devices with positive substrate bias* to SG13G2. The original was designed
+in 0.25 um CMOS at 3.3 V for 29 dBm (section 3.2.1) and measured 25.3 dBm at 1.9 GHz
+(section 4.4.5).
+enkamp is a 14 dBm driver. It keeps the class-A cascode driver on an inductive load, the class-AB
+cascode output stage sized by its load line, and the input stability network, with these changes.
+
+- **sg13_hv devices.** The drains swing to about twice the supply, so every device of the RF path
+  is a thick-oxide sg13_hv NMOS, 0.45 um long. At the driver's current density their gm/Id is only
+  about 6 per volt, so the driver takes its gain from a high-Q tank rather than from gm.
+- **Replica loop instead of positive body bias.** The original raised its output devices' current
+  with 0.4 V on their substrate, which let it shrink them (sections 3.2.1 and 4.4.3). Every NMOS
+  body here ties to the shared substrate, so a replica of one output half, a twentieth of its
+  width and held at the output devices' drain voltage by a Miller op-amp, sets their gate rail and
+  holds the quiescent current against process, supply and temperature instead.
+- **Place of the stability network.** The original's 10 ohm resistor with its series LC sat at the
+  input port (section 3.2.3). Here one network sits in each leg on the 50 ohm side of the input
+  match, where 10 ohm is a fifth of the impedance. It is placed outside the core, so that the same
+  circuit runs with and without it, and its LC is 1.0 nH and 4.25 pF, resonant at 2.44 GHz.
+- **Centre-tapped windings.** The original loaded its driver with separate spiral inductors
+  (section 3.2.2) and matched its output with an L-network on a bond wire (section 3.2.1). With
+  separate driver loads the common mode had the full driver gain, and in the first cut mu_cc fell
+  to 0.78 at ff_cold. The driver load and the output balun are now centre-tapped windings with
+  k = 0.8 and their tap on vdd, so the common mode sees only L(1-k). At the output that also gives
+  the class-AB second harmonic, which is common mode, a low impedance at the drains.
+- **Q7 lumped parts.** The original's spiral inductors had a Q of about 7 (section 3.2.2). Here
+  every inductor, the balun and the matching capacitors are lumped models with a Q of 7 at
+  2.44 GHz outside the drawn core, and the stability network's inductor has the same Q."""
+
