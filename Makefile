@@ -85,8 +85,10 @@ build/model/enkamp_model.osdi: model/enkamp_model.va
 # block runs, fit, the model's sweeps and the whole amplifier, at tt
 model: venv netlist pex model-osdi
 	signoff sim $(CONFIG) model --corner tt --out build/model/run
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1
+
+# from the last signoff run of each configuration, which make test leaves in build/signoff
+datasheet: venv
+	$(PYTHON) -m enkamp.datasheet
 
 clean:
 	rm -rf build
