@@ -518,6 +518,110 @@ netlists as the cells' ``extracted`` netlists, and signoff checks them against t
 Magic's capacitance. Finger by finger, the gate resistance is lower, and S21 at ss_hot read 25.4 dB
 against 24.2 dB on the schematic (sparam, one run each).
 
+Behavioural model
+-----------------
+
+The model is one Verilog-A module, ``model/enkamp_model.va``, which OpenVAF compiles at build time
+(``make model-osdi``). Its input is a resistor ``rin`` across the differential pins. An internal
+node carries the quadrature, V(q) = (dx/dt) / w0, so the squared envelope is
+A^2 = x^2 + V(q)^2 + 1e-18 V^2 and no step of the model divides by A. The output is a Thevenin
+source behind ``rout`` with
+
+.. code-block:: text
+
+   Vout = Vsat u / (1 + u^(2p))^(1/(2p)),   u = g A (1 + a A^2) / (1 + b A^2) / Vsat
+   phi  = phi0 + alpha A^2 / (1 + beta A^2)
+
+which is bounded and monotonic for 0 <= b <= 3a and p >= 1. The expansion sits inside the limiter
+because the class-AB stage gains up to 0.4 dB before it compresses.
+
+The ``model`` bench (``python/enkamp/model/bench.py``, a command bench) does the following at each
+corner, on the corner's models and the extracted core:
+
+1. The block run, ``benches/model_blocks.spice``: both input legs with their stability networks,
+   the driver on its centre-tapped load, the couplings and gate-bias resistors, and the output stage
+   on its balun, output legs and 100 ohm load. The driver is biased as the bias cell biases it
+   (50 uA into a copy of its 5u/0.45u diode, cascode gate at 66/105 of vdd), and a servo with a 1 s
+   time constant holds the gate rail at the nominal 12 mA in place of the replica loop. Nine levels
+   from -30 to 0 dBm available, 20 cycles each, read over the last 8.
+2. The fit (scipy least squares) of g, Vsat, p, a and b to the gain from the matched input port to
+   the load, with b = 3 a s, 0 <= s <= 1, and the gain held flat below the lowest level. Saleh's
+   AM-PM is fitted up to the first level 1 dB into compression.
+3. The model's sweep from -30 to +5 dBm in 0.5 dB steps, which gives its compression at 14 dBm,
+   its P1dB and its AM-PM at 14 dBm.
+4. The whole amplifier on its transistors, with the power bench's drive and load, at -30 dBm and
+   at the model's 14 dBm drive and 1.5 dB either side. ``compression_error_db`` is the absolute
+   difference of the two compressions at 14 dBm.
+5. Two tones 1 MHz apart at a total output 6 dB below the model's P1dB, 3 us with the last 2 us on
+   exact FFT bins. ``im3_dbc`` is the worse of the two third-order products against the tones.
+
+We first fitted two cascaded stages, the driver up to the output-stage gate swing and the output
+stage from there. The driver's swing rises as the output gates retune its tank and then sags
+slowly, which the limiter could not follow (see the failure notes), so the model's AM-AM runs from
+port to load. The driver's tank is still loaded by the swinging output gates, which is what the
+block run is for. The output stage alone is fitted against its gate swing from the same run, and
+its limit is printed with the fit.
+
+From ``signoff run signoff/enkamp.toml``, bench model (model against the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fit rms
+     - Compression at 14 dBm, model / transistors
+     - Error
+     - Model P1dB
+     - AM-PM at 14 dBm, model / transistors
+     - IM3 at 6 dB back-off
+   * - tt
+     - 0.036 dB
+     - -0.12 / -0.25 dB
+     - 0.13 dB
+     - 17.34 dBm
+     - 8.1 / 12.2 deg
+     - -35.8 dBc
+   * - ss_hot
+     - 0.050 dB
+     - +0.08 / -0.05 dB
+     - 0.12 dB
+     - 16.22 dBm
+     - 11.3 / 14.1 deg
+     - -31.1 dBc
+   * - ss_cold
+     - 0.029 dB
+     - -0.11 / -0.27 dB
+     - 0.16 dB
+     - 16.88 dBm
+     - 7.1 / 12.6 deg
+     - -36.1 dBc
+   * - ff_hot
+     - 0.034 dB
+     - -0.09 / -0.21 dB
+     - 0.12 dB
+     - 17.81 dBm
+     - 7.5 / 11.7 deg
+     - -37.9 dBc
+   * - ff_cold
+     - 0.063 dB
+     - -0.01 / -0.24 dB
+     - 0.23 dB
+     - 17.66 dBm
+     - 4.5 / 9.4 deg
+     - -37.5 dBc
+
+The model reads 0.1 to 0.2 dB less expansion than the whole amplifier. The block run holds the
+rail and sits on an ideal supply, while the whole amplifier's rail and supply move with the drive.
+Its AM-PM is 3 to 5 deg short of the transistors' at 14 dBm, since the Saleh curve can't rise as
+steeply as the transistors' phase before it folds back. IM3 is least at ss_hot, where the model's
+P1dB is lowest and the limiter's knee softest.
+
+The model's fault, ``supply_decoupling_left_out``, drops the 30 pF of on-chip decoupling from the
+core, so the output stage's even-harmonic current flows through the supply bond wires. The whole
+amplifier then expands by about 2 dB more at 14 dBm, which the blocks on their own supply can't
+see, and ``model_agreement`` reads 2.14 to 2.65 dB at the five corners (the faults check of
+``signoff run signoff/enkamp.toml``).
+
 Bench CPU time
 --------------
 
@@ -564,7 +668,11 @@ work; quiescent and startup include their mismatch samples, which run in paralle
      - ff_hot
      - 207 s
      - 246 s
+   * - model
+     - tt
+     - 93 s
+     - 95 s
 
 On Magic's finger-by-finger extraction the power bench had taken about 13 minutes at tt. The whole
-``signoff run signoff/enkamp.toml`` (five corners, both faults) took 10.5 minutes of wall time while
-the crossings ran beside it.
+``signoff run signoff/enkamp.toml`` (five corners, three faults, the model bench at every corner)
+took 13.6 minutes of wall time in ``make test``, of which the faults took 5.5.

@@ -74,8 +74,8 @@ Serious
    * - 14
      - A model agreement figure taken as a signed difference passes any large negative error.
      - serious
-     - ``compression_error_db`` is to be the absolute difference, with tests in both orders.
-     - not built yet: listed under ``model`` in ``signoff/pending``
+     - ``compression_error_db`` is the absolute difference, with tests in both orders.
+     - ``model_agreement`` at every corner; ``tests/test_model_fit.py``
    * - 15
      - The stress budget compared Vds with BVDSS, but the cascode's body sits on the grounded
        substrate, so its drain-to-body voltage reaches the full drain peak.
@@ -250,14 +250,18 @@ specification, the plan and the first cut's netlists, and checked against the fi
    * - 18
      - A polynomial AM-AM on a Rapp curve is unbounded or folds over.
      - serious
-     - Expansion inside the limiter, bounded and monotonic for 0 <= b2 <= 3 a2.
-     - not built yet: the model is listed under ``model`` in ``signoff/pending``
+     - Expansion inside the limiter, bounded and monotonic for 0 <= b2 <= 3 a2; the fit keeps
+       b = 3 a s with 0 <= s <= 1 and p >= 1.
+     - ``tests/test_model_behaviour.py`` (the compiled model rises and stays below Vsat up to
+       10 dB past its 1 dB compression drive); ``model_agreement`` at every corner
    * - 19
      - Fitting the driver into a fixed capacitor drops the tank's detuning by the swinging output
        gate capacitance (up to 0.6 dB).
      - serious
-     - The model's driver run loads its tank with the biased output stage on its balun and load.
-     - not built yet: ``model`` and ``model_agreement`` in ``signoff/pending``
+     - The model's block run (``benches/model_blocks.spice``) loads the driver's tank with the
+       biased output stage on its balun, output legs and load, and reads the output-stage gate
+       swing and the load from that one run.
+     - ``model_agreement`` at every corner
    * - 20
      - The CPU budget no longer held with the measured power bench, faults and extraction.
      - serious
@@ -279,5 +283,51 @@ specification, the plan and the first cut's netlists, and checked against the fi
    * - 23
      - The envelope has an infinite derivative at zero drive, so the model's operating point fails.
      - minor
-     - Work in A^2 or with a small floor; p >= 1.
-     - not built yet: ``model`` in ``signoff/pending``
+     - Work in A^2 with a floor of 1e-18 V^2; p >= 1.
+     - ``model/enkamp_model.va``; ``tests/test_model_behaviour.py`` (the floor reaches the
+       model, and every sweep level starts from the zero-drive operating point)
+
+Building the model met four more cases, each checked by the run or test named with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The driver's gate swing rises by 0.3 dB as the output gates retune its tank and then sags
+       slowly, which the limiter form follows only to 0.17 dB rms, with 0.32 dB of error at
+       small signal (block run at tt).
+     - serious
+     - One AM-AM from the input port to the load, fitted to the block run (0.03 to 0.06 dB rms).
+       The output stage alone is still fitted against its gate swing from the same run and
+       printed beside it.
+     - ``model_agreement`` at every corner; ``fit_amam_rms_db`` and
+       ``output_stage_fit_rms_db`` printed by the model bench
+   * - 25
+     - A fit is free below the lowest level, and at ff_cold one put its expansion knee there,
+       with a small-signal gain of 21.6 dB against the transistors' 31.1 dB, and the bench
+       stopped when the model's sweep for the two-tone drive did not reach its target.
+     - serious
+     - The gain is held flat below the lowest level by one anchor point at a tenth of its
+       amplitude.
+     - ``tests/test_model_fit.py``; the model bench at ff_cold
+   * - 26
+     - The transistors' phase rises by 10 to 13 deg and then folds back in saturation, which no
+       Saleh curve follows (3.9 deg rms over the whole sweep at tt).
+     - minor
+     - AM-PM is fitted up to the first level 1 dB into compression, where the model is used, and
+       the transistors' AM-PM at 14 dBm is printed beside the model's.
+     - ``tests/test_model_fit.py``; ``ampm_deg`` and ``ampm_chain_deg`` from the model bench
+   * - 27
+     - The block run biases the driver from an ideal 50 uA into a copy of the bias cell's diode
+       and holds the gate rail by a slow servo, so a slip above the blocks would not reach the
+       model.
+     - minor
+     - The model bench runs the whole amplifier, with its own bias cell, replica loop, supply
+       bond wires and decoupling, at small signal and about 14 dBm, and compares.
+     - planted fault ``supply_decoupling_left_out``, caught by ``model_agreement``

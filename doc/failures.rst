@@ -128,3 +128,48 @@ Operating point lost at ss_cold
 In a run of the power bench on the schematic, three of the seven levels at ss_cold stopped with
 'Transient op failed, timestep too small', though every level starts from the same deck. The power
 decks now give ngspice a ``.nodeset`` at the gate rail's working value, and the levels converge.
+
+Driver curve the model's limiter could not follow
+-------------------------------------------------
+
+The model was first two cascaded stages, the driver fitted from the input to the output-stage gate
+swing and the output stage from that swing to the load. At tt the driver's swing rises by 0.3 dB up
+to -17 dBm available, as the output gates retune its tank, and then sags by 3.4 dB up to 0 dBm. The
+limiter with expansion fitted it only to 0.17 dB rms, with 0.32 dB of error at small signal, while
+the port-to-load curve of the same run fits to 0.035 dB. The model is now one AM-AM from the input
+port to the load, and the output stage's own fit is printed for the record.
+
+Expansion knee below the sweep at ff_cold
+-----------------------------------------
+
+At ff_cold the fit placed its expansion knee below the lowest level, so the model's small-signal
+gain was 21.6 dB where the transistors give 31.1 dB. The model's sweep for the two-tone drive then
+did not reach its target, and the bench stopped. The fit now holds the gain flat below the lowest
+level with one anchor point at a tenth of its amplitude.
+
+Saleh AM-PM over the whole sweep
+--------------------------------
+
+The transistors' phase rises by 10 to 13 deg and folds back in saturation. A Saleh curve fitted to
+every level gave 4.4 deg at 14 dBm where the whole amplifier gives 12 deg (tt). AM-PM is now fitted
+up to the first level 1 dB into compression.
+
+Level files named by ngspice
+----------------------------
+
+The first model bench named each level's file by its amplitude in a ``foreach`` loop, and ngspice
+wrote ``0.0872`` where the script looked for ``0.087200``. The control lines are now written out level
+by level with numbered files.
+
+Model parameter called floor
+----------------------------
+
+OpenVAF rejects ``floor`` as a parameter name, since it is a Verilog-A function, and its escaped form
+was exported as ``floo``, which ngspice then ignored with a warning. The parameter is ``a2_floor``, and
+a model run fails on any 'unrecognized parameter' line.
+
+Model output off its equation at the default tolerance
+------------------------------------------------------
+
+With ngspice's default reltol of 1e-3 the model's output settled up to 2e-4 of its swing away from
+its equation, which moved an IM3 near -55 dBc by 0.2 dB. The model's decks run at reltol 1e-5.

@@ -117,3 +117,13 @@ def test_block_data_known_levels():
 def test_compression_error_is_a_size_either_way(model, transistors):
     from enkamp.model.bench import compression_error
     assert compression_error(model, transistors) == pytest.approx(0.6)
+
+
+def test_amam_record_phases_start_at_zero(tmp_path):
+    from enkamp.model.bench import amam_rows, write_amam
+    rows = amam_rows([-30.0, -20.0], [-2.0, 8.1], [0.0, 6.5])
+    assert rows[1][2] == pytest.approx(28.1)
+    write_amam(tmp_path / "model_amam.csv", {"model": rows})
+    assert (tmp_path / "model_amam.csv").read_text().splitlines()[2] == "model,-20,8.1,28.1,6.5"
+    with pytest.raises(MeasurementError, match="phase"):
+        write_amam(tmp_path / "model_amam.csv", {"model": amam_rows([-30.0], [-2.0], [-95.0])})

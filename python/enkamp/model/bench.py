@@ -43,7 +43,7 @@ def compression_error(model_db, transistors_db):
     return abs(model_db - transistors_db)
 
 
-def sweep_rows(pav_dbm, pout_dbm, phase_deg):
+def amam_rows(pav_dbm, pout_dbm, phase_deg):
     gain = np.asarray(pout_dbm) - np.asarray(pav_dbm)
     return [(p, o, g, f) for p, o, g, f in zip(pav_dbm, pout_dbm, gain, phase_deg)]
 
@@ -53,6 +53,9 @@ def write_amam(path, tables):
         writer = csv.writer(handle)
         writer.writerow(["kind", "pin_dbm", "pout_dbm", "gain_db", "phase_deg"])
         for kind, rows in tables.items():
+            # each kind's phase is taken from its own small-signal level
+            if rows[0][3] != 0:
+                raise MeasurementError(f"model_amam.csv: the {kind} phase does not start at 0")
             for row in rows:
                 writer.writerow([kind] + [f"{value:.6g}" for value in row])
 
@@ -116,9 +119,9 @@ def measure():
     # records for the datasheet
     block_phase = np.degrees(phase - phase[0])
     write_amam(folder / "model_amam.csv", {
-        "blocks": sweep_rows(BLOCK_LEVELS_DBM, block_pout, block_phase),
-        "chain": sweep_rows(levels, chain_pout, chain_phase),
-        "model": [tuple(row) for row in sweep],
+        "blocks": amam_rows(BLOCK_LEVELS_DBM, block_pout, block_phase),
+        "chain": amam_rows(levels, chain_pout, chain_phase),
+        "model": amam_rows(model_pin, model_pout, sweep[:, 3] - sweep[0, 3]),
     })
     with open(folder / "model_twotone.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

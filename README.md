@@ -49,9 +49,10 @@ keys, rows only. Both runs were made on 2026-12-22 on this machine. Rows not met
 | Tone gain at -25 dBm (function) | at least 20 dB | 25.14 dB at ss_hot | 25.14 dB at ss_hot | yes | tone |
 | PAE at 14 dBm, continuous wave (project's row) | at least 15 % | 17.02 % at ff_hot | 17.26 % at ff_hot | yes | power_cw, ff_hot only |
 | Compression, continuous wave (project's row) | at most 1 dB | +0.06 dB at ff_hot | -0.37 dB at ff_hot | yes | power_cw, ff_hot only |
-| Model compression agreement | within 0.5 dB | none | none | no | no model yet |
+| Model compression agreement, model against transistors | within 0.5 dB | not run | 0.23 dB at ff_cold (model against the extracted core) | yes | model |
 | Saturated output (stretch), tt | at least 18 dBm | 19.97 dBm | 20.00 dBm | yes | power, output at 0 dBm drive |
-| Two-tone IM3 (stretch) | -30 dBc or lower | none | none | | no model yet |
+| Two-tone IM3 at 6 dB back-off (stretch), model | -30 dBc or lower | not run | -31.08 dBc at ss_hot (model fitted on the extracted core) | yes | model |
+| Differential mu without the stability networks (project's stretch row) | at least 1.05 | not run | 1.113 at ss_hot | yes | sparam_nostab |
 
 In the schematic run the power bench failed its operating point at three levels at ss_cold. The
 power decks now give ngspice a hint at the gate rail (`.nodeset`), and `signoff sim` of that bench
@@ -59,6 +60,12 @@ at ss_cold on the schematic then gave +0.40 dB and 21.35 % PAE. The ff_cold mism
 schematic is from `signoff sim ... quiescent --corner ff_cold`, not from that run. The schematic
 reads 0.3 to 0.7 dB more compression than the extracted core because the kit's schematic models
 carry a layout allowance that the extracted devices replace with their drawn areas and wiring.
+
+The model rows come from the `model` bench, which fits the Verilog-A model to block runs of the
+extracted core at each corner and compares its gain compression at 14 dBm with the whole amplifier's
+transistors; the schematic run predates the model, so those cells read 'not run'.
+The datasheet, `doc/datasheet.md`, gives every row with its run, the power and S-parameter curves,
+the model's curves, the drawn cells, the current ledger and the device stress at 3.6 V.
 
 The power bench reads cycles 12 to 20 of each drive level, a burst. `power_cw` reads a 300-cycle
 continuous wave around 14 dBm at ff_hot, where PAE is least.
@@ -79,7 +86,9 @@ scripts/crossings   # the shortest benches at the crossings of the ranges, outsi
 | `make sizing` | the kit sweeps behind the design notes |
 | `make layout` | draws `driver`, `output_stage` and `replica` with `layout/core.py` into `build/layout` |
 | `make pex` | extracts the three drawn cells (`signoff extract`) and merges their fingers into `build/pex` |
-| `make model`, `make datasheet` | not built yet; each exits non-zero and says so |
+| `make model` | compiles the Verilog-A model with OpenVAF and runs the `model` bench at tt: block runs, fit, the model's sweeps and the whole amplifier about 14 dBm |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration (after `make test`) |
+| `make schematics` | exports the leaf schematics as `doc/schematic/*.png` |
 
 ## Planted faults
 
@@ -90,15 +99,12 @@ a passing row into a failing one.
 |---|---|---|
 | `driver_load_wrong_sense` | the driver load's second half written from its drain to the tap, so the coupling subtracts | `s21` (sparam), `signoff/enkamp.toml` |
 | `bias_code_bits_swapped` | the two bias-code bits swapped where the core instantiates the bias cell | `quiescent_current` (quiescent), `signoff/enkamp.toml` |
+| `supply_decoupling_left_out` | the on-chip supply decoupling left out of the core | `model_agreement` (model), `signoff/enkamp.toml` |
 | `drain_bar_left_out` | the Metal2 drain bar of each cascode half left out of the layout script | LVS, `signoff/core.toml` |
 
 ## Tools
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-- ngspice with OSDI (the kit's PSP models), xschem, KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- ngspice with OSDI (the kit's PSP models), OpenVAF for the behavioural model, xschem, KLayout,
+  ImageMagick (`convert`, for `make schematics`), and the IHP SG13G2 kit under `$PDK_ROOT`.
 - Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, installed into `.venv` by the Makefile.
-
-## Not built yet
-
-The Verilog-A model (and so the model agreement and IM3 rows and the model's fault) and the
-datasheet. The list with reasons is `signoff/pending`.

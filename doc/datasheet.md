@@ -69,13 +69,14 @@ From `signoff run signoff/enkamp.toml`, bench as listed.
 | Time from enable until the output-stage current stays within 10% of its nominal value | at most 10 us | 0.8056 us | ss_hot | 0.5107 to 0.8056 us | extracted core | startup | met |
 | Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 28.08 dB | tt |  | extracted core | tone | met |
 | Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 25.14 dB | ss_hot | 25.14 to 31.32 dB | extracted core | tone | met |
-| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | none |  |  | model | model | pending: no behavioural model yet |
+| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.2256 dB | ff_cold | 0.1159 to 0.2256 dB | model | model | met |
 | Saturated output power, 2.44 GHz | at least 18 dBm | 20.00 dBm | tt |  | extracted core | power | stretch, met |
-| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | none |  |  | model | model | stretch, not measured |
+| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -31.08 dBc | ss_hot | -37.93 to -31.08 dBc | model | model | stretch, met |
 | Start-up after enable under mismatch, 10 fixed-seed samples | at most 10 us | 0.7797 us | ss_cold sample 9 | 0.5373 to 0.7797 us | extracted core | startup | met |
 | Untrimmed output-stage quiescent current under mismatch at ff_cold, 30 fixed-seed samples | -10 to 10 % | 9.753 % | ff_cold sample 27 | -6.063 to 9.753 % | extracted core | quiescent | met |
 | Power-added efficiency at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at least 15 % | 17.26 % | ff_hot |  | extracted core | power_cw | met |
 | Gain compression at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at most 1 dB | -0.3741 dB | ff_hot |  | extracted core | power_cw | met |
+| Differential-mode stability factor mu with the input stability networks left out, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.113 | ss_hot | 1.113 to 1.126 | extracted core | sparam_nostab | stretch, met |
 
 ### Drawn cells alone
 
@@ -145,11 +146,11 @@ runs that the model is fitted from. Each phase is taken from its own small-signa
 
 | Corner | Compression error (dB) | IM3 (dBc) | P1dB (dBm) | AM-PM (deg) | Two-tone output (dBm) |
 |---|---|---|---|---|---|
-| tt | 0.1200 | -36.00 | 17.50 | -2.100 | 11.00 |
-| ss_hot | 0.1200 | -36.00 | 17.50 | -2.100 | 11.00 |
-| ss_cold | 0.1200 | -36.00 | 17.50 | -2.100 | 11.00 |
-| ff_hot | 0.1200 | -36.00 | 17.50 | -2.100 | 11.00 |
-| ff_cold | 0.1200 | -36.00 | 17.50 | -2.100 | 11.00 |
+| tt | 0.1294 | -35.82 | 17.34 | 8.083 | 11.26 |
+| ss_hot | 0.1226 | -31.08 | 16.22 | 11.30 | 10.15 |
+| ss_cold | 0.1570 | -36.05 | 16.88 | 7.118 | 10.82 |
+| ff_hot | 0.1159 | -37.93 | 17.81 | 7.509 | 11.71 |
+| ff_cold | 0.2256 | -37.51 | 17.66 | 4.536 | 11.55 |
 
 The compression error is the difference in gain compression at 14 dBm output between the model and
 the transistors, and IM3 is taken at 6 dB output back-off from the 1 dB compression point. The
