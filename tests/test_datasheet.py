@@ -271,24 +271,23 @@ def test_data_of_another_run_fails(project):
         Datasheet(project)
 
 
-def test_values_and_report_of_different_runs_fail(project):
+def set_pae(project, corner, value):
     path = project / "build/signoff/enkamp/spec/values.csv"
     lines = path.read_text().splitlines()
-    pae = next(index for index, line in enumerate(lines) if line.startswith("pae,ff_hot,"))
-    lines[pae] = "pae,ff_hot,2.5,%,schematic"
+    row = next(index for index, line in enumerate(lines) if line.startswith(f"pae,{corner},"))
+    lines[row] = f"pae,{corner},{value},%,schematic"
     path.write_text("\n".join(lines) + "\n")
+
+
+def test_values_and_report_of_different_runs_fail(project):
+    set_pae(project, "ff_hot", 2.5)
     with pytest.raises(DatasheetError, match="not of one run"):
         Datasheet(project)
 
 
 def test_values_of_another_run_than_the_data_fail(project):
     # values.csv and report.json agree, but the power bench's files give another PAE
-    run = project / "build/signoff/enkamp"
-    path = run / "spec" / "values.csv"
-    lines = path.read_text().splitlines()
-    pae = next(index for index, line in enumerate(lines) if line.startswith("pae,tt,"))
-    lines[pae] = "pae,tt,25.0,%,schematic"
-    path.write_text("\n".join(lines) + "\n")
+    set_pae(project, "tt", 25.0)
     with pytest.raises(DatasheetError, match="bench's files"):
         Datasheet(project)
 
