@@ -534,6 +534,9 @@ source behind ``rout`` with
 
 which is bounded and monotonic for 0 <= b <= 3a and p >= 1. The expansion sits inside the limiter
 because the class-AB stage gains up to 0.4 dB before it compresses.
+``rin`` and ``rout`` are the 100 ohm differential that the amplifier is matched to. A is taken as
+the voltage a matched port would see, half the source's open-circuit swing, so the small
+mismatch of the real input (Sdd11 of -14.7 dB at worst) sits inside ``g``.
 
 The ``model`` bench (``python/enkamp/model/bench.py``, a command bench) does the following at each
 corner, on the corner's models and the extracted core:

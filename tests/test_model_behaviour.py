@@ -11,6 +11,7 @@ import pytest
 from enkamp import MeasurementError
 from enkamp.model import behaviour
 from enkamp.model.behaviour import Params
+from enkamp.model.bench import BLOCK_LEVELS_DBM
 
 ROOT = Path(__file__).parent.parent
 OSDI = ROOT / "build" / "model" / "enkamp_model.osdi"
@@ -105,17 +106,24 @@ def test_positive_alpha_leads(tmp_path, alpha, osdi):
     assert sweep[1, 3] - sweep[0, 3] == pytest.approx(expected, rel=0.02)
 
 
-def test_output_monotonic_and_below_vsat(tmp_path, osdi):
-    coarse = behaviour.mirror_sweep(PLAUSIBLE, np.arange(-40.0, 10.0, 0.25))
-    assert behaviour.p1db(coarse) == pytest.approx(17.0, abs=0.5)
-    top = behaviour.drive_for(coarse, behaviour.p1db(coarse))
+# the fit of the block run at ff_cold (signoff run, bench model), the corner with the most
+# expansion, and the plausible set
+FF_COLD = Params(g=35.818, vsat=5.3435, p=1.1516, a=1159.0, b=1048.0, alpha=362.68,
+                 beta=2591.1, phi0=-1.7928)
 
+
+@pytest.mark.parametrize("params", [PLAUSIBLE, FF_COLD])
+def test_output_monotonic_and_below_vsat(tmp_path, params, osdi):
+    # up to 10 dB past the block run's top level
+    top = BLOCK_LEVELS_DBM[-1]
     levels = np.arange(-30.0, top + 10.25, 0.5)
-    sweep = behaviour.run_sweep(PLAUSIBLE, tmp_path, levels, osdi)
+    sweep = behaviour.run_sweep(params, tmp_path, levels, osdi)
     assert np.all(np.diff(sweep[:, 1]) > 0)
     load_amplitude = np.sqrt(2 * 100 * 1e-3 * 10 ** (sweep[:, 1] / 10))
-    assert load_amplitude.max() < PLAUSIBLE.vsat
-    assert behaviour.p1db(sweep) == pytest.approx(behaviour.p1db(coarse), abs=0.05)
+    assert load_amplitude.max() < params.vsat
+    assert load_amplitude.max() > 0.9 * params.vsat
+    mirror = behaviour.mirror_sweep(params, levels)
+    assert behaviour.p1db(sweep) == pytest.approx(behaviour.p1db(mirror), abs=0.05)
 
 
 # two tones
