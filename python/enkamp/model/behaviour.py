@@ -1,13 +1,12 @@
 """The behavioural model's equations in Python, and its power sweeps and two-tone runs in ngspice."""
 
-import re
-import subprocess
 from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
 
 from enkamp import MeasurementError
+from enkamp.ngspice import run_batch
 from enkamp.waveform import interpolate_at, phasor
 from enkamp.wrdata import column, read_table
 
@@ -28,7 +27,6 @@ TWOTONE_STEP = 10e-12
 TWOTONE_SAVE = 0.99e-6
 
 NGSPICE_TIMEOUT_S = 120
-FAILURE = re.compile(r"error|aborted|unrecognized parameter|timestep too small", re.IGNORECASE)
 
 
 @dataclass
@@ -113,36 +111,12 @@ def mirror_sweep(params, pin_dbm):
 # ngspice
 
 def run_ngspice(folder, deck, osdi, outputs):
-    """Run a deck in batch mode in its folder and fail unless it ran cleanly and wrote outputs."""
-    folder = Path(folder)
+    """Run a model deck in batch mode in its folder and fail unless it ran cleanly and wrote outputs."""
     osdi = Path(osdi).resolve()
     if not osdi.is_file():
         raise MeasurementError(f"{osdi}: no compiled model (make model-osdi)")
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in outputs:
-        (folder / name).unlink(missing_ok=True)
-
-    path = folder / deck["name"]
-    path.write_text(deck["text"].replace("@OSDI@", str(osdi)))
-    log = folder / (path.stem + ".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_TIMEOUT_S)
-    except FileNotFoundError:
-        raise MeasurementError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"{path}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-
-    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        first = failures[0] if failures else "no error message"
-        raise MeasurementError(f"{path}: ngspice exited with {result.returncode}, {first} "
-                               f"(see {log})")
-    missing = [name for name in outputs if not (folder / name).is_file()]
-    if missing:
-        raise MeasurementError(f"{path}: ngspice wrote no {', '.join(missing)} (see {log})")
+    run_batch(folder, Path(deck["name"]).stem, deck["text"].replace("@OSDI@", str(osdi)), outputs,
+              NGSPICE_TIMEOUT_S)
 
 
 def circuit(params, sources):

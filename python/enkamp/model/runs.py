@@ -2,13 +2,13 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from enkamp import MeasurementError
 from enkamp.model.behaviour import leg_amplitude
+from enkamp.ngspice import run_batch
 from enkamp.post.common import check_idle
 from enkamp.waveform import drive_level, phasor
 from enkamp.wrdata import column, read_params, read_table
@@ -17,10 +17,6 @@ F0 = 2.44e9
 CYCLES = 20
 READ_CYCLES = 8
 TIMEOUT_S = 1800
-# lines of an ngspice log that void its results
-ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|interrupted due to error|simulation\(s\) aborted|"
-                   r"timestep too small|no such command|unable to open input file|"
-                   r"^undefined parameter|too (few|many) parameters for subcircuit", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
@@ -72,21 +68,7 @@ def level_control(amps, saves, columns, prefix):
 
 
 def simulate(deck, folder, name):
-    """Run one deck in batch mode; a non-zero exit or an error line voids it."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    with open(folder / f"{name}.log", "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise MeasurementError(f"{name}: ngspice exited {done.returncode}, see {name}.log")
-    for line in text.splitlines():
-        if ERROR.search(line):
-            raise MeasurementError(f"{name}: {line.strip()}")
+    run_batch(folder, name, deck, timeout_s=TIMEOUT_S)
 
 
 def level_files(folder, prefix, amps):
