@@ -138,3 +138,13 @@ def test_phasor_known_phase():
     assert abs(lead) == pytest.approx(0.8, rel=1e-3)
     assert np.angle(lead) == pytest.approx(0.5, abs=1e-3)
     assert np.angle(lag) == pytest.approx(-0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("text, message", [("f0 = 2.44e9\nf0 = 2.4e9\n", "twice"),
+                                           ("iout_nominal = nan\n", "not finite"),
+                                           ("cycles 20\n", "no '='")])
+def test_params_garbled_fail(tmp_path, text, message):
+    path = tmp_path / "bench.param"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_params(path)

@@ -66,7 +66,7 @@ def column(table, name, path="table"):
 
 
 def read_params(path):
-    """{name: float} from lines 'name = number' written by a deck."""
+    """{name: float} from lines 'name = number' written by a deck, each name once and finite."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -75,10 +75,15 @@ def read_params(path):
         if not line.strip():
             continue
         name, equals, value = line.partition("=")
+        name = name.strip()
         try:
             if not equals:
                 raise ValueError("no '='")
-            params[name.strip()] = float(value)
+            if name in params:
+                raise ValueError(f"{name} given twice")
+            params[name] = float(value)
+            if not np.isfinite(params[name]):
+                raise ValueError(f"{name} is not finite")
         except ValueError as error:
             raise MeasurementError(f"{path}:{number}: {error}") from None
     return params

@@ -7,9 +7,10 @@ import numpy as np
 
 from enkamp import MeasurementError
 from enkamp.datasheet import DatasheetError
-from enkamp.datasheet.inputs import FIGURE_LINE, close, number, printed, printed_figures
+from enkamp.datasheet.inputs import close, number, printed, printed_figures
 from enkamp.post import power
 from enkamp.sparam import band_figures, db, merge_sweeps, mixed_mode, mu, read_sp, stability_figures
+from enkamp.wrdata import read_params
 
 AMAM_HEADER = ["kind", "pin_dbm", "pout_dbm", "gain_db", "phase_deg"]
 AMAM_KINDS = ("blocks", "chain", "model")
@@ -98,18 +99,10 @@ def read_csv(path, header, words=()):
 
 def read_figures(path, names):
     """{name: value} from 'name = value' lines, every line parsed and every name present."""
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    figures = {}
-    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            raise DatasheetError(f"{path}:{line_number}: not a line 'name = number'")
-        if match.group(1) in figures:
-            raise DatasheetError(f"{path}:{line_number}: {match.group(1)} given twice")
-        figures[match.group(1)] = number(match.group(2), f"{path}:{line_number}")
+    try:
+        figures = read_params(path)
+    except MeasurementError as error:
+        raise DatasheetError(str(error)) from None
     missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{path}: no {', '.join(missing)}")
