@@ -1,5 +1,6 @@
 * bench fixture: supply and ground bond wires, enable, reference current, bias code 10
-* set en_start before including: 0 holds en high from the start, a time raises it then
+* set en_start before including: 0 holds en high from the start, a time raises it then,
+* and a negative value holds en low for the whole run
 Vsup vsup 0 {vdd}
 Lw1 vsup w1 1n
 Rw1 w1 vdd_pin 0.1
@@ -13,7 +14,7 @@ Lg3 0 g3 1n
 Rg3 g3 vss_pin 0.1
 Lg4 0 g4 1n
 Rg4 g4 vss_pin 0.1
-Ven en_src 0 pwl(0 {en_start > 0 ? 0 : vdd} {max(en_start, 1n)} {en_start > 0 ? 0 : vdd} {max(en_start, 1n) + 10n} {vdd})
+Ven en_src 0 pwl(0 {en_start != 0 ? 0 : vdd} {max(en_start, 1n)} {en_start != 0 ? 0 : vdd} {max(en_start, 1n) + 10n} {en_start < 0 ? 0 : vdd})
 Ren en_src en_pin 1k
 Iref vsup iref 50u
 Rib1 vsup ib1 1k

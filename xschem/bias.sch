@@ -12,7 +12,7 @@ T {shunts iref when off} -270 264 0 0 0.2 0.2 {}
 T {PMOS gates to VDD when off} 710 -256 0 0 0.2 0.2 {}
 T {driver finger / 60 at 50 uA} 950 304 0 0 0.2 0.2 {}
 T {vbias_d to VSS when off} 1150 224 0 0 0.2 0.2 {}
-T {divider switch} 1350 -396 0 0 0.2 0.2 {}
+T {divider switch: vcas_d rests at vdd when off, as the output cascode gate} 1350 284 0 0 0.2 0.2 {}
 T {i_rep base, 24 units = 150 uA: 6 mA a side at code 10, from the AM-AM sweep} 390 684 0 0 0.2 0.2 {}
 T {cascode} 390 844 0 0 0.2 0.2 {}
 T {ib0 step, 12 units = 75 uA} -250 684 0 0 0.2 0.2 {}
@@ -82,10 +82,10 @@ N 1120 100 1120 150 {lab=vbias_d}
 N 920 100 1120 100 {lab=vbias_d}
 N 1120 180 1120 400 {lab=vss}
 N 800 20 920 20 {lab=vbias_d}
-N 1320 -560 1320 -440 {lab=vdd}
-N 1320 -410 1320 -330 {lab=dt}
+N 1320 -560 1320 -330 {lab=vdd}
 N 1320 20 1320 170 {lab=vcas_d}
-N 1320 230 1320 400 {lab=vss}
+N 1320 230 1320 270 {lab=dt}
+N 1320 300 1320 400 {lab=vss}
 N 1320 20 1420 20 {lab=vcas_d}
 N 1620 -560 1620 -440 {lab=vdd}
 N 1620 -410 1620 -310 {lab=p4}
@@ -210,7 +210,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 900 -440 0 0 {name=Mp5 l=2u w=16u ng=8 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -280 0 0 {name=Mpc5 l=1u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 260 0 0 {name=Md l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 180 0 0 {name=Msd l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -440 0 0 {name=Msc l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 300 0 0 {name=Msc l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1320 -300 0 0 {name=Rc1 w=1e-6 l=39e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1320 200 0 0 {name=Rc2 w=1e-6 l=66e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l1 lab=n0}
@@ -229,8 +229,8 @@ C {devices/lab_pin.sym} 920 -360 2 0 {name=l13 lab=p5}
 C {devices/lab_pin.sym} 880 -280 0 0 {name=l14 lab=pa}
 C {devices/lab_pin.sym} 1000 -280 2 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1080 180 0 0 {name=l16 lab=enb}
-C {devices/lab_pin.sym} 1280 -440 0 0 {name=l17 lab=enb}
-C {devices/lab_pin.sym} 1320 -380 2 0 {name=l18 lab=dt}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=l17 lab=en}
+C {devices/lab_pin.sym} 1320 250 2 0 {name=l18 lab=dt}
 C {devices/lab_pin.sym} 1580 -440 0 0 {name=l19 lab=pb}
 C {devices/lab_pin.sym} 1620 -360 2 0 {name=l20 lab=p4}
 C {devices/lab_pin.sym} 1580 -280 0 0 {name=l21 lab=pa}

@@ -1,0 +1,135 @@
+"""The disabled bench's post script on a small netlist with known node voltages."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from enkamp import MeasurementError
+from enkamp.post import disabled
+from enkamp.post.common import main
+
+CASES = Path(__file__).parent / "cases" / "disabled"
+
+# worst gate to diffusion 3.3 V (the inverter's PMOS, gate 0 and source at vdd), in the RF path
+# 2.9 V (output stage lower device), worst junction 3.5 V (driver cascode drain)
+NODES = {
+    "vdd_pin": 3.3,
+    "en_pin": 0.0,
+    "d1": 3.5,
+    "xdut.d2": 3.4,
+    "xdut.xdrv.mid": 2.6,
+    "xdut.xout.mid": 2.9,
+    "xdut.xrep.mid": 2.7,
+    "xdut.xbias.enb": 3.2,
+}
+
+
+def write_run(folder, nodes=NODES, extra=""):
+    """The case's netlist and an ASCII operating point with these node voltages."""
+    shutil.copy(CASES / "run.sp", folder / "run.sp")
+    shutil.copy(CASES / "cells.spice", folder / "cells.spice")
+    variables = [(f"v({node})", "voltage", value) for node, value in nodes.items()]
+    variables.append(("i(vsup)", "current", -1e-9))
+    lines = ["Title: disabled case", "Date: none", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(variables)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind, _) in enumerate(variables)]
+    lines.append("Values:")
+    lines.append(f" 0\t{variables[0][2]:.15e}")
+    lines += [f"\t{value:.15e}" for _, _, value in variables[1:]]
+    (folder / "disabled_op.raw").write_text("\n".join(lines) + "\n" + extra)
+
+
+def test_known_figures(tmp_path):
+    write_run(tmp_path)
+    figures, worst = disabled.measure_folder(tmp_path)
+    assert figures["mos_count"] == 7
+    assert figures["vgd_max"] == pytest.approx(3.3)
+    assert figures["vgd_max_rf"] == pytest.approx(2.9)
+    assert figures["vdb_max"] == pytest.approx(3.5)
+    assert "xdut.xbias.xmi0p" in worst
+    assert "xdut.xout.xm3" in worst
+    assert "xdut.xdrv.xm2" in worst
+
+
+def test_same_node_name_in_two_cells(tmp_path):
+    # mid of the replica above mid of the output stage, the other order from NODES
+    write_run(tmp_path, {**NODES, "xdut.xout.mid": 2.7, "xdut.xrep.mid": 2.9})
+    figures, worst = disabled.measure_folder(tmp_path)
+    assert figures["vgd_max_rf"] == pytest.approx(2.9)
+    assert "xdut.xrep.xmr" in worst
+
+
+def test_pmos_junction_counts_body_above_drain(tmp_path):
+    # inverter output low: the PMOS drain junction holds 3.1 V reverse, more than any NMOS
+    write_run(tmp_path, {**NODES, "d1": 3.0, "xdut.d2": 3.0, "xdut.xbias.enb": 0.2})
+    figures, worst = disabled.measure_folder(tmp_path)
+    assert figures["vdb_max"] == pytest.approx(3.1)
+    assert "worst junction 3.100 V at xdut.xbias.xmi0p" in worst
+
+
+def test_nmos_above_pmos(tmp_path):
+    write_run(tmp_path, {**NODES, "d1": 3.0, "xdut.d2": 3.0, "xdut.xbias.enb": 3.25})
+    figures, _ = disabled.measure_folder(tmp_path)
+    assert figures["vdb_max"] == pytest.approx(3.25)
+
+
+def test_missing_node_fails(tmp_path):
+    nodes = dict(NODES)
+    del nodes["xdut.xrep.mid"]
+    write_run(tmp_path, nodes)
+    with pytest.raises(MeasurementError, match="xdut.xrep.mid"):
+        disabled.measure_folder(tmp_path)
+
+
+def test_undefined_cell_fails(tmp_path):
+    write_run(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace(".subckt replica vdd vss", ".subckt replica2 vdd vss"))
+    with pytest.raises(MeasurementError, match="no definition of replica"):
+        disabled.measure_folder(tmp_path)
+
+
+def test_cell_without_devices_fails(tmp_path):
+    write_run(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace("Xmr mid vss vss vss sg13_hv_nmos", "XRm mid vss vss rppd"))
+    with pytest.raises(MeasurementError, match="replica"):
+        disabled.measure_folder(tmp_path)
+
+
+def test_en_high_fails(tmp_path):
+    write_run(tmp_path, {**NODES, "en_pin": 3.3})
+    with pytest.raises(MeasurementError, match="not held low"):
+        disabled.measure_folder(tmp_path)
+
+
+@pytest.mark.parametrize("extra", ["\t1.0\n", "\tnan-ish\n"])
+def test_garbled_raw_fails(tmp_path, extra):
+    write_run(tmp_path, extra=extra)
+    with pytest.raises(MeasurementError):
+        disabled.measure_folder(tmp_path)
+
+
+def test_missing_files_fail(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(MeasurementError, match="cells.spice"):
+        disabled.measure_folder(tmp_path)
+    write_run(tmp_path)
+    (tmp_path / "disabled_op.raw").unlink()
+    with pytest.raises(MeasurementError, match="disabled_op.raw"):
+        disabled.measure_folder(tmp_path)
+
+
+def test_post_script_exits_1_on_missing_node(tmp_path, monkeypatch, capsys):
+    nodes = dict(NODES)
+    del nodes["xdut.xbias.enb"]
+    write_run(tmp_path, nodes)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        main(disabled.measure)
+    assert stop.value.code == 1
+    captured = capsys.readouterr()
+    assert "xdut.xbias.enb" in captured.err
+    assert "vgd_max" not in captured.out
