@@ -8,15 +8,25 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/enkamp.toml
 CELLS := stab driver output_stage replica opamp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := tone sparam quiescent loop startup power model
+BENCHES := tone sparam quiescent loop startup power disabled model
+
+# the specification's ranges, and the supply and temperature of each named corner
+VDD_RANGE := 3.0 3.6
+T_RANGE := -40 85
+CORNER_TABLE := tt:3.3:27 ss_hot:3.0:85 ss_cold:3.0:-40 ff_hot:3.6:85 ff_cold:3.6:-40
 
 CORNER ?= tt
 VDD ?=
 T ?=
 corner_name = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(filter -%,$(T)),cold,hot),$(CORNER)))
 corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
+named = $(filter $(corner_name):%,$(CORNER_TABLE))
+run_vdd = $(or $(VDD),$(word 2,$(subst :, ,$(named))))
+run_temp = $(or $(T),$(word 3,$(subst :, ,$(named))))
+run_tag = $(corner_name)_$(run_vdd)V_$(run_temp)C
 
-.PHONY: all typ corners test netlist schematics venv sizing layout pex model model-osdi datasheet clean
+.PHONY: all typ corners check-corner run-benches test netlist schematics venv sizing layout
+.PHONY: layout-pictures pex model model-osdi datasheet clean
 
 all: typ
 
@@ -36,20 +46,47 @@ schematics:
 
 # one bench at a time, each through signoff sim
 typ: venv netlist pex model-osdi
-	@$(MAKE) --no-print-directory run-benches CORNER=tt VDD= T=
+	@$(MAKE) --no-print-directory run-benches CORNER=tt VDD= T= CHECKED=yes
 
-corners: venv netlist pex model-osdi
-	@$(MAKE) --no-print-directory run-benches
+# the corner is checked before anything is built
+corners:
+	@$(MAKE) --no-print-directory check-corner
+	@$(MAKE) --no-print-directory venv netlist pex model-osdi
+	@$(MAKE) --no-print-directory run-benches CHECKED=yes
 
-run-benches:
+check-corner:
+	@case '$(CORNER)' in tt|ss|ff) ;; \
+	  *) echo "make: CORNER must be tt, ss or ff, not '$(CORNER)'" >&2; exit 2 ;; \
+	esac; \
+	in_range() { awk -v x="$$1" -v low="$$2" -v high="$$3" \
+	  'BEGIN { exit !(x ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)$$/ && x + 0 >= low && x + 0 <= high) }'; }; \
+	if [ -n '$(VDD)' ] && ! in_range '$(VDD)' $(VDD_RANGE); then \
+	  echo "make: VDD=$(VDD) is outside the specified supply, $(word 1,$(VDD_RANGE)) to $(word 2,$(VDD_RANGE)) V" >&2; exit 2; \
+	fi; \
+	if [ -n '$(T)' ] && ! in_range '$(T)' $(T_RANGE); then \
+	  echo "make: T=$(T) is outside the specified temperature, $(word 1,$(T_RANGE)) to $(word 2,$(T_RANGE)) C" >&2; exit 2; \
+	fi
+	@if [ -z '$(T)' ]; then echo "make: T not given, so CORNER=$(CORNER) runs $(corner_name) at its own $(run_temp) C"; fi; \
+	if [ -z '$(VDD)' ]; then echo "make: VDD not given, so $(corner_name) runs at its own $(run_vdd) V"; fi
+
+# Every bench runs even after one fails, and the target fails at the end when a bench failed
+# or a row was not met. signoff sim exits 1 on either, and a row line other than 'met' is
+# counted too, so a bench whose exit status is lost still fails the run.
+run-benches: $(if $(CHECKED),,check-corner)
 	@mkdir -p build/figures
-	@rm -f build/figures/$(corner_name).log
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at $(corner_name) $(corner_at)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(corner_name) $(corner_at) | tee -a build/figures/$(corner_name).log \
-	    || exit 1; \
-	done
-	@echo "== figures at $(corner_name)"; grep -h "^row " build/figures/$(corner_name).log
+	@rm -rf build/figures/$(run_tag).log build/figures/$(run_tag)
+	@set -o pipefail; failed=; \
+	for bench in $(BENCHES); do \
+	  echo "== $$bench at $(corner_name) $(corner_at)" | tee -a build/figures/$(run_tag).log; \
+	  signoff sim $(CONFIG) $$bench --corner $(corner_name) $(corner_at) --out build/figures/$(run_tag)/$$bench \
+	    2>&1 | tee -a build/figures/$(run_tag).log || failed="$$failed $$bench"; \
+	done; \
+	echo "== figures at $(corner_name), $(run_vdd) V, $(run_temp) C (build/figures/$(run_tag).log)"; \
+	grep -h "^row " build/figures/$(run_tag).log; \
+	missed=$$(grep -h "^row " build/figures/$(run_tag).log | grep -v "^row [^,]*, met" | sed 's/^row \([^,]*\),.*/\1/'); \
+	if [ -n "$$failed$$missed" ]; then \
+	  echo "make: failed benches:$${failed:- none}; rows not met: $$(echo $${missed:-none})" >&2; exit 1; \
+	fi
 
 test: venv netlist pex model-osdi
 	$(PYTHON) -m pytest -q tests
@@ -68,6 +105,10 @@ sizing:
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# the committed pictures of the drawn cells
+layout-pictures:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd pictures=doc/layout -r layout/core.py
 
 # fingers merged back into the schematic's instances for the benches of signoff/enkamp.toml
 pex: venv layout netlist

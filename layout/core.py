@@ -7,7 +7,9 @@ import pya
 RSH_W, RSH_L = 2.0, 6.0
 
 OUT = "build/layout"
-PICTURES = "doc/layout"
+
+# pictures go beside the GDS unless klayout is given -rd pictures=FOLDER (make layout-pictures)
+PICTURES = globals().get("pictures", OUT)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "ThickGateOx": (44, 0),
