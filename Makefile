@@ -18,6 +18,8 @@ CORNER_TABLE := tt:3.3:27 ss_hot:3.0:85 ss_cold:3.0:-40 ff_hot:3.6:85 ff_cold:3.
 CORNER ?= tt
 VDD ?=
 T ?=
+# cores for each signoff sim, all of them when empty
+JOBS ?=
 corner_name = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(filter -%,$(T)),cold,hot),$(CORNER)))
 corner_at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 named = $(filter $(corner_name):%,$(CORNER_TABLE))
@@ -78,7 +80,7 @@ run-benches: $(if $(CHECKED),,check-corner)
 	@set -o pipefail; failed=; \
 	for bench in $(BENCHES); do \
 	  echo "== $$bench at $(corner_name) $(corner_at)" | tee -a build/figures/$(run_tag).log; \
-	  signoff sim $(CONFIG) $$bench --corner $(corner_name) $(corner_at) --out build/figures/$(run_tag)/$$bench \
+	  signoff sim $(CONFIG) $$bench $(if $(JOBS),-j $(JOBS)) --corner $(corner_name) $(corner_at) --out build/figures/$(run_tag)/$$bench \
 	    2>&1 | tee -a build/figures/$(run_tag).log || failed="$$failed $$bench"; \
 	done; \
 	echo "== figures at $(corner_name), $(run_vdd) V, $(run_temp) C (build/figures/$(run_tag).log)"; \

@@ -412,6 +412,86 @@ whole 6-finger instance. The op-amp load and the reference pair were made larger
 share but barely moved the total. Real margin at ff_cold needs a larger replica at more current,
 about 1 mW more. It has not been done in this revision.
 
+Disabled state
+--------------
+
+With ``en`` low every bias branch is off: ``iref`` is shunted to vss, the PMOS mirror gates go to
+vdd, ``vbias_d`` and the gate rail go to vss, and the output cascode gate stays at vdd through its
+5 kohm feed. The cascode gate of the driver, ``vcas_d``, now rests at vdd too. Its divider's switch
+sits at the bottom of the lower leg (an NMOS on ``en``), so with the switch open the upper leg
+pulls ``vcas_d`` to the supply and no current flows. The switch used to sit at the top, which left
+``vcas_d`` at vss while the driver drains stayed at vdd through their load, so both driver cascodes
+held the whole supply gate to drain for as long as the part was off (3.6 V at ff_cold, before the
+change). With both cascode gates at vdd, the node under each cascode settles where its leakage
+balances that of the lower device, 0.55 to 0.6 V below the supply, so the lower devices, whose
+gates are at vss, hold about 3.05 V at 3.6 V.
+
+The ``disabled`` bench holds ``en`` low for the whole run (the fixture's ``en_start`` is negative),
+with no drive and 50 ohm on every RF pin. It writes the operating point, and its post script
+flattens the run's own netlist to find every MOS device of the whole circuit (170 with the drawn
+cells extracted), so that a new or re-extracted cell is covered without a device list. For each
+device it takes the larger gate voltage to either diffusion, since source and drain are only a
+netlist order, and the larger reverse junction voltage of either diffusion to the body. A device
+node without a voltage fails the run. The supply current is the current through the two supply
+bond wires, averaged over the last 1 us of a 5 us transient. The bench's 50 uA reference source
+feeds ``iref`` from the bench supply and not through ``vdd_pin``, so it is left out.
+
+Figures from ``signoff sim signoff/enkamp.toml disabled --corner CORNER``, one corner at a time,
+with ``driver``, ``output_stage`` and ``replica`` from their extraction and the other cells from
+their schematics. "RF path" means the devices of those three cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current
+     - Gate to diffusion, all
+     - Gate to diffusion, RF path
+     - Junction to body
+   * - tt
+     - 0.95 nA
+     - 3.30 V
+     - 2.75 V
+     - 3.30 V
+   * - ss_hot
+     - 1.12 nA
+     - 3.00 V
+     - 2.45 V
+     - 3.00 V
+   * - ss_cold
+     - 0.4 pA
+     - 3.00 V
+     - 2.43 V
+     - 3.00 V
+   * - ff_hot
+     - 32.4 nA
+     - 3.60 V
+     - 3.01 V
+     - 3.60 V
+   * - ff_cold
+     - 0.16 nA
+     - 3.60 V
+     - 3.05 V
+     - 3.60 V
+
+The supply current row allows 1 uA. Only leakage is left with every branch off, and 1 uA still
+catches the smallest branch that an enable slip could leave on, the op-amp's 3 uA start-up
+detector. The junction row holds 5.3 V, the minimum BVDSS, and no device reverse-biases a junction
+by more than the supply.
+
+The gate row over the whole circuit, held to 3.3 V, is not met at 3.6 V. The worst device is at
+the supply there, and 19 devices of ``bias`` and ``opamp`` reach it: the inverters of ``en`` and
+of the bias code, every switch that is on, and four analog devices left between opposite rails
+(``Mnc1``, ``Mpc4`` and ``Mpc5`` in ``bias``, ``M6`` in ``opamp``). Static logic on the supply
+always puts the whole supply across one device of each inverter, so this needs a logic rail below
+3.3 V or level-shifted switches, which are not built. At tt the row reads exactly 3.3 V for the
+same reason. The RF path has its own row at 3.3 V, which is met with at least 0.25 V to spare.
+
+The change moved the enabled circuit very little. On the extracted core (``signoff sim ...
+--samples 0``, one bench and corner a run) quiescent power was 63.3, 56.4 and 70.4 mW at tt,
+ss_cold and ff_hot, the phase margin 73.6, 80.5 and 67.7 deg, the gain margin 24.1, 21.0 and
+26.9 dB, and start-up 0.66, 0.76 and 0.55 us, every row met.
+
 Crossings of the ranges
 -----------------------
 

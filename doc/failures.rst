@@ -173,3 +173,22 @@ Model output off its equation at the default tolerance
 
 With ngspice's default reltol of 1e-3 the model's output settled up to 2e-4 of its swing away from
 its equation, which moved an IM3 near -55 dBc by 0.2 dB. The model's decks run at reltol 1e-5.
+
+Driver cascodes stressed while disabled
+---------------------------------------
+
+The first run of the disabled bench at ff_cold found both driver cascodes with 3.6 V from gate to
+drain. The divider that sets ``vcas_d`` had its switch at the top, so with ``en`` low the lower leg
+pulled ``vcas_d`` to vss while the driver drains stayed at vdd through their load. The switch is now
+an NMOS at the bottom of the lower leg, and ``vcas_d`` rests at vdd, as the output cascode gate
+does. The worst device of the RF path then holds 3.05 V.
+
+Enable logic beyond the gate rating at 3.6 V
+--------------------------------------------
+
+The same bench reads 3.6 V from gate to source or drain at ff_hot and ff_cold on 19 devices of
+``bias`` and ``opamp``. Each inverter of ``en`` and of the bias code puts the whole supply across
+the device that is off, each switch that is on has its gate at one rail and both diffusions at the
+other, and ``Mnc1``, ``Mpc4``, ``Mpc5`` and the op-amp's ``M6`` sit between the rails they are
+pulled to. It is not fixed in this revision. It needs the logic on a rail below 3.3 V, or switches
+driven through level shifters, in both cells.
