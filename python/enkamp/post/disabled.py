@@ -1,9 +1,4 @@
-"""Figures of the disabled bench: the worst gate and junction voltages of every MOS device.
-
-The deck writes its operating point with en low as an ASCII raw file. Every MOS instance is found
-by flattening the run's own netlist, so a cell that is added or extracted again is covered without
-a list of devices here.
-"""
+"""Figures of the disabled bench: gate and junction voltages of every MOS device with en low."""
 
 import re
 from pathlib import Path
