@@ -6,7 +6,7 @@ S {}
 E {}
 T {reference cascode} 30 184 0 0 0.2 0.2 {}
 T {1:1 to the PMOS reference} 390 344 0 0 0.2 0.2 {}
-T {cascode} 390 184 0 0 0.2 0.2 {}
+T {cascode, gate on nc so it shares the off-state supply} 390 184 0 0 0.2 0.2 {}
 T {reference cascode} 390 -236 0 0 0.2 0.2 {}
 T {shunts iref when off} -270 264 0 0 0.2 0.2 {}
 T {PMOS gates to VDD when off} 710 -256 0 0 0.2 0.2 {}
@@ -37,6 +37,13 @@ T {8k: 0.4 V cascode offset} 100 -35 0 0 0.2 0.2 {}
 T {8k: 0.4 V cascode offset} 460 -135 0 0 0.2 0.2 {}
 T {~60k upper leg} 1420 -315 0 0 0.2 0.2 {}
 T {~100k: vcas_d = 0.62 VDD, 20 uA} 1420 185 0 0 0.2 0.2 {}
+T {pc follows pa when on} 2320 -450 0 0 0.2 0.2 {}
+T {two in series: each holds part of the supply when off} 2320 -330 0 0 0.2 0.2 {}
+T {pc to vss when off} 2320 -190 0 0 0.2 0.2 {}
+T {nc to vdd when off} 3020 -450 0 0 0.2 0.2 {}
+T {nc follows iref when on} 3020 -330 0 0 0.2 0.2 {}
+T {two in series: no DC path, iref unloaded} 3020 -190 0 0 0.2 0.2 {}
+T {Mpc4, Mpc5 gate on pc: with en low pa rests at vdd and their drains at vss} 2200 -600 0 0 0.2 0.2 {}
 N -100 -80 0 -80 {lab=iref}
 N 0 -80 0 -50 {lab=iref}
 N 0 60 0 110 {lab=nb}
@@ -49,9 +56,7 @@ N 40 300 140 300 {lab=nb}
 N 140 300 320 300 {lab=nb}
 N 140 60 140 300 {lab=nb}
 N 0 60 140 60 {lab=nb}
-N 0 -80 240 -80 {lab=iref}
-N 240 -80 240 140 {lab=iref}
-N 240 140 320 140 {lab=iref}
+N 240 140 320 140 {lab=nc}
 N 360 170 360 270 {lab=n1}
 N 360 300 360 400 {lab=vss}
 N 360 140 440 140 {lab=vss}
@@ -170,6 +175,20 @@ N 1050 1200 1530 1200 {lab=vss}
 N 1530 710 1530 860 {lab=ib0b}
 N 1930 680 1930 860 {lab=ib1}
 N 2010 710 2010 860 {lab=ib1b}
+N 2220 -480 2220 -450 {lab=pa}
+N 2220 -420 2300 -420 {lab=vdd}
+N 2220 -390 2220 -330 {lab=mx}
+N 2220 -300 2300 -300 {lab=vdd}
+N 2220 -270 2220 -190 {lab=pc}
+N 2220 -160 2300 -160 {lab=vss}
+N 2220 -130 2220 -80 {lab=vss}
+N 2920 -480 2920 -450 {lab=vdd}
+N 2920 -420 3000 -420 {lab=vdd}
+N 2920 -390 2920 -330 {lab=nc}
+N 2920 -300 3000 -300 {lab=vss}
+N 2920 -270 2920 -190 {lab=my}
+N 2920 -160 3000 -160 {lab=vss}
+N 2920 -130 2920 -80 {lab=iref}
 C {devices/iopin.sym} -560 -80 0 1 {name=p1 lab=iref}
 C {devices/iopin.sym} 850 860 0 1 {name=p2 lab=en}
 C {devices/iopin.sym} 1330 860 0 1 {name=p3 lab=ib0}
@@ -226,14 +245,14 @@ C {devices/lab_pin.sym} -340 220 0 0 {name=l10 lab=enb}
 C {devices/lab_pin.sym} 640 -300 0 0 {name=l11 lab=en}
 C {devices/lab_pin.sym} 880 -440 0 0 {name=l12 lab=pb}
 C {devices/lab_pin.sym} 920 -360 2 0 {name=l13 lab=p5}
-C {devices/lab_pin.sym} 880 -280 0 0 {name=l14 lab=pa}
+C {devices/lab_pin.sym} 880 -280 0 0 {name=l14 lab=pc}
 C {devices/lab_pin.sym} 1000 -280 2 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1080 180 0 0 {name=l16 lab=enb}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l17 lab=en}
 C {devices/lab_pin.sym} 1320 250 2 0 {name=l18 lab=dt}
 C {devices/lab_pin.sym} 1580 -440 0 0 {name=l19 lab=pb}
 C {devices/lab_pin.sym} 1620 -360 2 0 {name=l20 lab=p4}
-C {devices/lab_pin.sym} 1580 -280 0 0 {name=l21 lab=pa}
+C {devices/lab_pin.sym} 1580 -280 0 0 {name=l21 lab=pc}
 C {devices/lab_pin.sym} 1700 -280 2 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} -440 520 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} -440 1200 0 0 {name=l24 lab=vss}
@@ -258,3 +277,30 @@ C {devices/lab_pin.sym} 120 960 2 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 1170 860 2 0 {name=l43 lab=enb}
 C {devices/lab_pin.sym} 1650 860 2 0 {name=l44 lab=ib0b}
 C {devices/lab_pin.sym} 2130 860 2 0 {name=l45 lab=ib1b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -420 0 0 {name=Mxa l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -300 0 0 {name=Mxb l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -160 0 0 {name=Mpk l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -420 0 0 {name=Mnk l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -300 0 0 {name=Myb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -160 0 0 {name=Mya l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 240 140 0 0 {name=l46 lab=nc}
+C {devices/lab_pin.sym} 2220 -480 0 0 {name=l47 lab=pa}
+C {devices/lab_pin.sym} 2180 -420 0 0 {name=l48 lab=enb}
+C {devices/lab_pin.sym} 2300 -420 2 0 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 2220 -360 0 0 {name=l50 lab=mx}
+C {devices/lab_pin.sym} 2180 -300 0 0 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 2300 -300 2 0 {name=l52 lab=vdd}
+C {devices/lab_pin.sym} 2220 -230 0 0 {name=l53 lab=pc}
+C {devices/lab_pin.sym} 2180 -160 0 0 {name=l54 lab=enb}
+C {devices/lab_pin.sym} 2300 -160 2 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 2220 -80 0 0 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 2920 -480 0 0 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 2880 -420 0 0 {name=l58 lab=en}
+C {devices/lab_pin.sym} 3000 -420 2 0 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 2920 -360 0 0 {name=l60 lab=nc}
+C {devices/lab_pin.sym} 2880 -300 0 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 3000 -300 2 0 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 2920 -230 0 0 {name=l63 lab=my}
+C {devices/lab_pin.sym} 2880 -160 0 0 {name=l64 lab=en}
+C {devices/lab_pin.sym} 3000 -160 2 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 2920 -80 0 0 {name=l66 lab=iref}

@@ -25,6 +25,7 @@ T {start-up detector load, M3 / 4: 3 uA} -260 720 0 0 0.2 0.2 {}
 T {output-finger length, so it tracks the rail} -260 1080 0 0 0.2 0.2 {}
 T {pulls o1 down while the rail is low} 20 900 0 0 0.2 0.2 {}
 T {25 uA, 1:1 with Mb} 20 1080 0 0 0.2 0.2 {}
+T {gate at vss: shares the off-state supply with M6} 900 70 0 0 0.2 0.2 {}
 N -1040 0 -260 0 {lab=inn}
 N 260 0 330 0 {lab=inp}
 N -220 0 -140 0 {lab=vss}
@@ -52,7 +53,7 @@ N 540 -110 540 -30 {lab=o1}
 N 540 30 540 80 {lab=z}
 N 540 140 540 170 {lab=out}
 N 540 170 760 170 {lab=out}
-N 760 40 1040 40 {lab=out}
+N 760 140 1040 140 {lab=out}
 N 400 -320 400 -230 {lab=vdd}
 N 400 -200 400 -110 {lab=o1}
 N 1020 210 1020 250 {lab=out}
@@ -92,8 +93,10 @@ N -220 -170 -220 -110 {lab=d1}
 N 220 -170 220 -110 {lab=o1}
 N 0 420 760 420 {lab=vss}
 N 400 -110 540 -110 {lab=o1}
-N 760 40 760 170 {lab=out}
-N 760 -80 760 40 {lab=out}
+N 760 140 760 170 {lab=out}
+N 760 -80 760 50 {lab=m6}
+N 760 80 840 80 {lab=vdd}
+N 760 110 760 140 {lab=out}
 N 220 -320 400 -320 {lab=vdd}
 N 220 -110 400 -110 {lab=o1}
 N 760 170 760 210 {lab=out}
@@ -109,7 +112,7 @@ N 480 680 480 860 {lab=en}
 N 560 710 560 860 {lab=enb}
 C {devices/iopin.sym} 330 0 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -1040 0 0 1 {name=p2 lab=inn}
-C {devices/iopin.sym} 1040 40 0 0 {name=p3 lab=out}
+C {devices/iopin.sym} 1040 140 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -1040 200 0 1 {name=p4 lab=ibias}
 C {devices/iopin.sym} 320 860 0 1 {name=p5 lab=en}
 C {devices/iopin.sym} -1040 -320 0 1 {name=p6 lab=vdd}
@@ -158,3 +161,7 @@ C {devices/lab_pin.sym} -40 1040 0 0 {name=l20 lab=ibias}
 C {devices/lab_pin.sym} 680 860 2 0 {name=l21 lab=enb}
 C {devices/lab_pin.sym} -500 560 0 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} -500 1180 0 0 {name=l23 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 80 0 0 {name=M6c l=0.45u w=64u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 80 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 840 80 2 0 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 760 10 2 0 {name=l26 lab=m6}
