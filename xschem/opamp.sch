@@ -26,6 +26,8 @@ T {output-finger length, so it tracks the rail} -260 1080 0 0 0.2 0.2 {}
 T {pulls o1 down while the rail is low} 20 900 0 0 0.2 0.2 {}
 T {25 uA, 1:1 with Mb} 20 1080 0 0 0.2 0.2 {}
 T {gate at vss: shares the off-state supply with M6} 900 70 0 0 0.2 0.2 {}
+T {gate at vss: keeps Mkp off the supply when off} -400 812 0 1 0.2 0.2 {}
+T {gate at vdd: keeps Mk off the supply when off} 20 690 0 0 0.2 0.2 {}
 N -1040 0 -260 0 {lab=inn}
 N 260 0 330 0 {lab=inp}
 N -220 0 -140 0 {lab=vss}
@@ -69,7 +71,9 @@ N -300 560 -300 680 {lab=vdd}
 N -300 860 -300 1010 {lab=kick}
 N -300 1040 -300 1180 {lab=vss}
 N -300 860 -40 860 {lab=kick}
-N 0 780 0 830 {lab=o1}
+N 0 660 0 710 {lab=o1}
+N 0 740 80 740 {lab=vss}
+N 0 770 0 830 {lab=ko}
 N 0 860 80 860 {lab=vss}
 N 0 890 0 1010 {lab=k}
 N 0 1040 0 1180 {lab=vss}
@@ -106,7 +110,9 @@ N -880 420 -660 420 {lab=vss}
 N -1040 420 -880 420 {lab=vss}
 N -500 560 -300 560 {lab=vdd}
 N -500 1180 -300 1180 {lab=vss}
-N -300 710 -300 860 {lab=kick}
+N -300 710 -300 770 {lab=kx}
+N -300 800 -220 800 {lab=vdd}
+N -300 830 -300 860 {lab=kick}
 N -300 1180 0 1180 {lab=vss}
 N 480 680 480 860 {lab=en}
 N 560 710 560 860 {lab=enb}
@@ -154,7 +160,7 @@ C {devices/lab_pin.sym} -920 300 0 0 {name=l13 lab=enb}
 C {devices/lab_pin.sym} -340 680 0 0 {name=l14 lab=d1}
 C {devices/lab_pin.sym} -340 1040 0 0 {name=l15 lab=out}
 C {devices/lab_pin.sym} -300 940 2 0 {name=l16 lab=kick}
-C {devices/lab_pin.sym} 0 780 2 0 {name=l17 lab=o1}
+C {devices/lab_pin.sym} 0 660 2 0 {name=l17 lab=o1}
 C {devices/lab_pin.sym} 80 860 2 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 0 960 2 0 {name=l19 lab=k}
 C {devices/lab_pin.sym} -40 1040 0 0 {name=l20 lab=ibias}
@@ -165,3 +171,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 740 80 0 0 {name=M6c l=0.45u w=64u ng=16 m=1 mode
 C {devices/lab_pin.sym} 720 80 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 840 80 2 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 760 10 2 0 {name=l26 lab=m6}
+C {sg13g2_pr/sg13_hv_pmos.sym} -320 800 0 0 {name=Mkc l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 740 0 0 {name=Mkn l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -340 800 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} -220 800 2 0 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} -300 740 2 0 {name=l29 lab=kx}
+C {devices/lab_pin.sym} -40 740 0 0 {name=l30 lab=vdd}
+C {devices/lab_pin.sym} 80 740 2 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 0 800 2 0 {name=l32 lab=ko}
