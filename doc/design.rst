@@ -417,18 +417,54 @@ Disabled state
 
 With ``en`` low every bias branch is off: ``iref`` is shunted to vss, the PMOS mirror gates go to
 vdd, ``vbias_d`` and the gate rail go to vss, and the output cascode gate stays at vdd through its
-5 kohm feed. The cascode gate of the driver, ``vcas_d``, now rests at vdd too. Its divider's switch
+5 kohm feed. The cascode gate of the driver, ``vcas_d``, rests at vdd too. Its divider's switch
 sits at the bottom of the lower leg (an NMOS on ``en``), so with the switch open the upper leg
-pulls ``vcas_d`` to the supply and no current flows. The switch used to sit at the top, which left
-``vcas_d`` at vss while the driver drains stayed at vdd through their load, so both driver cascodes
-held the whole supply gate to drain for as long as the part was off (3.6 V at ff_cold, before the
-change). With both cascode gates at vdd, the node under each cascode settles where its leakage
-balances that of the lower device, 0.55 to 0.6 V below the supply, so the lower devices, whose
-gates are at vss, hold about 3.05 V at 3.6 V.
+pulls ``vcas_d`` to the supply and no current flows. With both cascode gates at vdd, the node under
+each cascode settles where its leakage balances that of the lower device, 0.55 to 0.6 V below the
+supply, so the lower devices, whose gates are at vss, hold about 3.05 V at 3.6 V.
+
+Only the rails are defined with ``en`` low, so an analog device whose gate is parked at one rail
+and whose drain is parked at the other holds the whole supply. We give such a device a node of its
+own, or a partner in series, so that the supply is shared across two devices. No DC current flows
+in any of them, on or off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Off-state problem
+     - Change
+   * - ``bias``
+     - ``Mpc4``, ``Mpc5``
+     - gate on ``pa`` at vdd, drains ``i_tail`` and ``vbias_d`` at vss
+     - gates on a new node ``pc``, joined to ``pa`` through ``Mxa`` (gate ``enb``) and ``Mxb``
+       (gate vss) in series, parked at vss by ``Mpk``
+   * - ``bias``
+     - ``Mnc1``
+     - gate on ``iref`` at vss, drain ``pa`` at vdd
+     - gate on a new node ``nc``, joined to ``iref`` through ``Mya`` (gate ``en``) and ``Myb``
+       (gate vdd) in series, parked at vdd by ``Mnk``
+   * - ``opamp``
+     - ``M6``
+     - gate ``o1`` at vdd, drain ``out`` at vss
+     - ``M6c`` (64u/0.45u, gate vss) in series with the drain
+   * - ``opamp``
+     - ``Mkp``, ``Mk``
+     - ``kick`` left at 0.36 V by leakage, against ``d1`` and ``o1`` near vdd
+     - ``Mkc`` (gate vss) under ``Mkp``, ``Mkn`` (gate vdd) over ``Mk``
+
+When the part is on, ``pc`` equals ``pa`` and ``nc`` equals ``iref``, because nothing draws current
+from them. When it is off, each series pair splits the supply between its two devices, and the
+devices beside them see only part of it. For example, at ff_hot ``pc`` is parked at vss and the
+node between ``Mxa`` and ``Mxb`` settles at 0.95 V, so ``Mxa`` holds 2.65 V and ``Mpc4`` 1.0 V. The
+start-up devices ``Mkp`` and ``Mk`` held 3.21 and 3.24 V at ff_hot before, inside the rating but
+within 0.1 V of it. With ``Mkc`` and ``Mkn`` the drain of ``Mk`` rests a threshold below vdd and
+that of ``Mkp`` at least a threshold above vss, and ``Mkp`` and ``Mk`` hold 2.67 and 3.02 V there.
 
 The ``disabled`` bench holds ``en`` low for the whole run (the fixture's ``en_start`` is negative),
 with no drive and 50 ohm on every RF pin. It writes the operating point, and its post script
-flattens the run's own netlist to find every MOS device of the whole circuit (170 with the drawn
+flattens the run's own netlist to find every MOS device of the whole circuit (179 with the drawn
 cells extracted), so that a new or re-extracted cell is covered without a device list. For each
 device it takes the larger gate voltage to either diffusion, since source and drain are only a
 netlist order, and the larger reverse junction voltage of either diffusion to the body. A device
@@ -437,8 +473,9 @@ bond wires, averaged over the last 1 us of a 5 us transient. The bench's 50 uA r
 feeds ``iref`` from the bench supply and not through ``vdd_pin``, so it is left out.
 
 Figures from ``signoff sim signoff/enkamp.toml disabled --corner CORNER``, one corner at a time,
-with ``driver``, ``output_stage`` and ``replica`` from their extraction and the other cells from
-their schematics. "RF path" means the devices of those three cells.
+with ``driver``, ``output_stage`` and ``replica`` from their extraction and ``bias``, ``opamp`` and
+``stab`` from their schematics. "RF path" means the devices of those three extracted cells, and
+"other devices" means every device except the 17 logic devices listed further down.
 
 .. list-table::
    :header-rows: 1
@@ -446,31 +483,37 @@ their schematics. "RF path" means the devices of those three cells.
    * - Corner
      - Supply current
      - Gate to diffusion, all
+     - Gate to diffusion, other devices
      - Gate to diffusion, RF path
      - Junction to body
    * - tt
-     - 0.95 nA
+     - 0.14 nA
      - 3.30 V
+     - 2.78 V (``Mya``)
      - 2.75 V
      - 3.30 V
    * - ss_hot
-     - 1.12 nA
+     - 1.16 nA
      - 3.00 V
+     - 2.49 V (``Mya``)
      - 2.45 V
      - 3.00 V
    * - ss_cold
      - 0.4 pA
      - 3.00 V
+     - 2.43 V (output stage)
      - 2.43 V
      - 3.00 V
    * - ff_hot
-     - 32.4 nA
+     - 31.7 nA
      - 3.60 V
+     - 3.04 V (``Mya``)
      - 3.01 V
      - 3.60 V
    * - ff_cold
-     - 0.16 nA
+     - 18 pA
      - 3.60 V
+     - 3.05 V (``Mya``)
      - 3.05 V
      - 3.60 V
 
@@ -479,18 +522,76 @@ catches the smallest branch that an enable slip could leave on, the op-amp's 3 u
 detector. The junction row holds 5.3 V, the minimum BVDSS, and no device reverse-biases a junction
 by more than the supply.
 
-The gate row over the whole circuit, held to 3.3 V, is not met at 3.6 V. The worst device is at
-the supply there, and 19 devices of ``bias`` and ``opamp`` reach it: the inverters of ``en`` and
-of the bias code, every switch that is on, and four analog devices left between opposite rails
-(``Mnc1``, ``Mpc4`` and ``Mpc5`` in ``bias``, ``M6`` in ``opamp``). Static logic on the supply
-always puts the whole supply across one device of each inverter, so this needs a logic rail below
-3.3 V or level-shifted switches, which are not built. At tt the row reads exactly 3.3 V for the
-same reason. The RF path has its own row at 3.3 V, which is met with at least 0.25 V to spare.
+The gate row over the whole circuit, held to 3.3 V, is not met at 3.6 V. The worst device is at the
+supply there, and the 17 devices that reach it are all logic. Static logic on the supply always
+puts the whole supply across one device of each inverter, and a switch that is on has its gate at
+one rail and both diffusions at the other.
 
-The change moved the enabled circuit very little. On the extracted core (``signoff sim ...
---samples 0``, one bench and corner a run) quiescent power was 63.3, 56.4 and 70.4 mW at tt,
-ss_cold and ff_hot, the phase margin 73.6, 80.5 and 67.7 deg, the gain margin 24.1, 21.0 and
-26.9 dB, and start-up 0.66, 0.76 and 0.55 us, every row met.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inverters
+     - Switches that are on
+   * - ``bias``
+     - ``Mi0p``, ``Mi0n``, ``Mi1p``, ``Mi1n``, ``Mi2p``, ``Mi2n``
+     - ``Msr``, ``Msp``, ``Msd``, ``Msc``, ``Mpk``, ``Mnk``
+   * - ``opamp``
+     - ``Mip``, ``Min``
+     - ``Mso``, ``Msp``, ``Msb``
+
+Meeting the row needs a logic rail below 3.3 V or level-shifted switches, which are not built. At
+tt the row reads exactly 3.3 V for the same reason. The RF path has its own row at 3.3 V, which is
+met with at least 0.25 V to spare.
+
+The added devices moved the enabled circuit very little, except for the loop gain margin, which
+lost 1.4 to 2.2 dB to ``M6c``. Figures from ``signoff sim signoff/enkamp.toml BENCH --corner CORNER
+--samples 0``, one bench and corner a run, with the same cells extracted as above. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Quiescent power
+     - Output current error
+     - Phase margin
+     - Gain margin
+     - Start-up
+   * - tt
+     - 63.3 mW
+     - +0.13 %
+     - 73.4 deg
+     - 22.3 dB
+     - 0.65 us
+   * - ss_hot
+     - 56.2 mW
+     - -0.67 %
+     - 73.2 deg
+     - 23.1 dB
+     - 0.77 us
+   * - ss_cold
+     - 56.4 mW
+     - +0.04 %
+     - 80.3 deg
+     - 19.5 dB
+     - 0.76 us
+   * - ff_hot
+     - 70.4 mW
+     - +0.36 %
+     - 67.6 deg
+     - 24.7 dB
+     - 0.54 us
+   * - ff_cold
+     - 70.8 mW
+     - +0.23 %
+     - 73.8 deg
+     - 21.3 dB
+     - 0.50 us
+
+The S-parameters at tt did not move (``sparam``: S21 at least 27.47 dB, S11 at most -15.63 dB,
+mu 1.118 differential and 1.200 common). The locked mismatch row at tt,
+from ``signoff sim signoff/enkamp.toml quiescent --corner tt`` with its 30 samples, reads -3.30 to
++6.53 % (sigma 2.38 %) against the 10 % limit.
 
 Crossings of the ranges
 -----------------------

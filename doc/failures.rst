@@ -192,3 +192,20 @@ the device that is off, each switch that is on has its gate at one rail and both
 other, and ``Mnc1``, ``Mpc4``, ``Mpc5`` and the op-amp's ``M6`` sit between the rails they are
 pulled to. It is not fixed in this revision. It needs the logic on a rail below 3.3 V, or switches
 driven through level shifters, in both cells.
+
+Analog devices between the off rails
+------------------------------------
+
+Of the 19 devices at 3.6 V in the disabled bench, four were analog: ``Mnc1``, ``Mpc4`` and
+``Mpc5`` in ``bias`` and ``M6`` in ``opamp``. Each had its gate on a node that the off state parks
+at one rail and a diffusion on a node parked at the other (``iref`` at vss against ``pa`` at vdd,
+``pa`` against ``i_tail`` and ``vbias_d`` at vss, ``o1`` at vdd against ``out`` at vss). Moving the
+existing switches could not help, because with ``en`` low only the rails are defined, and any node
+a switch parks lands on one of them. ``Mpc4`` and ``Mpc5`` now take their gates from ``pc`` and
+``Mnc1`` from ``nc``, two new nodes that follow ``pa`` and ``iref`` through two devices in series
+when on and are parked at the opposite rail when off. ``M6`` got ``M6c`` in series, with its gate
+at vss. None of them carries DC current, and the quiescent point did not move (63.3 mW at tt), but
+``M6c`` cost 1.4 to 2.2 dB of loop gain margin (22.3 dB at tt). The start-up devices ``Mkp`` and
+``Mk`` then stood out at 3.21 and 3.24 V at ff_hot, with ``kick`` left at 0.36 V by leakage, so
+they got series devices of their own (``Mkc``, ``Mkn``) and now hold 2.67 and 3.02 V. Every device
+but the 17 of the enable and bias-code logic holds 3.05 V or less.
