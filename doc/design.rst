@@ -347,7 +347,7 @@ Against the plan at tt
    * - Replica loop phase margin
      - 60 deg
      - 77.2 deg
-     - 73.6 deg (loop)
+     - 73.4 deg (loop)
      - met
 
 Replica loop and start-up
@@ -356,8 +356,10 @@ Replica loop and start-up
 The loop bench breaks the gate rail between the op-amp output and the output-stage gates with
 Tian's probe and runs two AC sweeps from 1 Hz to 10 GHz. The startup bench raises ``en`` at 1 us
 through 1 kohm with a 10 ns edge and times the output-stage current until it stays within 10 % of
-its nominal 12 mA. Figures from ``signoff run signoff/enkamp.toml``, extracted core; the start-up
-spread is over 10 fixed-seed mismatch samples.
+its nominal 12 mA. Figures from ``signoff sim signoff/enkamp.toml BENCH --corner CORNER``, one
+bench and corner a run, with ``driver``, ``output_stage`` and ``replica`` from their extraction and
+``opamp`` and ``bias`` from their schematics (``--samples 0`` except for the start-up spread, which
+is over the project's 10 fixed-seed mismatch samples at ss_cold and ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -368,29 +370,29 @@ spread is over 10 fixed-seed mismatch samples.
      - Start-up, nominal
      - Start-up, worst of 10 samples
    * - tt
-     - 73.6 deg
-     - 24.1 dB
-     - 0.66 us
+     - 73.4 deg
+     - 22.3 dB
+     - 0.65 us
      - not run
    * - ss_hot
-     - 73.3 deg
-     - 24.5 dB
-     - 0.81 us
+     - 73.2 deg
+     - 23.1 dB
+     - 0.77 us
      - not run
    * - ss_cold
-     - 80.5 deg
-     - 21.0 dB
+     - 80.3 deg
+     - 19.5 dB
      - 0.76 us
      - 0.78 us
    * - ff_hot
-     - 67.7 deg
-     - 26.9 dB
-     - 0.55 us
+     - 67.6 deg
+     - 24.7 dB
+     - 0.54 us
      - 0.55 us
    * - ff_cold
-     - 73.9 deg
-     - 22.9 dB
-     - 0.51 us
+     - 73.8 deg
+     - 21.3 dB
+     - 0.50 us
      - not run
 
 The first cut took 2.6 to 5.9 us, mostly dead time. With the rail at 0 V the replica squeezes
@@ -600,7 +602,8 @@ Crossings of the ranges
 out: slow and cold at 3.6 V, fast and hot at 3.0 V, and the passives against the transistors (ss MOS
 with bcs resistors and capacitors at 85 C and 3.0 V, ff MOS with wcs at -40 C and 3.6 V, corners of
 a small configuration the script writes, because ``--at`` can't set the passive corner). Run on
-2026-12-22 on the extracted core, outside CI:
+2026-12-22 on the extracted core, outside CI. The loop row was run again on 2026-12-23, after
+``M6c`` was added to the op-amp, with the same configuration and ``signoff sim ... loop``:
 
 .. list-table::
    :header-rows: 1
@@ -616,10 +619,10 @@ a small configuration the script writes, because ``--at`` can't set the passive 
      - -0.60 %
      - +0.17 %
    * - Loop phase / gain margin
-     - 80.6 deg / 21.0 dB
-     - 67.6 deg / 26.5 dB
-     - 67.1 deg / 27.0 dB
-     - 81.7 deg / 19.9 dB
+     - 80.5 deg / 19.4 dB
+     - 67.4 deg / 24.3 dB
+     - 67.1 deg / 25.4 dB
+     - 81.6 deg / 18.5 dB
    * - Start-up
      - 0.73 us
      - 0.58 us
