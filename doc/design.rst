@@ -593,7 +593,8 @@ lost 1.4 to 2.2 dB to ``M6c``. Figures from ``signoff sim signoff/enkamp.toml BE
 The S-parameters at tt did not move (``sparam``: S21 at least 27.47 dB, S11 at most -15.63 dB,
 mu 1.118 differential and 1.200 common). The locked mismatch row at tt,
 from ``signoff sim signoff/enkamp.toml quiescent --corner tt`` with its 30 samples, reads -3.30 to
-+6.53 % (sigma 2.38 %) against the 10 % limit.
++6.53 % (sigma 2.38 %) against the 10 % limit, and the project's row at ff_cold (the same command
+with ``--corner ff_cold``) reads -4.59 to +8.72 % (sigma 3.25 %).
 
 Crossings of the ranges
 -----------------------
