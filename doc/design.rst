@@ -427,8 +427,9 @@ supply, so the lower devices, whose gates are at vss, hold about 3.05 V at 3.6 V
 
 Only the rails are defined with ``en`` low, so an analog device whose gate is parked at one rail
 and whose drain is parked at the other holds the whole supply. We give such a device a node of its
-own, or a partner in series, so that the supply is shared across two devices. No DC current flows
-in any of them, on or off.
+own, or a partner in series, so that the supply is shared across two devices. None of the new
+devices adds a current path, on or off. ``M6c`` carries the current of ``M6``, and the others carry
+none.
 
 .. list-table::
    :header-rows: 1

@@ -204,7 +204,7 @@ existing switches could not help, because with ``en`` low only the rails are def
 a switch parks lands on one of them. ``Mpc4`` and ``Mpc5`` now take their gates from ``pc`` and
 ``Mnc1`` from ``nc``, two new nodes that follow ``pa`` and ``iref`` through two devices in series
 when on and are parked at the opposite rail when off. ``M6`` got ``M6c`` in series, with its gate
-at vss. None of them carries DC current, and the quiescent point did not move (63.3 mW at tt), but
+at vss. None of them adds a current path, and the quiescent point did not move (63.3 mW at tt), but
 ``M6c`` cost 1.4 to 2.2 dB of loop gain margin (22.3 dB at tt). The start-up devices ``Mkp`` and
 ``Mk`` then stood out at 3.21 and 3.24 V at ff_hot, with ``kick`` left at 0.36 V by leakage, so
 they got series devices of their own (``Mkc``, ``Mkn``) and now hold 2.67 and 3.02 V. Every device
