@@ -17,7 +17,8 @@ Rsp sp rfin_p 50
 Rsn sn rfin_n 50
 Rlp rfout_p 0 50
 Rln rfout_n 0 50
-Xdut rfin_p rfin_n rfout_p rfout_n vdd_pin vss_pin iref en_pin ib0 ib1 enkamp
+Xdut rfin_p rfin_n pad_p pad_n vdd_pin vss_pin iref en_pin ib0 ib1 enkamp
+.include benches/output_pads.spice
 
 .control
 save v(rfout_p) v(rfout_n) v(vdd_pin) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn)

@@ -18,11 +18,17 @@ XCcn ddn gn cap_cmim w=57.7u l=57.7u
 XRgp rail gp vss rppd w=1u l=38u b=0 m=1
 XRgn rail gn vss rppd w=1u l=38u b=0 m=1
 
-* output stage, balun and L-match
+* output stage, balun, drain traps and low-pass legs
 Xout gp gn dp dn vdd vss output_stage
 Xbal dp dn vdd balun
+Xtraps dp dn vss drain_traps
 Xoutp dp rfout_p vss output_leg
 Xoutn dn rfout_n vss output_leg
+
+* output pads' ESD: a diode to vdd, and the legs' shunt inductors to vss, because a diode to vss
+* would clip the pin's swing below 0 V
+XESDp vdd rfout_p vss diodevdd_2kv
+XESDn vdd rfout_n vss diodevdd_2kv
 
 * replica loop and bias
 Xbias iref en ib0 ib1 xrep itail vbias_d vcas_d vdd vss bias

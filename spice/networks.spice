@@ -43,12 +43,39 @@ Xblock pin stab_a c_q7 c=10p
 Xmatch stab_b gate l_q7 l=6.8n
 .ends
 
-* output leg: series C of the L-match doubles as the DC block
+* The output network is low-pass: each leg's series element is a parallel LC resonant at 2f0, so
+* it is about 1.6 nH at f0 and blocks both the differential and the common-mode 2f0 from the load.
+* Every capacitor below is a kit MIM on the die, every inductor an on-die Q7 spiral.
 .subckt output_leg drain pin vss
-Xmatch drain pin c_q7 c=1.84p
-XRport pin vss vss rppd w=1u l=5.5u b=0 m=1
-* About 650 ohm behind 100 nH loads each pin below 500 MHz, where the 1.5k alone leaves mu near
-* 1.06. In band the choke lifts it to about 3.6k, which costs 0.13 dB of output.
-Xdamp pin damp l_q7 l=100n
-XRdamp damp vss vss rppd w=2u l=4.8u b=0 m=1
+Xblock_l drain block l_q7 l=1.22n
+* 5 ohm beside the blocker's capacitor damps the legs above 2f0, where the capacitor carries the
+* current; it lifts mu_cc at 10 GHz from 1.05 to 1.18 at tt for 0.05 dB in band
+XCblock drain blockr cap_cmim w=24.1u l=24.1u
+XRblock blockr block vss rsil w=6u l=3u b=0 m=1
+XCdc block pin cap_cmim w=73u l=73u
+Xshunt pin vss shunt_inductor
+.ends
+
+* drain traps: series 3f0 traps, and a common-mode 2f0 trap across both drains
+* The common-mode trap's capacitors meet at a node that the differential signal holds at ground,
+* so only the common mode flows in its inductor. At f0 all four capacitors tune the drains with the
+* balun, in place of the capacitance the low-pass legs no longer give.
+.subckt drain_traps dp dn vss
+Xtrap3p dp t3p l_q7 l=0.71n
+XCtrap3p t3p vss cap_cmim w=20.95u l=20.95u
+Xtrap3n dn t3n l_q7 l=0.71n
+XCtrap3n t3n vss cap_cmim w=20.95u l=20.95u
+XCcmp dp cm cap_cmim w=18.2u l=18.2u
+XCcmn dn cm cap_cmim w=18.2u l=18.2u
+Xtrapcm cm vss l_q7 l=1.06n
+.ends
+
+* Shunt spiral at each output pin, 10 nH on TopMetal2 (about 6 turns of 8 um, 250 um across).
+* It holds the pin at 0 V DC, is the pin's discharge path to vss, and gives the output port its
+* loss at low frequency through its 5 ohm of winding. Rq sets Q 7 at f0, Cself its 7 GHz self-resonance.
+.subckt shunt_inductor pin vss
+Rdc pin n 5
+L1 n vss 10n
+Rq n vss 1396
+Cself pin vss 50f
 .ends
