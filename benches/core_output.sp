@@ -5,8 +5,10 @@
 Vsup vsup 0 {vdd}
 Vsense vsup tap 0
 Xbal dp dn tap balun
-Xoutp dp rfout_p 0 output_leg
-Xoutn dn rfout_n 0 output_leg
+Xtraps dp dn 0 drain_traps
+Xoutp dp pad_p 0 output_leg
+Xoutn dn pad_n 0 output_leg
+.include benches/output_pads.spice
 Rlp rfout_p 0 50
 Rln rfout_n 0 50
 

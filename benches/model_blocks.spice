@@ -1,5 +1,5 @@
 * model blocks: input network and driver, its Q7 tank loaded by the biased output stage on its
-* balun, output legs and 100 ohm load; no replica loop, bias cell or op-amp
+* balun, drain traps, output legs, pads and 100 ohm load; no replica loop, bias cell or op-amp
 .include spice/networks.spice
 .include benches/nominal.spice
 .param f0=2.44g
@@ -41,7 +41,11 @@ Cservo rail 0 1u
 Xout gp gn dp dn vdd 0 output_stage
 Vsense vdd tap 0
 Xbal dp dn tap balun
-Xoutp dp rfout_p 0 output_leg
-Xoutn dn rfout_n 0 output_leg
+Xtraps dp dn 0 drain_traps
+Xoutp dp pad_p 0 output_leg
+Xoutn dn pad_n 0 output_leg
+XESDp vdd pad_p 0 diodevdd_2kv
+XESDn vdd pad_n 0 diodevdd_2kv
+.include benches/output_pads.spice
 Rlp rfout_p 0 50
 Rln rfout_n 0 50

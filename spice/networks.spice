@@ -43,36 +43,39 @@ Xblock pin stab_a c_q7 c=10p
 Xmatch stab_b gate l_q7 l=6.8n
 .ends
 
-* The output network is low-pass: each leg's series element is a parallel LC resonant at 2f0, so
-* it is about 1.6 nH at f0 and blocks both the differential and the common-mode 2f0 from the load.
-* Every capacitor below is a kit MIM on the die, every inductor an on-die Q7 spiral.
+* output leg: a parallel LC resonant at 2f0 in series, then the DC block
+* At f0 the blocker is about 1.6 nH, which with the bond wire steps the 50 ohm load up to the drain.
+* At 2f0 it keeps both the differential and the common-mode harmonic from the load, and above 2f0
+* its capacitor carries the leg's current, so 5 ohm (rsil) in series damps the legs there. That
+* lifts mu_cc at 10 GHz from 1.05 to 1.18 at tt for 0.05 dB in band.
 .subckt output_leg drain pin vss
 Xblock_l drain block l_q7 l=1.22n
-* 5 ohm beside the blocker's capacitor damps the legs above 2f0, where the capacitor carries the
-* current; it lifts mu_cc at 10 GHz from 1.05 to 1.18 at tt for 0.05 dB in band
 XCblock drain blockr cap_cmim w=24.1u l=24.1u
 XRblock blockr block vss rsil w=6u l=3u b=0 m=1
 XCdc block pin cap_cmim w=73u l=73u
 Xshunt pin vss shunt_inductor
 .ends
 
-* drain traps: series 3f0 traps, and a common-mode 2f0 trap across both drains
+* drain traps: a series trap at 3f0 on each drain, and a common-mode trap at 2f0 across both
 * The common-mode trap's capacitors meet at a node that the differential signal holds at ground,
 * so only the common mode flows in its inductor. At f0 all four capacitors tune the drains with the
-* balun, in place of the capacitance the low-pass legs no longer give.
+* balun, in place of the capacitance that the low-pass legs no longer give. They are 10 % above the
+* values that give the drains the signed-off load at tt, which returns 0.2 dB of gain at ff_hot,
+* where the MIMs are 10 % low.
 .subckt drain_traps dp dn vss
-Xtrap3p dp t3p l_q7 l=0.71n
-XCtrap3p t3p vss cap_cmim w=20.95u l=20.95u
-Xtrap3n dn t3n l_q7 l=0.71n
-XCtrap3n t3n vss cap_cmim w=20.95u l=20.95u
-XCcmp dp cm cap_cmim w=18.2u l=18.2u
-XCcmn dn cm cap_cmim w=18.2u l=18.2u
-Xtrapcm cm vss l_q7 l=1.06n
+Xtrap3p dp t3p l_q7 l=0.645n
+XCtrap3p t3p vss cap_cmim w=21.98u l=21.98u
+Xtrap3n dn t3n l_q7 l=0.645n
+XCtrap3n t3n vss cap_cmim w=21.98u l=21.98u
+XCcmp dp cm cap_cmim w=19.1u l=19.1u
+XCcmn dn cm cap_cmim w=19.1u l=19.1u
+Xtrapcm cm vss l_q7 l=0.963n
 .ends
 
-* Shunt spiral at each output pin, 10 nH on TopMetal2 (about 6 turns of 8 um, 250 um across).
-* It holds the pin at 0 V DC, is the pin's discharge path to vss, and gives the output port its
-* loss at low frequency through its 5 ohm of winding. Rq sets Q 7 at f0, Cself its 7 GHz self-resonance.
+* shunt spiral at each output pin, 10 nH on TopMetal2 (about 6 turns of 8 um, 250 um across)
+* It holds the pin at 0 V DC and is the pin's discharge path to vss. Its 5 ohm of winding is what
+* the output port sees at low frequency, so it also sets mu there (about 1.23). Rq gives Q 7 at f0
+* and Cself a self-resonance near 7 GHz.
 .subckt shunt_inductor pin vss
 Rdc pin n 5
 L1 n vss 10n
