@@ -52,8 +52,8 @@ Networks
 All values are in ``spice/networks.spice`` and ``spice/enkamp.spice``. Each half of the output
 winding is 2.1 nH with k = 0.8, carrying R = 2 pi f0 L (1+k) / 7 so that the complete winding has a
 differential Q of 7. The drains then see 3.8 nH per side in the differential mode and 0.42 nH
-(13 ohm at 4.88 GHz) in the common mode. The L-match is a series 1.84 pF per leg, which steps the
-50 ohm load to about 75 ohm at the drain and also blocks DC.
+(13 ohm at 4.88 GHz) in the common mode. The legs, traps and pins that follow the winding are
+described under `Output network and pins`_ below.
 
 The driver load is a centre-tapped winding of the same kind (``driver_load``, halves of 2.33 nH,
 k = 0.8, each half with its share of the Q7 loss), tuned with the output-stage gates through 5 pF
@@ -101,36 +101,251 @@ driver gate, which is shunted by 810 ohm (rppd, 2 um by 6 um) to a decoupled bia
 cut's 200 ohm shunt cost about 3 dB of gain, which the hot corners could not spare. At 810 ohm the
 gate reads about 22.5 - j104 ohm at 2.44 GHz, and the series inductor's own Q7 loss (about 15 ohm)
 lifts the real part towards 50 ohm, so the two-part leg still matches once its reactance is
-redone. Each RF pin has 1.5 kohm (rppd) to ground on its port side.
+redone. Each input pin has 1.5 kohm (rppd) to ground on its port side.
 
-At low frequency the output pins see only their port paths, so both mu figures at 10 MHz are
-1/|S22| of those paths: 1.063 at ss_hot with 1.5 kohm alone. A lower resistor would cost output
-power at every frequency. Each output pin therefore also has 655 ohm (rppd) behind a 100 nH Q7
-inductor to ground, which loads the pin at 10 MHz and looks like about 3.6 kohm in band. It costs
-0.13 dB of output at tt and 0.12 dB at ss_hot, and raises the 10 MHz minimum to 1.18 (table below).
-A 150 nH part halves the cost, but 100 nH is the more ordinary part.
+Output network and pins
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The signed-off output network was high-pass (the balun's shunt inductance, then a series 1.84 pF per
+leg), so only the drain tank filtered. On a settled continuous wave at 14 dBm it gave -27.1 dBc of
+differential H3 and -19.7 dBc of common-mode 2f0 in the two 50 ohm legs (``power_cw``, ff_hot,
+extracted core). The class-AB second harmonic is common-mode, and a fifth of it reached the load.
+We now want H2 and H3 at most -40 dBc and the common mode at most -30 dBc at every corner, with the
+filter costing at most 0.5 dB at f0.
+
+The network that does this keeps the balun (2.1 nH halves, k = 0.8) and makes each leg low-pass.
+Each leg's series element is a parallel LC resonant at 2f0, which looks like about 1.6 nH at f0 and
+blocks both the differential and the common-mode 2f0. At 3f0 the blocker turns capacitive, so each
+drain gets a series trap at 3f0. A common-mode trap across the drains takes the rest of the 2f0
+common mode: a MIM capacitor from each drain to a shared node, and one inductor from that node to
+vss, resonant at 2f0 with both capacitors. The differential signal holds the shared node at ground,
+so it burns nothing in that inductor. The low-pass legs no longer give the drains the capacitance
+that the old series capacitors did, and the four trap capacitors take its place, so the balun
+needs no change.
 
 .. list-table::
    :header-rows: 1
 
-   * - Output path per pin
-     - Corner
-     - Sdd21
-     - mu_dd minimum
-     - mu_cc minimum
-   * - 1.5 kohm only
-     - tt / ss_hot
-     - 28.95 / 26.02 dB
-     - 1.070 / 1.063 (10 MHz)
-     - 1.070 / 1.063 (10 MHz)
-   * - and 100 nH with 655 ohm
-     - tt / ss_hot
-     - 28.82 / 25.90 dB
-     - 1.192 (6.31 GHz) / 1.182 (10 MHz)
-     - 1.200 / 1.182 (10 MHz)
+   * - Part, each
+     - Value
+     - Where
+     - Q assumed
+   * - 2f0 blocker, in series in each leg
+     - 1.22 nH with 0.873 pF and 5 ohm (rsil, 6 um by 3 um) in series with the capacitor
+     - die
+     - 7 at f0 (inductor), kit MIM
+   * - DC block, in each leg after the blocker
+     - 8 pF (73 um square)
+     - die
+     - kit MIM
+   * - 3f0 trap, each drain to vss
+     - 0.645 nH in series with 0.728 pF
+     - die
+     - 7 at f0, kit MIM
+   * - Common-mode 2f0 trap
+     - 0.55 pF from each drain to a shared node, 0.963 nH from it to vss
+     - die
+     - 7 at f0, kit MIM
+   * - Shunt spiral, each output pin to vss
+     - 10 nH, 5 ohm DC, 50 fF of its own capacitance
+     - die
+     - 7 at f0
+   * - ESD diode, each output pin to vdd
+     - ``diodevdd_2kv``
+     - die, at the pad
+     - kit model
+   * - Pad, each output pin
+     - 100 fF to the substrate
+     - die
+     - lossless
+   * - Bond wire, each output pin
+     - 1 nH and 0.1 ohm
+     - package
+     - as given
 
-These two runs were made before the driver current was lowered (see below), so their Sdd21 is
-higher than the final figures.
+Every inductor is the project's fixed-R Q7 model (R = 2 pi f0 L / 7), so its Q rises above f0.
+Every capacitor is a kit MIM (``cap_cmim``, 55 mohm in series), never a Q7 capacitor. A Q7
+capacitor in a trap would have 15 ohm at 3f0 and 8.8 ohm at 2f0, which costs 9 % and 24 % of the
+output at f0. The traps hang from the drains, so they must sit on the die, beside the core, like
+the decoupling capacitors. The kit MIM is about 10 % high at the ss corners and 10 % low at the ff
+corners, while the inductors don't move, so every notch and the drain tuning shift there. We
+sized the traps so that the drains see the signed-off load at f0 (7.87 - j4.13 mS differential)
+with the MIMs at their typical value, on a passive model of the network, and then raised the four
+trap capacitors by 10 % with their inductors lowered to keep each resonance. That raised Sdd21 at
+ff_hot from 25.46 to 25.64 dB and lowered it at ss_hot from 24.57 to 24.46 dB (``sparam``), where
+the gain has room.
+
+Above 2f0 the blocker's capacitor carries the leg's current, and without a resistor the path from
+the output port to the drains had almost no loss there: mu_cc fell to 1.05 at 10 GHz (see the
+failure notes). 5 ohm in series with that capacitor damps the legs above 2f0 and costs 0.05 dB in
+band, while the blocker still keeps the 2f0 common mode about 20 dB down.
+
+**Pins.** ``rfout_p`` and ``rfout_n`` face pads to the package and board. ``rfin_p`` and
+``rfin_n`` face the transceiver's on-chip upconverter and get no pad, and ``vdd`` and ``vss`` reach
+their pads through the bond wires of the test fixture. Each output pin sits at 0 V DC into the
+DC-grounded 50 ohm load, and swings about 1.1 V peak at 14 dBm and 2.2 V at the top drive (2.17 V
+at the 0 dBm level, ``power``, tt). A diode to vss would clip that swing, so each pin gets the kit's
+``diodevdd_2kv`` to vdd and a 10 nH on-die spiral to vss, which is the discharge path to vss. The
+diode to vdd conducts only when the pin rises a diode drop above vdd, about 3.6 V even at 3.0 V,
+while the top swing peaks near 2.3 V at the pin. A 2 kV HBM pulse (1.33 A peak, 10 ns rise) pulls
+the pad about 8 V below vss through the spiral's 5 ohm and 10 nH, within the diode's 11.8 V
+breakdown.
+
+The spiral also replaces the signed-off 1.5 kohm and the 100 nH Q7 choke with 655 ohm that loaded
+each pin at low frequency. A 100 nH part resonates far below the band, so it could not be built as
+modelled. At 10 MHz the output port looks into the pin's shunt path alone, so both mu figures are
+``1/|S22|`` of that path there. A spiral's winding resistance sets that figure, so we model it with
+an explicit 5 ohm for about 6 turns of 8 um TopMetal2 (11 mohm per square) 250 um across, a
+parallel resistor that gives Q 7 at f0, and 50 fF for a self-resonance near 7 GHz. The fixed-R Q7
+model alone would give it 22 ohm at DC and an optimistic mu. With 5 ohm, both mu figures at 10 MHz
+are 1.227 at every corner. At f0 the spiral is a 153 ohm shunt reactance that the blocker's
+inductance absorbs, and its Q7 loss takes about 4.7 % of the output, less than the 1.5 kohm and
+the choke took together (about 6 %).
+
+**Pads and bond wires.** The kit's ``bondpad`` model has no capacitance, so we estimate it. An
+80 um pad on TopMetal2 and TopMetal1, with the lower metals cleared under it, is about 30 fF to the
+substrate (parallel plate over about 9 um of oxide, with its fringe). We take 100 fF a pad, which
+also covers the route from the pad to the pin. Each bond wire is 1 nH with 0.1 ohm, like the
+supply wires. ``benches/output_pads.spice`` holds both, between the IP's pins (``pad_p``,
+``pad_n``) and the board nodes ``rfout_p`` and ``rfout_n``, where the ports and loads sit. Every
+bench with the output load includes it (``tone``, ``sparam``, ``sparam_nostab``, ``quiescent``,
+``startup``, ``loop``, the power benches through ``power_drive.spice``, ``model_blocks.spice`` and
+``core_output``). The bond wire is part of the match: it supplies about 15 ohm of the series
+reactance at f0 that the blocker would otherwise need.
+
+We ran the options below, one change at a time, on the extracted core (driver, output stage and
+replica from ``build/pex``, the other cells from their schematics). Sdd21 and the mu minima come
+from ``signoff sim signoff/enkamp.toml sparam --corner tt``. The harmonics, PAE and gain change come
+from ``signoff sim signoff/enkamp.toml power_cw --corner ff_hot``, at the bench's own levels, read
+over the last 8 cycles of ``v(rfout_p)`` and ``v(rfout_n)`` of the two 300-cycle levels and
+interpolated in dB at 14 dBm. H2 and H3 are differential, against the differential fundamental.
+CM is the 2f0 common-mode power in the two 50 ohm legs against the differential fundamental in the
+100 ohm load. Every option from the second row on has the pads, bond wires, ESD diodes and shunt
+spirals in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Sdd21, tt
+     - mu_dd, mu_cc minimum, tt
+     - H2, H3, CM at ff_hot
+     - PAE, ff_hot
+     - Gain change at 14 dBm, ff_hot
+   * - signed-off network, no pads
+     - 27.44 dB
+     - 1.118, 1.200
+     - -97.1, -27.1, -19.7 dBc
+     - 17.26 %
+     - -0.37 dB
+   * - blockers, 3f0 and common-mode drain traps, no damping
+     - 27.43 dB
+     - 1.108, 1.052 (10 GHz)
+     - not run
+     -
+     -
+   * - the same, common-mode trap inductor left out
+     - 27.43 dB
+     - 1.108, 1.061
+     - not run
+     -
+     -
+   * - the same, 0.2 pF with 50 ohm from each pin to vss
+     - 27.21 dB
+     - 1.108, 1.051
+     - not run
+     -
+     -
+   * - 5 ohm with each blocker capacitor, traps at the exact tuning
+     - 27.38 dB
+     - 1.227, 1.178
+     - -98.9, -50.3, -37.0 dBc
+     - 16.55 %
+     - -0.42 dB
+   * - traps 10 % larger (the design)
+     - 27.44 dB
+     - 1.227, 1.173
+     - -98.9, -54.4, -38.7 dBc
+     - 16.72 %
+     - -0.26 dB
+   * - the design without the common-mode trap, legs and 3f0 traps retuned
+     - 27.37 dB
+     - 1.178, 1.163
+     - -99.4, -55.5, -29.0 dBc
+     - 16.67 %
+     - +0.08 dB
+
+Without the common-mode trap the blockers alone leave the common mode at -29.0 dBc at ff_hot, and
+the drains' common-mode 2f0 swing at 14 dBm is 0.19 V instead of 0.063 V. With both, the common
+mode stays near -38 dBc even at the MIM corners.
+
+The design at every corner, extracted core. The continuous-wave figures come from
+``signoff sim signoff/enkamp.toml power_cw --corner CORNER``, the others from the ``sparam`` and
+``power`` benches at the same corner. The ``power_cw`` levels bracket 14 dBm at ff_hot only, so at
+the other corners we moved the bench's two upper levels for the run (available power, in dBm: tt
+-15.4 and -12.5, ss_hot -11.6 and -8.7, ss_cold -17.0 and -14.1, ff_cold -18.3 and -15.4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - H2, H3, CM at 14 dBm
+     - PAE, continuous wave
+     - Gain change, continuous wave
+     - Sdd21, Sdd11
+     - mu_dd, mu_cc minimum
+     - Top output (``power``)
+   * - tt
+     - -97.4, -61.9, -44.4 dBc
+     - 18.76 %
+     - -0.13 dB
+     - 27.44, -15.64 dB
+     - 1.227, 1.173
+     - 19.70 dBm
+   * - ss_hot
+     - -96.6, -53.4, -38.2 dBc
+     - 20.33 %
+     - +0.28 dB
+     - 24.46, -14.65 dB
+     - 1.227, 1.202
+     - 18.06 dBm
+   * - ss_cold
+     - -97.1, -60.5, -39.0 dBc
+     - 20.89 %
+     - +0.09 dB
+     - 29.00, -15.13 dB
+     - 1.227, 1.151
+     - 19.11 dBm
+   * - ff_hot
+     - -98.9, -54.4, -38.7 dBc
+     - 16.72 %
+     - -0.26 dB
+     - 25.64, -16.43 dB
+     - 1.227, 1.192
+     - 20.20 dBm
+   * - ff_cold
+     - -100.1, -50.4, -39.7 dBc
+     - 17.02 %
+     - -0.28 dB
+     - 30.41, -16.76 dB
+     - 1.227, 1.143
+     - 21.12 dBm
+
+Every harmonic figure has at least 8 dB to its row. H3 is least at the MIM corners (ff_cold,
+ss_hot), where the 3f0 notch moves by about 5 %. It rises with drive, and at the upper level
+(15.1 to 15.6 dBm) it is -44.9 dBc at worst (ss_hot). mu_dd is least at 10 MHz at every corner,
+set by the shunt spirals, and mu_cc at 10 GHz. On the same runs the burst ``power`` bench gives
+PAE 16.9 % to 21.1 % and a gain change of -0.12 to +0.41 dB, ``tone`` 25.0 to 31.0 dB, and at tt
+``quiescent`` 63.2 mW, ``startup`` 0.66 us and ``loop`` 73.6 deg of phase margin with 24.1 dB of
+gain margin. The model agrees with the whole amplifier within 0.02 dB at tt and ff_cold (``model``).
+
+**Cost at f0.** At ff_hot and the same drive, the network with the filter, the shunt spirals, the
+ESD diodes, the pads and the bond wires gives 0.22 dB less small-signal gain than the signed-off
+network with neither pads nor wires (26.01 against 26.23 dB), 0.33 dB less output at the
+-13.5 dBm level (12.90 against 13.23 dBm) and 0.24 dB less at the -10.5 dBm level (15.57 against
+15.81 dBm), all from ``power_cw``. That is inside the 0.5 dB allowed, with the pads counted
+against the filter. PAE at 14 dBm falls from 17.26 % to 16.72 %, because the supply current there
+rises from 40.3 to 41.6 mA. The top output at ss_hot falls from 18.4 to 18.06 dBm (``power``).
 
 Stability network
 ~~~~~~~~~~~~~~~~~

@@ -173,3 +173,24 @@ Model output off its equation at the default tolerance
 
 With ngspice's default reltol of 1e-3 the model's output settled up to 2e-4 of its swing away from
 its equation, which moved an IM3 near -55 dBc by 0.2 dB. The model's decks run at reltol 1e-5.
+
+Common-mode mu at 10 GHz with low-pass output legs
+--------------------------------------------------
+
+With the 2f0 blockers in the output legs, mu_cc fell to 1.052 at 10 GHz at tt (``sparam``,
+extracted core), where the signed-off network gave 1.89. Above 2f0 the blocker's capacitor carries
+the leg's current, so the path from the output port through the bond wire and the legs to the drains
+had almost no loss left. Leaving the common-mode trap's inductor out (1.061) or putting 50 ohm
+behind 0.2 pF on each pin (1.051) did not help. 5 ohm (rsil) in series with each blocker's
+capacitor damps the legs there: mu_cc is 1.178 at tt and at least 1.147 at every corner, for
+0.05 dB of Sdd21.
+
+Drain tuning at the fast corner
+-------------------------------
+
+The drain traps were first sized so that the drains saw the signed-off load at f0 with the MIMs at
+their typical value. At ff_hot, where the MIMs are 10 % low, Sdd21 then came out 0.29 dB below the
+signed-off network, whose series capacitor was a Q7 model that doesn't move with the cap corner, and
+the output at the same drive 0.40 dB below it (``power_cw``). The four trap capacitors are now 10 %
+larger, with their inductors lowered to keep each resonance, which returned 0.2 dB at ff_hot and
+took 0.1 dB from ss_hot, where the gain has room.
