@@ -205,7 +205,8 @@ the choke took together (about 6 %).
 **Pads and bond wires.** The kit's ``bondpad`` model has no capacitance, so we estimate it. An
 80 um pad on TopMetal2 and TopMetal1, with the lower metals cleared under it, is about 30 fF to the
 substrate (parallel plate over about 9 um of oxide, with its fringe). We take 100 fF a pad, which
-also covers the route from the pad to the pin. Each bond wire is 1 nH with 0.1 ohm, like the
+also covers the route from the pad to the pin. With 200 fF a pad, Sdd21 falls by 0.06 to 0.12 dB
+and both mu minima stay at 1.15 or more (``sparam`` at tt, ss_hot and ff_cold). Each bond wire is 1 nH with 0.1 ohm, like the
 supply wires. ``benches/output_pads.spice`` holds both, between the IP's pins (``pad_p``,
 ``pad_n``) and the board nodes ``rfout_p`` and ``rfout_n``, where the ports and loads sit. Every
 bench with the output load includes it (``tone``, ``sparam``, ``sparam_nostab``, ``quiescent``,
@@ -337,7 +338,8 @@ ss_hot), where the 3f0 notch moves by about 5 %. It rises with drive, and at the
 set by the shunt spirals, and mu_cc at 10 GHz. On the same runs the burst ``power`` bench gives
 PAE 16.9 % to 21.1 % and a gain change of -0.12 to +0.41 dB, ``tone`` 25.0 to 31.0 dB, and at tt
 ``quiescent`` 63.2 mW, ``startup`` 0.66 us and ``loop`` 73.6 deg of phase margin with 24.1 dB of
-gain margin. The model agrees with the whole amplifier within 0.02 dB at tt and ff_cold (``model``).
+gain margin. The model agrees with the whole amplifier within 0.02 dB at tt and ff_cold
+(``model``).
 
 **Cost at f0.** At ff_hot and the same drive, the network with the filter, the shunt spirals, the
 ESD diodes, the pads and the bond wires gives 0.22 dB less small-signal gain than the signed-off
