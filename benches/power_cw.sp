@@ -1,36 +1,65 @@
-* power_cw: continuous wave at 2.44 GHz around 14 dBm out, for PAE and compression
+* power_cw: continuous wave at 2.44 GHz around 14 dBm out, for PAE, compression and harmonics
 .include benches/power_drive.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* -30 dBm available (small signal), then -13.5 and -10.5 dBm, which bracket 14 dBm out at
-* ff_hot (-11.9 dBm on the schematic) with room for 2 dB less gain after extraction
-set amps = ( 0.014142 0.094530 0.133521 )
-
-* The drive's onset pulls the output gates and the rail down by 10 to 15 mV. They come back
-* through R_g and the replica loop, and the supply current at 14 dBm settles within 0.2 mA
-* after 300 cycles (ff_hot, 300-cycle run), so the two levels near 14 dBm run that long.
-set ncycles = ( 20 300 300 )
+* A short small-signal level (-30 dBm available) gives the corner's gain, which places the two
+* continuous-wave levels 1 dB either side of the drive for 14 dBm out. Class AB expands by 0.2 to
+* 0.4 dB there, so the centre sits 0.2 dB under the small-signal estimate. The post script still
+* fails when the levels miss 14 dBm.
+let amp_small = 0.014142
+let cycles_small = 20
+let cycles_cw = 300
+let expansion_db = 0.2
+let spread_db = 1
+* 14 dBm into 100 ohm is 2.2415 V peak differential
+let vout_14 = 2.2415
 
 echo "f0 = $&f0" > power.param
-echo "cycles = 20" >> power.param
-echo "levels = $#amps" >> power.param
+echo "cycles = $&cycles_cw" >> power.param
+echo "cycles_small = $&cycles_small" >> power.param
+echo "levels = 3" >> power.param
 echo "iout_nominal = $&iout_nominal" >> power.param
 
-set index = 0
+* small-signal level
+reset
+alter @vinp[sin] = [ 0 $&amp_small $&f0 0 0 0 ]
+alter @vinn[sin] = [ 0 $&amp_small $&f0 0 0 180 ]
+save v(sp) v(sn) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vsup) i(vsup)
+save v(vdd_pin) v(vss_pin) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn)
+save v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn)
+save v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg)
+let tstop = cycles_small / f0
+tran 4p $&tstop 0 4p
+
+let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw
+set small = "$&amp_small"
+wrdata power_{$small}.data iout v(sp) v(sn) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vsup) i(vsup) v(vss_pin) v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg)
+
+* gain from the peaks of the last 8 cycles; the source is 2 amp_small differential
+let vout = v(rfout_p) - v(rfout_n)
+let window_start = (cycles_small - 8) / f0
+meas tran vout_max max vout from=$&window_start to=$&tstop
+meas tran vout_min min vout from=$&window_start to=$&tstop
+let amp_14 = amp_small * vout_14 / ((vout_max - vout_min) / 2) * 10^(-expansion_db / 20)
+let amp_low = amp_14 * 10^(-spread_db / 20)
+let amp_high = amp_14 * 10^(spread_db / 20)
+let gain_estimate = 20 * log10((vout_max - vout_min) / (2 * amp_small))
+echo "gain_small_estimate_db = $&gain_estimate" >> power.param
+set amps = ( "$&amp_low" "$&amp_high" )
+destroy all
+
 foreach amp $amps
   reset
-  let next = $index + 1
-  set index = "$&next"
   alter @vinp[sin] = [ 0 $amp $&f0 0 0 0 ]
   alter @vinn[sin] = [ 0 $amp $&f0 0 0 180 ]
   save v(sp) v(sn) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vsup) i(vsup)
   save v(vdd_pin) v(vss_pin) v(xdut.xcore.xbal.np) v(xdut.xcore.xbal.nn)
   save v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn)
   save v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg)
-  let tstop = $ncycles[$index] / f0
+  let tstop = cycles_cw / f0
   tran 4p $&tstop 0 4p
 
   let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw

@@ -148,3 +148,67 @@ def test_params_garbled_fail(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(MeasurementError, match=message):
         read_params(path)
+
+
+def output_pair(fundamental=1.1, h2_dbc=-45.0, h3_dbc=-27.0, cm_dbc=-20.0, cycles=30):
+    """Output legs with known differential H2 and H3 and a known common-mode 2 f0.
+
+    The legs carry +-fundamental, so the difference has 2 * fundamental; the common mode c
+    drives both 50 ohm legs, c^2 / 50 in all against (2 * fundamental)^2 / 200 differential,
+    so cm_dbc is 20 log(c / fundamental).
+    """
+    time = np.sort(np.random.default_rng(3).uniform(0, cycles / F0, 9000))
+    phase = 2 * np.pi * F0 * time
+    a2 = fundamental * 10 ** (h2_dbc / 20)
+    a3 = fundamental * 10 ** (h3_dbc / 20)
+    common = fundamental * 10 ** (cm_dbc / 20)
+    differential = (fundamental * np.cos(phase + 0.3) + a2 * np.cos(2 * phase - 1.0)
+                    + a3 * np.cos(3 * phase + 2.0))
+    cm = common * np.cos(2 * phase + 0.7) + 0.02
+    return time, cm + differential, cm - differential
+
+
+def test_harmonics_known_answer():
+    time, vp, vn = output_pair()
+    assert waveform.harmonic_dbc(time, vp, vn, F0, 8, 2) == pytest.approx(-45.0, abs=0.05)
+    assert waveform.harmonic_dbc(time, vp, vn, F0, 8, 3) == pytest.approx(-27.0, abs=0.05)
+    # a factor of 2 in the common mode's amplitude or its power would show as 6 or 3 dB
+    assert waveform.common_mode_2f0_dbc(time, vp, vn, F0, 8) == pytest.approx(-20.0, abs=0.05)
+
+
+def test_harmonics_common_mode_and_differential_kept_apart():
+    # a large common mode leaves the differential H2 alone, and the other way round
+    time, vp, vn = output_pair(h2_dbc=-20.0, cm_dbc=-50.0)
+    assert waveform.harmonic_dbc(time, vp, vn, F0, 8, 2) == pytest.approx(-20.0, abs=0.05)
+    assert waveform.common_mode_2f0_dbc(time, vp, vn, F0, 8) == pytest.approx(-50.0, abs=0.1)
+    time, vp, vn = output_pair(h2_dbc=-50.0, cm_dbc=-20.0)
+    assert waveform.harmonic_dbc(time, vp, vn, F0, 8, 2) == pytest.approx(-50.0, abs=0.1)
+
+
+def test_harmonics_legs_swapped():
+    # swapping the legs flips the differential signal, not its harmonics against the fundamental
+    time, vp, vn = output_pair()
+    for order, expected in ((2, -45.0), (3, -27.0)):
+        assert waveform.harmonic_dbc(time, vn, vp, F0, 8, order) == pytest.approx(expected, abs=0.05)
+    assert waveform.common_mode_2f0_dbc(time, vn, vp, F0, 8) == pytest.approx(-20.0, abs=0.05)
+    # both legs in phase are all common mode, with no differential fundamental to refer to
+    with pytest.raises(MeasurementError):
+        waveform.harmonic_dbc(time, vp, vp, F0, 8, 3)
+    with pytest.raises(MeasurementError):
+        waveform.common_mode_2f0_dbc(time, vp, vp, F0, 8)
+
+
+def test_harmonics_short_record_fails():
+    time, vp, vn = output_pair(cycles=5)
+    with pytest.raises(MeasurementError):
+        waveform.harmonic_dbc(time, vp, vn, F0, 8, 3)
+
+
+def test_mean_drift_known_ramp():
+    # 1 mA per 100 cycles moves the mean of each 50-cycle window by 0.5 mA
+    time = np.sort(np.random.default_rng(4).uniform(0, 300 / F0, 30000))
+    current = 0.04 + 1e-3 * time * F0 / 100 + 5e-3 * np.sin(2 * np.pi * 2 * F0 * time)
+    assert waveform.mean_drift(time, current, F0, 50) == pytest.approx(0.5e-3, abs=5e-6)
+    assert waveform.mean_drift(time, -current, F0, 50) == pytest.approx(-0.5e-3, abs=5e-6)
+    with pytest.raises(MeasurementError):
+        waveform.mean_drift(time, current, F0, 160)

@@ -165,11 +165,13 @@ def test_sweep_that_misses_14_dbm_fails():
 LEVELS_DBM = (-30.0, -14.75, -12.5, -10.25, -8.0, -5.75, 0.0)
 
 
-def write_level(folder, pav_dbm, idle=7e-3, cycles=None, driver=True):
+def write_level(folder, pav_dbm, idle=7e-3, cycles=None, driver=True, harmonics=(-90, -90, -90),
+                drift=0.0):
     """A level file of a made-up amplifier: 23 dB, soft limit near 20 dBm, 64 points a cycle.
 
     The driver draws 6 mA, and its nodes swing as its input, with driver=False left out as in
-    power_cw's files.
+    power_cw's files. harmonics gives the loads' differential H2 and H3 and their common-mode
+    2 f0 in dBc, and drift a supply current rising by that many amperes a cycle.
     """
     cycles = cycles or power.SETTLE_CYCLES + power.CYCLES
     t = np.arange(cycles * 64 + 1) / (64 * F0)
@@ -178,13 +180,16 @@ def write_level(folder, pav_dbm, idle=7e-3, cycles=None, driver=True):
     vsat = np.sqrt(2 * 100 * 0.1)
     vd = vsat * np.tanh(vd_linear / vsat)
     sine = np.sin(W * t)
-    out = 0.5 * vd * np.sin(W * t + 0.9)
+    h2, h3, cm = (0.5 * vd * 10 ** (dbc / 20) for dbc in harmonics)
+    out = 0.5 * vd * np.sin(W * t + 0.9) + h2 * np.sin(2 * W * t + 0.4) + h3 * np.cos(3 * W * t)
+    common = cm * np.cos(2 * W * t - 1.3)
     columns = {
         "iout": np.full_like(t, idle),
         "v(sp)": amp * sine, "v(sn)": -amp * sine,
         "v(rfin_p)": 0.5 * amp * sine, "v(rfin_n)": -0.5 * amp * sine,
-        "v(rfout_p)": out, "v(rfout_n)": -out,
-        "v(vsup)": np.full_like(t, 3.3), "i(vsup)": -(0.02 + 0.3 * vd / vsat) * np.ones_like(t),
+        "v(rfout_p)": common + out, "v(rfout_n)": common - out,
+        "v(vsup)": np.full_like(t, 3.3),
+        "i(vsup)": -(0.02 + 0.3 * vd / vsat + drift * t * F0),
         "v(vss_pin)": np.zeros_like(t),
     }
     for side, sign in (("p", 1), ("n", -1)):
@@ -385,3 +390,85 @@ def test_driver_columns_missing_fail(tmp_path):
     levels = power.read_folder(tmp_path)[1]
     with pytest.raises(MeasurementError, match="driver"):
         power.sweep_figures(levels, driver=True)
+
+
+# the continuous wave's harmonics and settling
+
+CW_LEVELS = (-30.0, -11.0, -8.0)
+CW_HARMONICS = {-30.0: (-70.0, -60.0, -50.0), -11.0: (-50.0, -30.0, -22.0),
+                -8.0: (-44.0, -26.0, -18.0)}
+
+
+def write_continuous(folder, drifts=(0.0, 1e-6, 2e-6), cycles=(20, 120, 120)):
+    with (folder / "power.param").open("w") as handle:
+        handle.write(f"f0 = {F0}\ncycles = {max(cycles)}\nlevels = {len(CW_LEVELS)}\n"
+                     f"iout_nominal = 7e-3\n")
+    return [write_level(folder, level, cycles=count, driver=False, drift=drift,
+                        harmonics=CW_HARMONICS[level])
+            for level, drift, count in zip(CW_LEVELS, drifts, cycles)]
+
+
+def test_continuous_wave_harmonics_at_14_dbm(tmp_path):
+    write_continuous(tmp_path)
+    figures = power.measure_folder(tmp_path, power.LEVELS_MIN_CONTINUOUS, continuous=True)
+    low, high = figures["level2_pout_dbm"], figures["level3_pout_dbm"]
+    assert low < 14 < high
+    fraction = (14 - low) / (high - low)
+    for index, name in enumerate(power.HARMONICS):
+        for number, level in enumerate(CW_LEVELS, start=1):
+            assert figures[f"level{number}_{name}"] == pytest.approx(CW_HARMONICS[level][index],
+                                                                     abs=0.05)
+        below, above = CW_HARMONICS[-11.0][index], CW_HARMONICS[-8.0][index]
+        assert figures[name] == pytest.approx(below + fraction * (above - below), abs=0.05)
+    # 2 uA a cycle is 0.1 mA over 50 cycles
+    assert figures["isup_drift_ma"] == pytest.approx(0.1, abs=2e-3)
+
+
+@pytest.mark.parametrize("drifts", [(0.0, 1e-6, -2e-6), (0.0, -2e-6, 1e-6)])
+def test_continuous_wave_worst_drift_either_order(drifts):
+    levels = [{"pav_dbm": pav, "isup_drift_a": drift * 50}
+              for pav, drift in zip(CW_LEVELS, drifts)]
+    for order in (levels, levels[::-1]):
+        assert power.settled_drift(order) == pytest.approx(-1e-4)
+
+
+@pytest.mark.parametrize("drifts", [(0.0, 1e-6, 4e-6), (0.0, -4e-6, 1e-6)])
+def test_continuous_wave_not_settled_fails(tmp_path, drifts):
+    # 4 uA a cycle is 0.2 mA over 50 cycles, beyond the bound of 0.15 mA
+    write_continuous(tmp_path, drifts=drifts)
+    with pytest.raises(MeasurementError, match="not settled"):
+        power.measure_folder(tmp_path, power.LEVELS_MIN_CONTINUOUS, continuous=True)
+
+
+def test_continuous_wave_short_level_fails(tmp_path):
+    # the small-signal level may be short, a continuous-wave level may not
+    write_continuous(tmp_path, cycles=(20, 120, 60))
+    with pytest.raises(MeasurementError, match="shorter"):
+        power.measure_folder(tmp_path, power.LEVELS_MIN_CONTINUOUS, continuous=True)
+
+
+def test_continuous_wave_levels_that_miss_14_dbm_fail(tmp_path):
+    # both continuous-wave levels under 14 dBm out
+    write_continuous(tmp_path)
+    (tmp_path / "power.param").write_text(f"f0 = {F0}\ncycles = 120\nlevels = 3\n"
+                                          f"iout_nominal = 7e-3\n")
+    for path in tmp_path.glob("power_*.data"):
+        path.unlink()
+    for level, count in zip((-30.0, -14.0, -12.0), (20, 120, 120)):
+        write_level(tmp_path, level, cycles=count, driver=False)
+    with pytest.raises(MeasurementError, match="bracket"):
+        power.measure_folder(tmp_path, power.LEVELS_MIN_CONTINUOUS, continuous=True)
+
+
+@pytest.mark.parametrize("case", ["power_cw_no_rfout_n.data", "power_garbled.data"])
+def test_continuous_wave_garbled_level_fails(tmp_path, case):
+    paths = write_continuous(tmp_path)
+    shutil.copy(CASES / case, paths[2])
+    with pytest.raises(MeasurementError):
+        power.measure_folder(tmp_path, power.LEVELS_MIN_CONTINUOUS, continuous=True)
+
+
+def test_continuous_wave_levels_without_harmonics_fail():
+    levels = curve_levels()
+    with pytest.raises(MeasurementError, match="continuous"):
+        power.sweep_figures(levels, continuous=True)

@@ -118,21 +118,30 @@ def first_rise(time, values, level):
     return float(np.interp(level, [values[k - 1], values[k]], [time[k - 1], time[k]]))
 
 
-def cycle_mean(time, values, frequency, cycles):
+def cycle_mean(time, values, frequency, cycles, before=0):
     """Mean over the last whole cycles, by the trapezoidal rule on the samples as written.
 
     The window starts exactly `cycles` periods before the last sample, so a steady waveform
-    averages to its DC part whatever its harmonics.
+    averages to its DC part whatever its harmonics. With before, the window ends that many
+    whole periods before the last sample instead.
     """
     time, values = _record(time, values)
     span = cycles / frequency
-    start = time[-1] - span
+    end = time[-1] - before / frequency
+    start = end - span
     if start < time[0] - 1e-9 * span:
-        raise MeasurementError(f"waveform: record shorter than {cycles} cycles")
-    inside = time > start
-    t = np.concatenate(([start], time[inside]))
-    v = np.concatenate(([np.interp(start, time, values)], values[inside]))
+        raise MeasurementError(f"waveform: record shorter than {cycles + before} cycles")
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside],
+                        [np.interp(end, time, values)]))
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / span)
+
+
+def mean_drift(time, values, frequency, cycles):
+    """Mean over the last whole cycles less the mean over as many cycles just before them."""
+    return (cycle_mean(time, values, frequency, cycles)
+            - cycle_mean(time, values, frequency, cycles, before=cycles))
 
 
 def available_power(time, source_p, source_n, frequency, cycles, source_ohm=50.0):
@@ -196,3 +205,27 @@ def drive_level(waves, frequency, cycles, source_ohm=50.0, load_ohm=100.0):
         "pdc_w": pdc,
         "pae_pct": pae_pct(pout, pav, pdc),
     }
+
+
+def harmonic_dbc(time, vp, vn, frequency, cycles, order):
+    """Harmonic `order` of the differential voltage vp - vn against its fundamental, in dBc."""
+    differential = np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float)
+    fundamental = harmonic(time, differential, frequency, cycles)
+    if fundamental <= 0:
+        raise MeasurementError("harmonics: no fundamental in the differential output")
+    return 20 * np.log10(max(harmonic(time, differential, frequency, cycles, order), 1e-300)
+                         / fundamental)
+
+
+def common_mode_2f0_dbc(time, vp, vn, frequency, cycles, leg_ohm=50.0):
+    """Common-mode 2 f0 power in two loads of leg_ohm against the differential fundamental, dBc.
+
+    The common-mode voltage (vp + vn) / 2 drives both legs alike, 2 |Vc2|^2 / (2 leg_ohm) in all,
+    while the differential fundamental sees the two legs in series, |Vd1|^2 / (2 * 2 leg_ohm).
+    """
+    differential = np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float)
+    fundamental_w = fundamental_power(time, differential, frequency, cycles, 2 * leg_ohm)
+    if fundamental_w <= 0:
+        raise MeasurementError("harmonics: no fundamental in the differential output")
+    common_w = 2 * common_mode_2f0(time, vp, vn, frequency, cycles) ** 2 / (2 * leg_ohm)
+    return 10 * np.log10(max(common_w, 1e-300) / fundamental_w)

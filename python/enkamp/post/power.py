@@ -7,8 +7,9 @@ import numpy as np
 
 from enkamp import MeasurementError
 from enkamp.post.common import check_idle, emit, main, run_dir
-from enkamp.waveform import (common_mode_2f0, compression_db, cycle_mean, dbm, drive_level,
-                             interpolate_at, pae_pct, peak, rising_bracket)
+from enkamp.waveform import (common_mode_2f0, common_mode_2f0_dbc, compression_db, cycle_mean, dbm,
+                             drive_level, harmonic_dbc, interpolate_at, mean_drift, pae_pct, peak,
+                             rising_bracket)
 from enkamp.wrdata import column, read_params, read_table
 
 # We read the last 8 cycles of each level. In the power bench that is cycles 12 to 20, once the
@@ -40,6 +41,14 @@ DEVICES = {
 }
 QUANTITIES = ("vds", "vgs", "vgd", "vdb")
 DEVICE_STRESS = tuple(f"{device}_{quantity}_v" for device in DEVICES for quantity in QUANTITIES)
+
+# harmonics at the 50 ohm loads, read on a continuous wave
+HARMONICS = ("h2_dbc", "h3_dbc", "cm2f0_dbc")
+
+# A continuous-wave level counts as settled when the mean supply current of its last 50 cycles is
+# within SETTLE_DRIFT_MA of the 50 cycles before them.
+SETTLE_WINDOW_CYCLES = 50
+SETTLE_DRIFT_MA = 0.15
 
 # supply current by branch: the total, the output stage, the driver, and the bias cell with the
 # replica and the op-amp
@@ -96,11 +105,30 @@ def device_stress(waves, frequency, cycles):
     return figures
 
 
-def read_level(path, frequency, cycles, nominal, driver=False):
+def output_harmonics(waves, frequency, cycles):
+    """Differential H2 and H3 and the common-mode 2 f0 at the loads, each in dBc."""
+    t, vp, vn = waves["time"], waves["rfout_p"], waves["rfout_n"]
+    return {"h2_dbc": harmonic_dbc(t, vp, vn, frequency, cycles, 2),
+            "h3_dbc": harmonic_dbc(t, vp, vn, frequency, cycles, 3),
+            "cm2f0_dbc": common_mode_2f0_dbc(t, vp, vn, frequency, cycles)}
+
+
+def supply_drift(waves, frequency):
+    """Change of the mean supply current over the last two settling windows, or None when the
+    record is shorter than both."""
+    t = waves["time"]
+    if (t[-1] - t[0]) * frequency < 2 * SETTLE_WINDOW_CYCLES * (1 - 1e-9):
+        return None
+    return mean_drift(t, waves["isup"], frequency, SETTLE_WINDOW_CYCLES)
+
+
+def read_level(path, frequency, cycles, nominal, driver=False, continuous=False):
     """One level's figures from its file, once its starting idle current has been checked.
 
     With driver, the file must also hold the driver's nodes and load current (power.sp), and
-    the level gains the branch currents and the stress of every device.
+    the level gains the branch currents and the stress of every device. With continuous, the
+    level gains its harmonics at the loads and the drift of its supply current (isup_drift_a,
+    None for a record too short to show it).
     """
     table = read_table(path)
     waves = {key: np.real(column(table, name, path)) for key, name in WAVES.items()}
@@ -114,6 +142,9 @@ def read_level(path, frequency, cycles, nominal, driver=False):
     level.update(stress(waves, frequency, cycles))
     level["pin_dbm"] = dbm(level["pin_w"])
     level["idle_a"] = float(waves["iout"][0])
+    if continuous:
+        level.update(output_harmonics(waves, frequency, cycles))
+        level["isup_drift_a"] = supply_drift(waves, frequency)
     if driver:
         waves["idrv"] = np.real(column(table, "idrv", path))
         level.update(device_stress(waves, frequency, cycles))
@@ -146,7 +177,29 @@ def branch_currents(waves, frequency, cycles):
     return currents
 
 
-def sweep_figures(levels, target_dbm=TARGET_DBM, driver=False):
+def settled_drift(levels):
+    """The largest supply-current drift of the levels above the lowest, which must all have
+    settled; the lowest is the short small-signal level."""
+    worst = None
+    for level in sorted(levels, key=lambda level: level["pav_dbm"])[1:]:
+        drift = level.get("isup_drift_a")
+        if drift is None:
+            raise MeasurementError(
+                f"the level at {level['pav_dbm']:.2f} dBm available is shorter than the "
+                f"{2 * SETTLE_WINDOW_CYCLES} cycles that show its settling")
+        if abs(drift) * 1e3 > SETTLE_DRIFT_MA:
+            raise MeasurementError(
+                f"the level at {level['pav_dbm']:.2f} dBm available has not settled: its mean "
+                f"supply current moved {drift * 1e3:+.3f} mA over the last "
+                f"{SETTLE_WINDOW_CYCLES} cycles, more than {SETTLE_DRIFT_MA} mA")
+        if worst is None or abs(drift) > abs(worst):
+            worst = drift
+    if worst is None:
+        raise MeasurementError("no continuous-wave level above the small-signal one")
+    return worst
+
+
+def sweep_figures(levels, target_dbm=TARGET_DBM, driver=False, continuous=False):
     """Figures of a sweep, from its levels in any order.
 
     The levels are sorted by available power, and a figure at the target is interpolated
@@ -163,6 +216,9 @@ def sweep_figures(levels, target_dbm=TARGET_DBM, driver=False):
     device stress and branch currents of read_level(driver=True), and so do the figures: each
     device's stress at the target and the top level, each branch's idle current, and the output
     stage's and driver's currents at the target, the bias branch taking the rest of idc_ma_14.
+    With continuous, the levels must carry read_level(continuous=True)'s harmonics, which are
+    given at the target and per level, and every level above the lowest must have settled
+    (isup_drift_ma is the largest drift).
     """
     if len(levels) < 2:
         raise MeasurementError(f"{len(levels)} drive levels, two or more needed")
@@ -215,6 +271,18 @@ def sweep_figures(levels, target_dbm=TARGET_DBM, driver=False):
         figures[f"level{number}_gain_db"] = level["gain_db"]
         figures[f"level{number}_pae_pct"] = level["pae_pct"]
 
+    if continuous:
+        missing = sorted({name for level in levels for name in HARMONICS + ("isup_drift_a",)
+                          if name not in level})
+        if missing:
+            raise MeasurementError(f"the levels carry no {', '.join(missing)}, so they were not "
+                                   f"read as a continuous wave")
+        figures["isup_drift_ma"] = 1e3 * settled_drift(levels)
+        for name in HARMONICS:
+            figures[name] = at_target(name)
+            for number, level in enumerate(levels, start=1):
+                figures[f"level{number}_{name}"] = level[name]
+
     if driver:
         missing = sorted({name for level in levels for name in DEVICE_STRESS + LEVEL_CURRENTS
                           if name not in level})
@@ -247,7 +315,7 @@ def level_files(folder, count, levels_min=LEVELS_MIN):
     return sorted(files)
 
 
-def read_folder(folder, levels_min=LEVELS_MIN, driver=False):
+def read_folder(folder, levels_min=LEVELS_MIN, driver=False, continuous=False):
     """The deck's parameters and every level of a bench folder, in the order of their files."""
     params = read_params(folder / "power.param")
     for name in ("f0", "cycles", "levels", "iout_nominal"):
@@ -257,20 +325,22 @@ def read_folder(folder, levels_min=LEVELS_MIN, driver=False):
         raise MeasurementError(f"the deck ran {params['cycles']:g} cycles a level, "
                                f"{SETTLE_CYCLES + CYCLES} needed")
     files = level_files(folder, int(round(params["levels"])), levels_min)
-    levels = [read_level(path, params["f0"], CYCLES, params["iout_nominal"], driver)
+    levels = [read_level(path, params["f0"], CYCLES, params["iout_nominal"], driver, continuous)
               for path in files]
     return params, levels
 
 
-def measure_folder(folder, levels_min=LEVELS_MIN, driver=False):
-    return sweep_figures(read_folder(folder, levels_min, driver)[1], driver=driver)
+def measure_folder(folder, levels_min=LEVELS_MIN, driver=False, continuous=False):
+    levels = read_folder(folder, levels_min, driver, continuous)[1]
+    return sweep_figures(levels, driver=driver, continuous=continuous)
 
 
 def measure():
     # power_cw runs only the small-signal level and the two around 14 dBm, and not the driver
     continuous = "--continuous" in sys.argv[1:]
     levels_min = LEVELS_MIN_CONTINUOUS if continuous else LEVELS_MIN
-    for name, value in measure_folder(run_dir(), levels_min, driver=not continuous).items():
+    figures = measure_folder(run_dir(), levels_min, driver=not continuous, continuous=continuous)
+    for name, value in figures.items():
         emit(name, value)
 
 
