@@ -92,3 +92,20 @@ datasheet: venv
 
 clean:
 	rm -rf build
+
+# Safe operating area: the soa bench's drive staircase at every corner, and on ff_cold and ss_hot
+# at the lower supplies too (CORNER@VDD), recorded in doc/datasheet/soa.csv. A run takes 5 to 20
+# minutes on one thread, so use make -j3 soa.
+SOA_RUNS := tt ss_hot ss_cold ff_hot ff_cold ff_cold@3.3 ff_cold@3.0 ss_hot@3.3
+soa_corner = $(word 1,$(subst @, ,$*))
+soa_vdd = $(word 2,$(subst @, ,$*))
+
+.PHONY: soa
+soa: $(SOA_RUNS:%=build/soa/%.log)
+	$(PYTHON) -m enkamp.post.soa --table doc/datasheet/soa.csv $(SOA_RUNS:%=build/soa/%)
+
+build/soa/%.log: venv netlist pex model-osdi
+	@mkdir -p build/soa
+	signoff sim $(CONFIG) soa --corner $(soa_corner) $(if $(soa_vdd),--at vdd=$(soa_vdd)) \
+	  --out build/soa/$* > $@.part
+	@mv $@.part $@
