@@ -1,6 +1,11 @@
 * enkamp top level
 .include spice/networks.spice
 
+* Supply loop: the balun's tap and the output stage's sources each reach the decoupling through
+* half of supply_loop_l. The 1 pH default (0.05 ohm at 3 f0) stands for the shared node that the
+* core was signed off with; the power_loop bench runs the largest loop the datasheet states.
+.param supply_loop_l=1p supply_decap_w=70u
+
 .subckt enkamp_core rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 rail_drv rail
 + stab_ap stab_bp stab_an stab_bn
 
@@ -19,8 +24,8 @@ XRgp rail gp vss rppd w=1u l=38u b=0 m=1
 XRgn rail gn vss rppd w=1u l=38u b=0 m=1
 
 * output stage, balun and L-match
-Xout gp gn dp dn vdd vss output_stage
-Xbal dp dn vdd balun
+Xout gp gn dp dn vdd vss_out output_stage
+Xbal dp dn vdd_tap balun
 Xoutp dp rfout_p vss output_leg
 Xoutn dn rfout_n vss output_leg
 
@@ -29,11 +34,13 @@ Xbias iref en ib0 ib1 xrep itail vbias_d vcas_d vdd vss bias
 Xrep rail xrep yrep vdd en vdd vss replica
 Xamp xrep yrep rail_drv itail en vdd vss opamp
 
-* supply decoupling, 30 pF
-XCd1 vdd vss cap_cmim w=70u l=70u
-XCd2 vdd vss cap_cmim w=70u l=70u
-XCd3 vdd vss cap_cmim w=70u l=70u
-XCd4 vdd vss cap_cmim w=70u l=70u
+* supply decoupling, 30 pF at the 70 um default, and its loop to the tap and the sources
+Ltap vdd_tap vdd {supply_loop_l/2}
+Lsrc vss_out vss {supply_loop_l/2}
+XCd1 vdd vss cap_cmim w={supply_decap_w} l={supply_decap_w}
+XCd2 vdd vss cap_cmim w={supply_decap_w} l={supply_decap_w}
+XCd3 vdd vss cap_cmim w={supply_decap_w} l={supply_decap_w}
+XCd4 vdd vss cap_cmim w={supply_decap_w} l={supply_decap_w}
 .ends
 
 .subckt enkamp rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1
