@@ -294,15 +294,267 @@ not an extrapolated saturation power.
 Each level runs 20 cycles and the figures are read over cycles 12 to 20, where the tanks have
 settled. That reads a burst. When the drive starts, the output gates and the rail drop by 10 to
 15 mV and recover over a few hundred cycles through R_g and the replica loop (see the failure
-notes). ``power_cw`` therefore runs the small-signal level and the two levels around 14 dBm at
-ff_hot for 300 cycles: PAE 17.26 % and a gain change of -0.37 dB there (extracted, same run), against
-17.40 % and -0.18 dB from the burst.
+notes). ``power_cw`` therefore reads a settled continuous wave around 14 dBm at every corner (see
+below). At ff_hot the signed-off run read PAE 17.26 % and a gain change of -0.37 dB there
+(extracted, same run), against 17.40 % and -0.18 dB from the burst.
 
 Device stress at 3.6 V, extracted: at 14 dBm the largest drain-to-body peak of an output device is
 4.84 V and the largest gate-drain peak 2.45 V (ff_hot). At the 0 dBm drive level they reach 6.05 V
 and 3.61 V at ff_hot and 6.46 V and 4.00 V at ff_cold, beyond the kit's 5.3 V minimum BVDSS and
 3.3 V gate rating. That level is 9 to 12 dB past the 14 dBm drive, and the datasheet must state the
 limit on drive.
+
+Harmonics at the load
+---------------------
+
+``power_cw`` reads three harmonic figures at the 50 ohm loads, each over the last 8 whole cycles of
+a level with a single-bin DFT:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``h2_dbc``, ``h3_dbc``
+     - Harmonic 2 or 3 of the differential output v(rfout_p) - v(rfout_n) against its fundamental,
+       20 log(abs(Vn) / abs(V1))
+   * - ``cm2f0_dbc``
+     - Power of the common mode vc = (v(rfout_p) + v(rfout_n)) / 2 at 2 f0 in the two 50 ohm legs,
+       2 abs(Vc2)^2 / (2 * 50), against the differential fundamental power in the 100 ohm load,
+       abs(Vd1)^2 / (2 * 100)
+
+For example, legs of 1.1 V peak in anti-phase with 0.11 V of common mode at 2 f0 deliver 24.2 mW
+differential and 0.242 mW common mode, so ``cm2f0_dbc`` is -20 dBc. Each figure is read at both
+continuous-wave levels and interpolated linearly in dB against output dBm to 14 dBm, like PAE and
+compression. The rows hold H2 and H3 to -40 dBc and the common mode to -30 dBc at every corner.
+
+Continuous wave
+---------------
+
+``power_cw`` first runs 20 cycles at -30 dBm available and takes the small-signal gain from the
+peaks of the differential output over the last 8 cycles. That gain places the two continuous-wave
+levels 1 dB either side of the drive for 14 dBm out, with the centre 0.2 dB under the small-signal
+estimate because class AB expands by 0.2 to 0.4 dB there. The levels therefore follow the corner's
+gain (25 to 31 dB) and any change of the output network, and the post script still fails when their
+outputs do not bracket 14 dBm. Each level runs 300 cycles from the verified bias, and its figures
+come from the last 8 cycles.
+
+When the drive starts, the supply current keeps rising as the output gates and the rail recover
+through R_g and the replica loop. Successive 50-cycle means of the supply current change by a
+factor of about 0.72 every 50 cycles (a time constant of about 150 cycles), so the current still to
+come after a window is about three times that window's change. The post script fails a level whose
+mean supply current over its last 50 cycles differs from the 50 cycles before by more than 0.15 mA.
+That bounds the rest of the rise to about 0.45 mA, 1 % of the current at 14 dBm or about 0.2 points
+of PAE. At ff_hot the change was 0.159 mA after 250 cycles and 0.114 mA after 300, so 300 cycles is
+the shortest run that passes with margin. A corner took 4.9 to 6.5 minutes of CPU on one thread
+(``signoff sim`` on this machine, shared with other runs).
+
+Figures at 14 dBm from ``signoff sim signoff/enkamp.toml power_cw --corner CORNER``, extracted core,
+with the output network that was signed off (no harmonic filter):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal gain
+     - Outputs of the two levels
+     - Gain change
+     - PAE
+     - Supply-current change
+     - H2
+     - H3
+     - Common-mode 2 f0
+   * - tt
+     - 28.02 dB
+     - 13.29, 14.98 dBm
+     - -0.38 dB
+     - 19.23 %
+     - 0.094 mA
+     - -100.3 dBc
+     - -26.2 dBc
+     - -19.5 dBc
+   * - ss_hot
+     - 25.11 dB
+     - 13.14, 14.79 dBm
+     - -0.17 dB
+     - 21.05 %
+     - 0.101 mA
+     - -100.2 dBc
+     - -27.9 dBc
+     - -19.5 dBc
+   * - ss_cold
+     - 29.74 dB
+     - 13.29, 14.93 dBm
+     - -0.36 dB
+     - 21.55 %
+     - 0.075 mA
+     - -100.2 dBc
+     - -25.8 dBc
+     - -19.3 dBc
+   * - ff_hot
+     - 26.23 dB
+     - 13.28, 15.04 dBm
+     - -0.39 dB
+     - 17.29 %
+     - 0.114 mA
+     - -99.2 dBc
+     - -27.1 dBc
+     - -19.7 dBc
+   * - ff_cold
+     - 31.15 dB
+     - 13.30, 14.93 dBm
+     - -0.36 dB
+     - 17.60 %
+     - 0.069 mA
+     - -99.9 dBc
+     - -24.9 dBc
+     - -19.5 dBc
+
+H3 and the common mode miss their rows by 12 to 14 dB and about 10 dB, as the review of the signed-off
+design predicted from the high-pass L-match, so both rows are pending until the harmonic filter is
+in the output network. The differential H2 reads -99 to -100 dBc because the two halves are exactly
+alike without mismatch. It will rise with mismatch and any asymmetry of the layout, and the row
+judges it as it stands.
+
+Safe operating area
+-------------------
+
+The ratings that the design holds are those of the device stress in the datasheet: abs(Vgs) and
+abs(Vgd) at most 3.3 V, abs(Vds) and Vdb at most 5.3 V, for every output and driver device. The
+post script reads them from these nodes of the core (``xdut.xcore``), each device in both halves,
+with the body at ``vss_pin``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+   * - Output cascode (M4)
+     - dp, dn
+     - xout.cg
+     - xout.mp, xout.mn
+   * - Output lower device (M3)
+     - xout.mp, xout.mn
+     - gp, gn
+     - vss_pin
+   * - Driver cascode (M2)
+     - ddp, ddn
+     - vcas_d
+     - xdrv.sp, xdrv.sn
+   * - Driver input device (M1)
+     - xdrv.sp, xdrv.sn
+     - gdp, gdn
+     - vss_pin
+
+The ``soa`` bench drives a staircase in one transient. It takes the corner's gain from 20 cycles of
+small signal, starts 0.5 dB under the drive for 14 dBm out and climbs in 0.5 dB steps towards 0 dBm
+available. At the end of each step ngspice pauses (``stop when time = ...``), the deck raises both
+sources' amplitude with ``alter`` and ``resume`` runs the next step. The first step runs 100 cycles
+to carry the drive's onset, and every later step 40 cycles. The deck stops after the second step that
+takes the p half beyond a rating, from a quick check of the drains' and gates' peaks in its control
+lines. The post script then judges both halves and every device from the data. Every step up to the
+first one beyond the ratings must have settled, with its last 8 cycles within 0.02 dB in output and
+0.01 V in every peak of the 8 cycles before, or the bench fails. A separate 300-cycle run at each step
+would have cost about seven times as much.
+
+The post script writes the last step within the ratings, its output and the figure that limits it
+(the one furthest past its rating at the next step) to ``soa.json`` in the run folder. ``make soa``
+(with ``-j3``) runs the five corners, and ff_cold at 3.3 and 3.0 V and ss_hot at 3.3 V, and writes the
+table ``doc/datasheet/soa.csv`` from them.
+
+At ff_cold and 3.6 V, where the drains swing furthest, the last step within the ratings is
+-13.68 dBm available, 16.93 dBm out. The next step (-13.18 dBm available, 17.29 dBm out) puts the
+output cascode's drain 5.35 V above the body. That figure is the highest against its rating at every
+step, rising by about 0.065 V a step from 4.79 V at 13.8 dBm out, and every step settled within
+0.005 dB and 3 mV. 14 dBm needs -17.4 dBm available there, so the limit lies 3.7 dB of drive above it,
+but still under the model's P1dB of 17.7 dBm (see the failure notes). At 3.3 V the same corner holds
+to -10.80 dBm available (18.34 dBm out), again limited by the output cascode's drain (5.33 V at the
+next step). A continuous wave held at one step keeps settling for about 150 cycles more. From the
+output's rate at the end of each step that adds under 0.02 dB and a few mV at the drain, inside the
+20 mV that the last step within leaves. Runs: ``signoff sim signoff/enkamp.toml soa --corner
+ff_cold`` (11 steps, 5.5 minutes of CPU) and the same with ``--at vdd=3.3`` (16 steps, 9 minutes),
+extracted core. The burst sweep of the power bench had placed the ff_cold limit between -14.0 and
+-11.5 dBm available. ``doc/datasheet/soa.csv`` holds these two runs until ``make soa`` has run every
+corner.
+
+Supply loop
+-----------
+
+The balun's tap and the output stage's sources reach the decoupling through ``Ltap`` and ``Lsrc``,
+each half of ``supply_loop_l``, and the four decoupling MIMs are ``supply_decap_w`` on a side. The
+defaults are 1 pH and 70 um (30 pF). At 1 pH the loop is 0.015 ohm at f0 and 0.05 ohm at 3 f0, and
+``power`` at ss_hot reads a gain change of -0.013 dB and 21.16 % PAE against -0.015 dB and 21.2 % as
+signed off (``signoff sim``, extracted core). The output stage's sources now sit on ``vss_out``, so
+with a real loop the stress figures, which take ``vss_pin`` as the source of the lower devices, read
+the loop's drop as well.
+
+The loop carries the output stage's even-harmonic current. At 2 f0 0.5 nH is 15 ohm, against about
+2 ohm for 15 to 30 pF of decoupling, so the drains' common-mode 2 f0 swing rises and takes headroom
+from the fundamental. ``power_loop`` runs the power bench's sweep (one include of ``power.sp``) with
+the two parameters set. Figures at 14 dBm from ``signoff sim signoff/enkamp.toml power_loop`` (and
+``power`` for 1 pH), extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Decoupling
+     - Corner
+     - Gain change
+     - PAE
+     - Drains' common-mode 2 f0
+   * - 1 pH
+     - 30 pF
+     - ss_hot
+     - -0.01 dB
+     - 21.16 %
+     - 0.142 V
+   * - 0.25 nH
+     - 15 pF
+     - ss_hot
+     - 0.42 dB
+     - 20.73 %
+     - 0.199 V
+   * - 0.5 nH
+     - 15 pF
+     - ss_hot
+     - 0.64 dB
+     - 19.70 %
+     - 0.237 V
+   * - 0.5 nH
+     - 30 pF
+     - ss_hot
+     - 0.59 dB
+     - 19.46 %
+     - 0.236 V
+   * - 0.75 nH
+     - 15 pF
+     - ss_hot
+     - 0.51 dB
+     - 18.70 %
+     - 0.242 V
+   * - 1 nH
+     - 15 pF
+     - ss_hot
+     - 0.09 dB
+     - 18.10 %
+     - 0.237 V
+   * - 0.5 nH
+     - 15 pF
+     - ff_cold
+     - 0.40 dB
+     - 16.28 %
+     - 0.216 V
+
+The decoupling moves the figures little between 15 and 30 pF, because the loop's impedance at 2 f0
+is mostly its inductance. The inductance's effect does not grow steadily. At ss_hot the gain change peaks near 0.5 nH and
+falls again by 1 nH, while PAE keeps falling (18.1 % at 1 nH), so the rows' margins hold over the
+whole range run. We state a loop
+of at most 0.5 nH and at least 15 pF of decoupling (four MIMs of 50 um), and the rows
+``compression_supply_loop`` and ``pae_supply_loop`` judge ``power_loop`` at that loop at ss_hot and
+ff_cold. The layout must draw the capacitors beside the tap so that the loop stays within it.
 
 Current ledger
 --------------

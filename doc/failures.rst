@@ -173,3 +173,29 @@ Model output off its equation at the default tolerance
 
 With ngspice's default reltol of 1e-3 the model's output settled up to 2e-4 of its swing away from
 its equation, which moved an IM3 near -55 dBc by 0.2 dB. The model's decks run at reltol 1e-5.
+
+Harmonics at the load with the signed-off network
+-------------------------------------------------
+
+The new continuous-wave rows read H3 at -24.9 to -27.9 dBc and the common-mode 2 f0 at -19.3 to
+-19.7 dBc at the five corners (``power_cw``, extracted core), against -40 and -30 dBc. The L-match is
+high-pass, so only the drain tank filters 3 f0, and about a fifth of the drains' common-mode 2 f0
+current reaches the legs. The fix is the harmonic filter in the output network, and both rows are
+pending until it is in.
+
+Drive limit under P1dB at ff_cold
+---------------------------------
+
+At ff_cold and 3.6 V the staircase of the ``soa`` bench stays within the ratings only up to
+-13.68 dBm available (16.93 dBm out). One step further the output cascode's drain reaches 5.35 V
+above its body, the kit's minimum BVDSS being 5.3 V, while the model puts P1dB at 17.7 dBm there. The
+drain swings about the supply, so at 3.6 V its peak reaches the breakdown voltage before the stage
+compresses. It is not fixed in the circuit, so the datasheet states the drive limit per corner from
+``make soa``.
+
+Comparisons in ngspice control lines
+------------------------------------
+
+In a probe of the ``soa`` bench's stop rule, ``let window = time > 3.2n`` wrote a file named
+``3.2n`` and left a wrong mask, because ``>`` redirects output in ngspice's control language. The
+decks compare with ``gt`` and ``lt``.
