@@ -11,6 +11,8 @@ set wr_vecnames
 * fails when the levels miss 14 dBm.
 let amp_small = 0.014142
 let cycles_small = 20
+* 300 cycles let the supply current settle within the post script's bound (0.15 mA between the
+* last two 50-cycle windows) at every corner
 let cycles_cw = 300
 let expansion_db = 0.2
 let spread_db = 1

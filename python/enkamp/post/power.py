@@ -46,7 +46,9 @@ DEVICE_STRESS = tuple(f"{device}_{quantity}_v" for device in DEVICES for quantit
 HARMONICS = ("h2_dbc", "h3_dbc", "cm2f0_dbc")
 
 # A continuous-wave level counts as settled when the mean supply current of its last 50 cycles is
-# within SETTLE_DRIFT_MA of the 50 cycles before them.
+# within SETTLE_DRIFT_MA of the 50 cycles before them. The bias recovers from the drive's onset
+# with a time constant of about 150 cycles, so 0.15 mA leaves about 0.45 mA still to come, 1 % of
+# the current at 14 dBm.
 SETTLE_WINDOW_CYCLES = 50
 SETTLE_DRIFT_MA = 0.15
 
