@@ -199,3 +199,11 @@ Comparisons in ngspice control lines
 In a probe of the ``soa`` bench's stop rule, ``let window = time > 3.2n`` wrote a file named
 ``3.2n`` and left a wrong mask, because ``>`` redirects output in ngspice's control language. The
 decks compare with ``gt`` and ``lt``.
+
+Staircase record a fraction of a picosecond short
+-------------------------------------------------
+
+The ``soa`` run at ff_cold and 3.0 V failed in its post script, which found the record ending
+0.44 ps before the last step's end. The deck hands its pause times to ``stop when`` through
+``$&``, which ngspice formats to 6 digits, so each pause comes up to 0.5 ps early at 500 ns. The
+post script now matches a step's end within 2 ps.

@@ -179,3 +179,17 @@ def test_table(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(MeasurementError):
         soa.write_table(out, [tmp_path / "empty"])
+
+
+def test_pause_times_rounded_by_ngspice(tmp_path):
+    # the deck's pauses come up to 0.5 ps early, which passes; 5 ps short does not
+    for shift, passes in ((0.44e-12, True), (5e-12, False)):
+        write_staircase(tmp_path)
+        text = (tmp_path / "soa.param").read_text()
+        text = text.replace("cycles_first = 20", f"cycles_first = {20 + shift * F0!r}")
+        (tmp_path / "soa.param").write_text(text)
+        if passes:
+            assert soa.summary(*soa.read_staircase(tmp_path))["next_pav_dbm"] is not None
+        else:
+            with pytest.raises(MeasurementError, match="record ends"):
+                soa.read_staircase(tmp_path)

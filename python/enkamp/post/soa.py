@@ -45,13 +45,16 @@ def step_bounds(params):
 
 def step_waves(waves, start, end, frequency):
     """One step's samples, ending at its end; a record short of the end fails."""
+    # The deck's pause times pass through ngspice's 6-digit formatting, which moves them by up to
+    # 0.5 ps before 1 us, so a step's end is matched within 2 ps.
+    tolerance = 2e-12
     t = waves["time"]
-    if t[-1] < end - 1e-3 / frequency:
-        raise MeasurementError(f"the record ends at {t[-1] * 1e9:.3f} ns, before the step that "
-                               f"ends at {end * 1e9:.3f} ns")
+    if t[-1] < end - tolerance:
+        raise MeasurementError(f"the record ends at {t[-1] * 1e9:.4f} ns, before the step that "
+                               f"ends at {end * 1e9:.4f} ns")
     # from the last sample at or before the start, so that the step's cycles are all covered
     first = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
-    last = int(np.searchsorted(t, end + 1e-3 / frequency, side="right"))
+    last = int(np.searchsorted(t, end + tolerance, side="right"))
     return {name: values[first:last] for name, values in waves.items()}
 
 
