@@ -230,3 +230,37 @@ signed-off network, whose series capacitor was a Q7 model that doesn't move with
 the output at the same drive 0.40 dB below it (``power_cw``). The four trap capacitors are now 10 %
 larger, with their inductors lowered to keep each resonance, which returned 0.2 dB at ff_hot and
 took 0.1 dB from ss_hot, where the gain has room.
+
+Harmonics at the load with the signed-off network
+-------------------------------------------------
+
+The new continuous-wave rows read H3 at -24.9 to -27.9 dBc and the common-mode 2 f0 at -19.3 to
+-19.7 dBc at the five corners (``power_cw``, extracted core), against -40 and -30 dBc. The L-match is
+high-pass, so only the drain tank filters 3 f0, and about a fifth of the drains' common-mode 2 f0
+current reaches the legs. The fix is the harmonic filter in the output network, and both rows are
+pending until it is in.
+
+Drive limit under P1dB at ff_cold
+---------------------------------
+
+At ff_cold and 3.6 V the staircase of the ``soa`` bench stays within the ratings only up to
+-13.68 dBm available (16.93 dBm out). One step further the output cascode's drain reaches 5.35 V
+above its body, the kit's minimum BVDSS being 5.3 V, while the model puts P1dB at 17.7 dBm there. The
+drain swings about the supply, so at 3.6 V its peak reaches the breakdown voltage before the stage
+compresses. It is not fixed in the circuit, so the datasheet states the drive limit per corner from
+``make soa``.
+
+Comparisons in ngspice control lines
+------------------------------------
+
+In a probe of the ``soa`` bench's stop rule, ``let window = time > 3.2n`` wrote a file named
+``3.2n`` and left a wrong mask, because ``>`` redirects output in ngspice's control language. The
+decks compare with ``gt`` and ``lt``.
+
+Staircase record a fraction of a picosecond short
+-------------------------------------------------
+
+The ``soa`` run at ff_cold and 3.0 V failed in its post script, which found the record ending
+0.44 ps before the last step's end. The deck hands its pause times to ``stop when`` through
+``$&``, which ngspice formats to 6 digits, so each pause comes up to 0.5 ps early at 500 ns. The
+post script now matches a step's end within 2 ps.
