@@ -1130,7 +1130,7 @@ Drawn core
 
 ``layout/core.py`` draws ``driver``, ``output_stage`` and ``replica`` from the kit's PCells
 (``make layout``, GDS in ``build/layout``), and ``doc/layout`` holds a picture of each with the
-floorplan. Each cascode half is built from the bottom up: a 16 um Metal2 vss bar over a ptap row,
+floorplan (``make layout-pictures``). Each cascode half is built from the bottom up: a 16 um Metal2 vss bar over a ptap row,
 the lower row of 30 um cells, a 3 um middle bar over a second ptap row, the cascode row and a 16 um
 Metal2 drain bar. Metal2 is rated at 2 mA/um (process specification, 11 years at 105 C), so the
 vss and drain bars carry 32 mA against the 30 mA a side. Each row ends in a tied-off dummy, and

@@ -15,6 +15,8 @@ WHOLE = "signoff/enkamp.toml"
 CELLS = "signoff/core.toml"
 DOCUMENT = Path("doc/datasheet.md")
 PLOTS = Path("doc/datasheet")
+SOA = PLOTS / "soa.csv"
+SPECTRUM_CORNER = "tt"
 LINK = PLOTS.relative_to(DOCUMENT.parent).as_posix()
 LAYOUTS = ("core", "driver", "output_stage", "replica")
 SCHEMATICS = ("stab", "driver", "output_stage", "replica", "opamp", "bias")
@@ -26,6 +28,45 @@ BVDSS_TYPICAL_V = 6.1
 JUNCTION_RATING_V = 12.0
 RATINGS = {"vds": BVDSS_MIN_V, "vgs": GATE_RATING_V, "vgd": GATE_RATING_V, "vdb": BVDSS_MIN_V}
 QUANTITY_NAMES = {"vds": "Vds", "vgs": "Vgs", "vgd": "Vgd", "vdb": "Vdb"}
+
+# the output network's parts, as in spice/networks.spice and benches/output_pads.spice
+FILTER_PARTS = [
+    ["2f0 blocker, in series in each leg", "die", "1.22 nH parallel to 0.873 pF with 5 ohm",
+     "7 at f0 (inductor), kit MIM", "series element of the low-pass match at f0, blocks 2f0"],
+    ["DC block, each leg", "die", "8 pF", "kit MIM", "DC block after the blocker"],
+    ["3f0 trap, each drain to vss", "die", "0.645 nH in series with 0.728 pF",
+     "7 at f0 (inductor), kit MIM", "shorts the drains at 3f0, tunes them at f0"],
+    ["Common-mode trap", "die", "0.55 pF from each drain to a shared node, 0.963 nH to vss",
+     "7 at f0 (inductor), kit MIM", "shorts the drains' common mode at 2f0"],
+    ["Shunt spiral, each output pin to vss", "die", "10 nH, 5 ohm DC", "7 at f0",
+     "DC path and ESD discharge path to vss, loss at low frequency"],
+    ["ESD diode, each output pin to vdd", "die, at the pad", "`diodevdd_2kv`", "kit model",
+     "ESD path to vdd"],
+    ["Pad, each output pin (bench)", "die", "100 fF", "lossless", "estimate, the kit's pad has none"],
+    ["Bond wire, each output pin (bench)", "package", "1 nH, 0.1 ohm", "as given",
+     "part of the match"],
+]
+
+OUTPUT_NETWORK = """The drains reach the load through the centre-tapped balun (2.1 nH halves, k = 0.8, tap on
+vdd) and a low-pass leg to each pin. Each leg's series element is a parallel LC resonant at 2f0,
+which is the match's series inductance at f0 and keeps both the differential and the common-mode
+second harmonic from the load. Each drain has a series trap at 3f0 to vss, and a common-mode trap
+across the drains (a MIM capacitor from each drain to a shared node, one inductor from that node to
+vss, resonant at 2f0) takes the rest of the class-AB second harmonic, which is common mode, without
+burning differential power. Each output pin faces a pad and has the kit's ESD diode to vdd and an
+on-die shunt spiral to vss, which is its discharge path to vss. A diode to vss would clip the pin's
+swing below 0 V. The inductors are lumped models with a Q of 7 at f0, and every capacitor of the
+filter is a kit MIM on the die, which moves about 10 % with the capacitor corner."""
+
+FILTER_COST = """The filter, the shunt spirals, the ESD diodes, the pads and the bond wires together cost
+0.22 dB of small-signal gain and 0.24 to 0.33 dB of output at the same drive against the signed-off
+network, which had none of them (`signoff sim signoff/enkamp.toml power_cw --corner ff_hot`,
+extracted core, recorded in the design notes). Continuous-wave PAE at 14 dBm at ff_hot fell from
+17.26 % to 16.72 % on those runs."""
+
+# the supply loop and decoupling that the power_loop bench runs with
+SUPPLY_LOOP_NH = 0.5
+SUPPLY_DECAP_PF = 15
 DEVICE_NAMES = {"output_cascode": "Output cascode (M4)", "output_lower": "Output lower device (M3)",
                 "driver_cascode": "Driver cascode (M2)", "driver_input": "Driver input device (M1)"}
 
@@ -107,6 +148,9 @@ class Datasheet:
                                                   corner) for corner in self.corners]
         self.models = [data.model_run(self.whole.bench_folder("model", corner), corner)
                        for corner in self.corners]
+        self.waves = [data.continuous_wave(self.whole.bench_folder("power_cw", corner), corner)
+                      for corner in self.corners]
+        self.soa = data.soa_table(self.root / SOA)
         self._check_rows_against_data()
         self.layouts = [require_png(self.root / "doc" / "layout" / f"{cell}.png")
                         for cell in LAYOUTS]
@@ -119,7 +163,8 @@ class Datasheet:
                    "sparam": {response.corner: response.figures for response in self.with_stab},
                    "sparam_nostab": {response.corner: response.figures
                                      for response in self.without_stab},
-                   "model": {model.corner: model.figures for model in self.models}}
+                   "model": {model.corner: model.figures for model in self.models},
+                   "power_cw": {wave.corner: wave.figures for wave in self.waves}}
         for row in self.whole.rows.values():
             for where, value in row.values if row.bench in figures else ():
                 found = figures[row.bench].get(where, {}).get(row.figure)
@@ -133,8 +178,9 @@ class Datasheet:
     def write(self):
         (self.root / PLOTS).mkdir(parents=True, exist_ok=True)
         sections = [self.heading(), self.pins(), self.results(), self.power_section(),
-                    self.sparam_section(), self.model_section(), self.drawn_cells(), self.ledger(),
-                    self.stress(), self.changes()]
+                    self.output_network(), self.sparam_section(), self.model_section(),
+                    self.drawn_cells(), self.ledger(), self.stress(), self.safe_operating_area(),
+                    self.supply_and_disabled(), self.changes()]
         text = reflow("\n\n".join(sections)) + "\n"
         (self.root / DOCUMENT).write_text(text)
         return text
@@ -151,12 +197,13 @@ enkamp is a fully differential class-AB PA driver for the 2.4 GHz ISM band, a ha
 SG13G2. It is built from sg13_hv devices, runs from one 3.0 to 3.6 V supply between -40 and 85 C,
 and delivers 14 dBm at 1 dB compression into 100 ohm differential at 2.44 GHz. A class-A cascode
 driver with a centre-tapped inductive load drives a class-AB cascode output stage, whose drains
-reach the load through a centre-tapped balun and a series L-match. In each input leg a 10 ohm
+reach the load through a centre-tapped balun and a low-pass match with a harmonic filter. In each input leg a 10 ohm
 resistor, shorted in band by a series LC, adds loss away from the carrier. A replica loop holds the
 output stage's quiescent current at {fmt(nominal, 3)} mA against process, supply and temperature.
 
-The inductors, the balun and the matching capacitors are lumped models with a Q of 7, outside the
-drawn core, and every figure here assumes parts of that quality. The figures come from the last
+The inductors, the balun and the input legs' capacitors are lumped models with a Q of 7, outside
+the drawn core, and every figure here assumes parts of that quality. The output filter's capacitors
+are kit MIMs on the die. The figures come from the last
 `signoff run {WHOLE}` (the whole amplifier) and `signoff run {CELLS}` (the drawn cells alone), as
 `make test` runs them. In the first, `driver`, `output_stage` and `replica` are simulated from their
 extraction and `stab`, `opamp` and `bias` from their schematics, which this datasheet calls the
@@ -171,31 +218,36 @@ extracted core. Figures of the behavioural model are marked as such. The corners
         low = min(corner.vdd for corner in self.whole.corners)
         high = max(corner.vdd for corner in self.whole.corners)
         rows = [
-            ["rfin_p, rfin_n", "input", "0 V",
-             "Differential RF input, 100 ohm. Each pin has a 10 pF DC block and 1.5 kohm to vss "
-             "on its port side."],
-            ["rfout_p, rfout_n", "output", "0 V",
-             "Differential RF output into 100 ohm. Each pin sits behind the 1.84 pF series "
-             "capacitor of the L-match, with 1.5 kohm and 100 nH in series with 655 ohm to vss."],
-            ["vdd", "supply", f"{low:.1f} to {high:.1f} V", "Supply, also the tap of the balun and of "
-             "the driver load."],
-            ["vss", "ground", "0 V", "Ground and the body of every NMOS."],
-            ["iref", "input", f"{fmt(min(irefs), 3)} to {fmt(max(irefs), 3)} V",
+            ["rfin_p, rfin_n", "input", "0 V", "no, on-die",
+             "Differential RF input, 100 ohm, from the transceiver's upconverter. Each pin has a "
+             "10 pF DC block and 1.5 kohm to vss on its port side."],
+            ["rfout_p, rfout_n", "output", "0 V", "yes",
+             "Differential RF output into 100 ohm. Each pin sits behind its low-pass leg and DC "
+             "block, with the kit's ESD diode `diodevdd_2kv` to vdd and a 10 nH on-die spiral to "
+             "vss."],
+            ["vdd", "supply", f"{low:.1f} to {high:.1f} V", "yes", "Supply, also the tap of the "
+             "balun and of the driver load."],
+            ["vss", "ground", "0 V", "yes", "Ground and the body of every NMOS."],
+            ["iref", "input", f"{fmt(min(irefs), 3)} to {fmt(max(irefs), 3)} V", "no, on-die",
              "Reference current of 50 uA into the pin, from a source referred to vdd."],
-            ["en", "input", "vdd or vss", "High enables. Low turns every bias branch off and "
-             "pulls the gate rails to vss."],
-            ["ib1, ib0", "input", "vdd or vss", "Bias code. It scales the replica current, and "
-             "with it the output stage's quiescent current, by 0.5, 0.75, 1 and 1.25 for codes "
-             f"00 to 11. Every figure here is at code 10 ({fmt(nominal, 3)} mA)."],
+            ["en", "input", "vdd or vss", "no, on-die", "High enables. Low turns every bias "
+             "branch off, pulls the gate rails to vss and the driver's cascode gate to vdd."],
+            ["ib1, ib0", "input", "vdd or vss", "no, on-die", "Bias code. It scales the replica "
+             "current, and with it the output stage's quiescent current, by 0.5, 0.75, 1 and "
+             f"1.25 for codes 00 to 11. Every figure here is at code 10 ({fmt(nominal, 3)} mA)."],
         ]
         return f"""## Pins
 
-{table(["Pin", "Direction", "DC level", "Function"], rows)}
+{table(["Pin", "Direction", "DC level", "Faces a pad", "Function"], rows)}
+
+The output pins face pads to the package. The supply pins face pads too, and the supply's own ESD
+clamp belongs to the pad ring, not to this block. The other pins are driven on the die.
 
 The iref level is the pin's voltage at the operating point of the power bench at the five corners
 ({named(self.whole, "power", self.corners, self.core)}). The benches drive each RF input from 50 ohm
-in anti-phase, load each output pin with 50 ohm to ground, reach vdd and vss through bond wires of
-1 nH and 0.1 ohm (two for vdd, four for vss), and drive en through 1 kohm with a 10 ns edge."""
+in anti-phase, put each output pin's pad (100 fF) and bond wire (1 nH, 0.1 ohm) between the pin and
+its 50 ohm load to ground, reach vdd and vss through bond wires of 1 nH and 0.1 ohm (two for vdd,
+four for vss), and drive en through 1 kohm with a 10 ns edge."""
 
     def results(self):
         def rows(results):
@@ -260,7 +312,8 @@ the two levels that bracket it. The top output is the output at the highest driv
 extrapolated saturation power. Each level runs {cycles} cycles and is read over cycles
 {power.SETTLE_CYCLES} to {power.SETTLE_CYCLES + power.CYCLES}, a burst in which the output stage's
 gate bias has not yet recovered from the onset of the drive, so the continuous-wave rows of the
-results table judge PAE and compression again on a longer run at the corner with the least PAE."""
+results table judge PAE, compression and the harmonics again on a settled continuous wave at every
+corner (next section)."""
 
     def sparam_section(self):
         run_with = named(self.whole, "sparam", self.corners, self.core)
@@ -347,7 +400,7 @@ the wiring capacitance below is what the whole-amplifier benches carry (`signoff
 
 {table(["Cell", "Area", "Wiring capacitance, all nets"], rows)}
 
-The floorplan, then each drawn cell (`make layout`):
+The floorplan, then each drawn cell (`make layout-pictures`):
 
 {layouts}
 
@@ -412,27 +465,6 @@ each level starts from, and 14 dBm is interpolated between the two levels that b
                         cells.append(f"**{text}**" if value > RATINGS[quantity] else text)
                     yield [label, sweep.corner] + cells
 
-        limits, safe_drives = [], []
-        for sweep in sweeps:
-            within, beyond = [], []
-            for level in sweep.levels:
-                over = [f"{DEVICE_NAMES[device].split(' (')[0].lower()} {QUANTITY_NAMES[quantity]}"
-                        for device in DEVICE_NAMES for quantity in power.QUANTITIES
-                        if level[f"{device}_{quantity}_v"] > RATINGS[quantity]]
-                (beyond if over else within).append((level, over))
-            if not within or within[0][0] is not sweep.levels[0] or \
-                    (beyond and beyond[0][0]["pav_dbm"] < within[-1][0]["pav_dbm"]):
-                raise DatasheetError(f"power at {sweep.corner}: the levels within the device "
-                                     f"ratings are not the lowest ones")
-            level = within[-1][0]
-            safe_drives.append(level["pav_dbm"])
-            row = [sweep.corner, drive(level)]
-            if beyond:
-                level, over = beyond[0]
-                row += [drive(level), ", ".join(over)]
-            else:
-                row += ["none", ""]
-            limits.append(row)
         top = " and ".join(sorted({dbm(sweep.levels[-1]["pav_dbm"]) for sweep in sweeps}))
         header = ["Device", "Corner", "abs(Vds)", "abs(Vgs)", "abs(Vgd)", "Vdb"]
         return f"""## Device stress
@@ -454,15 +486,122 @@ At the highest drive level of the sweep ({top} dBm available):
 
 {table(header, rows("top"))}
 
-Every level up to the one given here stays within the ratings, and the next one exceeds them:
+The burst sweep has no level between the 14 dBm drive and its top level, so the drive at which a
+rating is first reached is placed by the continuous-wave staircase of the next section."""
 
-{table(["Corner", "Highest level within the ratings", "Next level", "Beyond the ratings there"],
-       limits)}
+    def output_network(self):
+        wave = next(wave for wave in self.waves if wave.corner == SPECTRUM_CORNER)
+        run = named(self.whole, "power_cw", self.corners, self.core)
+        plots.spectrum_plot(self.root / PLOTS / "spectrum.png", wave,
+                            named(self.whole, "power_cw", [wave.corner], self.core).replace("`", ""))
+        rows = []
+        for wave in self.waves:
+            figures = wave.figures
+            rows.append([wave.corner, f"{fmt(figures['h2_dbc'], 3)} dBc",
+                         f"{fmt(figures['h3_dbc'], 3)} dBc", f"{fmt(figures['cm2f0_dbc'], 3)} dBc",
+                         f"{fmt(figures['pae_pct'], 3)} %", f"{fmt(figures['compression_db'], 3)} dB",
+                         f"{dbm(figures['pav_dbm_14'])} dBm",
+                         f"{fmt(abs(figures['isup_drift_ma']), 2)} mA"])
+        parts = table(["Part", "Where", "Value", "Q assumed", "Purpose"], FILTER_PARTS)
+        spectrum = next(wave for wave in self.waves if wave.corner == SPECTRUM_CORNER)
+        return f"""## Output network and harmonics
 
-The sweep has no level in between, so the limit lies somewhere between the two. At {highest:g} V the
-available drive must therefore be held at or below {dbm(min(safe_drives))} dBm, the lower of the
-highest levels within the ratings, until a finer sweep places the limit. The stress at the lower
-supplies has not been checked against the ratings."""
+{OUTPUT_NETWORK}
+
+{parts}
+
+{FILTER_COST}
+
+![Output spectrum at 14 dBm]({LINK}/spectrum.png)
+
+Differential output power into 100 ohm and common-mode power in the two 50 ohm legs at each
+harmonic of the continuous-wave level nearest 14 dBm ({dbm(spectrum.spectrum_pout_dbm)} dBm out)
+at {spectrum.corner}, over its last {power.CYCLES} cycles. The dotted line is 40 dB under the
+fundamental.
+
+{table(["Corner", "H2", "H3", "Common-mode 2f0", "PAE", "Gain change", "Drive for 14 dBm",
+        "Supply-current drift"], rows)}
+
+Figures at 14 dBm output on a continuous wave, from {run}. Each corner runs a short small-signal
+level, then two levels of 300 cycles placed 1 dB either side of the drive for 14 dBm, and the
+figures are interpolated between them. H2 and H3 are the differential harmonics at the load
+against the fundamental, and the common mode is the 2f0 power in the two 50 ohm legs against the
+differential fundamental in the load. The drift is the change of the mean supply current between
+the last two 50-cycle windows of a level, the larger of the two levels, which must stay within
+{fmt(power.SETTLE_DRIFT_MA, 2)} mA for the level to count as settled."""
+
+    def safe_operating_area(self):
+        rows = []
+        limits = {}
+        for entry in self.soa:
+            within = f"{dbm(entry['pav_dbm'])} dBm in, {dbm(entry['pout_dbm'])} dBm out"
+            if entry["limiting_device"] == data.WITHIN_TO_THE_TOP:
+                beyond, what = "none up to the top of the sweep", ""
+            else:
+                beyond = f"{dbm(entry['next_pav_dbm'])} dBm in, {dbm(entry['next_pout_dbm'])} dBm out"
+                what = (f"{DEVICE_NAMES[entry['limiting_device']].split(' (')[0].lower()} "
+                        f"{QUANTITY_NAMES[entry['limiting_quantity']]} {fmt(entry['limiting_v'], 3)} V")
+            rows.append([entry["corner"], f"{entry['vdd_v']:.1f} V", f"{entry['temp_c']:g} C", within,
+                         beyond, what])
+            corner = self.whole.corner(entry["corner"])
+            if abs(entry["vdd_v"] - corner.vdd) < 1e-6:
+                limits[entry["corner"]] = entry["pout_dbm"]
+        missing = [corner for corner in self.corners if corner not in limits]
+        if missing:
+            raise DatasheetError(f"{SOA}: no entry at the own supply of {', '.join(missing)}")
+        needed = {wave.corner: power.TARGET_DBM for wave in self.waves}
+        short = [corner for corner in self.corners if limits[corner] < needed[corner]]
+        lowest = min(limits.values())
+        inside = ("The limit of every corner lies above its 14 dBm point." if not short else
+                  f"At {', '.join(short)} the limit lies below 14 dBm, so the part can't be held "
+                  f"within the ratings at its specified output there.")
+        return f"""## Safe operating area
+
+A continuous-wave staircase in 0.5 dB steps of available drive, from 0.5 dB under each corner's
+14 dBm drive towards 0 dBm, with every step's settling checked (`make soa`, bench soa, extracted
+core, recorded in `{SOA.as_posix()}` with its generator named there). Each row gives the last step at
+which every output and driver device stays within the ratings of the device-stress section, and
+the first step beyond them.
+
+{table(["Corner", "Supply", "Temperature", "Last step within the ratings", "Next step",
+        "Beyond the ratings there"], rows)}
+
+Held to the ratings, the output must stay at or below the output of the last step within them at
+each corner, {dbm(lowest)} dBm at the least, or the drive at or below that step's available power.
+{inside} The limit lies within 0.5 dB above the stated step."""
+
+    def supply_and_disabled(self):
+        def value_rows(names):
+            for result in self.whole_results:
+                if result.row.name in names:
+                    row, unit = result.row, f" {result.row.unit}" if result.row.unit else ""
+                    worst = "none" if result.worst is None else fmt(result.worst[1]) + unit
+                    where = "" if result.worst is None else result.worst[0]
+                    yield [row.about, limit_text(row), worst, where, result.status]
+
+        loop = self.whole.row("power_loop", "compression_db")
+        if f"{SUPPLY_LOOP_NH:g} nH" not in loop.about or f"{SUPPLY_DECAP_PF:g} pF" not in loop.about:
+            raise DatasheetError(f"row {loop.name} is about '{loop.about}', not the "
+                                 f"{SUPPLY_LOOP_NH:g} nH and {SUPPLY_DECAP_PF:g} pF stated here")
+        corners = sorted({where for where, _ in loop.values})
+        header = ["Row", "Limit", "Worst", "At", "Status"]
+        return f"""## Supply loop and disabled state
+
+The balun's tap and the output stage's sources must reach the on-die decoupling through at most
+{SUPPLY_LOOP_NH:g} nH of loop inductance, with at least {SUPPLY_DECAP_PF:g} pF of decoupling between
+vdd and vss beside them. The benches of the other sections carry the drawn core's 30 pF on one
+shared node. The power sweep run with that loop and that decoupling
+({named(self.whole, "power_loop", corners, self.core)}) still meets the compression and PAE limits:
+
+{table(header, value_rows({"compression_supply_loop", "pae_supply_loop"}))}
+
+With en low every bias branch is off and only leakage flows. The disabled bench holds en low for
+the whole run with no drive ({named(self.whole, "disabled", self.corners, self.core)}):
+
+{table(header, value_rows({"disabled_supply_current", "disabled_gate_stress",
+                           "disabled_gate_stress_rf", "disabled_junction_stress"}))}
+
+The supply current is taken through the vdd bond wires, without the bench's reference current."""
 
     def changes(self):
         return """## Changes from the 0.25 um original
@@ -493,6 +632,9 @@ cascode output stage sized by its load line, and the input stability network, wi
   k = 0.8 and their tap on vdd, so the common mode sees only L(1-k). At the output that also gives
   the class-AB second harmonic, which is common mode, a low impedance at the drains.
 - **Q7 lumped parts.** The original's spiral inductors had a Q of about 7 (section 3.2.2). Here
-  every inductor, the balun and the matching capacitors are lumped models with a Q of 7 at
-  2.44 GHz outside the drawn core, and the stability network's inductor has the same Q."""
+  every inductor, the balun and the input legs' capacitors are lumped models with a Q of 7 at
+  2.44 GHz outside the drawn core, and the stability network's inductor has the same Q.
+- **Harmonic filter and pads.** The original's output L-match was a bond wire and a capacitor. Here
+  the output legs are low-pass, with a blocker at the second harmonic, traps at the drains for the
+  third harmonic and the common mode, and the output pins face pads with ESD devices."""
 

@@ -122,3 +122,24 @@ def model_plot(path, models, spectrum_corner, run):
         axes[2].set_ylabel(f"Output per bin at {spectrum_corner} (dBm)")
         figure.tight_layout(rect=(0, 0.05, 1, 1))
         save(figure, path, run)
+
+
+def spectrum_plot(path, wave, run):
+    """Differential and common-mode output power at each harmonic of one continuous wave."""
+    with plt.rc_context(matplotlib.rcParamsDefault), plt.rc_context(STYLE):
+        figure, axis = plt.subplots(figsize=(6.0, 3.6))
+        orders = wave.spectrum[:, 0]
+        bottom = max(min(float(np.min(wave.spectrum[:, 1:])), -60.0), -120.0) - 10
+        for offset, column, colour, label in ((-0.08, 1, "tab:blue", "differential, 100 ohm"),
+                                              (0.08, 2, "tab:red", "common mode, two 50 ohm legs")):
+            values = np.maximum(wave.spectrum[:, column], bottom)
+            axis.vlines(orders + offset, bottom, values, color=colour, linewidth=3, label=label)
+        fundamental = wave.spectrum[0, 1]
+        axis.axhline(fundamental - 40, color="0.5", linestyle=":", linewidth=1)
+        axis.set_ylim(bottom, fundamental + 5)
+        axis.set_xticks(orders)
+        axis.set_xticklabels([f"{int(order)} f0" for order in orders])
+        axis.set_ylabel(f"Output at {wave.corner} (dBm)")
+        axis.legend(loc="upper right")
+        figure.tight_layout(rect=(0, 0.05, 1, 1))
+        save(figure, path, run)

@@ -7,6 +7,28 @@ to deliver 14 dBm at 1 dB compression into 100 ohm differential. It carries a pu
 parallel-LC input stability network) to SG13G2, and replaces the original's positive body bias with
 a replica loop that holds the output-stage quiescent current.
 
+Set up and run the main job, then the tests:
+
+```
+make typ      # Python environment, netlists, layout and extraction, every bench at tt
+make test     # pytest, then signoff run on each configuration, then signoff/pending
+```
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| rfin_p, rfin_n | input | 0 V DC | Differential RF input, 100 ohm, from the transceiver's upconverter on the die |
+| rfout_p, rfout_n | output | 0 V DC | Differential RF output into 100 ohm, through pads with ESD devices |
+| vdd | supply | 3.0 to 3.6 V | Supply, also the tap of the balun and of the driver load |
+| vss | ground | 0 V | Ground and the body of every NMOS |
+| iref | input | about 1.4 V | 50 uA reference current into the pin |
+| en | input | vdd or vss | High enables; low turns every bias branch off |
+| ib1, ib0 | input | vdd or vss | Bias code, 0.5 to 1.25 times the output stage's quiescent current; specified at 10 |
+
+The flow needs ngspice (with OSDI), OpenVAF, xschem, KLayout, Magic and netgen (through `signoff
+extract` and LVS), ImageMagick's `convert` (for `make schematics`), Python 3 with `venv`, GNU make,
+rsync, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off
+command, whose last line is the verdict: only SIGNOFF PASS is signed off.
+
 ```
           +----------+  +----------+  +-------------+  +-------------+  +------------+
  rfin --->| stab     |->| input    |->| driver      |->| output      |->| output     |---> rfout
