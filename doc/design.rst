@@ -464,20 +464,79 @@ The post script writes the last step within the ratings, its output and the figu
 (with ``-j3``) runs the five corners, and ff_cold at 3.3 and 3.0 V and ss_hot at 3.3 V, and writes the
 table ``doc/datasheet/soa.csv`` from them.
 
-At ff_cold and 3.6 V, where the drains swing furthest, the last step within the ratings is
--13.68 dBm available, 16.93 dBm out. The next step (-13.18 dBm available, 17.29 dBm out) puts the
-output cascode's drain 5.35 V above the body. That figure is the highest against its rating at every
-step, rising by about 0.065 V a step from 4.79 V at 13.8 dBm out, and every step settled within
-0.005 dB and 3 mV. 14 dBm needs -17.4 dBm available there, so the limit lies 3.7 dB of drive above it,
-but still under the model's P1dB of 17.7 dBm (see the failure notes). At 3.3 V the same corner holds
-to -10.80 dBm available (18.34 dBm out), again limited by the output cascode's drain (5.33 V at the
-next step). A continuous wave held at one step keeps settling for about 150 cycles more. From the
-output's rate at the end of each step that adds under 0.02 dB and a few mV at the drain, inside the
-20 mV that the last step within leaves. Runs: ``signoff sim signoff/enkamp.toml soa --corner
-ff_cold`` (11 steps, 5.5 minutes of CPU) and the same with ``--at vdd=3.3`` (16 steps, 9 minutes),
-extracted core. The burst sweep of the power bench had placed the ff_cold limit between -14.0 and
--11.5 dBm available. ``doc/datasheet/soa.csv`` holds these two runs until ``make soa`` has run every
-corner.
+Each run below is ``signoff sim signoff/enkamp.toml soa --corner CORNER``, with ``--at vdd=...``
+for the lower supplies, extracted core. The next step is the first one beyond the ratings, and the
+limiting figure is its peak there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - Last drive within
+     - Output there
+     - Next step
+     - Limited by
+   * - tt
+     - 3.3 V
+     - -8.04 dBm
+     - 18.33 dBm
+     - -7.54 dBm, 18.53 dBm
+     - output cascode Vdb, 5.30 V
+   * - ss_hot
+     - 3.0 V
+     - -0.12 dBm, the top step
+     - 18.54 dBm
+     - none
+     - within at every step
+   * - ss_cold
+     - 3.0 V
+     - -3.26 dBm
+     - 19.38 dBm
+     - -2.76 dBm, 19.43 dBm
+     - driver cascode abs(Vgd), 3.30 V
+   * - ff_hot
+     - 3.6 V
+     - -9.25 dBm
+     - 16.76 dBm
+     - -8.75 dBm, 17.13 dBm
+     - output cascode Vdb, 5.33 V
+   * - ff_cold
+     - 3.6 V
+     - -13.68 dBm
+     - 16.93 dBm
+     - -13.18 dBm, 17.29 dBm
+     - output cascode Vdb, 5.35 V
+   * - ff_cold
+     - 3.3 V
+     - -10.80 dBm
+     - 18.34 dBm
+     - -10.30 dBm, 18.58 dBm
+     - output cascode Vdb, 5.33 V
+   * - ff_cold
+     - 3.0 V
+     - -3.39 dBm
+     - 19.52 dBm
+     - -2.89 dBm, 19.57 dBm
+     - output cascode Vdb, 5.32 V
+   * - ss_hot
+     - 3.3 V
+     - -4.52 dBm
+     - 18.48 dBm
+     - -4.02 dBm, 18.64 dBm
+     - output cascode Vdb, 5.32 V
+
+At 3.6 V the output must therefore stay at or below 16.7 dBm (ff_hot), 2.7 dB above the 14 dBm
+point, and every corner's 14 dBm point lies inside its limit. The output cascode's drain-to-body
+voltage limits at every corner but two, because the drain swings about the supply. At ss_cold the
+driver cascode's gate-drain voltage reaches 3.3 V first, at 19.4 dBm out, and at ss_hot the sweep
+reached 0 dBm available within the ratings. Every step up to the first one beyond settled to within
+0.007 dB and 4.2 mV, well inside the bench's bounds. A continuous wave held at one step keeps
+settling for about 150 cycles more. From the output's rate at the end of each step that adds under
+0.02 dB and a few mV at the drain. At ff_cold a run took 5.5 minutes of CPU (11 steps), at ss_hot,
+which climbs all the way, 8 minutes (24 steps), and the eight runs of ``make soa`` 60 minutes in
+all. The burst sweep of the power bench had placed the ff_cold limit between -14.0 and -11.5 dBm
+available.
 
 Supply loop
 -----------
@@ -490,11 +549,11 @@ signed off (``signoff sim``, extracted core). The output stage's sources now sit
 with a real loop the stress figures, which take ``vss_pin`` as the source of the lower devices, read
 the loop's drop as well.
 
-The loop carries the output stage's even-harmonic current. At 2 f0 0.5 nH is 15 ohm, against about
+The loop carries the output stage's even-harmonic current. At 2 f0 0.5 nH is 15 ohm, against 1 to
 2 ohm for 15 to 30 pF of decoupling, so the drains' common-mode 2 f0 swing rises and takes headroom
 from the fundamental. ``power_loop`` runs the power bench's sweep (one include of ``power.sp``) with
-the two parameters set. Figures at 14 dBm from ``signoff sim signoff/enkamp.toml power_loop`` (and
-``power`` for 1 pH), extracted core:
+the two parameters set after it. Figures at 14 dBm from ``signoff sim signoff/enkamp.toml
+power_loop`` with each row's parameters in the deck (and ``power`` for 1 pH), extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -549,12 +608,12 @@ the two parameters set. Figures at 14 dBm from ``signoff sim signoff/enkamp.toml
      - 0.216 V
 
 The decoupling moves the figures little between 15 and 30 pF, because the loop's impedance at 2 f0
-is mostly its inductance. The inductance's effect does not grow steadily. At ss_hot the gain change peaks near 0.5 nH and
-falls again by 1 nH, while PAE keeps falling (18.1 % at 1 nH), so the rows' margins hold over the
-whole range run. We state a loop
-of at most 0.5 nH and at least 15 pF of decoupling (four MIMs of 50 um), and the rows
-``compression_supply_loop`` and ``pae_supply_loop`` judge ``power_loop`` at that loop at ss_hot and
-ff_cold. The layout must draw the capacitors beside the tap so that the loop stays within it.
+is mostly its inductance. The inductance's effect does not grow steadily. At ss_hot the gain change
+peaks near 0.5 nH and falls again by 1 nH, while PAE keeps falling (18.1 % at 1 nH), so both rows
+keep their margins over the whole range run. We state a loop of at most 0.5 nH and at least 15 pF of
+decoupling (four MIMs of 50 um), and the rows ``compression_supply_loop`` and ``pae_supply_loop``
+judge ``power_loop`` at that loop at ss_hot and ff_cold. The layout must draw the capacitors beside
+the tap so that the loop stays within it.
 
 Current ledger
 --------------
