@@ -8,7 +8,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/enkamp.toml
 CELLS := stab driver output_stage replica opamp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := tone sparam quiescent loop startup power disabled model
+BENCHES := tone sparam sparam_nostab quiescent loop startup power power_cw power_loop disabled model
 
 # the specification's ranges, and the supply and temperature of each named corner
 VDD_RANGE := 3.0 3.6

@@ -287,7 +287,61 @@ specification, the plan and the first cut's netlists, and checked against the fi
      - ``model/enkamp_model.va``; ``tests/test_model_behaviour.py`` (the floor reaches the
        model, and every sweep level starts from the zero-drive operating point)
 
-Building the model met four more cases, each checked by the run or test named with it.
+Building the model met four more cases, numbered M1 to M4 here so that they stand apart from the
+later review's own numbers, each checked by the run or test named with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The driver's gate swing rises by 0.3 dB as the output gates retune its tank and then sags
+       slowly, which the limiter form follows only to 0.17 dB rms, with 0.32 dB of error at
+       small signal (block run at tt).
+     - serious
+     - One AM-AM from the input port to the load, fitted to the block run (0.03 to 0.06 dB rms).
+       The output stage alone is still fitted against its gate swing from the same run and
+       printed beside it.
+     - ``model_agreement`` at every corner; ``fit_amam_rms_db`` and
+       ``output_stage_fit_rms_db`` printed by the model bench
+   * - M2
+     - A fit is free below the lowest level, and at ff_cold one put its expansion knee there,
+       with a small-signal gain of 21.6 dB against the transistors' 31.1 dB, and the bench
+       stopped when the model's sweep for the two-tone drive did not reach its target.
+     - serious
+     - The gain is held flat below the lowest level by one anchor point at a tenth of its
+       amplitude.
+     - ``tests/test_model_fit.py``; the model bench at ff_cold
+   * - M3
+     - The transistors' phase rises by 10 to 13 deg and then folds back in saturation, which no
+       Saleh curve follows (3.9 deg rms over the whole sweep at tt).
+     - minor
+     - AM-PM is fitted up to the first level 1 dB into compression, where the model is used, and
+       the transistors' AM-PM at 14 dBm is printed beside the model's.
+     - ``tests/test_model_fit.py``; ``ampm_deg`` and ``ampm_chain_deg`` from the model bench
+   * - M4
+     - The block run biases the driver from an ideal 50 uA into a copy of the bias cell's diode
+       and holds the gate rail by a slow servo, so a slip above the blocks would not reach the
+       model.
+     - minor
+     - The model bench runs the whole amplifier, with its own bias cell, replica loop, supply
+       bond wires and decoupling, at small signal and about 14 dBm, and compares.
+     - planted fault ``supply_decoupling_left_out``, caught by ``model_agreement``
+
+Third round: beyond the specification
+-------------------------------------
+
+The plan's work beyond the specification (the harmonic filter, stepped output power and the
+repairs) was read by a reviewer with no part in it, by hand calculation on a per-side model of the
+output network, and the signed-off design was read again with its own benches. The rows below keep
+that review's numbers. They cover the output network, the pads, the safe operating area, the
+disabled state and the supply loop; the review's findings on stepped output power, the drawn core's
+repairs and linearity belong to later work and are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -299,35 +353,89 @@ Building the model met four more cases, each checked by the run or test named wi
      - Fix
      - Covered by
    * - 24
-     - The driver's gate swing rises by 0.3 dB as the output gates retune its tank and then sags
-       slowly, which the limiter form follows only to 0.17 dB rms, with 0.32 dB of error at
-       small signal (block run at tt).
+     - Pin traps cost 1.1 dB at f0 once the Q7 match absorbs their shunt reactance, against the
+       0.5 dB budget.
      - serious
-     - One AM-AM from the input port to the load, fitted to the block run (0.03 to 0.06 dB rms).
-       The output stage alone is still fitted against its gate swing from the same run and
-       printed beside it.
-     - ``model_agreement`` at every corner; ``fit_amam_rms_db`` and
-       ``output_stage_fit_rms_db`` printed by the model bench
+     - No pin traps. A 2f0 blocker (parallel LC) is each leg's series element, the 3f0 traps and
+       a common-mode 2f0 trap sit at the drains and tune them in place of the old series
+       capacitors, so the match is derived with them. The filter, shunt spirals, ESD diodes, pads
+       and bond wires cost 0.22 dB of small-signal gain and 0.24 to 0.33 dB of output at the same
+       drive (``power_cw`` at ff_hot with and without).
+     - ``h2_continuous_wave``, ``h3_continuous_wave``, ``common_mode_2f0_continuous_wave`` and
+       ``pae_continuous_wave`` at every corner; the cost runs in the design notes
    * - 25
-     - A fit is free below the lowest level, and at ff_cold one put its expansion knee there,
-       with a small-signal gain of 21.6 dB against the transistors' 31.1 dB, and the bench
-       stopped when the model's sweep for the two-tone drive did not reach its target.
+     - The kit MIM moves 10 % at the ss and ff corners while the Q7 inductors don't, so a pin
+       trap's 2f0 notch loses 4 to 5 dB there.
      - serious
-     - The gain is held flat below the lowest level by one anchor point at a tenth of its
-       amplitude.
-     - ``tests/test_model_fit.py``; the model bench at ff_cold
-   * - 26
-     - The transistors' phase rises by 10 to 13 deg and then folds back in saturation, which no
-       Saleh curve follows (3.9 deg rms over the whole sweep at tt).
+     - The common mode is kept from the legs by the series blocker (about 20 dB even with the MIM
+       off) and taken at the drains by a trap that the differential signal doesn't flow through;
+       the trap capacitors are sized 10 % above their typical tuning for the fast corners. The row
+       is at -30 dBc.
+     - ``common_mode_2f0_continuous_wave`` at every corner, with wcs capacitors at ss and bcs at ff
+   * - 29
+     - Traps built with Q7 capacitors have 15 and 8.8 ohm of loss and cost 9 % and 24 % at f0.
      - minor
-     - AM-PM is fitted up to the first level 1 dB into compression, where the model is used, and
-       the transistors' AM-PM at 14 dBm is printed beside the model's.
-     - ``tests/test_model_fit.py``; ``ampm_deg`` and ``ampm_chain_deg`` from the model bench
-   * - 27
-     - The block run biases the driver from an ideal 50 uA into a copy of the bias cell's diode
-       and holds the gate rail by a slow servo, so a slip above the blocks would not reach the
-       model.
+     - Every trap and blocker capacitor is a kit MIM (``cap_cmim``) on the die; only the inductors
+       are Q7 parts.
+     - ``spice/networks.spice`` (``output_leg``, ``drain_traps``); the harmonic and PAE rows
+   * - 30
+     - The driver's share of the supply at 3.6 V is 8.0 mA, not 11 mA, which moves the estimates of
+       PAE at the lower steps.
      - minor
-     - The model bench runs the whole amplifier, with its own bias cell, replica loop, supply
-       bond wires and decoupling, at small signal and about 14 dBm, and compares.
-     - planted fault ``supply_decoupling_left_out``, caught by ``model_agreement``
+     - The driver's current at 14 dBm is read from its winding's drop and stated in the
+       datasheet's ledger.
+     - ``power`` at ff_hot (``idrv_ma_14``); the datasheet's supply-current table
+   * - 31
+     - A buildable 10 to 20 nH choke ahead of the 655 ohm takes 6 to 7 % of the output, not 1.4 %.
+     - minor
+     - The choke and the 1.5 kohm are replaced by a 10 nH on-die shunt spiral with 5 ohm of
+       winding, whose Q7 loss (about 4.7 % of the output) is counted in the filter's cost.
+     - the cost runs in the design notes; ``mu_differential`` and ``mu_common`` at every corner
+   * - 32
+     - The low-pass L-match lowers the common-mode 2f0 by only about 1.4 dB.
+     - minor
+     - The common mode is handled by the 2f0 blocker and the common-mode trap, not by the match.
+     - ``common_mode_2f0_continuous_wave`` at every corner; the options table in the design notes
+       (without the common-mode trap the common mode reads -29.0 dBc at ff_hot)
+   * - 33
+     - At 3.6 V the datasheet held the drive to -14 dBm, below the drive that 14 dBm needs at
+       ff_hot, and the stress came from 20-cycle bursts at 3.6 V only.
+     - serious
+     - A settled continuous-wave staircase in 0.5 dB steps at every corner, and at ff_cold and
+       ss_hot at the lower supplies, places the last drive within the ratings; the datasheet
+       states the limit per corner as an output power.
+     - ``make soa`` (bench ``soa``, ``tests/test_soa.py``), recorded in ``doc/datasheet/soa.csv``
+       and the datasheet's safe-operating-area table
+   * - 39
+     - The 100 nH Q7 choke on each output pin has its self-resonance far below the band and can't
+       be built as modelled.
+     - serious
+     - A 10 nH TopMetal2 spiral from each pin to vss, modelled with 5 ohm of winding, Q 7 at f0
+       and 50 fF for a self-resonance near 7 GHz. Its winding sets mu at 10 MHz (1.227).
+     - ``mu_differential`` and ``mu_common`` at every corner
+   * - 42
+     - With en low the driver cascodes held 3.6 V gate to drain (vcas_d at vss, drains at the
+       supply).
+     - serious
+     - vcas_d rests at vdd while disabled. Four analog devices of the bias cell and op-amp that sat
+       between the off rails now share the supply with a series device. The logic still holds
+       the whole 3.6 V supply in either state.
+     - ``disabled_supply_current``, ``disabled_gate_stress_rf``, ``disabled_junction_stress`` at
+       every corner (bench ``disabled``, ``tests/test_disabled.py``); ``disabled_gate_stress``
+       pending for the logic
+   * - 43
+     - The decoupling, the balun tap and the output stage's sources shared one ideal node.
+     - serious
+     - The tap and the sources reach the decoupling through a stated loop inductance; the
+       datasheet states at most 0.5 nH and at least 15 pF, from a power sweep with both.
+     - ``compression_supply_loop`` and ``pae_supply_loop`` at ss_hot and ff_cold (bench
+       ``power_loop``); the decoupling is not drawn yet
+   * - 44
+     - The RF pins had no ESD device and the benches no pad or bond wire.
+     - serious
+     - The output pins face pads and carry the kit's ``diodevdd_2kv`` and the shunt spiral as the
+       discharge path to vss, which keeps the swing inside the clamps; every bench with the output
+       load puts a 100 fF pad and a 1 nH bond wire between the pin and its load, and the matches
+       were derived again with them. The input pins face the transceiver on the die.
+     - ``benches/output_pads.spice`` in every such bench; every ``sparam``, ``power`` and
+       ``power_cw`` row at every corner
