@@ -338,8 +338,7 @@ ss_hot), where the 3f0 notch moves by about 5 %. It rises with drive, and at the
 set by the shunt spirals, and mu_cc at 10 GHz. On the same runs the burst ``power`` bench gives
 PAE 16.9 % to 21.1 % and a gain change of -0.12 to +0.41 dB, ``tone`` 25.0 to 31.0 dB, and at tt
 ``quiescent`` 63.2 mW, ``startup`` 0.66 us and ``loop`` 73.6 deg of phase margin with 24.1 dB of
-gain margin. The model agrees with the whole amplifier within 0.02 dB at tt and ff_cold
-(``model``).
+gain margin.
 
 **Cost at f0.** At ff_hot and the same drive, the network with the filter, the shunt spirals, the
 ESD diodes, the pads and the bond wires gives 0.22 dB less small-signal gain than the signed-off
@@ -348,6 +347,17 @@ network with neither pads nor wires (26.01 against 26.23 dB), 0.33 dB less outpu
 15.81 dBm), all from ``power_cw``. That is inside the 0.5 dB allowed, with the pads counted
 against the filter. PAE at 14 dBm falls from 17.26 % to 16.72 %, because the supply current there
 rises from 40.3 to 41.6 mA. The top output at ss_hot falls from 18.4 to 18.06 dBm (``power``).
+
+**Effect on the model.** The model agrees with the whole amplifier within 0.04 dB at tt, ss_hot and
+ff_cold (``signoff sim signoff/enkamp.toml model``, extracted core), but its two-tone IM3 at ss_hot
+is now -28.4 dBc, against -31.1 dBc with the signed-off network, which misses the -30 dBc stretch
+row. At ss_hot, where the MIMs are 10 % high, the stage now compresses by 0.41 dB at 14 dBm in the
+burst bench, where it was flat before (-0.02 dB), and the network has not been retuned for it. The
+common-mode trap also returns the 2f0 common mode to vss
+beside the output stage, so the supply decoupling carries little of it. With the decoupling left
+out (the model's planted fault), the model agreement is now 0.25 dB at tt, 0.36 dB at ss_hot and
+0.25 dB at ff_cold, against 2.14 to 2.65 dB with the signed-off network, so that fault no longer
+trips its row and needs a new aim.
 
 Stability network
 ~~~~~~~~~~~~~~~~~
