@@ -194,3 +194,22 @@ signed-off network, whose series capacitor was a Q7 model that doesn't move with
 the output at the same drive 0.40 dB below it (``power_cw``). The four trap capacitors are now 10 %
 larger, with their inductors lowered to keep each resonance, which returned 0.2 dB at ff_hot and
 took 0.1 dB from ss_hot, where the gain has room.
+
+Model IM3 at ss_hot with the output filter
+------------------------------------------
+
+With the output filter in place, the model's two-tone IM3 at ss_hot read -28.4 dBc (``model``,
+extracted core) against -31.1 dBc with the signed-off network, missing the -30 dBc stretch row,
+while tt (-32.3 dBc) and ff_cold (-38.5 dBc) still meet it. The stage now compresses by 0.41 dB at
+14 dBm at ss_hot, where the MIMs of the traps are 10 % high, instead of staying flat. It is not
+fixed yet. Trap capacitors nearer their exact tuning give back gain at ss_hot at a cost at ff_hot,
+so the choice needs a power run at both corners.
+
+Decoupling fault no longer caught
+---------------------------------
+
+Leaving the 30 pF of supply decoupling out of the core (the model's planted fault) moved the model
+agreement to only 0.25 dB at tt, 0.36 dB at ss_hot and 0.25 dB at ff_cold once the common-mode
+trap was in place, against a 0.5 dB row. The trap now returns the 2f0 common mode to vss beside the
+output stage, so the decoupling carries little of it and the fault no longer trips. The fault
+needs a new aim.
