@@ -201,9 +201,10 @@ Model IM3 at ss_hot with the output filter
 With the output filter in place, the model's two-tone IM3 at ss_hot read -28.4 dBc (``model``,
 extracted core) against -31.1 dBc with the signed-off network, missing the -30 dBc stretch row,
 while tt (-32.3 dBc) and ff_cold (-38.5 dBc) still meet it. The stage now compresses by 0.41 dB at
-14 dBm at ss_hot, where the MIMs of the traps are 10 % high, instead of staying flat. It is not
-fixed yet. Trap capacitors nearer their exact tuning give back gain at ss_hot at a cost at ff_hot,
-so the choice needs a power run at both corners.
+14 dBm at ss_hot, where the MIMs of the traps are 10 % high, instead of staying flat. The traps'
+tuning is not the cause: with the trap capacitors at their exact tuning IM3 at ss_hot is
+-29.6 dBc, and 5 % above it -29.0 dBc (PAE at ff_hot 16.55 % and 16.65 %, against 16.72 % for the
+design). It is not fixed yet.
 
 Decoupling fault no longer caught
 ---------------------------------
