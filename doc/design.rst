@@ -353,11 +353,12 @@ ff_cold (``signoff sim signoff/enkamp.toml model``, extracted core), but its two
 is now -28.4 dBc, against -31.1 dBc with the signed-off network, which misses the -30 dBc stretch
 row. At ss_hot, where the MIMs are 10 % high, the stage now compresses by 0.41 dB at 14 dBm in the
 burst bench, where it was flat before (-0.02 dB). Trap capacitors at their exact tuning give only
--29.6 dBc there (see the failure notes). The common-mode trap also returns the 2f0 common mode to vss
-beside the output stage, so the supply decoupling carries little of it. With the decoupling left
-out (the model's planted fault), the model agreement is now 0.25 dB at tt, 0.36 dB at ss_hot and
-0.25 dB at ff_cold, against 2.14 to 2.65 dB with the signed-off network, so that fault no longer
-trips its row and needs a new aim.
+-29.6 dBc there (see the failure notes).
+
+The common-mode trap also returns the 2f0 common mode to vss beside the output stage, so the
+supply decoupling carries little of it. With the decoupling left out (the model's planted fault),
+the model agreement is now 0.25 dB at tt, 0.36 dB at ss_hot and 0.25 dB at ff_cold, against 2.14
+to 2.65 dB with the signed-off network, so that fault no longer trips its row and needs a new aim.
 
 Stability network
 ~~~~~~~~~~~~~~~~~
