@@ -264,3 +264,23 @@ The ``soa`` run at ff_cold and 3.0 V failed in its post script, which found the 
 0.44 ps before the last step's end. The deck hands its pause times to ``stop when`` through
 ``$&``, which ngspice formats to 6 digits, so each pause comes up to 0.5 ps early at 500 ns. The
 post script now matches a step's end within 2 ps.
+
+Model IM3 at ss_hot with the output filter
+------------------------------------------
+
+With the output filter in place, the model's two-tone IM3 at ss_hot read -28.4 dBc (``model``,
+extracted core) against -31.1 dBc with the signed-off network, missing the -30 dBc stretch row,
+while tt (-32.3 dBc) and ff_cold (-38.5 dBc) still meet it. The stage now compresses by 0.41 dB at
+14 dBm at ss_hot, where the MIMs of the traps are 10 % high, instead of staying flat. The traps'
+tuning is not the cause: with the trap capacitors at their exact tuning IM3 at ss_hot is
+-29.6 dBc, and 5 % above it -29.0 dBc (PAE at ff_hot 16.55 % and 16.65 %, against 16.72 % for the
+design). It is not fixed yet.
+
+Decoupling fault no longer caught
+---------------------------------
+
+Leaving the 30 pF of supply decoupling out of the core (the model's planted fault) moved the model
+agreement to only 0.25 dB at tt, 0.36 dB at ss_hot and 0.25 dB at ff_cold once the common-mode
+trap was in place, against a 0.5 dB row. The trap now returns the 2f0 common mode to vss beside the
+output stage, so the decoupling carries little of it and the fault no longer trips. The fault
+needs a new aim.
