@@ -25,6 +25,12 @@ NODES = {
 }
 
 
+@pytest.fixture(autouse=True)
+def case_logic(monkeypatch):
+    # the case's bias cell holds only the en inverter
+    monkeypatch.setattr(disabled, "LOGIC", {"bias": {"mi0p", "mi0n"}, "opamp": {"mip", "min"}})
+
+
 def write_run(folder, nodes=NODES, extra=""):
     """The case's netlist and an ASCII operating point with these node voltages."""
     shutil.copy(CASES / "run.sp", folder / "run.sp")
@@ -50,6 +56,28 @@ def test_known_figures(tmp_path):
     assert "xdut.xbias.xmi0p" in worst
     assert "xdut.xout.xm3" in worst
     assert "xdut.xdrv.xm2" in worst
+
+
+def test_logic_apart_from_the_analog_devices(tmp_path):
+    # the bias inverter is logic, so outside it the worst is the output stage's 2.9 V
+    write_run(tmp_path)
+    figures, worst = disabled.measure_folder(tmp_path)
+    assert figures["logic_count"] == 2
+    assert figures["vgd_max_logic"] == pytest.approx(3.3)
+    assert figures["vgd_max_analog"] == pytest.approx(2.9)
+    assert "outside the logic 2.900 V at xdut.xout.xm3" in worst
+    # the other order: an analog device above the logic is the analog figure
+    write_run(tmp_path, {**NODES, "xdut.xout.mid": 3.45, "xdut.xbias.enb": 3.2})
+    figures, _ = disabled.measure_folder(tmp_path)
+    assert figures["vgd_max_analog"] == pytest.approx(3.45)
+    assert figures["vgd_max_logic"] == pytest.approx(3.3)
+
+
+def test_logic_device_lost_from_the_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(disabled, "LOGIC", {"bias": {"mi0p", "mi0n", "msr"}})
+    write_run(tmp_path)
+    with pytest.raises(MeasurementError, match="msr"):
+        disabled.measure_folder(tmp_path)
 
 
 def test_same_node_name_in_two_cells(tmp_path):

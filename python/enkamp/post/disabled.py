@@ -9,10 +9,20 @@ from enkamp.post.common import emit, main, run_dir
 MOS = re.compile(r"sg13_(hv|lv)(_rf)?_([np])mos")
 
 # kit devices that hold no MOS
-KIT_PASSIVES = {"rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim", "bondpad"}
+KIT_PASSIVES = {"rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim", "bondpad", "diodevdd_2kv",
+                "diodevss_2kv", "diodevdd_4kv", "diodevss_4kv"}
 
 # the cells of the RF path, whose cascodes the disabled levels of vcas_d and the rail protect
 SIGNAL_CELLS = {"driver", "output_stage", "replica"}
+
+# The enable and bias-code logic: inverters, and switches whose gates the logic drives from rail
+# to rail. They hold the whole supply gate to source or drain in either state of en, so their
+# stress is the supply's and is printed apart from the analog devices'.
+LOGIC = {
+    "bias": {"mi0p", "mi0n", "mi1p", "mi1n", "mi2p", "mi2n", "msr", "msp", "msd", "msc", "mpk",
+             "mnk"},
+    "opamp": {"mip", "min", "mso", "msp", "msb"},
+}
 
 # en must stay below this, or the run did not hold the part off
 EN_LOW_V = 0.1
@@ -219,15 +229,35 @@ def measure_folder(folder):
     absent = SIGNAL_CELLS - {row[1] for row in signal}
     if absent:
         raise MeasurementError(f"no MOS device in {', '.join(sorted(absent))}")
+    logic = [row for row in rows if is_logic(row)]
+    for cell in {row[1] for row in rows} & set(LOGIC):
+        found = {row[0].rsplit(".", 1)[-1].lower()[1:] for row in logic if row[1] == cell}
+        lost = LOGIC[cell] - found
+        if lost:
+            raise MeasurementError(f"logic devices {', '.join(sorted(lost))} of {cell} are not in "
+                                   f"the netlist, so the logic can't be told apart")
+    analog = [row for row in rows if not is_logic(row)]
     oxide = max(rows, key=lambda row: row[2])
     signal_oxide = max(signal, key=lambda row: row[2])
+    analog_oxide = max(analog, key=lambda row: row[2])
     junction = max(rows, key=lambda row: row[3])
-    figures = {"mos_count": len(rows), "vgd_max": oxide[2], "vgd_max_rf": signal_oxide[2],
+    figures = {"mos_count": len(rows), "logic_count": len(logic), "vgd_max": oxide[2],
+               "vgd_max_analog": analog_oxide[2], "vgd_max_rf": signal_oxide[2],
                "vdb_max": junction[3]}
-    worst = (f"worst gate to diffusion {oxide[2]:.3f} V at {oxide[0]}, in the RF path "
+    if logic:
+        figures["vgd_max_logic"] = max(row[2] for row in logic)
+    worst = (f"worst gate to diffusion {oxide[2]:.3f} V at {oxide[0]}, outside the logic "
+             f"{analog_oxide[2]:.3f} V at {analog_oxide[0]}, in the RF path "
              f"{signal_oxide[2]:.3f} V at {signal_oxide[0]}, worst junction {junction[3]:.3f} V "
              f"at {junction[0]}")
     return figures, worst
+
+
+def is_logic(row):
+    """Whether a stress row is one of the LOGIC devices of its cell."""
+    path, cell = row[0], row[1]
+    name = path.rsplit(".", 1)[-1].lower()
+    return name.startswith("x") and name[1:] in LOGIC.get(cell, ())
 
 
 def measure():

@@ -10,6 +10,7 @@ Xm4 out vdd mid vss sg13_hv_nmos w=30u l=0.45u ng=6 m=1
 Xm3 mid vss
 + vss vss sg13_hv_nmos w=30u l=0.45u ng=6 m=1
 XCg vdd vss cap_cmim w=57.7u l=57.7u
+XESD vdd out vss diodevdd_2kv
 .ends output_stage
 
 .subckt replica vdd vss
