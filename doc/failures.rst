@@ -282,5 +282,11 @@ Decoupling fault no longer caught
 Leaving the 30 pF of supply decoupling out of the core (the model's planted fault) moved the model
 agreement to only 0.25 dB at tt, 0.36 dB at ss_hot and 0.25 dB at ff_cold once the common-mode
 trap was in place, against a 0.5 dB row. The trap now returns the 2f0 common mode to vss beside the
-output stage, so the decoupling carries little of it and the fault no longer trips. The fault
-needs a new aim.
+output stage, so the decoupling carries little of it and the fault no longer trips. The slip stays
+as it was and is now judged by ``compression_supply_loop``, the power sweep with a 0.5 nH supply
+loop and 15 pF of decoupling, which reads 1.11 dB at ss_hot with the decoupling left out
+(``signoff sim ... power_loop --corner ss_hot`` on a patched copy, extracted core). The model's own
+fault is now ``output_esd_to_vss``: each output pad takes the kit's ESD diode to vss, which clips
+the pin's negative swing in the whole amplifier while the model's block run keeps the right diode,
+and the model agreement reads 1.00 dB at tt (``signoff sim ... model --corner tt`` on a patched
+copy).
