@@ -18,14 +18,17 @@ Vbias b 0 0.8
 Vgp gp b dc 0 sin(0 10m {f0} 0 0 0)
 Vgn gn b dc 0 sin(0 10m {f0} 0 0 180)
 
-* stage with its cascode gates at the supply, balun and L-match into 50 ohm per leg
+* stage with its cascode gates at the supply, balun, drain traps and low-pass legs, then the
+* output pads and bond wires into 50 ohm per leg
 Vdd vdd 0 {vdd}
 Xout gp gn dp dn vdd 0 output_stage
 Xbal dp dn vdd balun
-Xlegp dp outp 0 output_leg
-Xlegn dn outn 0 output_leg
-Rlp outp 0 50
-Rln outn 0 50
+Xtraps dp dn 0 drain_traps
+Xlegp dp pad_p 0 output_leg
+Xlegn dn pad_n 0 output_leg
+.include ../../../benches/output_pads.spice
+Rlp rfout_p 0 50
+Rln rfout_n 0 50
 
 .control
 rusage cputime
@@ -73,10 +76,10 @@ foreach n $cases
     alter Vbias dc = $vb
     alter @vgp[sin] = [ 0 $a $&f0 0 0 0 ]
     alter @vgn[sin] = [ 0 $a $&f0 0 0 180 ]
-    save outp outn vdd#branch
+    save rfout_p rfout_n vdd#branch
     tran 4p $tstop 0 4p
 
-    let vout = v(outp) - v(outn)
+    let vout = v(rfout_p) - v(rfout_n)
     let wt = 2 * pi * f0 * time
     let vcos = vout * cos(wt)
     let vsin = vout * sin(wt)
