@@ -95,22 +95,28 @@ continuous wave around 14 dBm at ff_hot, where PAE is least.
 ## Use
 
 ```
-make typ      # Python environment, netlists, every bench at tt, table of figures
-make test     # pytest, then signoff run on each configuration, then signoff/pending
-scripts/crossings   # the shortest benches at the crossings of the ranges, outside CI
+make typ                               # every bench at tt, with the figures at the end
+make corners CORNER=ss VDD=3.0 T=85    # every bench at one process, supply and temperature
+make test                              # pytest, then signoff run on each configuration
+scripts/crossings                      # the shortest benches at the crossings of the ranges
 ```
 
 | Target | What it does |
 |---|---|
-| `make typ` | sets up `.venv` when missing, netlists the schematics, runs every bench at tt through `signoff sim` |
-| `make corners CORNER=ss VDD=3.0 T=85` | the same at one process, supply and temperature (ss and ff map to the hot or cold named corner by T) |
+| `make typ` | sets up `.venv` when missing, netlists the schematics, draws and extracts the core, runs every bench at tt through `signoff sim`, and exits non-zero when a bench fails or a row is missed |
+| `make corners CORNER=ss VDD=3.0 T=85` | the same at one process (tt, ss or ff), supply and temperature; ss and ff map to the hot or cold named corner by T, and a corner left without T or VDD runs at its own value, which the target names. A supply outside 3.0 to 3.6 V or a temperature outside -40 to 85 C is refused before anything runs. `JOBS=N` limits the cores of each `signoff sim` |
 | `make test` | the project's tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make soa` | the safe-operating-area staircase at every corner and at the lower supplies of ff_cold and ss_hot, written to `doc/datasheet/soa.csv` (about an hour of CPU; use `make -j8 soa`) |
 | `make sizing` | the kit sweeps behind the design notes |
 | `make layout` | draws `driver`, `output_stage` and `replica` with `layout/core.py` into `build/layout` |
+| `make layout-pictures` | the pictures of the drawn cells in `doc/layout` |
 | `make pex` | extracts the three drawn cells (`signoff extract`) and merges their fingers into `build/pex` |
 | `make model` | compiles the Verilog-A model with OpenVAF and runs the `model` bench at tt: block runs, fit, the model's sweeps and the whole amplifier about 14 dBm |
-| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration (after `make test`) |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration (after `make test`) and from `doc/datasheet/soa.csv` |
 | `make schematics` | exports the leaf schematics as `doc/schematic/*.png` |
+
+Logs of `make typ` and `make corners` are written to `build/figures/CORNER_VDDV_TC.log`, with each
+bench's run folder beside it.
 
 ## Planted faults
 
@@ -121,12 +127,14 @@ a passing row into a failing one.
 |---|---|---|
 | `driver_load_wrong_sense` | the driver load's second half written from its drain to the tap, so the coupling subtracts | `s21` (sparam), `signoff/enkamp.toml` |
 | `bias_code_bits_swapped` | the two bias-code bits swapped where the core instantiates the bias cell | `quiescent_current` (quiescent), `signoff/enkamp.toml` |
-| `supply_decoupling_left_out` | the on-chip supply decoupling left out of the core | `model_agreement` (model), `signoff/enkamp.toml` |
+| `output_esd_to_vss` | each output pad given the kit's ESD diode to vss, which clips the pin's negative swing | `model_agreement` (model), `signoff/enkamp.toml` |
+| `supply_decoupling_left_out` | the on-chip supply decoupling left out of the core | `compression_supply_loop` (power_loop), `signoff/enkamp.toml` |
 | `drain_bar_left_out` | the Metal2 drain bar of each cascode half left out of the layout script | LVS, `signoff/core.toml` |
 
 ## Tools
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 - ngspice with OSDI (the kit's PSP models), OpenVAF for the behavioural model, xschem, KLayout,
-  ImageMagick (`convert`, for `make schematics`), and the IHP SG13G2 kit under `$PDK_ROOT`.
+  Magic and netgen (extraction and LVS through `signoff`), ImageMagick (`convert`, for
+  `make schematics`), GNU make, rsync, and the IHP SG13G2 kit under `$PDK_ROOT`.
 - Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, installed into `.venv` by the Makefile.
