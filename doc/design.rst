@@ -1064,10 +1064,13 @@ catches the smallest branch that an enable slip could leave on, the op-amp's 3 u
 detector. The junction row holds 5.3 V, the minimum BVDSS, and no device reverse-biases a junction
 by more than the supply.
 
-The gate row over the whole circuit, held to 3.3 V, is not met at 3.6 V. The worst device is at the
-supply there, and the 17 devices that reach it are all logic. Static logic on the supply always
-puts the whole supply across one device of each inverter, and a switch that is on has its gate at
-one rail and both diffusions at the other.
+Over the whole circuit the worst gate voltage is the supply itself at 3.6 V, and the 17 devices
+that reach it are all logic. Static logic on the supply always puts the whole supply across one
+device of each inverter, and a switch that is on has its gate at one rail and both diffusions at
+the other, in either state of en. The bench prints them apart (``vgd_max_logic``, and
+``vgd_max`` over every device), and the gate row (``disabled_gate_stress``, 3.3 V) judges every
+other device (``vgd_max_analog``). The post script names the logic devices per cell and fails when
+one of them is missing from the netlist, so a renamed device can't drop out of the split.
 
 .. list-table::
    :header-rows: 1
@@ -1082,9 +1085,10 @@ one rail and both diffusions at the other.
      - ``Mip``, ``Min``
      - ``Mso``, ``Msp``, ``Msb``
 
-Meeting the row needs a logic rail below 3.3 V or level-shifted switches, which are not built. At
-tt the row reads exactly 3.3 V for the same reason. The RF path has its own row at 3.3 V, which is
-met with at least 0.25 V to spare.
+Holding the logic to 3.3 V needs a logic rail at or below 3.3 V or level-shifted switches, which
+are not built; the pending list carries it as ``logic_rail``. At tt the logic reads exactly 3.3 V
+for the same reason. The RF path has its own row at 3.3 V, which is met with at least 0.25 V to
+spare.
 
 The added devices moved the enabled circuit very little, except for the loop gain margin, which
 lost 1.4 to 2.2 dB to ``M6c``. Figures from ``signoff sim signoff/enkamp.toml BENCH --corner CORNER
