@@ -638,9 +638,9 @@ with the output network that was signed off (no harmonic filter):
      - -24.9 dBc
      - -19.5 dBc
 
-H3 and the common mode miss their rows by 12 to 14 dB and about 10 dB, as the review of the signed-off
-design predicted from the high-pass L-match, so both rows are pending until the harmonic filter is
-in the output network. The differential H2 reads -99 to -100 dBc because the two halves are exactly
+H3 and the common mode missed their rows by 12 to 14 dB and about 10 dB, as the review of the
+signed-off design predicted from the high-pass L-match. With the harmonic filter (`Output network
+and pins`_) every corner meets them, and the figures of the final run are in the datasheet. The differential H2 reads -99 to -100 dBc because the two halves are exactly
 alike without mismatch. It will rise with mismatch and any asymmetry of the layout, and the row
 judges it as it stands.
 
