@@ -190,8 +190,9 @@ The same bench reads 3.6 V from gate to source or drain at ff_hot and ff_cold on
 ``bias`` and ``opamp``. Each inverter of ``en`` and of the bias code puts the whole supply across
 the device that is off, each switch that is on has its gate at one rail and both diffusions at the
 other, and ``Mnc1``, ``Mpc4``, ``Mpc5`` and the op-amp's ``M6`` sit between the rails they are
-pulled to. It is not fixed in this revision. It needs the logic on a rail below 3.3 V, or switches
-driven through level shifters, in both cells.
+pulled to. The four analog devices are fixed (next note). The 17 logic devices are not: they need
+the logic on a rail at or below 3.3 V, or switches driven through level shifters, in both cells,
+and stand in the pending list as ``logic_rail``. The gate row judges every other device.
 
 Analog devices between the off rails
 ------------------------------------
@@ -237,8 +238,8 @@ Harmonics at the load with the signed-off network
 The new continuous-wave rows read H3 at -24.9 to -27.9 dBc and the common-mode 2 f0 at -19.3 to
 -19.7 dBc at the five corners (``power_cw``, extracted core), against -40 and -30 dBc. The L-match is
 high-pass, so only the drain tank filters 3 f0, and about a fifth of the drains' common-mode 2 f0
-current reaches the legs. The fix is the harmonic filter in the output network, and both rows are
-pending until it is in.
+current reaches the legs. The fix is the harmonic filter in the output network, with which both
+rows are met at every corner.
 
 Drive limit under P1dB at ff_cold
 ---------------------------------
