@@ -692,8 +692,9 @@ The post script writes the last step within the ratings, its output and the figu
 (with ``-j3``) runs the five corners, and ff_cold at 3.3 and 3.0 V and ss_hot at 3.3 V, and writes the
 table ``doc/datasheet/soa.csv`` from them.
 
-Each run below is ``signoff sim signoff/enkamp.toml soa --corner CORNER``, with ``--at vdd=...``
-for the lower supplies, extracted core. The next step is the first one beyond the ratings, and the
+The table is from ``make -j8 soa`` on the output network with its harmonic filter, pads and bond
+wires, each run ``signoff sim signoff/enkamp.toml soa --corner CORNER``, with ``--at vdd=...`` for
+the lower supplies, extracted core. The next step is the first one beyond the ratings, and the
 limiting figure is its peak there.
 
 .. list-table::
@@ -707,64 +708,62 @@ limiting figure is its peak there.
      - Limited by
    * - tt
      - 3.3 V
-     - -8.04 dBm
-     - 18.33 dBm
-     - -7.54 dBm, 18.53 dBm
-     - output cascode Vdb, 5.30 V
+     - -9.49 dBm
+     - 17.35 dBm
+     - -8.99 dBm, 17.63 dBm
+     - output cascode Vdb, 5.31 V
    * - ss_hot
      - 3.0 V
-     - -0.12 dBm, the top step
-     - 18.54 dBm
+     - -0.06 dBm, the top step
+     - 18.16 dBm
      - none
      - within at every step
    * - ss_cold
      - 3.0 V
-     - -3.26 dBm
-     - 19.38 dBm
-     - -2.76 dBm, 19.43 dBm
-     - driver cascode abs(Vgd), 3.30 V
+     - -7.18 dBm
+     - 18.31 dBm
+     - -6.68 dBm, 18.42 dBm
+     - output cascode Vdb, 5.34 V
    * - ff_hot
      - 3.6 V
-     - -9.25 dBm
-     - 16.76 dBm
-     - -8.75 dBm, 17.13 dBm
-     - output cascode Vdb, 5.33 V
+     - -9.56 dBm
+     - 16.34 dBm
+     - -9.06 dBm, 16.74 dBm
+     - output cascode Vdb, 5.36 V
    * - ff_cold
      - 3.6 V
-     - -13.68 dBm
-     - 16.93 dBm
-     - -13.18 dBm, 17.29 dBm
-     - output cascode Vdb, 5.35 V
+     - -14.45 dBm
+     - 16.23 dBm
+     - -13.95 dBm, 16.61 dBm
+     - output cascode Vdb, 5.32 V
    * - ff_cold
      - 3.3 V
-     - -10.80 dBm
-     - 18.34 dBm
-     - -10.30 dBm, 18.58 dBm
+     - -12.08 dBm
+     - 17.55 dBm
+     - -11.58 dBm, 17.87 dBm
      - output cascode Vdb, 5.33 V
    * - ff_cold
      - 3.0 V
-     - -3.39 dBm
-     - 19.52 dBm
-     - -2.89 dBm, 19.57 dBm
-     - output cascode Vdb, 5.32 V
+     - -9.18 dBm
+     - 18.35 dBm
+     - -8.68 dBm, 18.49 dBm
+     - output cascode Vdb, 5.33 V
    * - ss_hot
      - 3.3 V
-     - -4.52 dBm
-     - 18.48 dBm
-     - -4.02 dBm, 18.64 dBm
-     - output cascode Vdb, 5.32 V
+     - -6.45 dBm
+     - 17.29 dBm
+     - -5.95 dBm, 17.52 dBm
+     - output cascode Vdb, 5.34 V
 
-At 3.6 V the output must therefore stay at or below 16.7 dBm (ff_hot), 2.7 dB above the 14 dBm
+At 3.6 V the output must therefore stay at or below 16.2 dBm (ff_cold), 2.2 dB above the 14 dBm
 point, and every corner's 14 dBm point lies inside its limit. The output cascode's drain-to-body
-voltage limits at every corner but two, because the drain swings about the supply. At ss_cold the
-driver cascode's gate-drain voltage reaches 3.3 V first, at 19.4 dBm out, and at ss_hot the sweep
-reached 0 dBm available within the ratings. Every step up to the first one beyond settled to within
-0.007 dB and 4.2 mV, well inside the bench's bounds. A continuous wave held at one step keeps
-settling for about 150 cycles more. From the output's rate at the end of each step that adds under
-0.02 dB and a few mV at the drain. At ff_cold a run took 5.5 minutes of CPU (11 steps), at ss_hot,
-which climbs all the way, 8 minutes (24 steps), and the eight runs of ``make soa`` 60 minutes in
-all. The burst sweep of the power bench had placed the ff_cold limit between -14.0 and -11.5 dBm
-available.
+voltage limits at every corner where a limit was reached, because the drain swings about the
+supply, and at ss_hot the sweep reached 0 dBm available within the ratings. The filter lowered the
+limits at 3.6 V by 0.4 to 0.7 dB against the signed-off network (16.76 dBm at ff_hot and 16.93 dBm
+at ff_cold, same bench), and at ss_cold the driver cascode's gate-drain voltage, which limited
+there before, no longer comes first. A continuous wave held at one step keeps settling for about
+150 cycles more, which adds under 0.02 dB and a few mV at the drain. The eight runs of
+``make soa`` took about an hour of CPU in all.
 
 Supply loop
 -----------
