@@ -332,7 +332,9 @@ the other corners we moved the bench's two upper levels for the run (available p
      - 1.227, 1.143
      - 21.12 dBm
 
-Every harmonic figure has at least 8 dB to its row. H3 is least at the MIM corners (ff_cold,
+Every harmonic figure has at least 8 dB to its row. No row judges the higher orders: in the final
+``signoff run`` at tt the common mode at 4f0 reads -36.9 dBc in the legs, which the 2f0 blocker
+does not stop, and the differential fifth harmonic -44.1 dBc (the datasheet's spectrum). H3 is least at the MIM corners (ff_cold,
 ss_hot), where the 3f0 notch moves by about 5 %. It rises with drive, and at the upper level
 (15.1 to 15.6 dBm) it is -44.9 dBc at worst (ss_hot). mu_dd is least at 10 MHz at every corner,
 set by the shunt spirals, and mu_cc at 10 GHz. On the same runs the burst ``power`` bench gives
@@ -471,7 +473,8 @@ The power bench drives the amplifier at seven levels (-30 dBm available for smal
 levels from -19 to -9 dBm in 2.5 dB steps around 14 dBm out, and 0 dBm near saturation). Each level
 starts from the same verified bias (``reset``, then the level's ``alter``, then ``tran``), and the
 post script checks every level's starting output-stage current against the nominal 12 mA. Figures
-from ``signoff run signoff/enkamp.toml``, extracted core, 2026-12-22:
+from ``signoff run signoff/enkamp.toml``, extracted core, with the harmonic filter, pads and bond
+wires, 2026-12-23:
 
 .. list-table::
    :header-rows: 1
@@ -483,35 +486,35 @@ from ``signoff run signoff/enkamp.toml``, extracted core, 2026-12-22:
      - Supply current at 14 dBm
      - Top output
    * - tt
-     - 28.02 dB
-     - -0.23 dB
-     - 19.4 %
-     - 39.3 mA
-     - 20.0 dBm
-   * - ss_hot
-     - 25.11 dB
-     - -0.02 dB
-     - 21.2 %
-     - 39.4 mA
-     - 18.4 dBm
-   * - ss_cold
-     - 29.74 dB
-     - -0.24 dB
-     - 21.7 %
-     - 38.6 mA
-     - 19.6 dBm
-   * - ff_hot
-     - 26.23 dB
-     - -0.18 dB
-     - 17.4 %
+     - 27.98 dB
+     - -0.04 dB
+     - 19.0 %
      - 40.0 mA
-     - 20.3 dBm
+     - 19.7 dBm
+   * - ss_hot
+     - 25.06 dB
+     - +0.39 dB
+     - 20.5 %
+     - 40.8 mA
+     - 18.1 dBm
+   * - ss_cold
+     - 29.67 dB
+     - +0.16 dB
+     - 21.1 %
+     - 39.7 mA
+     - 19.1 dBm
+   * - ff_hot
+     - 26.05 dB
+     - -0.06 dB
+     - 16.9 %
+     - 41.3 mA
+     - 20.2 dBm
    * - ff_cold
-     - 31.15 dB
-     - -0.21 dB
-     - 17.7 %
-     - 39.3 mA
-     - 21.3 dBm
+     - 30.94 dB
+     - -0.12 dB
+     - 17.2 %
+     - 40.6 mA
+     - 21.1 dBm
 
 A negative gain change is expansion, so the bench lists ``compression_db`` in ``as_printed``. On
 the schematic the same bench reads +0.30 to +0.67 dB at four corners (``signoff run`` of the
@@ -523,14 +526,14 @@ Each level runs 20 cycles and the figures are read over cycles 12 to 20, where t
 settled. That reads a burst. When the drive starts, the output gates and the rail drop by 10 to
 15 mV and recover over a few hundred cycles through R_g and the replica loop (see the failure
 notes). ``power_cw`` therefore reads a settled continuous wave around 14 dBm at every corner (see
-below). At ff_hot the signed-off run read PAE 17.26 % and a gain change of -0.37 dB there
-(extracted, same run), against 17.40 % and -0.18 dB from the burst.
+below). At ff_hot the same run reads PAE 16.74 % and a gain change of -0.30 dB on the continuous
+wave, against 16.87 % and -0.06 dB from the burst.
 
-Device stress at 3.6 V, extracted: at 14 dBm the largest drain-to-body peak of an output device is
-4.84 V and the largest gate-drain peak 2.45 V (ff_hot). At the 0 dBm drive level they reach 6.05 V
-and 3.61 V at ff_hot and 6.46 V and 4.00 V at ff_cold, beyond the kit's 5.3 V minimum BVDSS and
-3.3 V gate rating. That level is 9 to 12 dB past the 14 dBm drive, and the datasheet must state the
-limit on drive.
+Device stress at 3.6 V, extracted, same run: at 14 dBm the largest drain-to-body peak of an output
+device is 4.90 V and the largest gate-drain peak 2.51 V (ff_hot). At the 0 dBm drive level they
+reach 6.52 V and 3.69 V at ff_hot and 7.12 V and 4.09 V at ff_cold, beyond the kit's 5.3 V minimum
+BVDSS and 3.3 V gate rating. That level is 12 to 17 dB past the 14 dBm drive, so the datasheet
+states the limit on drive from the staircase of `Safe operating area`_.
 
 Harmonics at the load
 ---------------------
@@ -849,9 +852,10 @@ At 3.3 V and tt with no drive, the quiescent bench gives 63.2 mW from the bench 
 (``quiescent``, extracted, tt): the output stage idles at 12.0 mA, the driver at about 6 mA
 (3 mA a side) and the bias loop at about 1 mA.
 
-At 3.6 V and 14 dBm the power bench at ff_hot gives 40.0 mA from the supply (burst), and
-``power_cw`` gives 40.3 mA for a continuous wave (both extracted, ``signoff run``), against the
-46.4 mA that 15 % PAE allows. That leaves 6.1 mA. The first cut drew 44.5 mA there;
+At 3.6 V and 14 dBm the power bench at ff_hot gives 41.3 mA from the supply (burst), and
+``power_cw`` gives 41.6 mA for a continuous wave (both extracted, ``signoff run`` with the harmonic
+filter), against the 46.4 mA that 15 % PAE allows. That leaves 4.8 mA. The filter, pads and shunt
+spirals took 1.3 mA of it, because the stage draws more for the same output. The first cut drew 44.5 mA there;
 the driver's current went from 9 to 6 mA, and the output stage's idle rose from 7 to 12 mA but
 adds little at 14 dBm, because class AB takes most of its current from the drive.
 
@@ -869,14 +873,15 @@ Against the plan at tt
    * - Differential S21
      - about 30 dB
      - 23.1 dB
-     - 27.4 dB (sparam)
+     - 27.5 dB (sparam)
      - The hv devices give about 6 /V gm/Id at the driver's current. The 810 ohm gate shunt and
        the 6 mA idle current returned most of what the first cut lost.
    * - PAE at 14 dBm
      - 19.8 %
      - 17.3 %
-     - 19.4 % (power)
-     - The knee with the balun's DC drop is 0.96 V rather than 0.85 V.
+     - 19.0 % (power)
+     - The knee with the balun's DC drop is 0.96 V rather than 0.85 V, and the harmonic filter
+       takes about 0.3 dB of output.
    * - Quiescent power
      - 56 mW
      - 55.5 mW
@@ -943,10 +948,12 @@ moved by 0.01 %). The larger op-amp load and reference pair cost about 4 deg of 
 Quiescent current under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The locked row samples 30 fixed seeds at tt: -4.78 to +6.93 % extracted, -7.05 to +6.78 % on the
-schematic. The spread is widest at ff_cold, so the project adds its own row there: up to +9.75 %
-extracted (``signoff sim ... quiescent --corner ff_cold``), inside the 10 % limit by only 0.25
-points, and up to +8.64 % on the schematic. The replica's ``Mr`` dominates (2.7 % sigma alone at tt,
+The locked row samples 30 fixed seeds at tt: -6.41 to +5.81 % extracted (``signoff run``, with the
+harmonic filter and the ESD diodes, 2026-12-23), -7.05 to +6.78 % on the schematic of the signed-off
+revision. The spread is widest at ff_cold, so the project adds its own row there: -9.04 to +7.54 %
+extracted in the same run, inside the 10 % limit by only 0.96 points (+9.75 % at worst in the
+signed-off revision, +8.64 % on its schematic). The worst sample is a different one in the two
+revisions. The replica's ``Mr`` dominates (2.7 % sigma alone at tt,
 4.2 % at ff_cold, schematic), mostly through the kit's gate-length error, which is drawn once for a
 whole 6-finger instance. The op-amp load and the reference pair were made larger, which halved their
 share but barely moved the total. Real margin at ff_cold needs a larger replica at more current,
@@ -1293,7 +1300,8 @@ port to load. The driver's tank is still loaded by the swinging output gates, wh
 block run is for. The output stage alone is fitted against its gate swing from the same run, and
 its limit is printed with the fit.
 
-From ``signoff run signoff/enkamp.toml``, bench model (model against the extracted core):
+From ``signoff run signoff/enkamp.toml``, bench model (model against the extracted core), with the
+harmonic filter, pads and bond wires in the block run and in the whole amplifier, 2026-12-23:
 
 .. list-table::
    :header-rows: 1
@@ -1306,52 +1314,56 @@ From ``signoff run signoff/enkamp.toml``, bench model (model against the extract
      - AM-PM at 14 dBm, model / transistors
      - IM3 at 6 dB back-off
    * - tt
-     - 0.036 dB
-     - -0.12 / -0.25 dB
-     - 0.13 dB
-     - 17.34 dBm
-     - 8.1 / 12.2 deg
-     - -35.8 dBc
+     - 0.045 dB
+     - -0.01 / -0.04 dB
+     - 0.03 dB
+     - 16.93 dBm
+     - 10.2 / 14.5 deg
+     - -32.3 dBc
    * - ss_hot
-     - 0.050 dB
-     - +0.08 / -0.05 dB
-     - 0.12 dB
-     - 16.22 dBm
-     - 11.3 / 14.1 deg
-     - -31.1 dBc
+     - 0.046 dB
+     - +0.38 / +0.33 dB
+     - 0.05 dB
+     - 15.41 dBm
+     - 13.8 / 16.2 deg
+     - -28.4 dBc
    * - ss_cold
-     - 0.029 dB
-     - -0.11 / -0.27 dB
-     - 0.16 dB
-     - 16.88 dBm
-     - 7.1 / 12.6 deg
-     - -36.1 dBc
+     - 0.040 dB
+     - +0.21 / +0.11 dB
+     - 0.10 dB
+     - 15.92 dBm
+     - 11.2 / 14.7 deg
+     - -29.7 dBc
    * - ff_hot
-     - 0.034 dB
-     - -0.09 / -0.21 dB
-     - 0.12 dB
-     - 17.81 dBm
-     - 7.5 / 11.7 deg
-     - -37.9 dBc
+     - 0.038 dB
+     - -0.20 / -0.09 dB
+     - 0.11 dB
+     - 18.06 dBm
+     - 7.9 / 14.4 deg
+     - -39.2 dBc
    * - ff_cold
      - 0.063 dB
-     - -0.01 / -0.24 dB
-     - 0.23 dB
-     - 17.66 dBm
-     - 4.5 / 9.4 deg
-     - -37.5 dBc
+     - -0.16 / -0.15 dB
+     - 0.01 dB
+     - 18.10 dBm
+     - 4.8 / 12.8 deg
+     - -38.5 dBc
 
-The model reads 0.1 to 0.2 dB less expansion than the whole amplifier. The block run holds the
-rail and sits on an ideal supply, while the whole amplifier's rail and supply move with the drive.
-Its AM-PM is 3 to 5 deg short of the transistors' at 14 dBm, since the Saleh curve can't rise as
-steeply as the transistors' phase before it folds back. IM3 is least at ss_hot, where the model's
-P1dB is lowest and the limiter's knee softest.
+The model agrees with the whole amplifier within 0.11 dB at every corner (0.23 dB at worst in the
+signed-off revision). Its AM-PM is 2 to 8 deg short of the transistors' at 14 dBm, since the Saleh
+curve can't rise as steeply as the transistors' phase before it folds back. With the filter the
+stage compresses by 0.2 to 0.4 dB at 14 dBm at the slow corners instead of staying flat, the model's
+P1dB falls to 15.4 dBm at ss_hot, and the model's IM3 at 6 dB back-off misses the -30 dBc stretch
+row at ss_hot (-28.4 dBc) and ss_cold (-29.7 dBc), where the signed-off revision read -31.1 and
+-36.1 dBc (see the failure notes). The row is a stretch row on the model alone, so it is printed
+and gates nothing; the transistor two-tone that will judge the model's IM3 is not built yet.
 
-The model's fault, ``supply_decoupling_left_out``, drops the 30 pF of on-chip decoupling from the
-core, so the output stage's even-harmonic current flows through the supply bond wires. The whole
-amplifier then expands by about 2 dB more at 14 dBm, which the blocks on their own supply can't
-see, and ``model_agreement`` reads 2.14 to 2.65 dB at the five corners (the faults check of
-``signoff run signoff/enkamp.toml``).
+The model's fault is ``output_esd_to_vss``: each output pad takes the kit's ESD diode to vss, which
+conducts when the pin swings a diode drop below vss and clips the whole amplifier's output, while
+the model's block run keeps the diode to vdd. The signed-off fault, ``supply_decoupling_left_out``,
+moved the agreement by only 0.25 to 0.36 dB once the common-mode trap returned the second harmonic
+beside the output stage, so that slip is now judged by ``compression_supply_loop`` (see the failure
+notes). Both faults run in the faults check of ``signoff run signoff/enkamp.toml``.
 
 Bench CPU time
 --------------

@@ -553,6 +553,17 @@ def test_output_spectrum_known_harmonics(project):
     assert wave.spectrum[2, 2] < fundamental - 100
 
 
+def test_strongest_product_beyond_the_rows(project):
+    wave = data.continuous_wave(project / "build/signoff/enkamp/spec/power_cw/tt", "tt")
+    # the made-up wave has only H2, H3 and the common-mode 2f0, so what is left is the floor
+    assert "no row judges" in Datasheet.beyond_the_rows(wave)
+    wave.spectrum[3, 2] = wave.spectrum[0, 1] - 31.0
+    wave.spectrum[4, 1] = wave.spectrum[0, 1] - 35.0
+    assert Datasheet.beyond_the_rows(wave).endswith("common mode at 4f0, -31.0 dBc.")
+    wave.spectrum[4, 1] = wave.spectrum[0, 1] - 25.0
+    assert Datasheet.beyond_the_rows(wave).endswith("differential at 5f0, -25.0 dBc.")
+
+
 def test_supply_loop_row_of_other_values_fails(project):
     path = project / "signoff/enkamp.toml"
     path.write_text(path.read_text().replace("0.5 nH supply loop", "1 nH supply loop"))

@@ -3,8 +3,10 @@ import pytest
 
 from enkamp import MeasurementError
 from enkamp.model.behaviour import Params, phase, ratio
+from enkamp.model import bench
 from enkamp.model.fit import fit_model
 from enkamp.model.runs import inline, level_control
+from enkamp.waveform import compression_db
 
 # available powers of the block run, as matched-port amplitudes
 A_IN = np.sqrt(200 * 1e-3 * 10 ** (np.array([-30, -20, -17, -14.5, -12, -9.5, -7, -3.5, 0]) / 10)) / 2
@@ -127,3 +129,41 @@ def test_amam_record_phases_start_at_zero(tmp_path):
     assert (tmp_path / "model_amam.csv").read_text().splitlines()[2] == "model,-20,8.1,28.1,6.5"
     with pytest.raises(MeasurementError, match="phase"):
         write_amam(tmp_path / "model_amam.csv", {"model": amam_rows([-30.0], [-2.0], [-95.0])})
+
+
+# the whole amplifier's levels about the model's 14 dBm drive
+
+def chain_runner(gain_db, calls):
+    """A made-up whole amplifier that gives out gain_db plus the drive, up to 14.5 dBm at most."""
+    def run(folder, root, levels):
+        calls.append(list(levels))
+        return [{"pav_dbm": level, "pout_dbm": min(level + gain_db, 14.5)} for level in levels]
+    return run
+
+
+def test_chain_levels_about_the_model_drive(tmp_path):
+    calls = []
+    levels, chain = bench.chain_about(tmp_path, tmp_path, -11.0, chain_runner(25.0, calls))
+    assert levels == [-30.0, -12.5, -11.0, -9.5]
+    assert len(calls) == 1
+
+
+def test_chain_compressing_harder_gets_a_level_more(tmp_path):
+    # 23 dB of gain: the three levels about -11 dBm reach only 13.5 dBm, the fourth 14.5 dBm
+    (tmp_path / "chain_9.data").write_text("stale")
+    calls = []
+    levels, chain = bench.chain_about(tmp_path, tmp_path, -11.0, chain_runner(23.0, calls))
+    assert levels == [-30.0, -12.5, -11.0, -9.5, -8.0]
+    assert len(calls) == 2
+    assert max(row["pout_dbm"] for row in chain) >= 14.0
+    assert not (tmp_path / "chain_9.data").exists()
+
+
+def test_chain_that_never_reaches_14_dbm_stops(tmp_path):
+    calls = []
+    levels, chain = bench.chain_about(tmp_path, tmp_path, -11.0, chain_runner(10.0, calls))
+    assert len(calls) == bench.CHAIN_EXTRA_LEVELS + 1
+    assert len(levels) == 4 + bench.CHAIN_EXTRA_LEVELS
+    pout = np.array([row["pout_dbm"] for row in chain])
+    with pytest.raises(MeasurementError, match="bracket"):
+        compression_db(pout, pout - np.array(levels), 14.0)

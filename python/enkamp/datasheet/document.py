@@ -517,7 +517,7 @@ rating is first reached is placed by the continuous-wave staircase of the next s
 Differential output power into 100 ohm and common-mode power in the two 50 ohm legs at each
 harmonic of the continuous-wave level nearest 14 dBm ({dbm(spectrum.spectrum_pout_dbm)} dBm out)
 at {spectrum.corner}, over its last {power.CYCLES} cycles. The dotted line is 40 dB under the
-fundamental.
+fundamental. {self.beyond_the_rows(spectrum)}
 
 {table(["Corner", "H2", "H3", "Common-mode 2f0", "PAE", "Gain change", "Drive for 14 dBm",
         "Supply-current drift"], rows)}
@@ -529,6 +529,19 @@ against the fundamental, and the common mode is the 2f0 power in the two 50 ohm 
 differential fundamental in the load. The drift is the change of the mean supply current between
 the last two 50-cycle windows of a level, the larger of the two levels, which must stay within
 {fmt(power.SETTLE_DRIFT_MA, 2)} mA for the level to count as settled."""
+
+    @staticmethod
+    def beyond_the_rows(wave):
+        """A sentence on the strongest product that no harmonic row judges."""
+        fundamental = wave.spectrum[0, 1]
+        judged = {(2, "differential"), (3, "differential"), (2, "common mode")}
+        products = [(float(value) - fundamental, int(row[0]), mode)
+                    for row in wave.spectrum
+                    for mode, value in (("differential", row[1]), ("common mode", row[2]))
+                    if int(row[0]) > 1 and (int(row[0]), mode) not in judged]
+        dbc, order, mode = max(products)
+        return (f"The strongest product that no row judges is the {mode} at {order}f0, "
+                f"{fmt(dbc, 3)} dBc.")
 
     def safe_operating_area(self):
         rows = []

@@ -23,6 +23,7 @@ BLOCK_LEVELS_DBM = (-30.0, -20.0, -17.0, -14.5, -12.0, -9.5, -7.0, -3.5, 0.0)
 SMALL_SIGNAL_DBM = -30.0
 # the whole amplifier runs at small signal and at three levels about the model's 14 dBm drive
 CHAIN_STEP_DB = 1.5
+CHAIN_EXTRA_LEVELS = 2
 MODEL_LEVELS_DBM = tuple(np.round(np.arange(-30.0, 5.01, 0.5), 2))
 OSDI = "build/model/enkamp_model.osdi"
 
@@ -58,6 +59,23 @@ def write_amam(path, tables):
                 raise MeasurementError(f"model_amam.csv: the {kind} phase does not start at 0")
             for row in rows:
                 writer.writerow([kind] + [f"{value:.6g}" for value in row])
+
+
+def chain_about(folder, root, drive14, run=run_chain):
+    """The whole amplifier at small signal and at the model's 14 dBm drive and a step either side.
+
+    A whole amplifier that compresses harder than the model stops short of 14 dBm there, so a level
+    one step higher is added, up to CHAIN_EXTRA_LEVELS of them; the compression at 14 dBm still
+    fails when even the last one falls short.
+    """
+    levels = [SMALL_SIGNAL_DBM, drive14 - CHAIN_STEP_DB, drive14, drive14 + CHAIN_STEP_DB]
+    for extra in range(CHAIN_EXTRA_LEVELS + 1):
+        for stale in Path(folder).glob("chain_*.data"):
+            stale.unlink()
+        chain = run(folder, root, levels)
+        if max(row["pout_dbm"] for row in chain) >= TARGET_DBM or extra == CHAIN_EXTRA_LEVELS:
+            return levels, chain
+        levels.append(levels[-1] + CHAIN_STEP_DB)
 
 
 def measure():
@@ -100,8 +118,7 @@ def measure():
     drive14 = interpolate_at(model_pout, model_pin, TARGET_DBM)
 
     # the whole amplifier at small signal and about the model's 14 dBm drive
-    levels = (SMALL_SIGNAL_DBM, drive14 - CHAIN_STEP_DB, drive14, drive14 + CHAIN_STEP_DB)
-    chain = run_chain(folder, root, levels)
+    levels, chain = chain_about(folder, root, drive14)
     chain_pout = np.array([row["pout_dbm"] for row in chain])
     chain_gain = np.array([row["gain_db"] for row in chain])
     figures["compression_chain_db"] = compression_db(chain_pout, chain_gain, TARGET_DBM)

@@ -44,53 +44,69 @@ command, whose last line is the verdict: only SIGNOFF PASS is signed off.
 ## Results
 
 Each row shows its worst corner over the five corners of `signoff/enkamp.limits.toml`, on the
-schematic and on the extracted core side by side. The extracted column is from
-`signoff run signoff/enkamp.toml` (as `make test` runs it), where `driver`, `output_stage` and
-`replica` are simulated from their extraction with the fingers merged back into the schematic's
-instances (`make pex`) and the other cells from their schematics. The schematic column is from
-`signoff run` on a copy of that configuration without the drawn cells' `layout` and `extracted`
-keys, rows only. Both runs were made on 2026-12-22 on this machine. Rows not met stand in
-`signoff/pending` with their reasons.
+extracted core, from `signoff run signoff/enkamp.toml` (as `make test` runs it) on 2026-12-23 on
+this machine. There `driver`, `output_stage` and `replica` are simulated from their extraction with
+the fingers merged back into the schematic's instances (`make pex`) and the other cells from their
+schematics; the model rows compare the Verilog-A model, fitted on that extracted core, with its
+transistors. Rows marked as the project's are its own, in `signoff/enkamp.toml`; the others are the
+specification's. Items not met or not built stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Schematic, worst | Extracted, worst | Met | Bench |
-|---|---|---|---|---|---|
-| Differential S21, 2.400 to 2.4835 GHz | at least 20 dB | 24.93 dB at ss_hot | 24.58 dB at ss_hot | yes | sparam |
-| S11 in band | -8 dB or lower | -14.35 dB at ss_hot | -14.66 dB at ss_hot | yes | sparam |
-| Differential mu, 10 MHz to 10 GHz | at least 1.05 | 1.182 at ss_hot | 1.113 at ss_hot | yes | sparam |
-| Common-mode mu, 10 MHz to 10 GHz | at least 1.05 | 1.182 at ss_hot | 1.182 at ss_hot | yes | sparam |
-| Gain change at 14 dBm (compression) | at most 1 dB | +0.67 dB at ss_hot (ss_cold: +0.40 dB, see below) | -0.02 dB at ss_hot | yes | power |
-| PAE at 14 dBm | at least 15 % | 17.18 % at ff_hot | 17.40 % at ff_hot | yes | power |
-| Quiescent power, 3.3 V, 27 C | at most 190 mW | 63.2 mW | 63.2 mW | yes | quiescent, tt |
-| Output-stage quiescent current error | within 10 % | -0.67 % at ss_hot | -0.67 % at ss_hot | yes | quiescent |
-| Same, 30 mismatch samples at tt | within 10 % | -7.05 to +6.78 % | -4.78 to +6.93 % | yes | quiescent |
-| Same, 30 samples at ff_cold (project's row) | within 10 % | up to +8.64 % | -6.06 to +9.75 % | yes | quiescent |
-| Replica loop phase margin | at least 45 deg | 67.7 deg at ff_hot | 67.7 deg at ff_hot | yes | loop |
-| Replica loop gain margin | at least 10 dB | 20.9 dB at ss_cold | 21.0 dB at ss_cold | yes | loop |
-| Start-up after enable | at most 10 us | 0.80 us at ss_hot | 0.81 us at ss_hot | yes | startup |
-| Start-up, 10 samples at ss_cold and ff_hot (project's row) | at most 10 us | 0.78 us at ss_cold | 0.78 us at ss_cold | yes | startup |
-| Tone gain at -25 dBm (function) | at least 20 dB | 25.14 dB at ss_hot | 25.14 dB at ss_hot | yes | tone |
-| PAE at 14 dBm, continuous wave (project's row) | at least 15 % | 17.02 % at ff_hot | 17.26 % at ff_hot | yes | power_cw, ff_hot only |
-| Compression, continuous wave (project's row) | at most 1 dB | +0.06 dB at ff_hot | -0.37 dB at ff_hot | yes | power_cw, ff_hot only |
-| Model compression agreement, model against transistors | within 0.5 dB | not run | 0.23 dB at ff_cold (model against the extracted core) | yes | model |
-| Saturated output (stretch), tt | at least 18 dBm | 19.97 dBm | 20.00 dBm | yes | power, output at 0 dBm drive |
-| Two-tone IM3 at 6 dB back-off (stretch), model | -30 dBc or lower | not run | -31.08 dBc at ss_hot (model fitted on the extracted core) | yes | model |
-| Differential mu without the stability networks (project's stretch row) | at least 1.05 | not run | 1.113 at ss_hot | yes | sparam_nostab |
+| Row | Limit | Worst, extracted core | Met | Bench |
+|---|---|---|---|---|
+| Differential S21, minimum over 2.400 to 2.4835 GHz | at least 20 dB | 24.51 dB at ss_hot | yes | sparam |
+| Differential S11, maximum over 2.400 to 2.4835 GHz | at most -8 dB | -14.62 dB at ss_hot | yes | sparam |
+| Differential-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.227 at ff_hot | yes | sparam |
+| Common-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.144 at ff_cold | yes | sparam |
+| Gain compression at 14 dBm output into 100 ohm differential, 2.44 GHz | at most 1 dB | 0.3907 dB at ss_hot | yes | power |
+| Power-added efficiency at 14 dBm output, 2.44 GHz | at least 15 % | 16.87 % at ff_hot | yes | power |
+| Quiescent power from the supply, no RF drive | at most 190 mW | 63.30 mW at tt | yes | quiescent |
+| Untrimmed output-stage quiescent current, error against its nominal | -10 to 10 % | -0.6698 % at ss_hot | yes | quiescent |
+| Untrimmed output-stage quiescent current under mismatch, error against its nominal | -10 to 10 % | -6.407 to 5.809 % | yes | quiescent |
+| Phase margin of the replica bias loop | at least 45 deg | 67.56 deg at ff_hot | yes | loop |
+| Gain margin of the replica bias loop | at least 10 dB | 19.52 dB at ss_cold | yes | loop |
+| Time from enable until the output-stage current stays within 10% of its nominal value | at most 10 us | 0.7702 us at ss_hot | yes | startup |
+| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 28.00 dB at tt | yes | tone |
+| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 25.07 dB at ss_hot | yes | tone |
+| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.1098 dB at ff_hot | yes | model |
+| Saturated output power, 2.44 GHz | at least 18 dBm | 19.70 dBm at tt | yes (stretch) | power |
+| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -28.38 dBc at ss_hot | no (stretch) | model |
+| Start-up after enable under mismatch, 10 fixed-seed samples (project's row) | at most 10 us | 0.5271 to 0.7844 us | yes | startup |
+| Untrimmed output-stage quiescent current under mismatch at ff_cold, 30 fixed-seed samples (project's row) | -10 to 10 % | -9.044 to 7.539 % | yes | quiescent |
+| Power-added efficiency at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz (project's row) | at least 15 % | 16.74 % at ff_hot | yes | power_cw |
+| Gain compression at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz (project's row) | at most 1 dB | 0.2164 dB at ss_hot | yes | power_cw |
+| Differential second harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz (project's row) | at most -40 dBc | -96.63 dBc at ss_cold | yes | power_cw |
+| Differential third harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz (project's row) | at most -40 dBc | -50.21 dBc at ff_cold | yes | power_cw |
+| Common-mode second harmonic power in the two 50 ohm legs against the differential output at 14 dBm, continuous wave, 2.44 GHz (project's row) | at most -30 dBc | -38.06 dBc at ss_hot | yes | power_cw |
+| Gain compression at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz (project's row) | at most 1 dB | 0.7124 dB at ss_hot | yes | power_loop |
+| Power-added efficiency at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz (project's row) | at least 15 % | 17.39 % at ff_cold | yes | power_loop |
+| Differential-mode stability factor mu with the input stability networks left out, minimum over 10 MHz to 10 GHz (project's row) | at least 1.05 | 1.227 at ff_hot | yes (stretch) | sparam_nostab |
+| Supply current into vdd with en low, no drive (project's row) | 0 to 1000 nA | 31.86 nA at ff_hot (0.013 nA at ss_cold) | yes | disabled |
+| Largest gate-to-source or gate-to-drain voltage with en low of every MOS device outside the enable and bias-code logic (project's row) | at most 3.3 V | 3.047 V at ff_cold | yes | disabled |
+| Largest gate-to-source or gate-to-drain voltage of the driver, output-stage and replica devices with en low (project's row) | at most 3.3 V | 3.046 V at ff_cold | yes | disabled |
+| Largest reverse drain or source to body voltage of any MOS device with en low (project's row) | at most 5.3 V | 3.600 V at ff_hot | yes | disabled |
 
-In the schematic run the power bench failed its operating point at three levels at ss_cold. The
-power decks now give ngspice a hint at the gate rail (`.nodeset`), and `signoff sim` of that bench
-at ss_cold on the schematic then gave +0.40 dB and 21.35 % PAE. The ff_cold mismatch figure on the
-schematic is from `signoff sim ... quiescent --corner ff_cold`, not from that run. The schematic
-reads 0.3 to 0.7 dB more compression than the extracted core because the kit's schematic models
-carry a layout allowance that the extracted devices replace with their drawn areas and wiring.
+The stretch row for the model's IM3 misses at ss_hot and at ss_cold (-29.68 dBc) since the harmonic
+filter went in (-31.1 dBc before it), because the stage now compresses a little at the slow corners
+and the model's P1dB, from which the back-off is taken, falls with it. A stretch row gates nothing,
+and the item stands in `signoff/pending`. With en low, the 17 inverter and switch devices of the
+enable and bias-code logic hold the whole supply (3.6 V at ff) gate to source or drain, as they do
+with en high; the gate row judges every other device, and the logic rail stands in
+`signoff/pending`.
 
-The model rows come from the `model` bench, which fits the Verilog-A model to block runs of the
-extracted core at each corner and compares its gain compression at 14 dBm with the whole amplifier's
-transistors; the schematic run predates the model, so those cells read 'not run'.
-The datasheet, `doc/datasheet.md`, gives every row with its run, the power and S-parameter curves,
-the model's curves, the drawn cells, the current ledger and the device stress at 3.6 V.
+The output network is a low-pass match with a harmonic filter: a parallel LC resonant at 2f0 in
+series in each leg, a 3f0 trap at each drain and a common-mode 2f0 trap across the drains, all
+capacitors kit MIMs on the die. Each output pin faces a pad with the kit's ESD diode to vdd and a
+10 nH on-die spiral to vss, and the benches add each pad's capacitance and bond wire. The filter,
+spirals, pads and wires cost 0.22 dB of small-signal gain and 0.24 to 0.33 dB of output at the same
+drive at ff_hot. The safe operating area from `make soa` holds the output at or below 16.2 dBm at
+3.6 V (ff_cold), and every corner's 14 dBm point lies inside its limit. The datasheet,
+`doc/datasheet.md`, gives every row with its run, the power, spectrum and S-parameter curves, the
+filter's parts, the pins, the safe operating area, the supply loop, the disabled state, the model's
+curves, the drawn cells, the current ledger and the device stress.
 
-The power bench reads cycles 12 to 20 of each drive level, a burst. `power_cw` reads a 300-cycle
-continuous wave around 14 dBm at ff_hot, where PAE is least.
+The power bench reads cycles 12 to 20 of each drive level, a burst. `power_cw` reads two levels of
+300 cycles about the 14 dBm drive at every corner, checks that the supply current has settled, and
+gives PAE, compression and the harmonics there.
 
 ## Use
 

@@ -5,17 +5,18 @@ enkamp is a fully differential class-AB PA driver for the 2.4 GHz ISM band, a ha
 SG13G2. It is built from sg13_hv devices, runs from one 3.0 to 3.6 V supply between -40 and 85 C,
 and delivers 14 dBm at 1 dB compression into 100 ohm differential at 2.44 GHz. A class-A cascode
 driver with a centre-tapped inductive load drives a class-AB cascode output stage, whose drains
-reach the load through a centre-tapped balun and a series L-match. In each input leg a 10 ohm
-resistor, shorted in band by a series LC, adds loss away from the carrier. A replica loop holds the
-output stage's quiescent current at 12.0 mA against process, supply and temperature.
+reach the load through a centre-tapped balun and a low-pass match with a harmonic filter. In each
+input leg a 10 ohm resistor, shorted in band by a series LC, adds loss away from the carrier. A
+replica loop holds the output stage's quiescent current at 12.0 mA against process, supply and
+temperature.
 
-The inductors, the balun and the matching capacitors are lumped models with a Q of 7, outside the
-drawn core, and every figure here assumes parts of that quality. The figures come from the last
-`signoff run signoff/enkamp.toml` (the whole amplifier) and `signoff run signoff/core.toml` (the
-drawn cells alone), as `make test` runs them. In the first, `driver`, `output_stage` and `replica`
-are simulated from their extraction and `stab`, `opamp` and `bias` from their schematics, which this
-datasheet calls the extracted core. Figures of the behavioural model are marked as such. The corners
-are:
+The inductors, the balun and the input legs' capacitors are lumped models with a Q of 7, outside the
+drawn core, and every figure here assumes parts of that quality. The output filter's capacitors are
+kit MIMs on the die. The figures come from the last `signoff run signoff/enkamp.toml` (the whole
+amplifier) and `signoff run signoff/core.toml` (the drawn cells alone), as `make test` runs them. In
+the first, `driver`, `output_stage` and `replica` are simulated from their extraction and `stab`,
+`opamp` and `bias` from their schematics, which this datasheet calls the extracted core. Figures of
+the behavioural model are marked as such. The corners are:
 
 | Corner | Process | Supply | Temperature |
 |---|---|---|---|
@@ -27,21 +28,25 @@ are:
 
 ## Pins
 
-| Pin | Direction | DC level | Function |
-|---|---|---|---|
-| rfin_p, rfin_n | input | 0 V | Differential RF input, 100 ohm. Each pin has a 10 pF DC block and 1.5 kohm to vss on its port side. |
-| rfout_p, rfout_n | output | 0 V | Differential RF output into 100 ohm. Each pin sits behind the 1.84 pF series capacitor of the L-match, with 1.5 kohm and 100 nH in series with 655 ohm to vss. |
-| vdd | supply | 3.0 to 3.6 V | Supply, also the tap of the balun and of the driver load. |
-| vss | ground | 0 V | Ground and the body of every NMOS. |
-| iref | input | 1.34 to 1.54 V | Reference current of 50 uA into the pin, from a source referred to vdd. |
-| en | input | vdd or vss | High enables. Low turns every bias branch off and pulls the gate rails to vss. |
-| ib1, ib0 | input | vdd or vss | Bias code. It scales the replica current, and with it the output stage's quiescent current, by 0.5, 0.75, 1 and 1.25 for codes 00 to 11. Every figure here is at code 10 (12.0 mA). |
+| Pin | Direction | DC level | Faces a pad | Function |
+|---|---|---|---|---|
+| rfin_p, rfin_n | input | 0 V | no, on-die | Differential RF input, 100 ohm, from the transceiver's upconverter. Each pin has a 10 pF DC block and 1.5 kohm to vss on its port side. |
+| rfout_p, rfout_n | output | 0 V | yes | Differential RF output into 100 ohm. Each pin sits behind its low-pass leg and DC block, with the kit's ESD diode `diodevdd_2kv` to vdd and a 10 nH on-die spiral to vss. |
+| vdd | supply | 3.0 to 3.6 V | yes | Supply, also the tap of the balun and of the driver load. |
+| vss | ground | 0 V | yes | Ground and the body of every NMOS. |
+| iref | input | 1.34 to 1.54 V | no, on-die | Reference current of 50 uA into the pin, from a source referred to vdd. |
+| en | input | vdd or vss | no, on-die | High enables. Low turns every bias branch off, pulls the gate rails to vss and the driver's cascode gate to vdd. |
+| ib1, ib0 | input | vdd or vss | no, on-die | Bias code. It scales the replica current, and with it the output stage's quiescent current, by 0.5, 0.75, 1 and 1.25 for codes 00 to 11. Every figure here is at code 10 (12.0 mA). |
+
+The output pins face pads to the package. The supply pins face pads too, and the supply's own ESD
+clamp belongs to the pad ring, not to this block. The other pins are driven on the die.
 
 The iref level is the pin's voltage at the operating point of the power bench at the five corners
 (`signoff run signoff/enkamp.toml`, bench power, corners tt, ss_hot, ss_cold, ff_hot, ff_cold,
-extracted core). The benches drive each RF input from 50 ohm in anti-phase, load each output pin
-with 50 ohm to ground, reach vdd and vss through bond wires of 1 nH and 0.1 ohm (two for vdd, four
-for vss), and drive en through 1 kohm with a 10 ns edge.
+extracted core). The benches drive each RF input from 50 ohm in anti-phase, put each output pin's
+pad (100 fF) and bond wire (1 nH, 0.1 ohm) between the pin and its 50 ohm load to ground, reach vdd
+and vss through bond wires of 1 nH and 0.1 ohm (two for vdd, four for vss), and drive en through 1
+kohm with a 10 ns edge.
 
 ## Results
 
@@ -55,28 +60,37 @@ From `signoff run signoff/enkamp.toml`, bench as listed.
 
 | Row | Limit | Worst | At | Range | From | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Differential S21, minimum over 2.400 to 2.4835 GHz | at least 20 dB | 24.58 dB | ss_hot | 24.58 to 30.51 dB | extracted core | sparam | met |
-| Differential S11, maximum over 2.400 to 2.4835 GHz | at most -8 dB | -14.66 dB | ss_hot | -16.76 to -14.66 dB | extracted core | sparam | met |
-| Differential-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.113 | ss_hot | 1.113 to 1.126 | extracted core | sparam | met |
-| Common-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.182 | ss_hot | 1.182 to 1.220 | extracted core | sparam | met |
-| Gain compression at 14 dBm output into 100 ohm differential, 2.44 GHz | at most 1 dB | -0.01503 dB | ss_hot | -0.2396 to -0.01503 dB | extracted core | power | met |
-| Power-added efficiency at 14 dBm output, 2.44 GHz | at least 15 % | 17.40 % | ff_hot | 17.40 to 21.68 % | extracted core | power | met |
-| Quiescent power from the supply, no RF drive | at most 190 mW | 63.18 mW | tt |  | extracted core | quiescent | met |
-| Untrimmed output-stage quiescent current, error against its nominal | -10 to 10 % | -0.6691 % | ss_hot | -0.6691 to 0.3605 % | extracted core | quiescent | met |
-| Untrimmed output-stage quiescent current under mismatch, error against its nominal | -10 to 10 % | 6.933 % | tt sample 27 | -4.778 to 6.933 % | extracted core | quiescent | met |
-| Phase margin of the replica bias loop | at least 45 deg | 67.71 deg | ff_hot | 67.71 to 80.46 deg | extracted core | loop | met |
-| Gain margin of the replica bias loop | at least 10 dB | 20.97 dB | ss_cold | 20.97 to 26.86 dB | extracted core | loop | met |
-| Time from enable until the output-stage current stays within 10% of its nominal value | at most 10 us | 0.8056 us | ss_hot | 0.5107 to 0.8056 us | extracted core | startup | met |
-| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 28.08 dB | tt |  | extracted core | tone | met |
-| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 25.14 dB | ss_hot | 25.14 to 31.32 dB | extracted core | tone | met |
-| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.2256 dB | ff_cold | 0.1159 to 0.2256 dB | model | model | met |
-| Saturated output power, 2.44 GHz | at least 18 dBm | 20.00 dBm | tt |  | extracted core | power | stretch, met |
-| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -31.08 dBc | ss_hot | -37.93 to -31.08 dBc | model | model | stretch, met |
-| Start-up after enable under mismatch, 10 fixed-seed samples | at most 10 us | 0.7797 us | ss_cold sample 9 | 0.5373 to 0.7797 us | extracted core | startup | met |
-| Untrimmed output-stage quiescent current under mismatch at ff_cold, 30 fixed-seed samples | -10 to 10 % | 9.753 % | ff_cold sample 27 | -6.063 to 9.753 % | extracted core | quiescent | met |
-| Power-added efficiency at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at least 15 % | 17.26 % | ff_hot |  | extracted core | power_cw | met |
-| Gain compression at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at most 1 dB | -0.3741 dB | ff_hot |  | extracted core | power_cw | met |
-| Differential-mode stability factor mu with the input stability networks left out, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.113 | ss_hot | 1.113 to 1.126 | extracted core | sparam_nostab | stretch, met |
+| Differential S21, minimum over 2.400 to 2.4835 GHz | at least 20 dB | 24.51 dB | ss_hot | 24.51 to 30.43 dB | extracted core | sparam | met |
+| Differential S11, maximum over 2.400 to 2.4835 GHz | at most -8 dB | -14.62 dB | ss_hot | -16.75 to -14.62 dB | extracted core | sparam | met |
+| Differential-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.227 | ff_hot | 1.227 to 1.227 | extracted core | sparam | met |
+| Common-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.144 | ff_cold | 1.144 to 1.203 | extracted core | sparam | met |
+| Gain compression at 14 dBm output into 100 ohm differential, 2.44 GHz | at most 1 dB | 0.3907 dB | ss_hot | -0.1210 to 0.3907 dB | extracted core | power | met |
+| Power-added efficiency at 14 dBm output, 2.44 GHz | at least 15 % | 16.87 % | ff_hot | 16.87 to 21.08 % | extracted core | power | met |
+| Quiescent power from the supply, no RF drive | at most 190 mW | 63.30 mW | tt |  | extracted core | quiescent | met |
+| Untrimmed output-stage quiescent current, error against its nominal | -10 to 10 % | -0.6698 % | ss_hot | -0.6698 to 0.3596 % | extracted core | quiescent | met |
+| Untrimmed output-stage quiescent current under mismatch, error against its nominal | -10 to 10 % | -6.407 % | tt sample 15 | -6.407 to 5.809 % | extracted core | quiescent | met |
+| Phase margin of the replica bias loop | at least 45 deg | 67.56 deg | ff_hot | 67.56 to 80.33 deg | extracted core | loop | met |
+| Gain margin of the replica bias loop | at least 10 dB | 19.52 dB | ss_cold | 19.52 to 24.71 dB | extracted core | loop | met |
+| Time from enable until the output-stage current stays within 10% of its nominal value | at most 10 us | 0.7702 us | ss_hot | 0.4998 to 0.7702 us | extracted core | startup | met |
+| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 28.00 dB | tt |  | extracted core | tone | met |
+| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 25.07 dB | ss_hot | 25.07 to 31.01 dB | extracted core | tone | met |
+| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.1098 dB | ff_hot | 0.008900 to 0.1098 dB | model | model | met |
+| Saturated output power, 2.44 GHz | at least 18 dBm | 19.70 dBm | tt |  | extracted core | power | stretch, met |
+| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -28.38 dBc | ss_hot | -39.16 to -28.38 dBc | model | model | stretch, unmet |
+| Start-up after enable under mismatch, 10 fixed-seed samples | at most 10 us | 0.7844 us | ss_cold sample 6 | 0.5271 to 0.7844 us | extracted core | startup | met |
+| Untrimmed output-stage quiescent current under mismatch at ff_cold, 30 fixed-seed samples | -10 to 10 % | -9.044 % | ff_cold sample 15 | -9.044 to 7.539 % | extracted core | quiescent | met |
+| Power-added efficiency at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at least 15 % | 16.74 % | ff_hot | 16.74 to 20.94 % | extracted core | power_cw | met |
+| Gain compression at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at most 1 dB | 0.2164 dB | ss_hot | -0.3113 to 0.2164 dB | extracted core | power_cw | met |
+| Differential second harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz | at most -40 dBc | -96.63 dBc | ss_cold | -99.73 to -96.63 dBc | extracted core | power_cw | met |
+| Differential third harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz | at most -40 dBc | -50.21 dBc | ff_cold | -61.84 to -50.21 dBc | extracted core | power_cw | met |
+| Common-mode second harmonic power in the two 50 ohm legs against the differential output at 14 dBm, continuous wave, 2.44 GHz | at most -30 dBc | -38.06 dBc | ss_hot | -44.25 to -38.06 dBc | extracted core | power_cw | met |
+| Gain compression at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at most 1 dB | 0.7124 dB | ss_hot | -0.3829 to 0.7124 dB | extracted core | power_loop | met |
+| Power-added efficiency at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at least 15 % | 17.39 % | ff_cold | 17.39 to 20.39 % | extracted core | power_loop | met |
+| Differential-mode stability factor mu with the input stability networks left out, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.227 | ff_hot | 1.227 to 1.227 | extracted core | sparam_nostab | stretch, met |
+| Supply current into vdd with en low, no drive | 0 to 1000 nA | 0.01271 nA | ss_cold | 0.01271 to 31.86 nA | extracted core | disabled | met |
+| Largest gate-to-source or gate-to-drain voltage with en low of every MOS device outside the enable and bias-code logic | at most 3.3 V | 3.047 V | ff_cold | 2.429 to 3.047 V | extracted core | disabled | met |
+| Largest gate-to-source or gate-to-drain voltage of the driver, output-stage and replica devices with en low | at most 3.3 V | 3.046 V | ff_cold | 2.429 to 3.046 V | extracted core | disabled | met |
+| Largest reverse drain or source to body voltage of any MOS device with en low | at most 5.3 V | 3.600 V | ff_hot | 3.000 to 3.600 V | extracted core | disabled | met |
 
 ### Drawn cells alone
 
@@ -85,7 +99,7 @@ From `signoff run signoff/core.toml`, bench as listed, each cell simulated from 
 | Row | Limit | Worst | At | Range | From | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | Driver alone at 3 mA a side, peak differential gain into its centre-tapped Q7 load and the output-stage gate load | at least 17 dB | 17.61 dB | ss_hot | 17.61 to 21.11 dB | extracted cell | core_driver | met |
-| Output stage alone at 6 mA a side, differential gain from its gates into the balun, L-match and 50 ohm loads, 2.44 GHz | at least 3 dB | 4.637 dB | ss_hot | 4.637 to 7.738 dB | extracted cell | core_output | met |
+| Output stage alone at 6 mA a side, differential gain from its gates into the balun, drain traps, low-pass legs, pads and 50 ohm loads, 2.44 GHz | at least 3 dB | 4.635 dB | ss_hot | 4.635 to 7.515 dB | extracted cell | core_output | met |
 | Replica alone with the loop closed by an ideal amplifier at i_rep = 0.3 mA, supply minus the voltage at x | at least 0.8 V | 1.151 V | ff_cold | 1.151 to 1.240 V | extracted cell | core_replica | met |
 
 ## Power sweep
@@ -98,19 +112,73 @@ extracted core. PAE is taken against the available input power.
 
 | Corner | Small-signal gain | Gain change at 14 dBm | PAE at 14 dBm | Supply current at 14 dBm | Drive for 14 dBm | Top output, at drive |
 |---|---|---|---|---|---|---|
-| tt | 28.02 dB | -0.233 dB | 19.4 % | 39.3 mA | -14.3 dBm | 20.0 dBm at 0.0 dBm |
-| ss_hot | 25.11 dB | -0.0150 dB | 21.2 % | 39.4 mA | -11.1 dBm | 18.4 dBm at 0.0 dBm |
-| ss_cold | 29.74 dB | -0.240 dB | 21.7 % | 38.6 mA | -16.0 dBm | 19.6 dBm at 0.0 dBm |
-| ff_hot | 26.23 dB | -0.180 dB | 17.4 % | 40.0 mA | -12.4 dBm | 20.3 dBm at 0.0 dBm |
-| ff_cold | 31.15 dB | -0.207 dB | 17.7 % | 39.3 mA | -17.4 dBm | 21.3 dBm at 0.0 dBm |
+| tt | 27.98 dB | -0.0395 dB | 19.0 % | 40.0 mA | -14.0 dBm | 19.7 dBm at 0.0 dBm |
+| ss_hot | 25.06 dB | 0.391 dB | 20.5 % | 40.8 mA | -10.7 dBm | 18.1 dBm at 0.0 dBm |
+| ss_cold | 29.67 dB | 0.159 dB | 21.1 % | 39.7 mA | -15.5 dBm | 19.1 dBm at 0.0 dBm |
+| ff_hot | 26.05 dB | -0.0647 dB | 16.9 % | 41.3 mA | -12.1 dBm | 20.2 dBm at 0.0 dBm |
+| ff_cold | 30.94 dB | -0.121 dB | 17.2 % | 40.6 mA | -17.1 dBm | 21.1 dBm at 0.0 dBm |
 
 The gain change is the small-signal gain less the gain at 14 dBm output, so a negative value is
 expansion, which class AB shows before it compresses. The figures at 14 dBm are interpolated between
 the two levels that bracket it. The top output is the output at the highest drive level, not an
 extrapolated saturation power. Each level runs 20 cycles and is read over cycles 12 to 20, a burst
 in which the output stage's gate bias has not yet recovered from the onset of the drive, so the
-continuous-wave rows of the results table judge PAE and compression again on a longer run at the
-corner with the least PAE.
+continuous-wave rows of the results table judge PAE, compression and the harmonics again on a
+settled continuous wave at every corner (next section).
+
+## Output network and harmonics
+
+The drains reach the load through the centre-tapped balun (2.1 nH halves, k = 0.8, tap on vdd) and a
+low-pass leg to each pin. Each leg's series element is a parallel LC resonant at 2f0, which is the
+match's series inductance at f0 and keeps both the differential and the common-mode second harmonic
+from the load. Each drain has a series trap at 3f0 to vss, and a common-mode trap across the drains
+(a MIM capacitor from each drain to a shared node, one inductor from that node to vss, resonant at
+2f0) takes the rest of the class-AB second harmonic, which is common mode, without burning
+differential power. Each output pin faces a pad and has the kit's ESD diode to vdd and an on-die
+shunt spiral to vss, which is its discharge path to vss. A diode to vss would clip the pin's swing
+below 0 V. The inductors are lumped models with a Q of 7 at f0, and every capacitor of the filter is
+a kit MIM on the die, which moves about 10 % with the capacitor corner.
+
+| Part | Where | Value | Q assumed | Purpose |
+|---|---|---|---|---|
+| 2f0 blocker, in series in each leg | die | 1.22 nH parallel to 0.873 pF with 5 ohm | 7 at f0 (inductor), kit MIM | series element of the low-pass match at f0, blocks 2f0 |
+| DC block, each leg | die | 8 pF | kit MIM | DC block after the blocker |
+| 3f0 trap, each drain to vss | die | 0.645 nH in series with 0.728 pF | 7 at f0 (inductor), kit MIM | shorts the drains at 3f0, tunes them at f0 |
+| Common-mode trap | die | 0.55 pF from each drain to a shared node, 0.963 nH to vss | 7 at f0 (inductor), kit MIM | shorts the drains' common mode at 2f0 |
+| Shunt spiral, each output pin to vss | die | 10 nH, 5 ohm DC | 7 at f0 | DC path and ESD discharge path to vss, loss at low frequency |
+| ESD diode, each output pin to vdd | die, at the pad | `diodevdd_2kv` | kit model | ESD path to vdd |
+| Pad, each output pin (bench) | die | 100 fF | lossless | estimate, the kit's pad has none |
+| Bond wire, each output pin (bench) | package | 1 nH, 0.1 ohm | as given | part of the match |
+
+The filter, the shunt spirals, the ESD diodes, the pads and the bond wires together cost 0.22 dB of
+small-signal gain and 0.24 to 0.33 dB of output at the same drive against the signed-off network,
+which had none of them (`signoff sim signoff/enkamp.toml power_cw --corner ff_hot`, extracted core,
+recorded in the design notes). Continuous-wave PAE at 14 dBm at ff_hot fell from 17.26 % to 16.72 %
+on those runs.
+
+![Output spectrum at 14 dBm](datasheet/spectrum.png)
+
+Differential output power into 100 ohm and common-mode power in the two 50 ohm legs at each harmonic
+of the continuous-wave level nearest 14 dBm (14.8 dBm out) at tt, over its last 8 cycles. The dotted
+line is 40 dB under the fundamental. The strongest product that no row judges is the common mode at
+4f0, -36.9 dBc.
+
+| Corner | H2 | H3 | Common-mode 2f0 | PAE | Gain change | Drive for 14 dBm | Supply-current drift |
+|---|---|---|---|---|---|---|---|
+| tt | -97.4 dBc | -61.8 dBc | -44.3 dBc | 18.8 % | -0.165 dB | -14.1 dBm | 0.10 mA |
+| ss_hot | -96.8 dBc | -52.4 dBc | -38.1 dBc | 20.4 % | 0.216 dB | -10.8 dBm | 0.11 mA |
+| ss_cold | -96.6 dBc | -56.1 dBc | -38.9 dBc | 20.9 % | 0.0430 dB | -15.6 dBm | 0.079 mA |
+| ff_hot | -98.7 dBc | -54.5 dBc | -38.6 dBc | 16.7 % | -0.299 dB | -12.4 dBm | 0.13 mA |
+| ff_cold | -99.7 dBc | -50.2 dBc | -39.7 dBc | 17.0 % | -0.311 dB | -17.2 dBm | 0.090 mA |
+
+Figures at 14 dBm output on a continuous wave, from `signoff run signoff/enkamp.toml`, bench
+power_cw, corners tt, ss_hot, ss_cold, ff_hot, ff_cold, extracted core. Each corner runs a short
+small-signal level, then two levels of 300 cycles placed 1 dB either side of the drive for 14 dBm,
+and the figures are interpolated between them. H2 and H3 are the differential harmonics at the load
+against the fundamental, and the common mode is the 2f0 power in the two 50 ohm legs against the
+differential fundamental in the load. The drift is the change of the mean supply current between the
+last two 50-cycle windows of a level, the larger of the two levels, which must stay within 0.15 mA
+for the level to count as settled.
 
 ## Small-signal response and stability
 
@@ -124,14 +192,14 @@ ff_cold, extracted core). The band is shaded, and the dotted line is the mu limi
 
 | Corner | Sdd21 min in band (dB) | Sdd11 max in band (dB) | mu_dd min | mu_cc min |
 |---|---|---|---|---|
-| tt | 27.44 / 27.62 | -15.64 / -14.83 | 1.118 / 1.118 | 1.200 / 1.200 |
-| ss_hot | 24.58 / 24.77 | -14.66 / -13.68 | 1.113 / 1.113 | 1.182 / 1.182 |
-| ss_cold | 29.09 / 29.28 | -15.14 / -14.08 | 1.119 / 1.119 | 1.185 / 1.185 |
-| ff_hot | 25.75 / 25.94 | -16.43 / -15.83 | 1.120 / 1.120 | 1.218 / 1.218 |
-| ff_cold | 30.51 / 30.68 | -16.76 / -15.74 | 1.126 / 1.126 | 1.220 / 1.220 |
+| tt | 27.47 / 27.65 | -15.62 / -14.82 | 1.227 / 1.227 | 1.174 / 1.174 |
+| ss_hot | 24.51 / 24.70 | -14.62 / -13.65 | 1.227 / 1.227 | 1.203 / 1.203 |
+| ss_cold | 29.02 / 29.22 | -15.12 / -14.07 | 1.227 / 1.227 | 1.152 / 1.152 |
+| ff_hot | 25.68 / 25.87 | -16.40 / -15.81 | 1.227 / 1.227 | 1.193 / 1.193 |
+| ff_cold | 30.43 / 30.61 | -16.75 / -15.74 | 1.227 / 1.227 | 1.144 / 1.144 |
 
 Each cell gives the figure with the network / without it. The network costs 0.18 to 0.19 dB of Sdd21
-in band, lowers Sdd11 by 0.60 to 1.1 dB, and leaves both mu minima as they are to four digits,
+in band, lowers Sdd11 by 0.59 to 1.1 dB, and leaves both mu minima as they are to four digits,
 because the cascodes' reverse isolation, not the network, keeps mu above 1.
 
 ## Behavioural model
@@ -146,11 +214,11 @@ runs that the model is fitted from. Each phase is taken from its own small-signa
 
 | Corner | Compression error (dB) | IM3 (dBc) | P1dB (dBm) | AM-PM (deg) | Two-tone output (dBm) |
 |---|---|---|---|---|---|
-| tt | 0.1294 | -35.82 | 17.34 | 8.083 | 11.26 |
-| ss_hot | 0.1226 | -31.08 | 16.22 | 11.30 | 10.15 |
-| ss_cold | 0.1570 | -36.05 | 16.88 | 7.118 | 10.82 |
-| ff_hot | 0.1159 | -37.93 | 17.81 | 7.509 | 11.71 |
-| ff_cold | 0.2256 | -37.51 | 17.66 | 4.536 | 11.55 |
+| tt | 0.02605 | -32.28 | 16.93 | 10.16 | 10.85 |
+| ss_hot | 0.05135 | -28.38 | 15.41 | 13.78 | 9.360 |
+| ss_cold | 0.09604 | -29.68 | 15.92 | 11.19 | 9.882 |
+| ff_hot | 0.1098 | -39.16 | 18.06 | 7.909 | 11.97 |
+| ff_cold | 0.008900 | -38.49 | 18.10 | 4.803 | 11.96 |
 
 The compression error is the difference in gain compression at 14 dBm output between the model and
 the transistors, and IM3 is taken at 6 dB output back-off from the 1 dB compression point. The
@@ -170,7 +238,7 @@ wiring capacitance below is what the whole-amplifier benches carry
 | `output_stage` | 33,503 um2 | 739 fF |
 | `replica` | 2306 um2 | 73.1 fF |
 
-The floorplan, then each drawn cell (`make layout`):
+The floorplan, then each drawn cell (`make layout-pictures`):
 
 ![Layout of core](layout/core.png)
 
@@ -201,17 +269,17 @@ Supply current by branch at 3.6 V on ff_hot, the corner with the least PAE, in m
 
 | Branch | No drive | At 14 dBm output |
 |---|---|---|
-| Output stage | 12.04 | 32.01 |
-| Driver | 6.494 | 7.021 |
-| Bias cell, replica and op-amp | 0.967 | 0.980 |
-| Total | 19.50 | 40.01 |
+| Output stage | 12.04 | 33.19 |
+| Driver | 6.543 | 7.105 |
+| Bias cell, replica and op-amp | 0.968 | 0.974 |
+| Total | 19.55 | 41.27 |
 | Allowed by 15 % PAE |  | 46.4 |
 
 The output stage's and the driver's currents are read from the DC drop across their windings' loss
 resistance, and the bias branch is the rest of the supply current. No drive is the operating point
 each level starts from, and 14 dBm is interpolated between the two levels that bracket it. With
--12.4 dBm available for 14 dBm out, 15 % PAE allows 46.4 mA at 3.6 V, which leaves 6.4 mA. A
-continuous wave at 14 dBm draws 40.3 mA in all (`signoff run signoff/enkamp.toml`, bench power_cw,
+-12.1 dBm available for 14 dBm out, 15 % PAE allows 46.4 mA at 3.6 V, which leaves 5.1 mA. A
+continuous wave at 14 dBm draws 41.6 mA in all (`signoff run signoff/enkamp.toml`, bench power_cw,
 corner ff_hot, extracted core).
 
 ## Device stress
@@ -228,39 +296,79 @@ At 14 dBm output, interpolated between the levels that bracket it:
 
 | Device | Corner | abs(Vds) | abs(Vgs) | abs(Vgd) | Vdb |
 |---|---|---|---|---|---|
-| Output cascode (M4) | ff_hot | 2.20 | 1.95 | 1.64 | 4.84 |
-| Output cascode (M4) | ff_cold | 2.20 | 1.83 | 1.63 | 4.82 |
-| Output lower device (M3) | ff_hot | 2.72 | 1.37 | 2.45 | 2.72 |
-| Output lower device (M3) | ff_cold | 2.68 | 1.23 | 2.28 | 2.68 |
-| Driver cascode (M2) | ff_hot | 3.02 | 1.09 | 2.15 | 4.37 |
-| Driver cascode (M2) | ff_cold | 2.85 | 1.05 | 1.95 | 4.18 |
-| Driver input device (M1) | ff_hot | 1.35 | 0.915 | 0.679 | 1.35 |
-| Driver input device (M1) | ff_cold | 1.33 | 0.867 | 0.604 | 1.33 |
+| Output cascode (M4) | ff_hot | 2.27 | 1.92 | 1.59 | 4.90 |
+| Output cascode (M4) | ff_cold | 2.29 | 1.80 | 1.58 | 4.90 |
+| Output lower device (M3) | ff_hot | 2.72 | 1.37 | 2.51 | 2.72 |
+| Output lower device (M3) | ff_cold | 2.67 | 1.23 | 2.35 | 2.67 |
+| Driver cascode (M2) | ff_hot | 2.96 | 1.11 | 2.10 | 4.37 |
+| Driver cascode (M2) | ff_cold | 2.82 | 1.05 | 1.91 | 4.18 |
+| Driver input device (M1) | ff_hot | 1.41 | 0.916 | 0.737 | 1.41 |
+| Driver input device (M1) | ff_cold | 1.36 | 0.866 | 0.636 | 1.36 |
 
 At the highest drive level of the sweep (0.0 dBm available):
 
 | Device | Corner | abs(Vds) | abs(Vgs) | abs(Vgd) | Vdb |
 |---|---|---|---|---|---|
-| Output cascode (M4) | ff_hot | 3.50 | 3.12 | 2.90 | **6.05** |
-| Output cascode (M4) | ff_cold | 3.96 | 3.22 | 3.09 | **6.46** |
-| Output lower device (M3) | ff_hot | 2.95 | 2.47 | **3.61** | 2.95 |
-| Output lower device (M3) | ff_cold | 3.02 | 2.89 | **4.00** | 3.02 |
-| Driver cascode (M2) | ff_hot | 4.31 | 1.42 | **3.69** | **5.89** |
-| Driver cascode (M2) | ff_cold | 4.84 | 1.51 | **4.26** | **6.45** |
-| Driver input device (M1) | ff_hot | 1.60 | 1.26 | 1.25 | 1.60 |
-| Driver input device (M1) | ff_cold | 1.63 | 1.24 | 1.27 | 1.63 |
+| Output cascode (M4) | ff_hot | 3.92 | 3.19 | 3.12 | **6.52** |
+| Output cascode (M4) | ff_cold | 4.52 | **3.32** | **3.75** | **7.12** |
+| Output lower device (M3) | ff_hot | 2.94 | 2.49 | **3.69** | 2.94 |
+| Output lower device (M3) | ff_cold | 3.01 | 2.89 | **4.09** | 3.01 |
+| Driver cascode (M2) | ff_hot | 4.27 | 1.43 | **3.63** | **5.88** |
+| Driver cascode (M2) | ff_cold | 4.83 | 1.53 | **4.22** | **6.44** |
+| Driver input device (M1) | ff_hot | 1.64 | 1.26 | 1.32 | 1.64 |
+| Driver input device (M1) | ff_cold | 1.65 | 1.24 | 1.31 | 1.65 |
 
-Every level up to the one given here stays within the ratings, and the next one exceeds them:
+The burst sweep has no level between the 14 dBm drive and its top level, so the drive at which a
+rating is first reached is placed by the continuous-wave staircase of the next section.
 
-| Corner | Highest level within the ratings | Next level | Beyond the ratings there |
-|---|---|---|---|
-| ff_hot | -9.0 dBm in, 16.8 dBm out | 0.0 dBm in, 20.3 dBm out | output cascode Vdb, output lower device Vgd, driver cascode Vgd, driver cascode Vdb |
-| ff_cold | -14.0 dBm in, 16.6 dBm out | -11.5 dBm in, 18.3 dBm out | output cascode Vdb |
+## Safe operating area
 
-The sweep has no level in between, so the limit lies somewhere between the two. At 3.6 V the
-available drive must therefore be held at or below -14.0 dBm, the lower of the highest levels within
-the ratings, until a finer sweep places the limit. The stress at the lower supplies has not been
-checked against the ratings.
+A continuous-wave staircase in 0.5 dB steps of available drive, from 0.5 dB under each corner's 14
+dBm drive towards 0 dBm, with every step's settling checked (`make soa`, bench soa, extracted core,
+recorded in `doc/datasheet/soa.csv` with its generator named there). Each row gives the last step at
+which every output and driver device stays within the ratings of the device-stress section, and the
+first step beyond them.
+
+| Corner | Supply | Temperature | Last step within the ratings | Next step | Beyond the ratings there |
+|---|---|---|---|---|---|
+| tt | 3.3 V | 27 C | -9.5 dBm in, 17.4 dBm out | -9.0 dBm in, 17.6 dBm out | output cascode Vdb 5.31 V |
+| ss_hot | 3.0 V | 85 C | -0.1 dBm in, 18.2 dBm out | none up to the top of the sweep |  |
+| ss_cold | 3.0 V | -40 C | -7.2 dBm in, 18.3 dBm out | -6.7 dBm in, 18.4 dBm out | output cascode Vdb 5.34 V |
+| ff_hot | 3.6 V | 85 C | -9.6 dBm in, 16.3 dBm out | -9.1 dBm in, 16.7 dBm out | output cascode Vdb 5.36 V |
+| ff_cold | 3.6 V | -40 C | -14.4 dBm in, 16.2 dBm out | -13.9 dBm in, 16.6 dBm out | output cascode Vdb 5.32 V |
+| ff_cold | 3.3 V | -40 C | -12.1 dBm in, 17.6 dBm out | -11.6 dBm in, 17.9 dBm out | output cascode Vdb 5.33 V |
+| ff_cold | 3.0 V | -40 C | -9.2 dBm in, 18.4 dBm out | -8.7 dBm in, 18.5 dBm out | output cascode Vdb 5.33 V |
+| ss_hot | 3.3 V | 85 C | -6.5 dBm in, 17.3 dBm out | -6.0 dBm in, 17.5 dBm out | output cascode Vdb 5.34 V |
+
+Held to the ratings, the output must stay at or below the output of the last step within them at
+each corner, 16.2 dBm at the least, or the drive at or below that step's available power. The limit
+of every corner lies above its 14 dBm point. The limit lies within 0.5 dB above the stated step.
+
+## Supply loop and disabled state
+
+The balun's tap and the output stage's sources must reach the on-die decoupling through at most 0.5
+nH of loop inductance, with at least 15 pF of decoupling between vdd and vss beside them. The
+benches of the other sections carry the drawn core's 30 pF on one shared node. The power sweep run
+with that loop and that decoupling (`signoff run signoff/enkamp.toml`, bench power_loop, corners
+ff_cold, ss_hot, extracted core) still meets the compression and PAE limits:
+
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| Gain compression at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at most 1 dB | 0.7124 dB | ss_hot | met |
+| Power-added efficiency at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at least 15 % | 17.39 % | ff_cold | met |
+
+With en low every bias branch is off and only leakage flows. The disabled bench holds en low for the
+whole run with no drive (`signoff run signoff/enkamp.toml`, bench disabled, corners tt, ss_hot,
+ss_cold, ff_hot, ff_cold, extracted core):
+
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| Supply current into vdd with en low, no drive | 0 to 1000 nA | 0.01271 nA | ss_cold | met |
+| Largest gate-to-source or gate-to-drain voltage with en low of every MOS device outside the enable and bias-code logic | at most 3.3 V | 3.047 V | ff_cold | met |
+| Largest gate-to-source or gate-to-drain voltage of the driver, output-stage and replica devices with en low | at most 3.3 V | 3.046 V | ff_cold | met |
+| Largest reverse drain or source to body voltage of any MOS device with en low | at most 5.3 V | 3.600 V | ff_hot | met |
+
+The supply current is taken through the vdd bond wires, without the bench's reference current.
 
 ## Changes from the 0.25 um original
 
@@ -290,5 +398,8 @@ changes.
   their tap on vdd, so the common mode sees only L(1-k). At the output that also gives the class-AB
   second harmonic, which is common mode, a low impedance at the drains.
 - **Q7 lumped parts.** The original's spiral inductors had a Q of about 7 (section 3.2.2). Here
-  every inductor, the balun and the matching capacitors are lumped models with a Q of 7 at 2.44 GHz
-  outside the drawn core, and the stability network's inductor has the same Q.
+  every inductor, the balun and the input legs' capacitors are lumped models with a Q of 7 at 2.44
+  GHz outside the drawn core, and the stability network's inductor has the same Q.
+- **Harmonic filter and pads.** The original's output L-match was a bond wire and a capacitor. Here
+  the output legs are low-pass, with a blocker at the second harmonic, traps at the drains for the
+  third harmonic and the common mode, and the output pins face pads with ESD devices.
