@@ -451,7 +451,7 @@ On the extracted core (``sparam`` from ``signoff run`` in CI, ``sparam_nostab`` 
      - 1.126 / 1.126
      - 1.220 / 1.220
 
-Extracted, the differential minimum moves to 7.5 to 8.4 GHz, where it is 1/|Sdd22| of the output
+Extracted, the differential minimum moves to 7.5 to 8.4 GHz, where it is 1/abs(Sdd22) of the output
 network with the drawn drain capacitance, and the network again leaves both minima where they are.
 
 Gain and PAE over the corners

@@ -175,7 +175,7 @@ fixed a case, the row says so.
      - ``pae`` row at every corner; the project's ``pae_continuous_wave`` row at ff_hot; the ledger
        in the design notes
    * - R6
-     - The minimum of mu_dd, 1.063 at ss_hot, was 1/|Sdd22| of the 1.5 kohm output port paths at
+     - The minimum of mu_dd, 1.063 at ss_hot, was 1/abs(Sdd22) of the 1.5 kohm output port paths at
        10 MHz.
      - minor
      - Each output pin also has 655 ohm behind a 100 nH Q7 inductor to ground, which loads it at
