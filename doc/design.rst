@@ -1419,3 +1419,9 @@ work; quiescent and startup include their mismatch samples, which run in paralle
 On Magic's finger-by-finger extraction the power bench had taken about 13 minutes at tt. The whole
 ``signoff run signoff/enkamp.toml`` (five corners, three faults, the model bench at every corner)
 took 13.6 minutes of wall time in ``make test``, of which the faults took 5.5.
+
+With the harmonic rows, ``power_cw`` runs at every corner (4.9 to 6.5 minutes of CPU each, two
+300-cycle levels), and ``power_loop`` at two corners, ``disabled`` at five and a fourth fault were
+added. In the clean-clone ``.ci/run`` of this revision, ``signoff run signoff/enkamp.toml`` took
+1677 s of wall time on 8 cores (spec 1159 s, faults 516 s), and the whole CI 1858 s, 31 minutes,
+just over the 30 minutes aimed at. ``make soa`` stays outside CI (about an hour of CPU).
