@@ -90,14 +90,17 @@ run-benches: $(if $(CHECKED),,check-corner)
 	  echo "make: failed benches:$${failed:- none}; rows not met: $$(echo $${missed:-none})" >&2; exit 1; \
 	fi
 
+# pytest takes one core for about two minutes, so it runs beside the sign-off and reports after it
 test: venv netlist pex model-osdi
-	$(PYTHON) -m pytest -q tests
-	@for config in signoff/*.toml; do \
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
 	  echo "$$config: $$(( $$(date +%s) - start )) s wall"; \
 	done; \
+	wait $$tests || status=1; \
+	echo "== pytest"; cat build/pytest.log; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $${status:-0}
 

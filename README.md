@@ -11,7 +11,7 @@ Set up and run the main job, then the tests:
 
 ```
 make typ      # Python environment, netlists, layout and extraction, every bench at tt
-make test     # pytest, then signoff run on each configuration, then signoff/pending
+make test     # pytest beside signoff run on each configuration, then signoff/pending
 ```
 
 | Port | Direction | Level | Function |
@@ -113,7 +113,7 @@ gives PAE, compression and the harmonics there.
 ```
 make typ                               # every bench at tt, with the figures at the end
 make corners CORNER=ss VDD=3.0 T=85    # every bench at one process, supply and temperature
-make test                              # pytest, then signoff run on each configuration
+make test                              # pytest beside signoff run on each configuration
 scripts/crossings                      # the shortest benches at the crossings of the ranges
 ```
 
@@ -121,7 +121,7 @@ scripts/crossings                      # the shortest benches at the crossings o
 |---|---|
 | `make typ` | sets up `.venv` when missing, netlists the schematics, draws and extracts the core, runs every bench at tt through `signoff sim`, and exits non-zero when a bench fails or a row is missed |
 | `make corners CORNER=ss VDD=3.0 T=85` | the same at one process (tt, ss or ff), supply and temperature; ss and ff map to the hot or cold named corner by T, and a corner left without T or VDD runs at its own value, which the target names. A supply outside 3.0 to 3.6 V or a temperature outside -40 to 85 C is refused before anything runs. `JOBS=N` limits the cores of each `signoff sim` |
-| `make test` | the project's tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the project's tests beside `signoff run` on each configuration in `signoff/`, then prints the tests' log and `signoff/pending` |
 | `make soa` | the safe-operating-area staircase at every corner and at the lower supplies of ff_cold and ss_hot, written to `doc/datasheet/soa.csv` (about an hour of CPU; use `make -j8 soa`) |
 | `make sizing` | the kit sweeps behind the design notes |
 | `make layout` | draws `driver`, `output_stage` and `replica` with `layout/core.py` into `build/layout` |
