@@ -1422,6 +1422,10 @@ took 13.6 minutes of wall time in ``make test``, of which the faults took 5.5.
 
 With the harmonic rows, ``power_cw`` runs at every corner (4.9 to 6.5 minutes of CPU each, two
 300-cycle levels), and ``power_loop`` at two corners, ``disabled`` at five and a fourth fault were
-added. In the clean-clone ``.ci/run`` of this revision, ``signoff run signoff/enkamp.toml`` took
-1677 s of wall time on 8 cores (spec 1159 s, faults 516 s), and the whole CI 1858 s, 31 minutes,
-just over the 30 minutes aimed at. ``make soa`` stays outside CI (about an hour of CPU).
+added. In a clean-clone ``.ci/run`` of this revision, ``signoff run signoff/enkamp.toml`` took
+1677 s of wall time on 8 cores (spec 1159 s, faults 516 s), and the whole CI 1858 s, over the
+30 minutes aimed at. ``make test`` now runs pytest (about two minutes on one core) beside the
+sign-off, and the next clean-clone run took 1773 s in all (``signoff run signoff/enkamp.toml``
+1705 s, spec 1184 s, faults 520 s). The faults run one after another, each as long as its slowest
+corner (``power_loop`` at ff_cold, 242 s, and the model at ss_cold, 215 s). ``make soa`` stays
+outside CI (about an hour of CPU).
