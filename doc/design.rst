@@ -1426,6 +1426,6 @@ added. In a clean-clone ``.ci/run`` of this revision, ``signoff run signoff/enka
 1677 s of wall time on 8 cores (spec 1159 s, faults 516 s), and the whole CI 1858 s, over the
 30 minutes aimed at. ``make test`` now runs pytest (about two minutes on one core) beside the
 sign-off, and the next clean-clone run took 1773 s in all (``signoff run signoff/enkamp.toml``
-1705 s, spec 1184 s, faults 520 s). The faults run one after another, each as long as its slowest
-corner (``power_loop`` at ff_cold, 242 s, and the model at ss_cold, 215 s). ``make soa`` stays
+1705 s, spec 1184 s, faults 520 s). The faults' time is about the sum of each fault's slowest
+corner (``power_loop`` at ff_cold, 242 s, and the model at ss_cold, 215 s, in the first run). ``make soa`` stays
 outside CI (about an hour of CPU).
