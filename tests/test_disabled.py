@@ -110,19 +110,19 @@ def test_missing_node_fails(tmp_path):
         disabled.measure_folder(tmp_path)
 
 
-def test_undefined_cell_fails(tmp_path):
+@pytest.mark.parametrize("old, new, match", [
+    # a cell the netlist instantiates but doesn't define
+    (".subckt replica vdd vss", ".subckt replica2 vdd vss", "no definition of replica"),
+    # a cell of the RF path left without its MOS device
+    ("Xmr mid vss vss vss sg13_hv_nmos", "XRm mid vss vss rppd", "replica"),
+])
+def test_broken_cells_fail(tmp_path, old, new, match):
     write_run(tmp_path)
     cells = tmp_path / "cells.spice"
-    cells.write_text(cells.read_text().replace(".subckt replica vdd vss", ".subckt replica2 vdd vss"))
-    with pytest.raises(MeasurementError, match="no definition of replica"):
-        disabled.measure_folder(tmp_path)
-
-
-def test_cell_without_devices_fails(tmp_path):
-    write_run(tmp_path)
-    cells = tmp_path / "cells.spice"
-    cells.write_text(cells.read_text().replace("Xmr mid vss vss vss sg13_hv_nmos", "XRm mid vss vss rppd"))
-    with pytest.raises(MeasurementError, match="replica"):
+    text = cells.read_text()
+    assert old in text
+    cells.write_text(text.replace(old, new))
+    with pytest.raises(MeasurementError, match=match):
         disabled.measure_folder(tmp_path)
 
 

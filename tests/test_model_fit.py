@@ -135,8 +135,8 @@ def test_amam_record_phases_start_at_zero(tmp_path):
 
 def chain_runner(gain_db, calls):
     """A made-up whole amplifier that gives out gain_db plus the drive, up to 14.5 dBm at most."""
-    def run(folder, root, levels):
-        calls.append(list(levels))
+    def run(folder, root, levels, name):
+        calls.append((name, list(levels)))
         return [{"pav_dbm": level, "pout_dbm": min(level + gain_db, 14.5)} for level in levels]
     return run
 
@@ -154,7 +154,9 @@ def test_chain_compressing_harder_gets_a_level_more(tmp_path):
     calls = []
     levels, chain = bench.chain_about(tmp_path, tmp_path, -11.0, chain_runner(23.0, calls))
     assert levels == [-30.0, -12.5, -11.0, -9.5, -8.0]
-    assert len(calls) == 2
+    # the added level runs on its own, under its own name
+    assert calls == [("chain", [-30.0, -12.5, -11.0, -9.5]), ("chain_more1", [-8.0])]
+    assert [row["pav_dbm"] for row in chain] == levels
     assert max(row["pout_dbm"] for row in chain) >= 14.0
     assert not (tmp_path / "chain_9.data").exists()
 

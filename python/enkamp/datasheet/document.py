@@ -21,12 +21,12 @@ LINK = PLOTS.relative_to(DOCUMENT.parent).as_posix()
 LAYOUTS = ("core", "driver", "output_stage", "replica")
 SCHEMATICS = ("stab", "driver", "output_stage", "replica", "opamp", "bias")
 
-# sg13_hv_nmos ratings, SG13G2 Process Specification, section 2.4 (HV-NMOS)
-GATE_RATING_V = 3.3
-BVDSS_MIN_V = 5.3
+# the ratings the design holds come with the stress figures; the datasheet also cites these
+GATE_RATING_V = power.GATE_RATING_V
+BVDSS_MIN_V = power.BVDSS_MIN_V
 BVDSS_TYPICAL_V = 6.1
 JUNCTION_RATING_V = 12.0
-RATINGS = {"vds": BVDSS_MIN_V, "vgs": GATE_RATING_V, "vgd": GATE_RATING_V, "vdb": BVDSS_MIN_V}
+RATINGS = power.RATINGS
 QUANTITY_NAMES = {"vds": "Vds", "vgs": "Vgs", "vgd": "Vgd", "vdb": "Vdb"}
 
 # the output network's parts, as in spice/networks.spice and benches/output_pads.spice

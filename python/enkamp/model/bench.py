@@ -65,17 +65,19 @@ def chain_about(folder, root, drive14, run=run_chain):
     """The whole amplifier at small signal and at the model's 14 dBm drive and a step either side.
 
     A whole amplifier that compresses harder than the model stops short of 14 dBm there, so a level
-    one step higher is added, up to CHAIN_EXTRA_LEVELS of them; the compression at 14 dBm still
-    fails when even the last one falls short.
+    one step higher is run on its own, up to CHAIN_EXTRA_LEVELS of them; the compression at 14 dBm
+    still fails when even the last one falls short.
     """
+    for stale in Path(folder).glob("chain*.data"):
+        stale.unlink()
     levels = [SMALL_SIGNAL_DBM, drive14 - CHAIN_STEP_DB, drive14, drive14 + CHAIN_STEP_DB]
-    for extra in range(CHAIN_EXTRA_LEVELS + 1):
-        for stale in Path(folder).glob("chain_*.data"):
-            stale.unlink()
-        chain = run(folder, root, levels)
-        if max(row["pout_dbm"] for row in chain) >= TARGET_DBM or extra == CHAIN_EXTRA_LEVELS:
-            return levels, chain
+    chain = run(folder, root, levels, "chain")
+    for extra in range(1, CHAIN_EXTRA_LEVELS + 1):
+        if max(row["pout_dbm"] for row in chain) >= TARGET_DBM:
+            break
         levels.append(levels[-1] + CHAIN_STEP_DB)
+        chain += run(folder, root, levels[-1:], f"chain_more{extra}")
+    return levels, chain
 
 
 def measure():

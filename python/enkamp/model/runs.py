@@ -113,10 +113,13 @@ CHAIN_WAVES = {"src_p": "v(sp)", "src_n": "v(sn)", "rfin_p": "v(rfin_p)", "rfin_
                "rfout_p": "v(rfout_p)", "rfout_n": "v(rfout_n)", "vsup": "v(vsup)"}
 
 
-def run_chain(folder, root, levels_dbm):
-    """The whole amplifier's transistors, as the power bench drives and loads them."""
+def run_chain(folder, root, levels_dbm, name="chain"):
+    """The whole amplifier's transistors, as the power bench drives and loads them.
+
+    name is the run's deck and the prefix of its level files.
+    """
     amps = [float(leg_amplitude(level)) for level in levels_dbm]
-    control = level_control(amps, CHAIN_SAVES, CHAIN_COLUMNS, "chain")
+    control = level_control(amps, CHAIN_SAVES, CHAIN_COLUMNS, name)
     control[3:3] = ["echo \"iout_nominal = $&iout_nominal\" > chain.param",
                     "echo \"balun_rw = $&balun_rw\" >> chain.param"]
     # the output-stage current from the balun's winding drop, as the power bench takes it
@@ -124,10 +127,10 @@ def run_chain(folder, root, levels_dbm):
     control = [line for step in control
                for line in ((step, iout) if step.startswith("tran ") else (step,))]
     deck = compose("model chain", "benches/power_drive.spice", control, root)
-    simulate(deck, folder, "chain")
+    simulate(deck, folder, name)
     params = read_params(folder / "chain.param")
     rows = []
-    for level, path in zip(levels_dbm, level_files(folder, "chain", amps)):
+    for level, path in zip(levels_dbm, level_files(folder, name, amps)):
         table = read_table(path)
         time = np.real(column(table, "time", path))
         waves = {key: np.real(column(table, name, path)) for key, name in CHAIN_WAVES.items()}

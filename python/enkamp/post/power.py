@@ -40,6 +40,13 @@ DEVICES = {
     "driver_input": ("xdrv.s{}", "gd{}", None),
 }
 QUANTITIES = ("vds", "vgs", "vgd", "vdb")
+
+# sg13_hv_nmos ratings that every output and driver device is held to, SG13G2 Process
+# Specification, section 2.4 (HV-NMOS): the 3.3 V gate figure for abs(Vgs) and abs(Vgd), the
+# minimum BVDSS for abs(Vds) and Vdb
+GATE_RATING_V = 3.3
+BVDSS_MIN_V = 5.3
+RATINGS = {"vds": BVDSS_MIN_V, "vgs": GATE_RATING_V, "vgd": GATE_RATING_V, "vdb": BVDSS_MIN_V}
 DEVICE_STRESS = tuple(f"{device}_{quantity}_v" for device in DEVICES for quantity in QUANTITIES)
 
 # harmonics at the 50 ohm loads, read on a continuous wave

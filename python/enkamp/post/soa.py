@@ -10,13 +10,10 @@ import numpy as np
 
 from enkamp import MeasurementError
 from enkamp.post.common import check_idle, emit, main, run_dir
-from enkamp.post.power import CORE, CYCLES, DEVICES, DRIVER_NODES, WAVES, device_stress
+from enkamp.post.power import CORE, CYCLES, DEVICES, DRIVER_NODES, RATINGS, WAVES, device_stress
 from enkamp.waveform import drive_level
 from enkamp.wrdata import column, read_params, read_table
 
-# Every output and driver device is sg13_hv_nmos with its body at vss: abs(Vgs) and abs(Vgd) are
-# held to 3.3 V, and abs(Vds) and Vdb to the 5.3 V minimum BVDSS.
-RATINGS = {"vds": 5.3, "vgs": 3.3, "vgd": 3.3, "vdb": 5.3}
 NODES = ("dp", "dn", "gp", "gn", "xout.mp", "xout.mn", "xout.cg") + DRIVER_NODES
 
 # A step has settled when its last CYCLES cycles and the CYCLES before them differ by no more
