@@ -1427,5 +1427,7 @@ added. In a clean-clone ``.ci/run`` of this revision, ``signoff run signoff/enka
 30 minutes aimed at. ``make test`` now runs pytest (about two minutes on one core) beside the
 sign-off, and the next clean-clone run took 1773 s in all (``signoff run signoff/enkamp.toml``
 1705 s, spec 1184 s, faults 520 s). The faults' time is about the sum of each fault's slowest
-corner (``power_loop`` at ff_cold, 242 s, and the model at ss_cold, 215 s, in the first run). ``make soa`` stays
+corner (``power_loop`` at ff_cold, 242 s, and the model at ss_cold, 215 s, in the first run). Once
+an added chain level of the model bench ran on its own instead of with the whole chain again, the
+faults took 410 s and the clean-clone CI 1648 s. ``make soa`` stays
 outside CI (about an hour of CPU).
