@@ -1,23 +1,6 @@
 * drive and load of the power benches: anti-phase 50 ohm sources, 50 ohm per output leg
-.include spice/enkamp.spice
-.include benches/nominal.spice
-.param en_start=0
-.include benches/fixture.spice
-.param f0=2.44g
-.csparam f0=f0
-.csparam balun_rw=balun_rw
-.csparam iout_nominal=iout_nominal
+.include benches/power_dut.spice
 
 * anti-phase drive from 50 ohm per leg, amplitude set per level
 Vinp sp 0 dc 0 sin(0 10m {f0} 0 0 0)
 Vinn sn 0 dc 0 sin(0 10m {f0} 0 0 180)
-Rsp sp rfin_p 50
-Rsn sn rfin_n 50
-Rlp rfout_p 0 50
-Rln rfout_n 0 50
-Xdut rfin_p rfin_n pad_p pad_n vdd_pin vss_pin iref en_pin ib0 ib1 enkamp
-.include benches/output_pads.spice
-
-* The whole circuit's operating point can miss the replica loop's state at ss_cold. A hint at the
-* gate rail's working value lets every level's operating point converge.
-.nodeset v(xdut.rail)=0.85

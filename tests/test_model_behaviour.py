@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from enkamp import MeasurementError
+from enkamp import spectrum as spectra
 from enkamp.model import behaviour
 from enkamp.model.behaviour import Params
 from enkamp.model.bench import BLOCK_LEVELS_DBM
@@ -176,7 +177,7 @@ def synthetic_spectrum(tones_dbm, products_dbm):
                                               ((-41.25, -31.25), "high")])
 def test_worse_im3_side_either_order(products, worst):
     # tones of 1 and 0.5 mW have a mean of -1.25 dBm
-    figures = behaviour.twotone_figures(synthetic_spectrum((0.0, -3.0103), products), F0, 1e6)
+    figures = spectra.twotone_figures(synthetic_spectrum((0.0, -3.0103), products), F0, 1e6)
     assert figures["im3_dbc"] == pytest.approx(-30.0, abs=1e-3)
     assert figures[f"im3_{worst}_dbc"] == pytest.approx(-30.0, abs=1e-3)
     assert figures["pout_dbm_total"] == pytest.approx(10 * np.log10(1.5), abs=1e-3)
@@ -184,15 +185,15 @@ def test_worse_im3_side_either_order(products, worst):
 
 def test_tone_off_the_bins_fails():
     with pytest.raises(MeasurementError, match="no bin"):
-        behaviour.twotone_figures(synthetic_spectrum((0.0, 0.0), (-40.0, -40.0)), F0 + 0.2e6, 1e6)
+        spectra.twotone_figures(synthetic_spectrum((0.0, 0.0), (-40.0, -40.0)), F0 + 0.2e6, 1e6)
 
 
 def test_spectrum_of_a_known_tone():
     # 1 V at f0 across 100 ohm is 5 mW, read from 10 ps steps off the grid as ngspice writes them
     time = np.append(0.99e-6 + 2.8e-12 + 1e-11 * np.arange(201000), 3e-6)
     spectrum = behaviour.spectrum_of(time, np.cos(2 * np.pi * F0 * time + 0.4))
-    assert behaviour.bin_at(spectrum, F0) == pytest.approx(10 * np.log10(5.0), abs=0.03)
-    assert behaviour.bin_at(spectrum, F0 + 0.5e6) < -100
+    assert spectra.bin_at(spectrum, F0) == pytest.approx(10 * np.log10(5.0), abs=0.03)
+    assert spectra.bin_at(spectrum, F0 + 0.5e6) < -100
 
 
 # figures of a sweep

@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from enkamp import MeasurementError
+from enkamp import spectrum as spectra
 from enkamp.ngspice import run_batch
+from enkamp.spectrum import twotone_figures
 from enkamp.waveform import interpolate_at, phasor
 from enkamp.wrdata import column, read_table
 
@@ -18,7 +20,9 @@ SWEEP_CYCLES = 20
 CYCLES = 8
 STEPS_PER_CYCLE = 100
 
-# two tones: 3 us with 10 ps steps, the last 2 us on exact bins
+# two tones 20 MHz apart, as the transistor two-tone: 3 us with 10 ps steps, the last 2 us on
+# exact bins
+TWOTONE_SPACING = 20e6
 TWOTONE_STOP = 3e-6
 TWOTONE_WINDOW = 2e-6
 TWOTONE_STEP = 10e-12
@@ -298,61 +302,9 @@ def twotone_deck(params, pin_dbm_total, spacing):
     return {"name": "twotone.sp", "text": "\n".join(lines)}
 
 
-def spectrum_of(time, values, window=TWOTONE_WINDOW, step=TWOTONE_STEP):
-    """Rows (frequency_hz, pout_dbm) into the load over the record's last window.
-
-    The record is resampled onto a uniform grid, so with tones on whole cycles of the window a
-    rectangular window puts each on one bin.
-    """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    count = int(round(window / step))
-    if len(time) < 2 or time[-1] - time[0] < window * (1 - 1e-9):
-        raise MeasurementError(f"the record is shorter than {window:.3g} s")
-    grid = time[-1] - window + np.arange(count) * step
-    uniform = np.interp(grid, time, values)
-    amplitude = 2 * np.abs(np.fft.rfft(uniform)) / count
-    amplitude[0] /= 2
-    watts = amplitude ** 2 / (2 * LOAD_OHM)
-    pout = 10 * np.log10(np.maximum(watts, 1e-30) / 1e-3)
-    return np.column_stack([np.arange(len(amplitude)) / window, pout])
-
-
-def bin_at(spectrum, frequency):
-    """pout_dbm of the bin that lies exactly on frequency."""
-    frequency_hz = spectrum[:, 0]
-    spacing = frequency_hz[1] - frequency_hz[0]
-    index = int(round((frequency - frequency_hz[0]) / spacing))
-    if not 0 <= index < len(frequency_hz) or abs(frequency_hz[index] - frequency) > 1e-6 * spacing:
-        raise MeasurementError(f"{frequency:.9g} Hz lies on no bin of the spectrum")
-    return float(spectrum[index, 1])
-
-
-def twotone_figures(spectrum, f0, spacing):
-    """Tone powers and IM3 of a two-tone spectrum.
-
-    pout_dbm_total is the two tones' power together. IM3 of each side is its third-order
-    product against the mean power of the two tones, and im3_dbc is the worse side.
-    """
-    spectrum = np.asarray(spectrum, dtype=float)
-    if spectrum.ndim != 2 or spectrum.shape[1] != 2 or len(spectrum) < 2:
-        raise MeasurementError("a spectrum is rows of (frequency_hz, pout_dbm)")
-    tones = [bin_at(spectrum, f0 - spacing / 2), bin_at(spectrum, f0 + spacing / 2)]
-    products = [bin_at(spectrum, f0 - 1.5 * spacing), bin_at(spectrum, f0 + 1.5 * spacing)]
-    watts = 10 ** (np.array(tones) / 10)
-    mean_dbm = 10 * np.log10(watts.mean())
-    figures = {
-        "tone_low_dbm": tones[0],
-        "tone_high_dbm": tones[1],
-        "pout_dbm_total": float(10 * np.log10(watts.sum())),
-        "im3_low_dbc": float(products[0] - mean_dbm),
-        "im3_high_dbc": float(products[1] - mean_dbm),
-    }
-    figures["im3_dbc"] = max(figures["im3_low_dbc"], figures["im3_high_dbc"])
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasurementError(f"two-tone {name} is not finite")
-    return figures
+def spectrum_of(time, values):
+    """The model two-tone's output spectrum over its window, rows (frequency_hz, pout_dbm)."""
+    return spectra.spectrum_of(time, values, TWOTONE_WINDOW, TWOTONE_STEP, LOAD_OHM)
 
 
 def read_twotone(path, f0, spacing):
@@ -364,7 +316,7 @@ def read_twotone(path, f0, spacing):
     return spectrum, twotone_figures(spectrum, f0, spacing)
 
 
-def run_twotone(params, folder, pin_dbm_total, osdi, spacing=1e6):
+def run_twotone(params, folder, pin_dbm_total, osdi, spacing=TWOTONE_SPACING):
     """Two equal tones at f0 -+ spacing / 2 with pin_dbm_total available between them.
 
     Returns the output spectrum, rows (frequency_hz, pout_dbm) into the 100 ohm load, and the
@@ -387,7 +339,7 @@ def compression_levels(params, above_db=4.0, below_db=16.0, step_db=0.5):
     return np.arange(pin_1db - below_db, pin_1db + above_db + step_db / 2, step_db)
 
 
-def im3_at_backoff(params, folder, osdi, backoff_db=6.0, spacing=1e6):
+def im3_at_backoff(params, folder, osdi, backoff_db=6.0, spacing=TWOTONE_SPACING):
     """Two-tone at a total output power backoff_db under the model's single-tone P1dB.
 
     The drive comes from the single-tone sweep and is corrected once from the two-tone

@@ -80,6 +80,14 @@ def chain_about(folder, root, drive14, run=run_chain):
     return levels, chain
 
 
+def fitted_model(folder, root):
+    """The corner's block runs and the model fitted to them: parameters, rows, rms errors."""
+    blocks = run_blocks(folder, root, BLOCK_LEVELS_DBM)
+    a_in, _, a_load, phase = block_data(blocks)
+    params, amam_rms, ampm_rms = fit_model(a_in, a_load, phase - phase[0], phase[0])
+    return params, blocks, amam_rms, ampm_rms
+
+
 def measure():
     folder = run_dir()
     root = Path.cwd()
@@ -89,9 +97,8 @@ def measure():
     figures = {}
 
     # block run and fit
-    blocks = run_blocks(folder, root, BLOCK_LEVELS_DBM)
+    params, blocks, amam_rms, ampm_rms = fitted_model(folder, root)
     a_in, a_gate, a_load, phase = block_data(blocks)
-    params, amam_rms, ampm_rms = fit_model(a_in, a_load, phase - phase[0], phase[0])
     figures["fit_amam_rms_db"] = amam_rms
     figures["fit_ampm_rms_deg"] = ampm_rms
     block_pout = 10 * np.log10(a_load ** 2 / 200 / 1e-3)
