@@ -149,8 +149,7 @@ def test_twotone_of_a_cubic_compression(tmp_path, osdi):
 
     # 0.5 MHz bins, a clean floor
     assert spectrum[1, 0] - spectrum[0, 0] == pytest.approx(0.5e6)
-    outside = np.abs(spectrum[:, 0] - F0) > 5e6
-    assert spectrum[outside, 1].max() < figures["tone_low_dbm"] - 100
+    assert figures["floor_dbc"] < -100
 
 
 def test_im3_at_six_db_backoff(tmp_path, osdi):
