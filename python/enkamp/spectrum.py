@@ -10,8 +10,9 @@ LOAD_OHM = 100.0
 FLOOR_ORDERS = 7
 
 
-def spectrum_of(time, values, window, step, load_ohm=LOAD_OHM):
-    """Rows (frequency_hz, pout_dbm) into the load over the record's last window.
+def spectrum_of(time, values, window, step, load_ohm=LOAD_OHM, end=None):
+    """Rows (frequency_hz, pout_dbm) into the load over the window that ends at end (by default
+    the record's last sample).
 
     The record is resampled onto a uniform grid, so with tones on whole cycles of the window a
     rectangular window puts each on one bin.
@@ -19,9 +20,11 @@ def spectrum_of(time, values, window, step, load_ohm=LOAD_OHM):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     count = int(round(window / step))
-    if len(time) < 2 or time[-1] - time[0] < window * (1 - 1e-9):
-        raise MeasurementError(f"the record is shorter than {window:.3g} s")
-    grid = time[-1] - window + np.arange(count) * step
+    end = time[-1] if end is None and len(time) else end
+    if (len(time) < 2 or time[0] > end - window * (1 - 1e-9)
+            or time[-1] < end - step * 1e-3):
+        raise MeasurementError(f"the record does not cover a window of {window:.3g} s")
+    grid = end - window + np.arange(count) * step
     uniform = np.interp(grid, time, values)
     amplitude = 2 * np.abs(np.fft.rfft(uniform)) / count
     amplitude[0] /= 2
