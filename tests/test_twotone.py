@@ -1,6 +1,8 @@
 """The transistor two-tone's reading: known tones and products, settling, the floor, bad records."""
 
+import csv
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,10 +11,12 @@ import pytest
 from enkamp import MeasurementError
 from enkamp import spectrum as spectra
 from enkamp.model import twotone
+from enkamp.model.behaviour import Params
 
 F0 = 2.44e9
 SPACING = 20e6
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 STOP = twotone.SETTLE + twotone.WINDOWS * twotone.WINDOW
 
 
@@ -186,3 +190,22 @@ def test_floor_bins_are_even_offsets():
     assert figures["floor_dbc"] == pytest.approx(-90.0)
     assert figures["im5_low_dbc"] == pytest.approx(-40.0)
     assert figures["im5_high_dbc"] == pytest.approx(-41.0)
+
+
+def test_model_sweep_of_a_cubic_compression(tmp_path):
+    # a Rapp limiter of p = 1 well below its limit: IM3 and IM5 rise 2 and 4 dB a dB of drive
+    result = subprocess.run(["make", "--no-print-directory", "model-osdi"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    params = Params(g=10.0, vsat=3.0, p=1.0)
+    rows = twotone.model_sweep(params, tmp_path, ROOT / "build/model/enkamp_model.osdi", -20.0,
+                               offsets=(-3.0, 0.0))
+    twotone.write_rows(tmp_path / "sweep.csv", twotone.SWEEP_FIGURES, rows)
+    with open(tmp_path / "sweep.csv") as handle:
+        read = [[float(value) for value in row.values()] for row in csv.DictReader(handle)]
+    low, high = (dict(zip(twotone.SWEEP_FIGURES, row)) for row in read)
+    assert high["pin_dbm_total"] - low["pin_dbm_total"] == pytest.approx(3.0)
+    # the tones compress by 0.07 dB more at the higher drive
+    assert high["pout_dbm_total"] - low["pout_dbm_total"] == pytest.approx(2.93, abs=0.03)
+    assert high["im3_low_dbc"] - low["im3_low_dbc"] == pytest.approx(6.0, abs=0.2)
+    assert high["im5_high_dbc"] - low["im5_high_dbc"] == pytest.approx(12.0, abs=0.5)

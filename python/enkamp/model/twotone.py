@@ -172,6 +172,30 @@ def write_spectrum(path, spectrum, low=2.3e9, high=2.6e9):
             writer.writerow([f"{frequency:.9g}", f"{power:.6g}"])
 
 
+# the model's IM3 and IM5 against output, in drive steps about the back-off drive
+SWEEP_OFFSETS_DB = tuple(np.arange(-12.0, 4.01, 1.0))
+SWEEP_FIGURES = ("pin_dbm_total", "pout_dbm_total", "im3_low_dbc", "im3_high_dbc", "im5_low_dbc",
+                 "im5_high_dbc")
+
+
+def model_sweep(params, folder, osdi, drive, offsets=SWEEP_OFFSETS_DB):
+    """Rows of SWEEP_FIGURES for the model's two tones at drive + each offset."""
+    rows = []
+    for number, offset in enumerate(offsets):
+        _, figures = behaviour.run_twotone(params, Path(folder) / f"level_{number:02d}",
+                                           drive + offset, osdi, SPACING)
+        rows.append([figures[name] for name in SWEEP_FIGURES])
+    return rows
+
+
+def write_rows(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" for value in row])
+
+
 def measure():
     folder = run_dir()
     root = Path.cwd()
@@ -196,6 +220,8 @@ def measure():
 
     write_spectrum(folder / "twotone_transistors.csv", spectrum)
     write_spectrum(folder / "twotone_model.csv", model_spectrum)
+    write_rows(folder / "twotone_model_sweep.csv", SWEEP_FIGURES,
+               model_sweep(params, folder / "model_sweep", osdi, model["pin_dbm_total"]))
     for key, value in figures.items():
         emit(key, value)
 
