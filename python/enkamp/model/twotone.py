@@ -222,6 +222,9 @@ def measure():
     write_spectrum(folder / "twotone_model.csv", model_spectrum)
     write_rows(folder / "twotone_model_sweep.csv", SWEEP_FIGURES,
                model_sweep(params, folder / "model_sweep", osdi, model["pin_dbm_total"]))
+    with open(folder / "figures.txt", "w") as handle:
+        for key, value in figures.items():
+            handle.write(f"{key} = {value:.6g}\n")
     for key, value in figures.items():
         emit(key, value)
 
