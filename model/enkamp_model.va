@@ -15,17 +15,23 @@ module enkamp_model(inp, inn, outp, outn);
     parameter real a2_floor = 1e-18 from (0:inf);
 
     // small-signal gain into rout, limit, knee, expansion (bounded and monotonic for
-    // 0 <= b <= 3 a), Saleh AM-PM and the small-signal phase
+    // 0 <= b <= 3 a)
     parameter real g = 1 from (0:inf);
     parameter real vsat = 1 from (0:inf);
     parameter real p = 2 from [1:inf);
     parameter real a = 0 from [0:inf);
     parameter real b = 0 from [0:inf);
-    parameter real alpha = 0;
-    parameter real beta = 0 from [0:inf);
+
+    // AM-PM scale, its knee in A^2, rise, sharpness and fold-back (bounded for fold >= 1), and
+    // the small-signal phase
+    parameter real ampm = 0;
+    parameter real a2_knee = 1 from (0:inf);
+    parameter real rise = 1 from [1:inf);
+    parameter real sharpness = 0.5 from (0:inf);
+    parameter real fold = 1 from [1:inf);
     parameter real phi0 = 0;
 
-    real w0, x, a2, expand, u2, r, phi, y;
+    real w0, x, a2, expand, u2, r, lx, z, softplus, phi, y;
 
     analog begin
         w0 = 2 * `M_PI * f0;
@@ -47,10 +53,17 @@ module enkamp_model(inp, inn, outp, outn);
         expand = (1 + a * a2) / (1 + b * a2);
         u2 = g * g * a2 * expand * expand / (vsat * vsat);
         r = g * expand / pow(1 + pow(u2, p), 1 / (2 * p));
-        phi = phi0 + alpha * a2 / (1 + beta * a2);
+
+        // phi = phi0 + ampm x^rise / (1 + x^(2 sharpness rise))^(fold / (2 sharpness)),
+        // x = A^2 / a2_knee, in logs. ln(1 + e^z) is taken as max(z, 0) + ln(1 + e^-|z|), so a
+        // sharp knee far above it can't overflow.
+        lx = ln(a2 / a2_knee);
+        z = 2 * sharpness * rise * lx;
+        softplus = max(z, 0) + ln(1 + exp(-abs(z)));
+        phi = phi0 + ampm * exp(rise * lx - fold * softplus / (2 * sharpness));
 
         // With x = A cos(w0 t) and V(q) = -A sin(w0 t), y = r A cos(w0 t + phi), so a positive
-        // phi (and a positive alpha) is a phase lead of the output.
+        // phi (and a positive ampm) is a phase lead of the output.
         y = r * (x * cos(phi) + V(q) * sin(phi));
 
         // Thevenin output, 2 y behind rout, so a load of rout sees y

@@ -19,15 +19,22 @@ OSDI = ROOT / "build" / "model" / "enkamp_model.osdi"
 CASES = Path(__file__).parent / "cases" / "model"
 F0 = 2.44e9
 
-# expansion, AM-PM and a small-signal phase
-EXPANDING = Params(g=15.0, vsat=5.0, p=2.5, a=10.0, b=4.0, alpha=0.8, beta=0.5, phi0=0.6)
+# expansion, an AM-PM knee near -6 dBm that folds back, and a small-signal phase
+EXPANDING = Params(g=15.0, vsat=5.0, p=2.5, a=10.0, b=4.0, ampm=0.4, a2_knee=0.05, rise=1.5,
+                   sharpness=1.0, fold=1.3, phi0=0.6)
 
-# 28 dB small-signal gain, a little expansion and a 1 dB compression point near 17 dBm, much as
-# the block runs give at tt
-PLAUSIBLE = Params(g=25.0, vsat=4.1, p=1.2, a=130.0, b=95.0, alpha=0.5, beta=3.0, phi0=-1.8)
+# a sharp knee, whose softplus in the module takes its large-argument branch above it
+SHARP = Params(g=15.0, vsat=5.0, p=2.5, a=10.0, b=4.0, ampm=-0.4, a2_knee=0.03, rise=2.0,
+               sharpness=6.0, fold=1.4, phi0=0.2)
 
-# the same without expansion and with a harder knee, whose IM3 at 6 dB back-off is near -40 dBc
-LIMITER = Params(g=25.0, vsat=4.1, p=2.0, alpha=0.5, beta=3.0, phi0=-1.8)
+# 28 dB small-signal gain, a little expansion, a 1 dB compression point near 17 dBm and an AM-PM
+# knee near -17 dBm, much as the block runs give at tt
+PLAUSIBLE = Params(g=25.0, vsat=4.1, p=1.2, a=130.0, b=95.0, ampm=0.36, a2_knee=0.0038,
+                   rise=1.67, sharpness=0.79, fold=1.23, phi0=-1.8)
+
+# the same without expansion, with a harder knee and Saleh's AM-PM 0.5 A^2 / (1 + 3 A^2), whose
+# IM3 at 6 dB back-off is near -40 dBc
+LIMITER = Params(g=25.0, vsat=4.1, p=2.0, ampm=0.5 / 3, a2_knee=1 / 3, phi0=-1.8)
 
 
 @pytest.fixture(scope="module")
@@ -58,13 +65,13 @@ def test_card_names_every_parameter():
     line = PLAUSIBLE.model_line("amp")
     assert line.startswith(".model amp enkamp_model ")
     names = [pair.split("=")[0] for pair in line.split()[3:]]
-    expected = ["g", "vsat", "p", "a", "b", "alpha", "beta", "phi0", "f0", "rin", "rout",
-                "a2_floor"]
+    expected = ["g", "vsat", "p", "a", "b", "ampm", "a2_knee", "rise", "sharpness", "fold",
+                "phi0", "f0", "rin", "rout", "a2_floor"]
     assert sorted(names) == sorted(expected)
     assert "vsat=4.1" in line
 
 
-@pytest.mark.parametrize("params", [EXPANDING, replace(EXPANDING, rin=60.0, rout=150.0)])
+@pytest.mark.parametrize("params", [EXPANDING, replace(EXPANDING, rin=60.0, rout=150.0), SHARP])
 def test_model_matches_equations(tmp_path, params, osdi):
     levels = np.array([-30.0, -15.0, -8.0, -4.0, 0.0, 5.0])
     sweep = behaviour.run_sweep(params, tmp_path, levels, osdi)
@@ -95,13 +102,14 @@ def test_small_signal_gain_is_g(tmp_path, osdi):
     np.testing.assert_allclose(sweep[:, 3], 0.0, atol=0.5)
 
 
-@pytest.mark.parametrize("alpha", [2.0, -2.0])
-def test_positive_alpha_leads(tmp_path, alpha, osdi):
-    params = Params(g=15.0, vsat=10.0, alpha=alpha, phi0=0.3)
+@pytest.mark.parametrize("slope", [2.0, -2.0])
+def test_positive_ampm_leads(tmp_path, slope, osdi):
+    # a knee far above the drive leaves slope A^2 within 0.2 %
+    params = Params(g=15.0, vsat=10.0, ampm=100 * slope, a2_knee=100.0, phi0=0.3)
     sweep = behaviour.run_sweep(params, tmp_path, [-40.0, 0.0], osdi)
 
     # 0 dBm puts 0.447 V on the matched input, about 23 deg
-    expected = np.degrees(alpha * behaviour.leg_amplitude(0.0) ** 2)
+    expected = np.degrees(slope * behaviour.leg_amplitude(0.0) ** 2)
     assert abs(expected) > 15
     assert sweep[0, 3] == pytest.approx(np.degrees(0.3), abs=0.5)
     assert sweep[1, 3] - sweep[0, 3] == pytest.approx(expected, rel=0.02)
@@ -109,8 +117,8 @@ def test_positive_alpha_leads(tmp_path, alpha, osdi):
 
 # the fit of the block run at ff_cold (signoff run, bench model), the corner with the most
 # expansion, and the plausible set
-FF_COLD = Params(g=35.818, vsat=5.3435, p=1.1516, a=1159.0, b=1048.0, alpha=362.68,
-                 beta=2591.1, phi0=-1.7928)
+FF_COLD = Params(g=34.842, vsat=5.2363, p=1.1775, a=591.2, b=508.94, ampm=0.58734,
+                 a2_knee=0.0021011, rise=2.0307, sharpness=0.5, fold=1.4642, phi0=-2.8734)
 
 
 @pytest.mark.parametrize("params", [PLAUSIBLE, FF_COLD])
@@ -125,6 +133,47 @@ def test_output_monotonic_and_below_vsat(tmp_path, params, osdi):
     assert load_amplitude.max() > 0.9 * params.vsat
     mirror = behaviour.mirror_sweep(params, levels)
     assert behaviour.p1db(sweep) == pytest.approx(behaviour.p1db(mirror), abs=0.05)
+
+
+# the AM-PM law
+
+# rise 1.5, sharpness 1, fold 1.25: x / 2^0.625 at x = 1, 8 / 65^0.625 at x = 4
+KNEE = Params(ampm=0.2, a2_knee=0.01, rise=1.5, sharpness=1.0, fold=1.25)
+
+
+def test_phase_law_known_values():
+    np.testing.assert_allclose(behaviour.phase(KNEE, [0.01, 0.04]), [0.129684, 0.117774],
+                               rtol=1e-5)
+    lag = replace(KNEE, ampm=-0.2)
+    np.testing.assert_allclose(behaviour.phase(lag, [0.01, 0.04]), [-0.129684, -0.117774],
+                               rtol=1e-5)
+
+
+def test_phase_law_is_saleh_at_its_defaults():
+    # ampm x / (1 + x) is alpha A^2 / (1 + beta A^2) with alpha = ampm / a2_knee, beta = 1 / a2_knee
+    a2 = np.array([1e-4, 0.02, 0.3, 5.0])
+    saleh = Params(ampm=0.5 / 3, a2_knee=1 / 3)
+    np.testing.assert_allclose(behaviour.phase(saleh, a2), 0.5 * a2 / (1 + 3 * a2), rtol=1e-9)
+
+
+def test_phase_law_rises_knees_and_folds():
+    a2 = np.geomspace(1e-6, 1e4, 2001)
+    phi = behaviour.phase(KNEE, a2)
+
+    # x^1.5 far below the knee, x^(1.5 * (1 - 1.25)) far above it, never past ampm
+    assert phi[0] == pytest.approx(0.2 * (1e-6 / 0.01) ** 1.5, rel=1e-4)
+    assert phi[-1] == pytest.approx(0.2 * (1e4 / 0.01) ** -0.375, rel=1e-3)
+    assert np.all(phi > 0) and phi.max() < 0.2
+
+    # the peak is at x^3 = 1 / (fold - 1), x = 4^(1/3)
+    assert a2[np.argmax(phi)] == pytest.approx(0.01 * 4 ** (1 / 3), rel=0.01)
+
+
+def test_phase_law_overflows_nowhere():
+    steep = Params(ampm=0.3, a2_knee=1e-6, rise=3.0, sharpness=10.0, fold=3.0)
+    phi = behaviour.phase(steep, [1e-18, 1e-6, 1e4])
+    assert np.all(np.isfinite(phi))
+    assert phi[0] == 0.0 or phi[0] < 1e-30
 
 
 # two tones

@@ -9,8 +9,10 @@ from enkamp.model.runs import inline, level_control
 from enkamp.waveform import compression_db
 
 # available powers of the block run, as matched-port amplitudes
-A_IN = np.sqrt(200 * 1e-3 * 10 ** (np.array([-30, -20, -17, -14.5, -12, -9.5, -7, -3.5, 0]) / 10)) / 2
-KNOWN = Params(g=25.0, vsat=4.7, p=1.6, a=130.0, b=95.0, alpha=1.5, beta=40.0, phi0=-1.2)
+A_IN = np.sqrt(200 * 1e-3 * 10 ** (np.array(bench.BLOCK_LEVELS_DBM) / 10)) / 2
+KNOWN = Params(g=25.0, vsat=4.7, p=1.6, a=130.0, b=95.0, ampm=0.35, a2_knee=0.004, rise=1.6,
+               sharpness=0.8, fold=1.2, phi0=-1.2)
+PHASE_NAMES = ("ampm", "a2_knee", "rise", "sharpness", "fold")
 
 
 def known_sweep(params=KNOWN):
@@ -27,16 +29,34 @@ def test_known_curve_comes_back():
     assert np.max(np.abs(error_db)) < 0.02
     assert fitted.g == pytest.approx(KNOWN.g, rel=5e-3)
     assert np.degrees(np.max(np.abs(phase(fitted, dense) - phase(KNOWN, dense)))) < 0.1
+    for name in PHASE_NAMES:
+        assert getattr(fitted, name) == pytest.approx(getattr(KNOWN, name), rel=0.02), name
     assert fitted.phi0 == KNOWN.phi0
     assert 0 <= fitted.b <= 3 * fitted.a and fitted.p >= 1
+    assert fitted.rise >= 1 and fitted.fold >= 1
 
 
 def test_gain_factor_and_phase_sign():
-    # twice the output is 6 dB more gain, and a lag comes back as a negative alpha
+    # twice the output is 6 dB more gain, and a lag comes back as a negative ampm
     a_in, a_out, ph = known_sweep()
     doubled, _, _ = fit_model(a_in, 2 * a_out, -ph)
     assert doubled.g == pytest.approx(2 * KNOWN.g, rel=5e-3)
-    assert doubled.alpha < 0
+    assert doubled.ampm == pytest.approx(-KNOWN.ampm, rel=0.02)
+
+    # twice the phase is twice ampm, with the knee where it was
+    steeper, _, _ = fit_model(a_in, a_out, 2 * ph)
+    assert steeper.ampm == pytest.approx(2 * KNOWN.ampm, rel=0.02)
+    assert steeper.a2_knee == pytest.approx(KNOWN.a2_knee, rel=0.02)
+
+
+def test_saleh_phase_comes_back():
+    # alpha A^2 / (1 + beta A^2) with alpha 60 and beta 180, as the law's defaults give it
+    saleh = Params(g=20.0, vsat=3.0, p=2.0, ampm=60.0 / 180.0, a2_knee=1 / 180.0)
+    a_in, a_out, ph = known_sweep(saleh)
+    fitted, _, ampm_rms = fit_model(a_in, a_out, ph)
+    assert ampm_rms < 0.05
+    dense = np.linspace(A_IN[0], A_IN[-1], 200) ** 2
+    assert np.degrees(np.max(np.abs(phase(fitted, dense) - phase(saleh, dense)))) < 0.1
 
 
 def test_plain_limiter_without_expansion():
@@ -72,6 +92,14 @@ def test_curve_it_cannot_follow_fails():
         fit_model(a_in, a_out * 10 ** (1.5 * np.cos(np.arange(len(a_in)) * 2.0) / 20), ph)
 
 
+def test_phase_it_cannot_follow_fails():
+    # a phase that steps by 3 deg from level to level has no knee
+    a_in, a_out, ph = known_sweep()
+    zigzag = ph + np.radians(3.0) * (np.arange(len(a_in)) % 2)
+    with pytest.raises(MeasurementError, match="AM-PM rms"):
+        fit_model(a_in, a_out, zigzag)
+
+
 def test_level_control_resets_before_each_alter():
     lines = level_control([0.1, 0.2], ["v(a)"], ["v(a)"], "x")
     steps = [line.split()[0] for line in lines if line.split()[0] in ("reset", "alter", "tran")]
@@ -99,7 +127,7 @@ def test_ampm_fitted_up_to_compression():
     folded[past + 1:] = -folded[past + 1:]
     fitted, _, ampm_rms = fit_model(a_in, a_out, folded)
     assert ampm_rms < 0.05
-    assert fitted.alpha == pytest.approx(KNOWN.alpha, rel=0.02)
+    assert fitted.ampm == pytest.approx(KNOWN.ampm, rel=0.02)
 
 
 def test_block_data_known_levels():

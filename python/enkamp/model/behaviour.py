@@ -35,15 +35,19 @@ NGSPICE_TIMEOUT_S = 120
 
 @dataclass
 class Params:
-    """Gain g into rout, limit vsat, knee p, expansion a and b, AM-PM alpha and beta, phase phi0."""
+    """Gain g into rout, limit vsat, knee p, expansion a and b; AM-PM scale ampm (rad), its knee
+    a2_knee (V^2), rise, sharpness and fold; small-signal phase phi0."""
 
     g: float = 1.0
     vsat: float = 1.0
     p: float = 2.0
     a: float = 0.0
     b: float = 0.0
-    alpha: float = 0.0
-    beta: float = 0.0
+    ampm: float = 0.0
+    a2_knee: float = 1.0
+    rise: float = 1.0
+    sharpness: float = 0.5
+    fold: float = 1.0
     phi0: float = 0.0
     f0: float = 2.44e9
     rin: float = 100.0
@@ -77,9 +81,18 @@ def ratio(params, a2):
 
 
 def phase(params, a2):
-    """AM-PM in radians at a squared input amplitude a2, less the small-signal phase."""
+    """AM-PM in radians at a squared input amplitude a2, less the small-signal phase.
+
+    ampm x^rise / (1 + x^(2 sharpness rise))^(fold / (2 sharpness)) with x = a2 / a2_knee. It
+    rises as x^rise, knees at x near 1 and then falls as x^(rise (1 - fold)), so it never exceeds
+    ampm for fold >= 1. With rise 1, sharpness 0.5 and fold 1 it is Saleh's x / (1 + x).
+    """
     a2 = np.asarray(a2, dtype=float)
-    return params.alpha * a2 / (1 + params.beta * a2)
+    with np.errstate(divide="ignore"):
+        lx = np.log(a2 / params.a2_knee)
+    z = 2 * params.sharpness * params.rise * lx
+    return params.ampm * np.exp(params.rise * lx
+                                - params.fold * np.logaddexp(0.0, z) / (2 * params.sharpness))
 
 
 def amam(params, amplitude):

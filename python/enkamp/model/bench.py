@@ -17,9 +17,11 @@ from enkamp.post.common import emit, main, run_dir
 from enkamp.waveform import compression_db, interpolate_at
 
 TARGET_DBM = 14.0
-# available input power per level: small signal, the knee around 14 dBm out at every corner
-# (-17 dBm at ff_cold to -10.6 dBm at ss_hot), then into saturation for the limit
-BLOCK_LEVELS_DBM = (-30.0, -20.0, -17.0, -14.5, -12.0, -9.5, -7.0, -3.5, 0.0)
+# available input power per level: small signal, 1.5 dB steps through the AM-PM knee and the 14 dBm
+# drive of every corner (-17 dBm at ff_cold to -10.6 dBm at ss_hot), then into saturation for the
+# limit
+BLOCK_LEVELS_DBM = (-30.0, -27.0, -24.0, -21.0, -19.5, -18.0, -16.5, -15.0, -13.5, -12.0, -9.5,
+                    -7.0, -3.5, 0.0)
 SMALL_SIGNAL_DBM = -30.0
 # the whole amplifier runs at small signal and at three levels about the model's 14 dBm drive
 CHAIN_STEP_DB = 1.5
@@ -157,7 +159,8 @@ def measure():
     with open(folder / "figures.txt", "w") as handle:
         for name, value in figures.items():
             handle.write(f"{name} = {value:.6g}\n")
-    for name in ("g", "vsat", "p", "a", "b", "alpha", "beta", "phi0"):
+    for name in ("g", "vsat", "p", "a", "b", "ampm", "a2_knee", "rise", "sharpness", "fold",
+                 "phi0"):
         emit(f"model_{name}", getattr(params, name))
     for name, value in figures.items():
         emit(name, value)

@@ -4,14 +4,18 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from enkamp import MeasurementError
+from enkamp.model import behaviour
 from enkamp.model.behaviour import Params, ratio
 
 # A stage fitted worse than this follows its transistors too loosely to carry 0.5 dB rows.
 AMAM_RMS_MAX_DB = 0.15
-AMPM_RMS_MAX_DEG = 10.0
+AMPM_RMS_MAX_DEG = 1.0
 POINTS_MIN = 6
-AMPM_POINTS_MIN = 4
+AMPM_POINTS_MIN = 6
 P_MAX = 20.0
+RISE_MAX = 3.0
+SHARPNESS_MAX = 10.0
+FOLD_MAX = 3.0
 ANCHOR = 10.0
 
 
@@ -69,22 +73,42 @@ def fit_amam(a_in, a_out):
     return _params(best.x), rms
 
 
-def fit_ampm(a_in, phase):
-    """Saleh AM-PM, alpha A^2 / (1 + beta A^2), from phases relative to small signal (rad)."""
+def _phase_params(x):
+    scale, log_knee, rise, sharpness, fold = x
+    return Params(ampm=scale, a2_knee=float(np.exp(log_knee)), rise=rise, sharpness=sharpness,
+                  fold=fold)
+
+
+def fit_ampm(a_in, phase_rad):
+    """AM-PM with its knee and fold-back from phases relative to small signal (rad).
+
+    Returns the parameters (ampm, a2_knee, rise, sharpness, fold set) and the rms error in deg.
+    """
     a2 = np.append(a_in ** 2, (a_in[0] / ANCHOR) ** 2)
-    phase = np.append(phase, phase[0])
+    target = np.append(phase_rad, phase_rad[0])
 
     def residual(x):
-        return x[0] * a2 / (1 + x[1] * a2) - phase
+        return behaviour.phase(_phase_params(x), a2) - target
 
-    slope = phase[-1] / a2[-1]
-    result = least_squares(residual, [slope, 1 / a2[len(a2) // 2]],
-                           bounds=([-np.inf, 0.0], [np.inf, np.inf]),
-                           x_scale="jac", max_nfev=4000)
-    if not result.success:
-        raise MeasurementError("fit: the AM-PM fit did not converge")
-    rms = float(np.degrees(np.sqrt(np.mean(result.fun[:-1] ** 2))))
-    return float(result.x[0]), float(result.x[1]), rms
+    # the knee is started at the largest phase, with either sign
+    peak = int(np.argmax(np.abs(phase_rad)))
+    scale = phase_rad[peak] if phase_rad[peak] != 0 else 1e-3
+    best = None
+    for rise in (1.2, 1.6):
+        for sharpness in (1.0, 3.0):
+            for fold in (1.0, 1.3):
+                x0 = [scale, np.log(a2[peak]), rise, sharpness, fold]
+                result = least_squares(residual, x0,
+                                       bounds=([-np.inf, np.log(a2.min()) - 5, 1.0, 0.5, 1.0],
+                                               [np.inf, np.log(a2.max()) + 5, RISE_MAX,
+                                                SHARPNESS_MAX, FOLD_MAX]),
+                                       x_scale="jac", max_nfev=4000)
+                if result.success and (best is None or result.cost < best.cost):
+                    best = result
+    if best is None:
+        raise MeasurementError("fit: the AM-PM fit did not converge from any start")
+    rms = float(np.degrees(np.sqrt(np.mean(best.fun[:-1] ** 2))))
+    return _phase_params(best.x), rms
 
 
 def fit_model(a_in, a_out, phase, phi0=0.0):
@@ -96,18 +120,19 @@ def fit_model(a_in, a_out, phase, phi0=0.0):
     if amam_rms > AMAM_RMS_MAX_DB:
         raise MeasurementError(f"fit: AM-AM rms error {amam_rms:.3f} dB, over "
                                f"{AMAM_RMS_MAX_DB} dB")
-    # The transistors' phase rises and then folds back in saturation, which no Saleh curve
-    # follows, so AM-PM is fitted up to the first level 1 dB into compression, where the
-    # model is used.
+    # The transistors' phase folds back and then rises again deep in saturation, so AM-PM is
+    # fitted up to the first level 1 dB into compression, where the model is used.
     gain_db = 20 * np.log10(a_out / a_in)
     compressed = np.nonzero(gain_db <= gain_db[0] - 1.0)[0]
     count = compressed[0] + 1 if len(compressed) else len(a_in)
     if count < AMPM_POINTS_MIN:
         raise MeasurementError(f"fit: {count} levels up to 1 dB compression, "
                                f"{AMPM_POINTS_MIN} needed for AM-PM")
-    alpha, beta, ampm_rms = fit_ampm(a_in[:count], phase[:count])
+    shape, ampm_rms = fit_ampm(a_in[:count], phase[:count])
     if ampm_rms > AMPM_RMS_MAX_DEG:
         raise MeasurementError(f"fit: AM-PM rms error {ampm_rms:.2f} deg, over "
                                f"{AMPM_RMS_MAX_DEG} deg")
-    params.alpha, params.beta, params.phi0 = alpha, beta, float(phi0)
+    for name in ("ampm", "a2_knee", "rise", "sharpness", "fold"):
+        setattr(params, name, float(getattr(shape, name)))
+    params.phi0 = float(phi0)
     return params, amam_rms, ampm_rms

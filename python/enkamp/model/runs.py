@@ -49,9 +49,9 @@ def compose(title, circuit, control, root):
     return "\n".join(lines) + "\n"
 
 
-def level_control(amps, saves, columns, prefix):
+def level_control(amps, saves, columns, prefix, cycles=CYCLES):
     """Control lines that run each drive level from the same bias: reset, alter, tran."""
-    tstop = CYCLES / F0
+    tstop = cycles / F0
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for number, amp in enumerate(amps, start=1):
         lines += [
@@ -85,16 +85,19 @@ BLOCK_SAVES = ("v(sp)", "v(sn)", "v(rfin_p)", "v(rfin_n)", "v(gp)", "v(gn)", "v(
                "v(rfout_n)", "i(vsense)")
 
 
-def run_blocks(folder, root, levels_dbm):
-    """Block run: source, input network and driver, output-stage gates, load, per level."""
+def run_blocks(folder, root, levels_dbm, cycles=CYCLES, name="blocks"):
+    """Block run: source, input network and driver, output-stage gates, load, per level.
+
+    Each level is a burst of cycles periods, read over its last READ_CYCLES.
+    """
     amps = [float(leg_amplitude(level)) for level in levels_dbm]
-    control = level_control(amps, BLOCK_SAVES, BLOCK_SAVES, "blocks")
-    control.insert(3, "echo \"iout_nominal = $&iout_nominal\" > blocks.param")
+    control = level_control(amps, BLOCK_SAVES, BLOCK_SAVES, name, cycles)
+    control.insert(3, f"echo \"iout_nominal = $&iout_nominal\" > {name}.param")
     deck = compose("model blocks", "benches/model_blocks.spice", control, root)
-    simulate(deck, folder, "blocks")
-    nominal = read_params(folder / "blocks.param")["iout_nominal"]
+    simulate(deck, folder, name)
+    nominal = read_params(folder / f"{name}.param")["iout_nominal"]
     rows = []
-    for level, path in zip(levels_dbm, level_files(folder, "blocks", amps)):
+    for level, path in zip(levels_dbm, level_files(folder, name, amps)):
         table = read_table(path)
         wave = {name: np.real(column(table, name, path)) for name in BLOCK_SAVES}
         time = np.real(column(table, "time", path))
