@@ -28,7 +28,7 @@ run_temp = $(or $(T),$(word 3,$(subst :, ,$(named))))
 run_tag = $(corner_name)_$(run_vdd)V_$(run_temp)C
 
 .PHONY: all typ corners check-corner run-benches test netlist schematics venv sizing layout
-.PHONY: layout-pictures pex model model-osdi datasheet clean
+.PHONY: layout-pictures pex model model-osdi model-bursts datasheet clean
 
 all: typ
 
@@ -103,6 +103,11 @@ test: venv netlist pex model-osdi
 	echo "== pytest"; cat build/pytest.log; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $${status:-0}
+
+# The model bench with 200-cycle block bursts at three levels of the AM-PM knee beside the
+# 20-cycle ones; the changes are in build/bursts/CORNER/spec/model/CORNER/model_bursts.csv.
+model-bursts: venv netlist pex model-osdi
+	MODEL_BURSTS=1 signoff sim $(CONFIG) model --corner $(CORNER) --out build/bursts/$(CORNER)
 
 # kit sweeps behind the sizing notes
 sizing:

@@ -197,3 +197,35 @@ def test_chain_that_never_reaches_14_dbm_stops(tmp_path):
     pout = np.array([row["pout_dbm"] for row in chain])
     with pytest.raises(MeasurementError, match="bracket"):
         compression_db(pout, pout - np.array(levels), 14.0)
+
+
+# long bursts against the short ones
+
+def burst_row(level, gain_db, phase_deg):
+    return {"pav_dbm": level, "source": 0.1 + 0j,
+            "load": 0.1 * 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase_deg))}
+
+
+SHORT = [burst_row(-30.0, 28.0, -170.0), burst_row(-18.0, 28.2, -159.4),
+         burst_row(-15.0, 28.1, -155.8)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_burst_changes_known_rows(order):
+    # the long run's small-signal phase sits 40 deg away, which its own reference takes out
+    long_rows = [burst_row(-30.0, 28.0, -130.0), burst_row(-18.0, 28.28, -120.0),
+                 burst_row(-15.0, 28.19, -117.6)]
+    long_rows[1:] = long_rows[1:][::order]
+    changes, worst = bench.burst_changes(SHORT, long_rows)
+    by_level = {row[0]: row[1:] for row in changes}
+    np.testing.assert_allclose(by_level[-18.0], [0.08, -0.6], atol=1e-9)
+    np.testing.assert_allclose(by_level[-15.0], [0.09, -1.8], atol=1e-9)
+    assert worst["burst_gain_change_db"] == pytest.approx(0.09)
+    assert worst["burst_phase_change_deg"] == pytest.approx(-1.8)
+
+
+def test_burst_without_its_short_level_fails():
+    with pytest.raises(MeasurementError, match="no short burst at -16.5"):
+        bench.burst_changes(SHORT, [burst_row(-30.0, 28.0, 0.0), burst_row(-16.5, 28.2, 9.0)])
+    with pytest.raises(MeasurementError, match="no long burst"):
+        bench.burst_changes(SHORT, [burst_row(-30.0, 28.0, 0.0)])

@@ -5,6 +5,7 @@ signoff runs this once a corner with the corner's header and cells. It prints th
 """
 
 import csv
+import os
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,10 @@ CHAIN_STEP_DB = 1.5
 CHAIN_EXTRA_LEVELS = 2
 MODEL_LEVELS_DBM = tuple(np.round(np.arange(-30.0, 5.01, 0.5), 2))
 OSDI = "build/model/enkamp_model.osdi"
+
+# make model-bursts sets MODEL_BURSTS, which adds long bursts at three levels of the knee
+BURST_CYCLES = 200
+BURST_LEVELS_DBM = (-18.0, -16.5, -15.0)
 
 
 def block_data(rows):
@@ -61,6 +66,38 @@ def write_amam(path, tables):
                 raise MeasurementError(f"model_amam.csv: the {kind} phase does not start at 0")
             for row in rows:
                 writer.writerow([kind] + [f"{value:.6g}" for value in row])
+
+
+def burst_changes(short_rows, long_rows):
+    """Gain (dB) and phase (deg) of the long bursts less the short ones', per long level.
+
+    Each run's phase is taken from its own small-signal level, the first of the long run.
+    Returns rows (pin_dbm, gain change, phase change) and the largest change of each, with its
+    sign.
+    """
+    short = {row["pav_dbm"]: row for row in short_rows}
+    if long_rows[0]["pav_dbm"] not in short:
+        raise MeasurementError(f"bursts: no short burst at {long_rows[0]['pav_dbm']} dBm")
+
+    def gain_phase(row, reference):
+        ratio = row["load"] / row["source"]
+        return (20 * np.log10(abs(ratio)),
+                np.degrees(np.angle(ratio / (reference["load"] / reference["source"]))))
+
+    changes = []
+    for row in long_rows[1:]:
+        level = row["pav_dbm"]
+        if level not in short:
+            raise MeasurementError(f"bursts: no short burst at {level} dBm")
+        gain_long, phase_long = gain_phase(row, long_rows[0])
+        gain_short, phase_short = gain_phase(short[level], short[long_rows[0]["pav_dbm"]])
+        changes.append((level, gain_long - gain_short, phase_long - phase_short))
+    if not changes:
+        raise MeasurementError("bursts: no long burst above small signal")
+    changes = np.array(changes)
+    worst = {name: float(changes[np.argmax(np.abs(changes[:, column])), column])
+             for name, column in (("burst_gain_change_db", 1), ("burst_phase_change_deg", 2))}
+    return changes, worst
 
 
 def chain_about(folder, root, drive14, run=run_chain):
@@ -138,6 +175,17 @@ def measure():
     chain_phase = np.degrees(np.unwrap([np.angle(row["load"] / row["source"]) for row in chain]))
     chain_phase -= chain_phase[0]
     figures["ampm_chain_deg"] = interpolate_at(chain_pout, chain_phase, TARGET_DBM)
+
+    if os.environ.get("MODEL_BURSTS"):
+        long_rows = run_blocks(folder, root, (SMALL_SIGNAL_DBM,) + BURST_LEVELS_DBM,
+                               cycles=BURST_CYCLES, name="bursts")
+        changes, worst = burst_changes(blocks, long_rows)
+        figures.update(worst)
+        with open(folder / "model_bursts.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["pin_dbm", "gain_change_db", "phase_change_deg"])
+            for row in changes:
+                writer.writerow([f"{value:.6g}" for value in row])
 
     # two tones at 6 dB output back-off from the model's P1dB
     spectrum, twotone = behaviour.im3_at_backoff(params, folder / "model_twotone", osdi)
