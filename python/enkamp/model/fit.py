@@ -9,7 +9,7 @@ from enkamp.model.behaviour import Params, ratio
 
 # A stage fitted worse than this follows its transistors too loosely to carry 0.5 dB rows.
 AMAM_RMS_MAX_DB = 0.15
-AMPM_RMS_MAX_DEG = 1.0
+AMPM_RMS_MAX_DEG = 0.5
 POINTS_MIN = 6
 AMPM_POINTS_MIN = 6
 P_MAX = 20.0
