@@ -1265,10 +1265,22 @@ source behind ``rout`` with
 .. code-block:: text
 
    Vout = Vsat u / (1 + u^(2p))^(1/(2p)),   u = g A (1 + a A^2) / (1 + b A^2) / Vsat
-   phi  = phi0 + alpha A^2 / (1 + beta A^2)
+   phi  = phi0 + ampm x^n / (1 + x^(2 q n))^(r / (2 q)),   x = A^2 / a2_knee
 
-which is bounded and monotonic for 0 <= b <= 3a and p >= 1. The expansion sits inside the limiter
-because the class-AB stage gains up to 0.4 dB before it compresses.
+where n, q and r are the module's ``rise``, ``sharpness`` and ``fold``. The AM-AM is bounded and
+monotonic for 0 <= b <= 3a and p >= 1. The expansion sits inside the limiter because the class-AB
+stage gains up to 0.4 dB before it compresses. The AM-PM rises as x^n, knees near x = 1 and then
+falls back as x^(n (1 - r)), so it never exceeds ``ampm`` for r >= 1. With n = 1, q = 0.5 and
+r = 1 it is Saleh's alpha A^2 / (1 + beta A^2), with alpha = ampm / a2_knee and beta = 1 / a2_knee.
+The module takes 1 + x^(2qn) in logs, so a sharp knee far below the drive can't overflow.
+
+The knee is what sets the two-tone IM3. At tt the block run's phase is 0.5 deg at -27 dBm
+available, 4.5 deg at -21 dBm, 10.6 deg at -18 dBm and 14.2 deg at -15 dBm, and it falls back to
+10.4 deg at -9.5 dBm. It grows faster than A^2 and stops within 3 dB. The AM-AM is nearly flat
+there, because the expansion and the compression cancel, so almost all of the IM3 comes from the
+AM-PM. At 6 dB back-off the two tones' envelope peaks 3 dB above the single-tone drive of the same
+total power, right at the knee.
+
 ``rin`` and ``rout`` are the 100 ohm differential that the amplifier is matched to. A is taken as
 the voltage a matched port would see, half the source's open-circuit swing, so the small
 mismatch of the real input (Sdd11 of -14.7 dB at worst) sits inside ``g``.
@@ -1280,18 +1292,21 @@ corner, on the corner's models and the extracted core:
    the driver on its centre-tapped load, the couplings and gate-bias resistors, and the output stage
    on its balun, output legs and 100 ohm load. The driver is biased as the bias cell biases it
    (50 uA into a copy of its 5u/0.45u diode, cascode gate at 66/105 of vdd), and a servo with a 1 s
-   time constant holds the gate rail at the nominal 12 mA in place of the replica loop. Nine levels
-   from -30 to 0 dBm available, 20 cycles each, read over the last 8.
+   time constant holds the gate rail at the nominal 12 mA in place of the replica loop. Fourteen
+   levels from -30 to 0 dBm available, 3 dB apart up to -21 dBm and 1.5 dB apart from there to
+   -12 dBm, then -9.5, -7, -3.5 and 0 dBm. Each is a burst of 20 cycles, read over the last 8.
 2. The fit (scipy least squares) of g, Vsat, p, a and b to the gain from the matched input port to
-   the load, with b = 3 a s, 0 <= s <= 1, and the gain held flat below the lowest level. Saleh's
-   AM-PM is fitted up to the first level 1 dB into compression.
+   the load, with b = 3 a s, 0 <= s <= 1, and the gain held flat below the lowest level. The AM-PM
+   (ampm, a2_knee, rise, sharpness and fold, with rise and fold at least 1) is fitted up to the
+   first level 1 dB into compression from eight starts, with the phase held at zero a tenth of the
+   lowest amplitude. The fit fails above 0.15 dB or 0.5 deg rms.
 3. The model's sweep from -30 to +5 dBm in 0.5 dB steps, which gives its compression at 14 dBm,
    its P1dB and its AM-PM at 14 dBm.
 4. The whole amplifier on its transistors, with the power bench's drive and load, at -30 dBm and
    at the model's 14 dBm drive and 1.5 dB either side. ``compression_error_db`` is the absolute
    difference of the two compressions at 14 dBm.
-5. Two tones 1 MHz apart at a total output 6 dB below the model's P1dB, 3 us with the last 2 us on
-   exact FFT bins. ``im3_dbc`` is the worse of the two third-order products against the tones.
+5. Two tones 20 MHz apart at a total output 6 dB below the model's P1dB, 3 us with the last 2 us
+   on exact FFT bins. ``im3_dbc`` is the worse of the two third-order products against the tones.
 
 We first fitted two cascaded stages, the driver up to the output-stage gate swing and the output
 stage from there. The driver's swing rises as the output gates retune its tank and then sags
@@ -1300,63 +1315,117 @@ port to load. The driver's tank is still loaded by the swinging output gates, wh
 block run is for. The output stage alone is fitted against its gate swing from the same run, and
 its limit is printed with the fit.
 
-From ``signoff run signoff/enkamp.toml``, bench model (model against the extracted core), with the
-harmonic filter, pads and bond wires in the block run and in the whole amplifier, 2026-12-23:
+From ``signoff sim signoff/enkamp.toml model --corner C`` at each corner (model against the
+extracted core), with the harmonic filter, pads and bond wires in the block run and in the whole
+amplifier:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Fit rms
+     - Fit rms, AM-AM / AM-PM
      - Compression at 14 dBm, model / transistors
      - Error
      - Model P1dB
      - AM-PM at 14 dBm, model / transistors
-     - IM3 at 6 dB back-off
+     - Model IM3 at 6 dB back-off
    * - tt
-     - 0.045 dB
-     - -0.01 / -0.04 dB
-     - 0.03 dB
-     - 16.93 dBm
-     - 10.2 / 14.5 deg
-     - -32.3 dBc
+     - 0.050 dB / 0.06 deg
+     - -0.06 / -0.04 dB
+     - 0.02 dB
+     - 17.00 dBm
+     - 13.9 / 14.5 deg
+     - -27.1 dBc
    * - ss_hot
-     - 0.046 dB
-     - +0.38 / +0.33 dB
-     - 0.05 dB
-     - 15.41 dBm
-     - 13.8 / 16.2 deg
-     - -28.4 dBc
+     - 0.047 dB / 0.04 deg
+     - +0.36 / +0.33 dB
+     - 0.03 dB
+     - 15.46 dBm
+     - 15.6 / 16.2 deg
+     - -24.4 dBc
    * - ss_cold
-     - 0.040 dB
-     - +0.21 / +0.11 dB
-     - 0.10 dB
-     - 15.92 dBm
-     - 11.2 / 14.7 deg
-     - -29.7 dBc
+     - 0.065 dB / 0.05 deg
+     - +0.15 / +0.11 dB
+     - 0.04 dB
+     - 16.05 dBm
+     - 14.3 / 14.7 deg
+     - -24.5 dBc
    * - ff_hot
-     - 0.038 dB
-     - -0.20 / -0.09 dB
-     - 0.11 dB
-     - 18.06 dBm
-     - 7.9 / 14.4 deg
-     - -39.2 dBc
+     - 0.037 dB / 0.09 deg
+     - -0.23 / -0.09 dB
+     - 0.14 dB
+     - 18.09 dBm
+     - 14.3 / 14.4 deg
+     - -31.8 dBc
    * - ff_cold
-     - 0.063 dB
-     - -0.16 / -0.15 dB
-     - 0.01 dB
-     - 18.10 dBm
-     - 4.8 / 12.8 deg
-     - -38.5 dBc
+     - 0.081 dB / 0.28 deg
+     - -0.23 / -0.15 dB
+     - 0.08 dB
+     - 18.19 dBm
+     - 12.8 / 12.8 deg
+     - -33.0 dBc
 
-The model agrees with the whole amplifier within 0.11 dB at every corner (0.23 dB at worst in the
-signed-off revision). Its AM-PM is 2 to 8 deg short of the transistors' at 14 dBm, since the Saleh
-curve can't rise as steeply as the transistors' phase before it folds back. With the filter the
-stage compresses by 0.2 to 0.4 dB at 14 dBm at the slow corners instead of staying flat, the model's
-P1dB falls to 15.4 dBm at ss_hot, and the model's IM3 at 6 dB back-off misses the -30 dBc stretch
-row at ss_hot (-28.4 dBc) and ss_cold (-29.7 dBc), where the signed-off revision read -31.1 and
--36.1 dBc (see the failure notes). The row is a stretch row on the model alone, so it is printed
-and gates nothing; the transistor two-tone that will judge the model's IM3 is not built yet.
+The model agrees with the whole amplifier's compression within 0.14 dB at every corner, and its
+AM-PM at 14 dBm is now within 0.7 deg of the transistors' (2 to 8 deg short with the Saleh law).
+The stretch row on the model's IM3 (-30 dBc at most) is missed at tt and at the slow corners. That
+is the transistors' own linearity, which the model now follows.
+
+The ``twotone`` bench (``signoff sim signoff/enkamp.toml twotone --corner C``) fits the model as
+above, finds its 6 dB back-off drive with tones 20 MHz apart, and drives the whole amplifier's
+transistors with the same tones (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drive, total available
+     - Output, model / transistors
+     - IM3, model / transistors (low / high)
+     - IM5, model / transistors (low / high)
+     - ``im3_error_db``
+   * - tt
+     - -17.1 dBm
+     - 10.92 / 11.09 dBm
+     - -27.1 / -26.9 / -27.8 dBc
+     - -31.4 / -31.5 / -32.4 dBc
+     - 0.26 dB
+   * - ss_hot
+     - -15.6 dBm
+     - 9.41 / 9.60 dBm
+     - -24.4 / -24.2 / -25.0 dBc
+     - -35.4 / -35.4 / -36.7 dBc
+     - 0.14 dB
+
+The transistors' two sidebands differ by 0.75 to 0.9 dB, which a static model can't show. The
+model lies between them, close to the worse one.
+
+**Burst length.** The block run's levels are bursts of 20 cycles. The output gates' common mode
+drops at the start of a burst, because the swing pumps charge through the nonlinear gate
+capacitance, and R_g then pulls it back to the rail with a time constant of about 54 ns
+(130 cycles). At -15 dBm and tt it sits 10 mV under its idle 838 mV after 20 cycles and 2.6 mV
+under after 200. Against 200-cycle bursts (``make model-bursts CORNER=tt``, extracted core, which
+runs the model bench with the long bursts added and writes ``model_bursts.csv``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Available power
+     - Gain, 200 less 20 cycles
+     - Phase, 200 less 20 cycles
+   * - -18 dBm
+     - +0.08 dB
+     - -0.6 deg
+   * - -16.5 dBm
+     - +0.09 dB
+     - -1.1 deg
+   * - -15 dBm
+     - +0.09 dB
+     - -1.6 deg
+
+So the burst is not the continuous wave, whose phase at -15 dBm would be about 2 deg lower still.
+The model is still fitted from the 20-cycle bursts, because those are what a two-tone 20 MHz apart
+sees. Its envelope repeats every 50 ns, faster than R_g can follow, so the gates' common mode swings
+with the envelope about the rail much as it does at the start of a burst. @LONG_FIT@
 
 The model's fault is ``output_esd_to_vss``: each output pad takes the kit's ESD diode to vss, which
 conducts when the pin swings a diode drop below vss and clips the whole amplifier's output, while
@@ -1419,6 +1488,11 @@ work; quiescent and startup include their mismatch samples, which run in paralle
 On Magic's finger-by-finger extraction the power bench had taken about 13 minutes at tt. The whole
 ``signoff run signoff/enkamp.toml`` (five corners, three faults, the model bench at every corner)
 took 13.6 minutes of wall time in ``make test``, of which the faults took 5.5.
+
+The five block levels added through the AM-PM knee lengthen the model's block run at tt from 47 s
+to 73 s, and the whole model bench from 103 s to 141 s of CPU (``signoff sim signoff/enkamp.toml
+model --corner tt``, one other run beside it; the whole-amplifier levels took 43 s and 53 s of that
+with the machine shared).
 
 With the harmonic rows, ``power_cw`` runs at every corner (4.9 to 6.5 minutes of CPU each, two
 300-cycle levels), and ``power_loop`` at two corners, ``disabled`` at five and a fourth fault were

@@ -291,3 +291,19 @@ fault is now ``output_esd_to_vss``: each output pad takes the kit's ESD diode to
 the pin's negative swing in the whole amplifier while the model's block run keeps the right diode,
 and the model agreement reads 1.00 dB at tt (``signoff sim ... model --corner tt`` on a patched
 copy).
+
+Model two-tone IM3 5 to 6 dB optimistic
+---------------------------------------
+
+The first ``twotone`` runs (extracted core) put the transistors' IM3 at the model's 6 dB back-off
+drive at -26.6 dBc at tt and -24.2 dBc at ss_hot, where the model gave -32.3 and -28.4 dBc. Its
+compression agreed within 0.11 dB, so the error lay in the AM-PM. The block run's phase grows faster
+than A^2 from -27 dBm, stops within 3 dB near -15 dBm at tt and then folds back, and the AM-AM is
+nearly flat there, so almost all of the IM3 comes from that knee. The Saleh law (2.1 deg rms at tt)
+could not follow it, and the block run had no level between -30 and -20 dBm to show it. Holding the
+gate rail with 1 uF moved the transistors' IM3 by under 0.1 dB, so the replica loop riding on the
+envelope was not the cause. The block run now steps 1.5 dB through the knee, and the AM-PM law has
+a rise, a knee and a fold-back (see the design notes), fitted to 0.06 deg rms at tt. The model now
+gives -27.1 dBc at tt and -24.4 dBc at ss_hot, 0.26 and 0.14 dB from the transistors
+(``signoff sim signoff/enkamp.toml twotone``). The model's stretch row on IM3 is now missed at tt,
+ss_hot and ss_cold, as the transistors miss it.
