@@ -1265,14 +1265,14 @@ source behind ``rout`` with
 .. code-block:: text
 
    Vout = Vsat u / (1 + u^(2p))^(1/(2p)),   u = g A (1 + a A^2) / (1 + b A^2) / Vsat
-   phi  = phi0 + ampm x^n / (1 + x^(2 q n))^(r / (2 q)),   x = A^2 / a2_knee
+   phi  = phi0 + ampm s^n / (1 + s^(2 q n))^(r / (2 q)),   s = A^2 / a2_knee
 
 where n, q and r are the module's ``rise``, ``sharpness`` and ``fold``. The AM-AM is bounded and
 monotonic for 0 <= b <= 3a and p >= 1. The expansion sits inside the limiter because the class-AB
-stage gains up to 0.4 dB before it compresses. The AM-PM rises as x^n, knees near x = 1 and then
-falls back as x^(n (1 - r)), so it never exceeds ``ampm`` for r >= 1. With n = 1, q = 0.5 and
+stage gains up to 0.4 dB before it compresses. The AM-PM rises as s^n, knees near s = 1 and then
+falls back as s^(n (1 - r)), so it never exceeds ``ampm`` for r >= 1. With n = 1, q = 0.5 and
 r = 1 it is Saleh's alpha A^2 / (1 + beta A^2), with alpha = ampm / a2_knee and beta = 1 / a2_knee.
-The module takes 1 + x^(2qn) in logs, so a sharp knee far below the drive can't overflow.
+The module takes 1 + s^(2qn) in logs, so a sharp knee far below the drive can't overflow.
 
 The knee is what sets the two-tone IM3. At tt the block run's phase is 0.5 deg at -27 dBm
 available, 4.5 deg at -21 dBm, 10.6 deg at -18 dBm and 14.2 deg at -15 dBm, and it falls back to

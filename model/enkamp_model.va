@@ -31,7 +31,7 @@ module enkamp_model(inp, inn, outp, outn);
     parameter real fold = 1 from [1:inf);
     parameter real phi0 = 0;
 
-    real w0, x, a2, expand, u2, r, lx, z, softplus, phi, y;
+    real w0, x, a2, expand, u2, r, ls, z, softplus, phi, y;
 
     analog begin
         w0 = 2 * `M_PI * f0;
@@ -54,13 +54,13 @@ module enkamp_model(inp, inn, outp, outn);
         u2 = g * g * a2 * expand * expand / (vsat * vsat);
         r = g * expand / pow(1 + pow(u2, p), 1 / (2 * p));
 
-        // phi = phi0 + ampm x^rise / (1 + x^(2 sharpness rise))^(fold / (2 sharpness)),
-        // x = A^2 / a2_knee, in logs. ln(1 + e^z) is taken as max(z, 0) + ln(1 + e^-|z|), so a
-        // sharp knee far above it can't overflow.
-        lx = ln(a2 / a2_knee);
-        z = 2 * sharpness * rise * lx;
+        // phi = phi0 + ampm s^rise / (1 + s^(2 sharpness rise))^(fold / (2 sharpness)),
+        // s = A^2 / a2_knee, in logs. ln(1 + e^z) is taken as max(z, 0) + ln(1 + e^-|z|), so a
+        // sharp knee far below the drive can't overflow.
+        ls = ln(a2 / a2_knee);
+        z = 2 * sharpness * rise * ls;
         softplus = max(z, 0) + ln(1 + exp(-abs(z)));
-        phi = phi0 + ampm * exp(rise * lx - fold * softplus / (2 * sharpness));
+        phi = phi0 + ampm * exp(rise * ls - fold * softplus / (2 * sharpness));
 
         // With x = A cos(w0 t) and V(q) = -A sin(w0 t), y = r A cos(w0 t + phi), so a positive
         // phi (and a positive ampm) is a phase lead of the output.

@@ -137,7 +137,7 @@ def test_output_monotonic_and_below_vsat(tmp_path, params, osdi):
 
 # the AM-PM law
 
-# rise 1.5, sharpness 1, fold 1.25: x / 2^0.625 at x = 1, 8 / 65^0.625 at x = 4
+# rise 1.5, sharpness 1, fold 1.25: 1 / 2^0.625 at s = 1, 8 / 65^0.625 at s = 4
 KNEE = Params(ampm=0.2, a2_knee=0.01, rise=1.5, sharpness=1.0, fold=1.25)
 
 
@@ -160,12 +160,12 @@ def test_phase_law_rises_knees_and_folds():
     a2 = np.geomspace(1e-6, 1e4, 2001)
     phi = behaviour.phase(KNEE, a2)
 
-    # x^1.5 far below the knee, x^(1.5 * (1 - 1.25)) far above it, never past ampm
+    # s^1.5 far below the knee, s^(1.5 * (1 - 1.25)) far above it, never past ampm
     assert phi[0] == pytest.approx(0.2 * (1e-6 / 0.01) ** 1.5, rel=1e-4)
     assert phi[-1] == pytest.approx(0.2 * (1e4 / 0.01) ** -0.375, rel=1e-3)
     assert np.all(phi > 0) and phi.max() < 0.2
 
-    # the peak is at x^3 = 1 / (fold - 1), x = 4^(1/3)
+    # the peak is at s^3 = 1 / (fold - 1), s = 4^(1/3)
     assert a2[np.argmax(phi)] == pytest.approx(0.01 * 4 ** (1 / 3), rel=0.01)
 
 

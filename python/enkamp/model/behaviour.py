@@ -83,15 +83,15 @@ def ratio(params, a2):
 def phase(params, a2):
     """AM-PM in radians at a squared input amplitude a2, less the small-signal phase.
 
-    ampm x^rise / (1 + x^(2 sharpness rise))^(fold / (2 sharpness)) with x = a2 / a2_knee. It
-    rises as x^rise, knees at x near 1 and then falls as x^(rise (1 - fold)), so it never exceeds
-    ampm for fold >= 1. With rise 1, sharpness 0.5 and fold 1 it is Saleh's x / (1 + x).
+    ampm s^rise / (1 + s^(2 sharpness rise))^(fold / (2 sharpness)) with s = a2 / a2_knee. It
+    rises as s^rise, knees at s near 1 and then falls as s^(rise (1 - fold)), so it never exceeds
+    ampm for fold >= 1. With rise 1, sharpness 0.5 and fold 1 it is Saleh's ampm s / (1 + s).
     """
     a2 = np.asarray(a2, dtype=float)
     with np.errstate(divide="ignore"):
-        lx = np.log(a2 / params.a2_knee)
-    z = 2 * params.sharpness * params.rise * lx
-    return params.ampm * np.exp(params.rise * lx
+        log_s = np.log(a2 / params.a2_knee)
+    z = 2 * params.sharpness * params.rise * log_s
+    return params.ampm * np.exp(params.rise * log_s
                                 - params.fold * np.logaddexp(0.0, z) / (2 * params.sharpness))
 
 
