@@ -1422,10 +1422,16 @@ runs the model bench with the long bursts added and writes ``model_bursts.csv``)
      - +0.09 dB
      - -1.6 deg
 
-So the burst is not the continuous wave, whose phase at -15 dBm would be about 2 deg lower still.
+So the burst is not the continuous wave, whose phase at -15 dBm would sit about 2 deg under the
+20-cycle burst's by the time constant above.
 The model is still fitted from the 20-cycle bursts, because those are what a two-tone 20 MHz apart
 sees. Its envelope repeats every 50 ns, faster than R_g can follow, so the gates' common mode swings
-with the envelope about the rail much as it does at the start of a burst. @LONG_FIT@
+with the envelope about the rail much as it does at the start of a burst. With every block level
+run for 200 cycles instead (the ``twotone`` bench at tt with the block run's cycles set to 200,
+18 minutes of CPU against 9), the model gave -29.5 dBc against the transistors' -27.0 dBc, 2.5 dB
+apart, where the 20-cycle fit is 0.26 dB apart. Tones closer than a few MHz let R_g pull the gates
+back to the rail within each beat, so they would see the continuous-wave curve. The model does not
+cover that, which would need a gate-bias state with R_g's time constant.
 
 The model's fault is ``output_esd_to_vss``: each output pad takes the kit's ESD diode to vss, which
 conducts when the pin swings a diode drop below vss and clips the whole amplifier's output, while
