@@ -322,7 +322,8 @@ later review's own numbers, each checked by the run or test named with it.
        Saleh curve follows (3.9 deg rms over the whole sweep at tt).
      - minor
      - AM-PM is fitted up to the first level 1 dB into compression, where the model is used, and
-       the transistors' AM-PM at 14 dBm is printed beside the model's.
+       the transistors' AM-PM at 14 dBm is printed beside the model's. The Saleh curve has since
+       given way to a law with a rise, a knee and a fold-back (finding 45 below).
      - ``tests/test_model_fit.py``; ``ampm_deg`` and ``ampm_chain_deg`` from the model bench
    * - M4
      - The block run biases the driver from an ideal 50 uA into a copy of the bias cell's diode

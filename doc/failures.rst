@@ -275,7 +275,9 @@ while tt (-32.3 dBc) and ff_cold (-38.5 dBc) still meet it. The stage now compre
 14 dBm at ss_hot, where the MIMs of the traps are 10 % high, instead of staying flat. The traps'
 tuning is not the cause: with the trap capacitors at their exact tuning IM3 at ss_hot is
 -29.6 dBc, and 5 % above it -29.0 dBc (PAE at ff_hot 16.55 % and 16.65 %, against 16.72 % for the
-design). It is not fixed yet.
+design). The model was right to lose the row: the transistor two-tone built since reads
+-24.2 dBc at ss_hot (see the note on the model's optimistic IM3 below), and the remaining shortfall
+is the amplifier's own linearity.
 
 Decoupling fault no longer caught
 ---------------------------------
