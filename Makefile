@@ -155,3 +155,48 @@ build/soa/%.log: venv netlist pex model-osdi
 	signoff sim $(CONFIG) soa --corner $(soa_corner) $(if $(soa_vdd),--at vdd=$(soa_vdd)) \
 	  --out build/soa/$* > $@.part
 	@mv $@.part $@
+
+# Bias code against linearity at tt, recorded in doc/datasheet/linearity.csv: the twotone bench at
+# code 10 finds the model's 6 dB back-off drive, and twotone_drive takes that drive as given at
+# the other codes (CODE) and at code 10 with the drive moved (CODE@DB). power_cw runs at every code.
+# A run takes 5 to 8 minutes on one thread, so use make -j3 linearity.
+LINEARITY_DRIVES := 00 01 11 10@-6 10@-3 10@3
+LINEARITY_CODES := 00 01 10 11
+# power_cw centres its levels on this expansion at 14 dBm; the lower codes expand further
+CW_EXPANSION_00 := 2.0
+CW_EXPANSION_01 := 0.9
+CW_EXPANSION_10 := 0.2
+CW_EXPANSION_11 := 0.0
+# and its supply current settles more slowly at code 00
+CW_CYCLES_00 := 400
+code_bits = $(subst 0,0 ,$(subst 1,1 ,$(1)))
+code_at = --at code_ib1=$(word 1,$(call code_bits,$(1))) --at code_ib0=$(word 2,$(call code_bits,$(1)))
+drive_code = $(word 1,$(subst @, ,$*))
+drive_offset = $(or $(word 2,$(subst @, ,$*)),0)
+LINEARITY_RUNS := twotone_10 $(LINEARITY_DRIVES:%=twotone_%) $(LINEARITY_CODES:%=cw_%)
+
+.PHONY: linearity
+linearity: $(LINEARITY_RUNS:%=build/linearity/%.log)
+	$(PYTHON) -m enkamp.post.linearity --table doc/datasheet/linearity.csv \
+	  $(LINEARITY_RUNS:%=build/linearity/%)
+
+build/linearity/twotone_10.log: venv netlist pex model-osdi
+	@mkdir -p build/linearity
+	signoff sim $(CONFIG) twotone --corner tt --out build/linearity/twotone_10 > $@.part
+	@mv $@.part $@
+
+$(LINEARITY_DRIVES:%=build/linearity/twotone_%.log): build/linearity/twotone_%.log: build/linearity/twotone_10.log
+	drive=$$($(PYTHON) -m enkamp.post.linearity --drive build/linearity/twotone_10 $(drive_offset)) && \
+	signoff sim $(CONFIG) twotone_drive --corner tt --at pin_dbm_total=$$drive \
+	  $(call code_at,$(drive_code)) --out build/linearity/twotone_$* > $@.part
+	@mv $@.part $@
+
+# The power_cw rows hold the specification at code 10, so signoff's exit 1 for a row missed at
+# another code is let through. A bench that failed leaves no figures, and the table fails on it.
+build/linearity/cw_%.log: venv netlist pex model-osdi
+	@mkdir -p build/linearity
+	signoff sim $(CONFIG) power_cw --corner tt $(call code_at,$*) \
+	  --at cw_expansion_db=$(CW_EXPANSION_$*) $(if $(CW_CYCLES_$*),--at cw_cycles=$(CW_CYCLES_$*)) \
+	  --out build/linearity/cw_$* > $@.part; \
+	  test $$? -le 1
+	@mv $@.part $@

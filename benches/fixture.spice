@@ -1,4 +1,4 @@
-* bench fixture: supply and ground bond wires, enable, reference current, bias code 10
+* bench fixture: supply and ground bond wires, enable, reference current, bias code
 * set en_start before including: 0 holds en high from the start, a time raises it then,
 * and a negative value holds en low for the whole run
 Vsup vsup 0 {vdd}
@@ -17,5 +17,20 @@ Rg4 g4 vss_pin 0.1
 Ven en_src 0 pwl(0 {en_start != 0 ? 0 : vdd} {max(en_start, 1n)} {en_start != 0 ? 0 : vdd} {max(en_start, 1n) + 10n} {en_start < 0 ? 0 : vdd})
 Ren en_src en_pin 1k
 Iref vsup iref 50u
+
+* bias code pins through 1 kohm to vdd or vss, from code_ib1 and code_ib0 (benches/nominal.spice)
+* Any other value leaves a device with no model, so the run stops.
+.if (code_ib1 == 1)
 Rib1 vsup ib1 1k
+.elseif (code_ib1 == 0)
+Rib1 ib1 0 1k
+.else
+Dcode ib1 0 code_ib1_must_be_0_or_1
+.endif
+.if (code_ib0 == 1)
+Rib0 vsup ib0 1k
+.elseif (code_ib0 == 0)
 Rib0 ib0 0 1k
+.else
+Dcode ib0 0 code_ib0_must_be_0_or_1
+.endif

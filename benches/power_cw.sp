@@ -1,20 +1,28 @@
 * power_cw: continuous wave at 2.44 GHz around 14 dBm out, for PAE, compression and harmonics
 .include benches/power_drive.spice
 
+* the levels' expected expansion at 14 dBm and their length, which a lower bias code raises (see
+* the lets below)
+.param cw_expansion_db=0.2 cw_cycles=300
+.csparam cw_expansion_db=cw_expansion_db
+.csparam cw_cycles=cw_cycles
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * A short small-signal level (-30 dBm available) gives the corner's gain, which places the two
 * continuous-wave levels 1 dB either side of the drive for 14 dBm out. Class AB expands by 0.2 to
-* 0.4 dB there, so the centre sits 0.2 dB under the small-signal estimate. The post script still
-* fails when the levels miss 14 dBm.
+* 0.4 dB there at code 10, so the centre sits 0.2 dB under the small-signal estimate. The lower
+* codes expand further (about 2 dB at code 00, tt), and a run at one sets cw_expansion_db with --at.
+* The post script still fails when the levels miss 14 dBm.
 let amp_small = 0.014142
 let cycles_small = 20
 * 300 cycles let the supply current settle within the post script's bound (0.15 mA between the
-* last two 50-cycle windows) at every corner
-let cycles_cw = 300
-let expansion_db = 0.2
+* last two 50-cycle windows) at every corner. At code 00 it settles more slowly (0.16 mA after 300
+* cycles at tt), and a run there sets cw_cycles.
+let cycles_cw = cw_cycles
+let expansion_db = cw_expansion_db
 let spread_db = 1
 * 14 dBm into 100 ohm is 2.2415 V peak differential
 let vout_14 = 2.2415

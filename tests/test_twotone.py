@@ -186,3 +186,74 @@ def test_floor_bins_are_even_offsets():
     assert figures["floor_dbc"] == pytest.approx(-90.0)
     assert figures["im5_low_dbc"] == pytest.approx(-40.0)
     assert figures["im5_high_dbc"] == pytest.approx(-41.0)
+
+
+@pytest.mark.parametrize("settings, code", [({}, {}),
+                                            ({"SIGNOFF_CODE_IB1": "0.0"}, {"code_ib1": 0}),
+                                            ({"SIGNOFF_CODE_IB1": "0", "SIGNOFF_CODE_IB0": "1.0"},
+                                             {"code_ib1": 0, "code_ib0": 1})])
+def test_bias_code_from_the_run(monkeypatch, settings, code):
+    for name in ("SIGNOFF_CODE_IB1", "SIGNOFF_CODE_IB0"):
+        monkeypatch.delenv(name, raising=False)
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    assert twotone.bias_code() == code
+
+
+@pytest.mark.parametrize("value", ["0.5", "2", "high"])
+def test_bias_code_bit_not_0_or_1(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_CODE_IB0", value)
+    with pytest.raises(MeasurementError, match="code_ib0"):
+        twotone.bias_code()
+
+
+def fake_run(monkeypatch, tmp_path, settings):
+    """A run folder and header for the twotone command, with the simulation left out."""
+    (tmp_path / "header.spice").write_text("* header\n.param code_ib1=0.0\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    for name in ("SIGNOFF_PIN_DBM_TOTAL", "SIGNOFF_CODE_IB1", "SIGNOFF_CODE_IB0"):
+        monkeypatch.delenv(name, raising=False)
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    decks = []
+
+    def simulate(deck, folder, name):
+        decks.append(deck)
+        raise MeasurementError("not simulated")
+
+    monkeypatch.setattr(twotone, "simulate", simulate)
+    monkeypatch.chdir(Path(__file__).parent.parent)
+    return decks
+
+
+def test_given_drive_sets_the_code_after_the_deck(monkeypatch, tmp_path):
+    decks = fake_run(monkeypatch, tmp_path, {"SIGNOFF_PIN_DBM_TOTAL": "-20.3",
+                                             "SIGNOFF_CODE_IB1": "0.0", "SIGNOFF_CODE_IB0": "1"})
+    with pytest.raises(MeasurementError, match="not simulated"):
+        twotone.measure_given_drive()
+    lines = decks[0].splitlines()
+    # the deck's own code 10, then the run's code 01 over it, before the control block
+    own = lines.index(".param code_ib1=1 code_ib0=0")
+    assert lines.index(".param code_ib1=0") > own
+    assert lines.index(".param code_ib0=1") > own
+    assert lines.index(".param code_ib0=1") < lines.index(".control")
+    amplitude = twotone.tone_amplitude(-20.3)
+    assert f"alterparam tone_amp={amplitude:.9g}" in lines
+    assert twotone.tone_amplitude(-17.3) == pytest.approx(amplitude * 10 ** (3 / 20))
+
+
+def test_given_drive_needs_a_drive(monkeypatch, tmp_path):
+    decks = fake_run(monkeypatch, tmp_path, {"SIGNOFF_CODE_IB1": "0"})
+    with pytest.raises(MeasurementError, match="no drive given"):
+        twotone.measure_given_drive()
+    assert not decks
+
+
+def test_fitted_run_keeps_code_10(monkeypatch, tmp_path):
+    fake_run(monkeypatch, tmp_path, {"SIGNOFF_CODE_IB1": "0"})
+    monkeypatch.setattr(twotone, "OSDI", Path(__file__))
+    with pytest.raises(MeasurementError, match="fitted at bias code 10"):
+        twotone.measure()

@@ -4,9 +4,14 @@ signoff runs this once a corner with the corner's header and cells. It fits the 
 block runs as the model bench does, finds the drive that puts the model's two tones 6 dB under its
 P1dB, and drives the whole amplifier's transistors with the same tones. It prints the figures as
 'name = value' lines and exits non-zero when a simulation fails or the output has not settled.
+
+With --given-drive it fits nothing and drives the transistors alone at the run's pin_dbm_total
+(--at pin_dbm_total=DBM), at the bias code that the run sets (--at code_ib1=0 --at code_ib0=1).
 """
 
 import csv
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +44,14 @@ SETTLED_SUPPLY_A = 0.15e-3
 
 # the empty bins must sit this far under the weaker product read
 FLOOR_MARGIN_DB = 20.0
+
+# bias code pins, 1 for vdd and 0 for vss; the model is fitted at code 10
+CODE_BITS = ("code_ib1", "code_ib0")
+FITTED_CODE = {"code_ib1": 1, "code_ib0": 0}
+
+TRANSISTOR_FIGURES = ("pout_dbm_total", "im3_low_dbc", "im3_high_dbc", "im3_dbc", "im5_low_dbc",
+                      "im5_high_dbc", "im5_dbc", "floor_dbc", "pae_pct", "settle_tone_db",
+                      "settle_im3_db", "settle_supply_ma")
 
 SAVES = ("v(sp)", "v(sn)", "v(rfin_p)", "v(rfin_n)", "v(rfout_p)", "v(rfout_n)", "v(vsup)",
          "i(vsup)", "v(vdd_pin)", "v(xdut.xcore.xbal.np)", "v(xdut.xcore.xbal.nn)")
@@ -152,12 +165,41 @@ def read_transistors(path, params_path, spacing):
     return spectrum, last
 
 
-def run_transistors(folder, root, pin_dbm_total, spacing=SPACING, name="twotone"):
-    """The whole amplifier's transistors with two tones of pin_dbm_total available in all."""
+def run_setting(name):
+    """A number that the run sets with --at, or None."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        return None
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasurementError(f"{name} = {value!r} is not a number") from None
+
+
+def bias_code():
+    """The code bits that the run sets, each 0 or 1; those it leaves keep the deck's code 10."""
+    bits = {}
+    for name in CODE_BITS:
+        level = run_setting(name)
+        if level is None:
+            continue
+        if level not in (0.0, 1.0):
+            raise MeasurementError(f"{name} = {level:g}, but a code bit is 0 or 1")
+        bits[name] = int(level)
+    return bits
+
+
+def run_transistors(folder, root, pin_dbm_total, spacing=SPACING, name="twotone", code=None):
+    """The whole amplifier's transistors with two tones of pin_dbm_total available in all.
+
+    code holds the bits to set over the deck's own (code_ib1, code_ib0).
+    """
     folder = Path(folder)
     for stale in (folder / f"{name}.data", folder / f"{name}.param"):
         stale.unlink(missing_ok=True)
-    control = twotone_control(tone_amplitude(pin_dbm_total), spacing, name)
+    # after the circuit, because the deck's own code comes later than the header's
+    control = [f".param {bit}={level}" for bit, level in (code or {}).items()]
+    control += twotone_control(tone_amplitude(pin_dbm_total), spacing, name)
     deck = compose("transistor two-tone", "benches/twotone.spice", control, root)
     simulate(deck, folder, name)
     return read_transistors(folder / f"{name}.data", folder / f"{name}.param", spacing)
@@ -172,12 +214,40 @@ def write_spectrum(path, spectrum, low=2.3e9, high=2.6e9):
             writer.writerow([f"{frequency:.9g}", f"{power:.6g}"])
 
 
+def transistor_figures(transistors):
+    figures = {key: transistors[key] for key in TRANSISTOR_FIGURES}
+    figures["isup_ma"] = 1e3 * transistors["isup_a"]
+    figures["iout_ma"] = 1e3 * transistors["iout_a"]
+    return figures
+
+
+def measure_given_drive():
+    """The transistors alone at the run's drive and bias code."""
+    folder = run_dir()
+    pin_dbm_total = run_setting("pin_dbm_total")
+    if pin_dbm_total is None:
+        raise MeasurementError("no drive given: run with --at pin_dbm_total=DBM")
+    code = bias_code()
+    spectrum, transistors = run_transistors(folder, Path.cwd(), pin_dbm_total, code=code)
+    figures = {"pin_dbm_total": pin_dbm_total}
+    figures.update(transistor_figures(transistors))
+    for bit in CODE_BITS:
+        figures[bit] = code.get(bit, FITTED_CODE[bit])
+    write_spectrum(folder / "twotone_transistors.csv", spectrum)
+    for key, value in figures.items():
+        emit(key, value)
+
+
 def measure():
     folder = run_dir()
     root = Path.cwd()
     osdi = root / OSDI
     if not osdi.is_file():
         raise MeasurementError(f"{OSDI}: not built (make model-osdi)")
+    code = bias_code()
+    if any(code[bit] != FITTED_CODE[bit] for bit in code):
+        raise MeasurementError("the model is fitted at bias code 10, so another code runs with "
+                               "--given-drive")
 
     params, _, _, _ = fitted_model(folder, root)
     model_spectrum, model = behaviour.im3_at_backoff(params, folder / "model_twotone", osdi,
@@ -186,12 +256,7 @@ def measure():
 
     figures = {"pin_dbm_total": model["pin_dbm_total"], "model_pout_dbm": model["pout_dbm_total"],
                "model_im3_dbc": model["im3_dbc"], "model_im5_dbc": model["im5_dbc"]}
-    for key in ("pout_dbm_total", "im3_low_dbc", "im3_high_dbc", "im3_dbc", "im5_low_dbc",
-                "im5_high_dbc", "im5_dbc", "floor_dbc", "pae_pct", "settle_tone_db",
-                "settle_im3_db", "settle_supply_ma"):
-        figures[key] = transistors[key]
-    figures["isup_ma"] = 1e3 * transistors["isup_a"]
-    figures["iout_ma"] = 1e3 * transistors["iout_a"]
+    figures.update(transistor_figures(transistors))
     figures["im3_error_db"] = abs(model["im3_dbc"] - transistors["im3_dbc"])
 
     write_spectrum(folder / "twotone_transistors.csv", spectrum)
@@ -201,4 +266,4 @@ def measure():
 
 
 if __name__ == "__main__":
-    main(measure)
+    main(measure_given_drive if sys.argv[1:] == ["--given-drive"] else measure)
