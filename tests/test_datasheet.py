@@ -18,6 +18,7 @@ from test_power import CW_HARMONICS, write_bench, write_continuous
 
 CASES = Path(__file__).parent / "cases"
 MODEL = CASES / "datasheet" / "model"
+TWOTONE = CASES / "datasheet" / "twotone"
 CORNERS = ("tt", "ff_hot")
 
 LIMITS = """kind = "models"
@@ -87,6 +88,16 @@ figure = "power_loop.compression_db"
 max = 1
 unit = "dB"
 corners = ["ff_hot"]
+reason = "the corner of the made-up project"
+
+[[spec]]
+name = "im3_transistors"
+about = "Two-tone IM3 of the transistors"
+figure = "twotone.im3_dbc"
+max = -30
+unit = "dBc"
+stretch = true
+corners = ["tt"]
 reason = "the corner of the made-up project"
 
 [[cell]]
@@ -217,6 +228,8 @@ def project(tmp_path):
         figures = cw_folder(run / "spec" / "power_cw" / corner)
         lines.append(("pae_continuous_wave", corner, float(f"{figures['pae_pct']:.6g}"), "%"))
     lines.append(("compression_supply_loop", "ff_hot", 0.4, "dB"))
+    shutil.copytree(TWOTONE, run / "spec" / "twotone" / "tt")
+    lines.append(("im3_transistors", "tt", -26.7183, "dBc"))
     write_values(run, lines)
     corners, rows, _ = inputs.configuration(root, "signoff/enkamp.toml")
     for row, corner, value, _ in lines:
@@ -234,6 +247,7 @@ def project(tmp_path):
 
     (root / "doc" / "datasheet").mkdir(parents=True)
     (root / "doc" / "datasheet" / "soa.csv").write_text(SOA_CSV)
+    shutil.copy(CASES / "datasheet" / "linearity.csv", root / "doc" / "datasheet")
     for folder, names in (("layout", ("core", "driver", "output_stage", "replica")),
                           ("schematic", ("stab", "driver", "output_stage", "replica", "opamp",
                                          "bias"))):
@@ -280,6 +294,8 @@ def test_datasheet_is_the_same_on_a_rerun(project):
     "build/signoff/core/spec/values.csv",
     "build/signoff/enkamp/spec/model/ff_hot/model_amam.csv",
     "build/signoff/enkamp/spec/model/tt/figures.txt",
+    "build/signoff/enkamp/spec/twotone/tt/twotone_model_sweep.csv",
+    "build/signoff/enkamp/spec/twotone/tt/figures.txt",
     "build/signoff/enkamp/spec/sparam_nostab/tt/sparam_wide.data",
     "build/signoff/enkamp/spec/power/ff_hot/post.log",
     "doc/schematic/opamp.png",
@@ -569,3 +585,40 @@ def test_supply_loop_row_of_other_values_fails(project):
     path.write_text(path.read_text().replace("0.5 nH supply loop", "1 nH supply loop"))
     with pytest.raises(DatasheetError, match="0.5 nH"):
         Datasheet(project).write()
+
+
+def test_linearity_section(project):
+    text = flat(Datasheet(project).write())
+    assert ("| tt | -17.2 | 11.0 | -26.72 / -27.61 | -31.66 / -32.51 | -79.7 | -32.21 / -38.62 "
+            "| 5.5 | 12.4 |") in text
+    assert "-26.72 dBc at tt from the transistors" in text
+    assert "reads not measured from the model" in text
+    assert "No code reaches -30.0 dBc at that drive. The best is code 11 at -27.80 dBc" in text
+    assert "| 00 | 24.4 | 9.2 | -23.11 / -22.86 |" in text
+    assert "| -3.0 | 8.0 | -24.41 | -50.36 | 7.46 |" in text
+    picture = project / "doc" / "datasheet" / "linearity.png"
+    assert picture.read_bytes().startswith(inputs.PNG_SIGNATURE)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("power_cw,11,", "power_cw,12,"), "code"),
+    (lambda text: text.replace("twotone_drive,11,-17.23,0.00", "twotone_drive,11,-17.23,x"),
+     "drive_db"),
+    (lambda text: "\n".join(line for line in text.splitlines()
+                            if not line.startswith("power_cw,01")), "code 01"),
+    (lambda text: text.replace(",19.44,-2.15", ",,-2.15"), "cw_pae_pct"),
+    (lambda text: text.replace("twotone,10,-17.23,0.00,11.01", "twotone,10,-17.23,0.00,11.01,"),
+     "fields"),
+    (lambda text: "\n".join(text.splitlines()[1:]), "generator"),
+])
+def test_garbled_linearity_table_fails(project, change, message):
+    path = project / "doc" / "datasheet" / "linearity.csv"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(DatasheetError, match=message):
+        Datasheet(project)
+
+
+def test_missing_linearity_table_fails(project):
+    (project / "doc" / "datasheet" / "linearity.csv").unlink()
+    with pytest.raises(DatasheetError, match="make linearity"):
+        Datasheet(project)

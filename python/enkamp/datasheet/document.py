@@ -16,6 +16,7 @@ CELLS = "signoff/core.toml"
 DOCUMENT = Path("doc/datasheet.md")
 PLOTS = Path("doc/datasheet")
 SOA = PLOTS / "soa.csv"
+LINEARITY = PLOTS / "linearity.csv"
 SPECTRUM_CORNER = "tt"
 LINK = PLOTS.relative_to(DOCUMENT.parent).as_posix()
 LAYOUTS = ("core", "driver", "output_stage", "replica")
@@ -151,6 +152,10 @@ class Datasheet:
         self.waves = [data.continuous_wave(self.whole.bench_folder("power_cw", corner), corner)
                       for corner in self.corners]
         self.soa = data.soa_table(self.root / SOA)
+        twotone_corners = [where for where, _ in self.whole.rows["im3_transistors"].values]
+        self.twotones = [data.twotone_run(self.whole.bench_folder("twotone", corner), corner)
+                         for corner in twotone_corners]
+        self.linearity = data.linearity_table(self.root / LINEARITY)
         self._check_rows_against_data()
         self.layouts = [require_png(self.root / "doc" / "layout" / f"{cell}.png")
                         for cell in LAYOUTS]
@@ -164,7 +169,8 @@ class Datasheet:
                    "sparam_nostab": {response.corner: response.figures
                                      for response in self.without_stab},
                    "model": {model.corner: model.figures for model in self.models},
-                   "power_cw": {wave.corner: wave.figures for wave in self.waves}}
+                   "power_cw": {wave.corner: wave.figures for wave in self.waves},
+                   "twotone": {twotone.corner: twotone.figures for twotone in self.twotones}}
         for row in self.whole.rows.values():
             for where, value in row.values if row.bench in figures else ():
                 found = figures[row.bench].get(where, {}).get(row.figure)
@@ -179,6 +185,7 @@ class Datasheet:
         (self.root / PLOTS).mkdir(parents=True, exist_ok=True)
         sections = [self.heading(), self.pins(), self.results(), self.power_section(),
                     self.output_network(), self.sparam_section(), self.model_section(),
+                    self.linearity_section(),
                     self.drawn_cells(), self.ledger(), self.stress(), self.safe_operating_area(),
                     self.supply_and_disabled(), self.changes()]
         text = reflow("\n\n".join(sections)) + "\n"
@@ -372,6 +379,112 @@ small-signal phase.
 The compression error is the difference in gain compression at 14 dBm output between the model and
 the transistors, and IM3 is taken at 6 dB output back-off from the 1 dB compression point. The
 columns are the model bench's {", ".join(f"`{name}`" for name in data.MODEL_FIGURES)}."""
+
+    def linearity_section(self):
+        corners = [twotone.corner for twotone in self.twotones]
+        run = named(self.whole, "twotone", corners, "extracted core")
+        twotones, waves = self.linearity
+        at_backoff = {row["code"]: row for row in twotones if row["drive_db"] == 0}
+        sweep = sorted((row for row in twotones if row["code"] == "10"),
+                       key=lambda row: row["drive_db"])
+        spectrum_corner = SPECTRUM_CORNER if SPECTRUM_CORNER in corners else corners[0]
+        stretch = self.whole.rows["im3_transistors"]
+        limit = stretch.maximum
+        plots.linearity_plot(self.root / PLOTS / "linearity.png", self.twotones, sweep,
+                             spectrum_corner, limit,
+                             f"{run.replace('`', '')}; open marks: make linearity at tt")
+
+        rows = []
+        for twotone in self.twotones:
+            figures = twotone.figures
+            rows.append([twotone.corner, dbm(figures["pin_dbm_total"]),
+                         dbm(figures["pout_dbm_total"]),
+                         f"{fmt(figures['im3_low_dbc'])} / {fmt(figures['im3_high_dbc'])}",
+                         f"{fmt(figures['im5_low_dbc'])} / {fmt(figures['im5_high_dbc'])}",
+                         fmt(figures["floor_dbc"], 3),
+                         f"{fmt(figures['model_im3_dbc'])} / {fmt(figures['model_im5_dbc'])}",
+                         fmt(figures["im3_error_db"], 2), fmt(figures["pae_pct"], 3)])
+        def worst(row):
+            if not row.values:
+                return "not measured"
+            where, value = max(row.values, key=lambda item: item[1])
+            return f"{fmt(value)} dBc at {where}"
+
+        drive = at_backoff["10"]["pin_dbm_total"]
+        code_rows = []
+        for code in data.CODES:
+            entry, wave = at_backoff[code], waves[code]
+            code_rows.append([
+                code, fmt(entry["isup_ma"], 3), dbm(entry["pout_dbm_total"]),
+                f"{fmt(entry['im3_low_dbc'])} / {fmt(entry['im3_high_dbc'])}",
+                f"{fmt(entry['im5_low_dbc'])} / {fmt(entry['im5_high_dbc'])}",
+                fmt(entry["pae_pct"], 3), fmt(wave["cw_pae_pct"], 3),
+                fmt(wave["cw_compression_db"], 2)])
+        meeting = [code for code in data.CODES
+                   if max(at_backoff[code]["im3_low_dbc"], at_backoff[code]["im3_high_dbc"]) <= limit]
+        best = min(data.CODES, key=lambda code: max(at_backoff[code]["im3_low_dbc"],
+                                                    at_backoff[code]["im3_high_dbc"]))
+        best_im3 = max(at_backoff[best]["im3_low_dbc"], at_backoff[best]["im3_high_dbc"])
+        if meeting:
+            verdict = (f"The transistors reach {fmt(limit, 3)} dBc at code {meeting[0]}. That code "
+                       f"is not offered as a mode: its power at every corner is not judged.")
+        else:
+            verdict = (f"No code reaches {fmt(limit, 3)} dBc at that drive. The best is code {best} "
+                       f"at {fmt(best_im3)} dBc, so the bias code is not offered as a linearity "
+                       f"mode, and only code 10 is specified.")
+        sweep_rows = [[fmt(row["drive_db"], 2), dbm(row["pout_dbm_total"]),
+                       fmt(max(row["im3_low_dbc"], row["im3_high_dbc"])),
+                       fmt(max(row["im5_low_dbc"], row["im5_high_dbc"])), fmt(row["pae_pct"], 3)]
+                      for row in sweep]
+        return f"""## Linearity
+
+![IM3 and IM5 against output, model and transistors, and the two-tone spectra]({LINK}/linearity.png)
+
+Two equal tones 20 MHz apart about 2.44 GHz drive the whole amplifier's transistors for 300 ns at
+the behavioural model's own 6 dB back-off drive (the drive that puts the model's two tones 6 dB under
+its P1dB), and the last 100 ns, two whole beats, are read once the tones, IM3 and supply current have
+settled between the last two windows. The model runs at the same drive and spacing. Figures from
+{run}. The floor is the strongest bin that a settled two-tone output leaves empty. The left plot
+shows the worse side of each product against the two tones' output: lines are the model, filled
+marks the transistors at the back-off drive, open marks the transistors at code 10 at other drives
+(`make linearity`, tt). The right plot gives the output per bin at {spectrum_corner}.
+
+{table(["Corner", "Drive, both tones (dBm)", "Output (dBm)", "IM3 low / high (dBc)",
+        "IM5 low / high (dBc)", "Floor (dBc)", "Model IM3 / IM5 (dBc)", "Model IM3 error (dB)",
+        "PAE (%)"], rows)}
+
+The stretch row on IM3 at 6 dB back-off reads {worst(self.whole.rows["im3"])} from the model (bench
+model, every corner) and {worst(stretch)} from the transistors (bench twotone,
+{", ".join(corners)}), against at most {fmt(limit, 3)} dBc. Almost all
+of the IM3 is AM-PM: the phase through the amplifier rises by 13 to 16 deg between small signal and
+the 14 dBm drive, most of it over the 5 dB below the back-off drive, where the class-AB gain is
+nearly flat. IM3 is therefore worst a few dB below the back-off point and does not fall as the drive is
+lowered the way a third-order curve would.
+
+**Against drive, tt, code 10** (`make linearity`, extracted core, recorded in
+`{LINEARITY.as_posix()}`):
+
+{table(["Drive from the back-off drive (dB)", "Output (dBm)", "IM3 (dBc)", "IM5 (dBc)", "PAE (%)"],
+       sweep_rows)}
+
+**Bias code** (`make linearity`, tt, extracted core). Every code runs the transistor two-tone at
+code 10's back-off drive, {dbm(drive)} dBm, and a continuous wave at 14 dBm output. The supply
+current is that of the two-tone.
+
+{table(["Code", "Supply current (mA)", "Output (dBm)", "IM3 low / high (dBc)", "IM5 low / high (dBc)",
+        "Two-tone PAE (%)", "PAE at 14 dBm (%)", "Compression at 14 dBm (dB)"], code_rows)}
+
+{verdict}
+
+**What the model leaves out.** The model is static: its gain and phase follow the input envelope at
+once. It is fitted from 20-cycle bursts, in which the output gates' bias has not yet moved. Through
+R_g and the coupling capacitor the gates' common mode recovers with about 54 ns, so tones 20 MHz
+apart see the burst curve, while tones a few MHz apart or closer see a settled curve. A 200-cycle
+burst lies up to 0.1 dB and 1.6 deg from the 20-cycle one near the knee at tt, and the model does
+not cover such tones. It shows no
+difference between the two sidebands (0.75 to 0.9 dB in the transistors), no harmonics, no change of
+the input match with drive and no supply current, so PAE comes from the transistors alone. It is
+fitted at bias code 10 only."""
 
     def drawn_cells(self):
         base = (self.root / DOCUMENT).parent

@@ -143,3 +143,57 @@ def spectrum_plot(path, wave, run):
         axis.legend(loc="upper right")
         figure.tight_layout(rect=(0, 0.05, 1, 1))
         save(figure, path, run)
+
+
+def linearity_plot(path, twotones, sweep, spectrum_corner, limit_dbc, run):
+    """IM3 and IM5 against the two tones' output, the model's curves beside the transistors'
+    points, and one corner's two output spectra."""
+    with plt.rc_context(matplotlib.rcParamsDefault), plt.rc_context(STYLE):
+        figure, axes = plt.subplots(1, 2, figsize=(10.0, 3.8))
+        palette = colours([twotone.corner for twotone in twotones])
+        for twotone in twotones:
+            colour = palette[twotone.corner]
+            curve = twotone.sweep
+            axes[0].plot(curve[:, 1], np.maximum(curve[:, 2], curve[:, 3]), color=colour)
+            axes[0].plot(curve[:, 1], np.maximum(curve[:, 4], curve[:, 5]), color=colour,
+                         linestyle="--")
+            figures = twotone.figures
+            axes[0].plot(figures["pout_dbm_total"], figures["im3_dbc"], "o", color=colour)
+            axes[0].plot(figures["pout_dbm_total"], figures["im5_dbc"], "^", color=colour)
+        if sweep:
+            colour = palette.get(spectrum_corner, "0.4")
+            pout = [row["pout_dbm_total"] for row in sweep]
+            axes[0].plot(pout, [max(row["im3_low_dbc"], row["im3_high_dbc"]) for row in sweep],
+                         "o", color=colour, markerfacecolor="none")
+            axes[0].plot(pout, [max(row["im5_low_dbc"], row["im5_high_dbc"]) for row in sweep],
+                         "^", color=colour, markerfacecolor="none")
+        axes[0].axhline(limit_dbc, color="0.3", linestyle=":")
+        axes[0].set_xlabel("Two-tone output, both tones (dBm)")
+        axes[0].set_ylabel("Product against a tone (dBc)")
+        handles = [Line2D([], [], color=colour, label=corner) for corner, colour in palette.items()]
+        handles += [Line2D([], [], color="0.4", label="model IM3"),
+                    Line2D([], [], color="0.4", linestyle="--", label="model IM5"),
+                    Line2D([], [], color="0.4", marker="o", linestyle="", label="transistors IM3"),
+                    Line2D([], [], color="0.4", marker="^", linestyle="", label="transistors IM5")]
+        axes[0].legend(handles=handles, loc="lower right", ncol=2)
+
+        twotone = next(item for item in twotones if item.corner == spectrum_corner)
+        low, high = two_tones(twotone.transistors)
+        centre, spacing = (low + high) / 2, high - low
+        for spectrum, style in ((twotone.transistors, dict(color="black", linewidth=1.0)),
+                                (twotone.model, dict(color="tab:red", linewidth=0.0))):
+            shown = np.abs(spectrum[:, 0] - centre) <= 4.1 * spacing
+            offsets = (spectrum[shown, 0] - centre) / 1e6
+            if style["linewidth"]:
+                axes[1].vlines(offsets, -90, spectrum[shown, 1], **style)
+            else:
+                axes[1].plot(offsets, spectrum[shown, 1], "_", color=style["color"],
+                             markersize=10, markeredgewidth=1.5)
+        axes[1].set_ylim(-90, None)
+        axes[1].set_xlabel(f"Offset from {centre / 1e9:.4f} GHz (MHz)")
+        axes[1].set_ylabel(f"Output per bin at {spectrum_corner} (dBm)")
+        axes[1].legend(handles=[Line2D([], [], color="black", label="transistors"),
+                                Line2D([], [], color="tab:red", marker="_", linestyle="",
+                                       markersize=10, label="model")], loc="upper right")
+        figure.tight_layout(rect=(0, 0.05, 1, 1))
+        save(figure, path, run)
