@@ -440,3 +440,33 @@ repairs and linearity belong to later work and are not listed here.
        were derived again with them. The input pins face the transceiver on the die.
      - ``benches/output_pads.spice`` in every such bench; every ``sparam``, ``power`` and
        ``power_cw`` row at every corner
+
+Linearity
+~~~~~~~~~
+
+The same review's finding on linearity, covered by the transistor two-tone built for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The model's two-tone IM3 at 6 dB back-off met the stretch row, but a transistor two-tone
+       disagreed by more than 5 dB, toward missing it. The compression agreement at 14 dBm does not
+       pin down the curvature below compression, the AM-PM or a bias that follows the envelope.
+     - serious
+     - A transistor two-tone on the extracted core, 20 MHz apart at the model's own back-off drive,
+       found the model 5.5 dB optimistic at tt. The cause is the AM-PM: the phase rises steeply
+       below the back-off drive and then stops, which the Saleh law could not follow, while a
+       stiff gate rail moved the transistors' IM3 by under 0.1 dB. The model's AM-PM now has a
+       rise, a knee and a fold-back, fitted from block levels 1.5 dB apart, and agrees within
+       0.26 dB. The stretch rows on IM3 now miss, with the transistors, and no bias code reaches
+       -30 dBc.
+     - ``im3_model_against_transistors`` and the stretch row ``im3_transistors`` at tt and ss_hot
+       (bench ``twotone``, ``tests/test_twotone.py``); the bias-code table of ``make linearity``
+
