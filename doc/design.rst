@@ -1440,6 +1440,71 @@ moved the agreement by only 0.25 to 0.36 dB once the common-mode trap returned t
 beside the output stage, so that slip is now judged by ``compression_supply_loop`` (see the failure
 notes). Both faults run in the faults check of ``signoff run signoff/enkamp.toml``.
 
+Bias code and linearity
+-----------------------
+
+The bias code (``ib1``, ``ib0``) sets the output stage's quiescent current to 0.5, 0.75, 1 or 1.25
+times its nominal 12 mA. We tried it as a linearity mode. A bench runs at another code with
+``--at code_ib1=0 --at code_ib0=1`` (for code 01), which the fixture turns into the pins' levels and
+``benches/nominal.spice`` into the nominal current that the benches check their start against, so
+every bench keeps code 10 by default. The model is fitted at code 10 only, so the other codes run
+the transistor two-tone at code 10's back-off drive as given (bench ``twotone_drive``, which no row
+gates). ``make linearity`` runs the two-tone at every code and at code 10 at three more drives, and
+``power_cw`` at every code, all at tt on the extracted core, and writes
+``doc/datasheet/linearity.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Supply current, two-tone
+     - Two-tone output
+     - IM3 low / high
+     - Two-tone PAE
+     - PAE at 14 dBm, continuous wave
+     - Compression at 14 dBm
+   * - 00
+     - 24.6 mA
+     - 9.32 dBm
+     - -23.3 / -23.1 dBc
+     - 10.5 %
+     - 19.4 %
+     - -2.15 dB
+   * - 01
+     - 28.1 mA
+     - 10.42 dBm
+     - -25.5 / -25.7 dBc
+     - 11.9 %
+     - 19.2 %
+     - -0.87 dB
+   * - 10
+     - 31.0 mA
+     - 11.09 dBm
+     - -26.9 / -27.8 dBc
+     - 12.6 %
+     - 18.8 %
+     - -0.16 dB
+   * - 11
+     - 33.6 mA
+     - 11.55 dBm
+     - -27.8 / -29.2 dBc
+     - 12.9 %
+     - 18.4 %
+     - +0.31 dB
+
+More current helps IM3 by 1 to 2 dB a step. We did not separate the cause; with a larger share of
+each cycle in conduction, the output devices' gate capacitance, which loads the driver's tank,
+should move less with the envelope. Even code 11 stays 2.2 dB short of -30 dBc at the back-off drive, so the code is
+not offered as a linearity mode and only code 10 is specified. The lower codes expand by up to
+2.15 dB at 14 dBm (a negative compression), which a power sweep at those codes would need to place
+its levels (``power_cw`` there runs with ``cw_expansion_db`` set by ``make linearity``), and at code
+00 the supply current settles more slowly, so ``power_cw`` runs 400 cycles there.
+
+At code 10 the transistors' IM3 against drive is not a third-order curve. It reads -29.9 dBc at
+6 dB under the back-off drive, -24.4 dBc at 3 dB under, -26.9 dBc at the back-off drive and
+-27.4 dBc at 3 dB over, following the AM-PM knee, whose phase rise sits over the 5 dB below the
+back-off drive.
+
 Bench CPU time
 --------------
 
