@@ -85,10 +85,11 @@ specification's. Items not met or not built stand in `signoff/pending` with thei
 | Largest gate-to-source or gate-to-drain voltage of the driver, output-stage and replica devices with en low (project's row) | at most 3.3 V | 3.046 V at ff_cold | yes | disabled |
 | Largest reverse drain or source to body voltage of any MOS device with en low (project's row) | at most 5.3 V | 3.600 V at ff_hot | yes | disabled |
 
-The stretch row for the model's IM3 misses at ss_hot and at ss_cold (-29.68 dBc) since the harmonic
-filter went in (-31.1 dBc before it), because the stage now compresses a little at the slow corners
-and the model's P1dB, from which the back-off is taken, falls with it. A stretch row gates nothing,
-and the item stands in `signoff/pending`. With en low, the 17 inverter and switch devices of the
+The stretch rows on IM3 at 6 dB back-off miss: the transistor two-tone (tones 20 MHz apart at the
+model's own back-off drive) reads -26.9 dBc at tt and -24.2 dBc at ss_hot, and the model, whose
+AM-PM now follows the transistors' knee, agrees within 0.3 dB. Almost all of the IM3 is AM-PM, and
+no bias code reaches -30 dBc (`make linearity`). A stretch row gates nothing, and both items stand in
+`signoff/pending`. With en low, the 17 inverter and switch devices of the
 enable and bias-code logic hold the whole supply (3.6 V at ff) gate to source or drain, as they do
 with en high; the gate row judges every other device, and the logic rail stands in
 `signoff/pending`.
@@ -102,7 +103,7 @@ drive at ff_hot. The safe operating area from `make soa` holds the output at or 
 3.6 V (ff_cold), and every corner's 14 dBm point lies inside its limit. The datasheet,
 `doc/datasheet.md`, gives every row with its run, the power, spectrum and S-parameter curves, the
 filter's parts, the pins, the safe operating area, the supply loop, the disabled state, the model's
-curves, the drawn cells, the current ledger and the device stress.
+curves, the two-tone linearity against the model and by bias code, the drawn cells, the current ledger and the device stress.
 
 The power bench reads cycles 12 to 20 of each drive level, a burst. `power_cw` reads two levels of
 300 cycles about the 14 dBm drive at every corner, checks that the supply current has settled, and
@@ -123,12 +124,14 @@ scripts/crossings                      # the shortest benches at the crossings o
 | `make corners CORNER=ss VDD=3.0 T=85` | the same at one process (tt, ss or ff), supply and temperature; ss and ff map to the hot or cold named corner by T, and a corner left without T or VDD runs at its own value, which the target names. A supply outside 3.0 to 3.6 V or a temperature outside -40 to 85 C is refused before anything runs. `JOBS=N` limits the cores of each `signoff sim` |
 | `make test` | the project's tests beside `signoff run` on each configuration in `signoff/`, then prints the tests' log and `signoff/pending` |
 | `make soa` | the safe-operating-area staircase at every corner and at the lower supplies of ff_cold and ss_hot, written to `doc/datasheet/soa.csv` (about an hour of CPU; use `make -j8 soa`) |
+| `make linearity` | at tt, the transistor two-tone at each bias code and at code 10 at four drives, and `power_cw` at each code, written to `doc/datasheet/linearity.csv` (about 70 minutes of CPU; use `make -j6 linearity`) |
+| `make model-bursts CORNER=tt` | the model bench with 200-cycle block bursts beside the 20-cycle ones at three levels of the AM-PM knee |
 | `make sizing` | the kit sweeps behind the design notes |
 | `make layout` | draws `driver`, `output_stage` and `replica` with `layout/core.py` into `build/layout` |
 | `make layout-pictures` | the pictures of the drawn cells in `doc/layout` |
 | `make pex` | extracts the three drawn cells (`signoff extract`) and merges their fingers into `build/pex` |
 | `make model` | compiles the Verilog-A model with OpenVAF and runs the `model` bench at tt: block runs, fit, the model's sweeps and the whole amplifier about 14 dBm |
-| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration (after `make test`) and from `doc/datasheet/soa.csv` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration (after `make test`) and from `doc/datasheet/soa.csv` and `doc/datasheet/linearity.csv` |
 | `make schematics` | exports the leaf schematics as `doc/schematic/*.png` |
 
 Logs of `make typ` and `make corners` are written to `build/figures/CORNER_VDDV_TC.log`, with each
