@@ -309,3 +309,21 @@ a rise, a knee and a fold-back (see the design notes), fitted to 0.06 deg rms at
 gives -27.1 dBc at tt and -24.4 dBc at ss_hot, 0.26 and 0.14 dB from the transistors
 (``signoff sim signoff/enkamp.toml twotone``). The model's stretch row on IM3 is now missed at tt,
 ss_hot and ss_cold, as the transistors miss it.
+
+Bias code out of range in the fixture
+-------------------------------------
+
+The first guard against a code bit other than 0 or 1 in ``benches/fixture.spice`` used an undefined
+parameter in the unused ``.if`` branch. ngspice fills in the parameters of every branch, taken or
+not, so every run stopped. The branch now holds a diode with no model, which stops the run only
+when that branch is taken.
+
+Continuous wave at the lowest bias code
+---------------------------------------
+
+``power_cw`` at code 00 (tt) placed both of its levels above 14 dBm, because it centres them 0.2 dB
+under the small-signal estimate and the stage expands by about 2 dB at 14 dBm at that code. Its
+supply current also moved 0.164 mA between the last two 50-cycle windows after 300 cycles, against
+the 0.15 mA bound. The bench now takes the expected expansion and the length as parameters
+(``cw_expansion_db``, ``cw_cycles``, defaults 0.2 dB and 300 cycles), and ``make linearity`` runs
+code 00 with 2.0 dB and 400 cycles.
