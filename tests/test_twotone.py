@@ -277,6 +277,6 @@ def test_given_drive_needs_a_drive(monkeypatch, tmp_path):
 
 def test_fitted_run_keeps_code_10(monkeypatch, tmp_path):
     fake_run(monkeypatch, tmp_path, {"SIGNOFF_CODE_IB1": "0"})
-    monkeypatch.setattr(twotone, "OSDI", Path(__file__))
+    monkeypatch.setattr(twotone, "compiled_model", lambda root: Path(__file__))
     with pytest.raises(MeasurementError, match="fitted at bias code 10"):
         twotone.measure()

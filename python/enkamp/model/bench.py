@@ -127,12 +127,17 @@ def fitted_model(folder, root):
     return params, blocks, amam_rms, ampm_rms
 
 
-def measure():
-    folder = run_dir()
-    root = Path.cwd()
+def compiled_model(root):
     osdi = root / OSDI
     if not osdi.is_file():
         raise MeasurementError(f"{OSDI}: not built (make model-osdi)")
+    return osdi
+
+
+def measure():
+    folder = run_dir()
+    root = Path.cwd()
+    osdi = compiled_model(root)
     figures = {}
 
     # block run and fit

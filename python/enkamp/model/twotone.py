@@ -18,7 +18,7 @@ import numpy as np
 
 from enkamp import MeasurementError
 from enkamp.model import behaviour
-from enkamp.model.bench import OSDI, fitted_model
+from enkamp.model.bench import compiled_model, fitted_model
 from enkamp.model.runs import compose, simulate
 from enkamp.post.common import check_idle, emit, main, run_dir
 from enkamp.spectrum import bin_at, spectrum_of, twotone_figures
@@ -265,9 +265,7 @@ def measure_given_drive():
 def measure():
     folder = run_dir()
     root = Path.cwd()
-    osdi = root / OSDI
-    if not osdi.is_file():
-        raise MeasurementError(f"{OSDI}: not built (make model-osdi)")
+    osdi = compiled_model(root)
     code = bias_code()
     if any(code[bit] != FITTED_CODE[bit] for bit in code):
         raise MeasurementError("the model is fitted at bias code 10, so another code runs with "
