@@ -67,11 +67,13 @@ specification's. Items not met or not built stand in `signoff/pending` with thei
 | Time from enable until the output-stage current stays within 10% of its nominal value | at most 10 us | 0.7702 us at ss_hot | yes | startup |
 | Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 28.00 dB at tt | yes | tone |
 | Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 25.07 dB at ss_hot | yes | tone |
-| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.1098 dB at ff_hot | yes | model |
+| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.1407 dB at ff_hot | yes | model |
 | Saturated output power, 2.44 GHz | at least 18 dBm | 19.70 dBm at tt | yes (stretch) | power |
-| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -28.38 dBc at ss_hot | no (stretch) | model |
+| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -24.38 dBc at ss_hot | no (stretch) | model |
 | Start-up after enable under mismatch, 10 fixed-seed samples (project's row) | at most 10 us | 0.5271 to 0.7844 us | yes | startup |
 | Untrimmed output-stage quiescent current under mismatch at ff_cold, 30 fixed-seed samples (project's row) | -10 to 10 % | -9.044 to 7.539 % | yes | quiescent |
+| Model's two-tone IM3 less the transistors', at the model's 6 dB back-off drive, tones 20 MHz apart (project's row, tt and ss_hot) | at most 2 dB | 0.2563 dB at tt | yes | twotone |
+| Two-tone IM3 of the transistors, worse side, at the model's 6 dB output back-off drive, tones 20 MHz apart (project's row, tt and ss_hot) | at most -30 dBc | -24.24 dBc at ss_hot | no (stretch) | twotone |
 | Power-added efficiency at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz (project's row) | at least 15 % | 16.74 % at ff_hot | yes | power_cw |
 | Gain compression at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz (project's row) | at most 1 dB | 0.2164 dB at ss_hot | yes | power_cw |
 | Differential second harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz (project's row) | at most -40 dBc | -96.63 dBc at ss_cold | yes | power_cw |

@@ -74,11 +74,13 @@ From `signoff run signoff/enkamp.toml`, bench as listed.
 | Time from enable until the output-stage current stays within 10% of its nominal value | at most 10 us | 0.7702 us | ss_hot | 0.4998 to 0.7702 us | extracted core | startup | met |
 | Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 28.00 dB | tt |  | extracted core | tone | met |
 | Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 25.07 dB | ss_hot | 25.07 to 31.01 dB | extracted core | tone | met |
-| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.1098 dB | ff_hot | 0.008900 to 0.1098 dB | model | model | met |
+| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.1407 dB | ff_hot | 0.02125 to 0.1407 dB | model | model | met |
 | Saturated output power, 2.44 GHz | at least 18 dBm | 19.70 dBm | tt |  | extracted core | power | stretch, met |
-| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -28.38 dBc | ss_hot | -39.16 to -28.38 dBc | model | model | stretch, unmet |
+| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -24.38 dBc | ss_hot | -33.02 to -24.38 dBc | model | model | stretch, unmet |
 | Start-up after enable under mismatch, 10 fixed-seed samples | at most 10 us | 0.7844 us | ss_cold sample 6 | 0.5271 to 0.7844 us | extracted core | startup | met |
 | Untrimmed output-stage quiescent current under mismatch at ff_cold, 30 fixed-seed samples | -10 to 10 % | -9.044 % | ff_cold sample 15 | -9.044 to 7.539 % | extracted core | quiescent | met |
+| Model's two-tone IM3 less the transistors', at the model's 6 dB back-off drive, tones 20 MHz apart | at most 2 dB | 0.2563 dB | tt | 0.1448 to 0.2563 dB | extracted core | twotone | met |
+| Two-tone IM3 of the transistors, worse side, at the model's 6 dB output back-off drive, tones 20 MHz apart | at most -30 dBc | -24.24 dBc | ss_hot | -26.89 to -24.24 dBc | extracted core | twotone | stretch, unmet |
 | Power-added efficiency at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at least 15 % | 16.74 % | ff_hot | 16.74 to 20.94 % | extracted core | power_cw | met |
 | Gain compression at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at most 1 dB | 0.2164 dB | ss_hot | -0.3113 to 0.2164 dB | extracted core | power_cw | met |
 | Differential second harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz | at most -40 dBc | -96.63 dBc | ss_cold | -99.73 to -96.63 dBc | extracted core | power_cw | met |
@@ -214,16 +216,75 @@ runs that the model is fitted from. Each phase is taken from its own small-signa
 
 | Corner | Compression error (dB) | IM3 (dBc) | P1dB (dBm) | AM-PM (deg) | Two-tone output (dBm) |
 |---|---|---|---|---|---|
-| tt | 0.02605 | -32.28 | 16.93 | 10.16 | 10.85 |
-| ss_hot | 0.05135 | -28.38 | 15.41 | 13.78 | 9.360 |
-| ss_cold | 0.09604 | -29.68 | 15.92 | 11.19 | 9.882 |
-| ff_hot | 0.1098 | -39.16 | 18.06 | 7.909 | 11.97 |
-| ff_cold | 0.008900 | -38.49 | 18.10 | 4.803 | 11.96 |
+| tt | 0.02125 | -27.15 | 17.00 | 13.93 | 10.92 |
+| ss_hot | 0.02612 | -24.38 | 15.46 | 15.58 | 9.411 |
+| ss_cold | 0.03937 | -24.49 | 16.05 | 14.32 | 10.00 |
+| ff_hot | 0.1407 | -31.78 | 18.09 | 14.33 | 11.99 |
+| ff_cold | 0.07637 | -33.02 | 18.19 | 12.78 | 12.08 |
 
 The compression error is the difference in gain compression at 14 dBm output between the model and
 the transistors, and IM3 is taken at 6 dB output back-off from the 1 dB compression point. The
 columns are the model bench's `compression_error_db`, `im3_dbc`, `p1db_dbm`, `ampm_deg`,
 `twotone_pout_dbm`.
+
+## Linearity
+
+![IM3 and IM5 against output, model and transistors, and the two-tone spectra](datasheet/linearity.png)
+
+Two equal tones 20 MHz apart about 2.44 GHz drive the whole amplifier's transistors for 300 ns at
+the behavioural model's own 6 dB back-off drive (the drive that puts the model's two tones 6 dB
+under its P1dB), and the last 100 ns, two whole beats, are read once the tones, IM3 and supply
+current have settled between the last two windows. The model runs at the same drive and spacing.
+Figures from `signoff run signoff/enkamp.toml`, bench twotone, corners tt, ss_hot, extracted core.
+The floor is the strongest bin that a settled two-tone output leaves empty. The left plot shows the
+worse side of each product against the two tones' output: lines are the model, filled marks the
+transistors at the back-off drive, open marks the transistors at code 10 at other drives
+(`make linearity`, tt). The right plot gives the output per bin at tt.
+
+| Corner | Drive, both tones (dBm) | Output (dBm) | IM3 low / high (dBc) | IM5 low / high (dBc) | Floor (dBc) | Model IM3 / IM5 (dBc) | Model IM3 error (dB) | PAE (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -17.1 | 11.1 | -26.89 / -27.79 | -31.52 / -32.36 | -79.4 | -27.15 / -31.41 | 0.26 | 12.6 |
+| ss_hot | -15.6 | 9.6 | -24.24 / -24.99 | -35.40 / -36.71 | -72.5 | -24.38 / -35.42 | 0.14 | 10.9 |
+
+The stretch row on IM3 at 6 dB back-off reads -24.38 dBc at ss_hot from the model (bench model,
+every corner) and -24.24 dBc at ss_hot from the transistors (bench twotone, tt, ss_hot), against at
+most -30.0 dBc. Almost all of the IM3 is AM-PM: the phase through the amplifier rises by 13 to 16
+deg between small signal and the 14 dBm drive, most of it over the 5 dB below the back-off drive,
+where the class-AB gain is nearly flat. IM3 is therefore worst a few dB below the back-off point and
+does not fall as the drive is lowered the way a third-order curve would.
+
+**Against drive, tt, code 10** (`make linearity`, extracted core, recorded in
+`doc/datasheet/linearity.csv`):
+
+| Drive from the back-off drive (dB) | Output (dBm) | IM3 (dBc) | IM5 (dBc) | PAE (%) |
+|---|---|---|---|---|
+| -6.0 | 4.9 | -29.92 | -50.65 | 4.16 |
+| -3.0 | 8.1 | -24.36 | -48.90 | 7.58 |
+| 0.0 | 11.1 | -26.89 | -31.52 | 12.6 |
+| 3.0 | 13.6 | -27.41 | -32.40 | 18.3 |
+
+**Bias code** (`make linearity`, tt, extracted core). Every code runs the transistor two-tone at
+code 10's back-off drive, -17.1 dBm, and a continuous wave at 14 dBm output. The supply current is
+that of the two-tone.
+
+| Code | Supply current (mA) | Output (dBm) | IM3 low / high (dBc) | IM5 low / high (dBc) | Two-tone PAE (%) | PAE at 14 dBm (%) | Compression at 14 dBm (dB) |
+|---|---|---|---|---|---|---|---|
+| 00 | 24.6 | 9.3 | -23.31 / -23.06 | -28.75 / -28.33 | 10.5 | 19.4 | -2.1 |
+| 01 | 28.1 | 10.4 | -25.48 / -25.70 | -29.22 / -29.48 | 11.9 | 19.1 | -0.87 |
+| 10 | 30.9 | 11.1 | -26.89 / -27.79 | -31.52 / -32.36 | 12.6 | 18.8 | -0.16 |
+| 11 | 33.6 | 11.6 | -27.81 / -29.17 | -35.84 / -37.39 | 12.9 | 18.4 | 0.31 |
+
+No code reaches -30.0 dBc at that drive. The best is code 11 at -27.81 dBc, so the bias code is not
+offered as a linearity mode, and only code 10 is specified.
+
+**What the model leaves out.** The model is static: its gain and phase follow the input envelope at
+once. It is fitted from 20-cycle bursts, in which the output gates' bias has not yet moved. Through
+R_g and the coupling capacitor the gates' common mode recovers with about 54 ns, so tones 20 MHz
+apart see the burst curve, while tones a few MHz apart or closer see a settled curve. A 200-cycle
+burst lies up to 0.1 dB and 1.6 deg from the 20-cycle one near the knee at tt, and the model does
+not cover such tones. It shows no difference between the two sidebands (0.75 to 0.9 dB in the
+transistors), no harmonics, no change of the input match with drive and no supply current, so PAE
+comes from the transistors alone. It is fitted at bias code 10 only.
 
 ## Drawn cells
 
