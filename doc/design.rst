@@ -1575,4 +1575,7 @@ sign-off, and the next clean-clone run took 1773 s in all (``signoff run signoff
 corner (``power_loop`` at ff_cold, 242 s, and the model at ss_cold, 215 s, in the first run). Once
 an added chain level of the model bench ran on its own instead of with the whole chain again, the
 faults took 410 s and the clean-clone CI 1648 s. ``make soa`` stays
-outside CI (about an hour of CPU).
+outside CI (about an hour of CPU). The ``twotone`` bench at tt and ss_hot (about 9 and 6 minutes of CPU, the
+block run and fit included) and the denser model block levels (141 s at tt, 103 s before) came next;
+in ``make test`` on this machine ``signoff run signoff/enkamp.toml`` then took 1254 s (spec 854 s,
+faults 399 s). ``make linearity`` stays outside CI (about 70 minutes of CPU).
