@@ -141,7 +141,7 @@ def test_empty_run_folder(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [("command_garbled.log", "is not a number"),
-                                           ("command_traceback.log", "not a figure line")])
+                                           ("command_traceback.log", "no '='")])
 def test_garbled_log(tmp_path, case, message):
     write_run(tmp_path / "run", "twotone", "10", twotone_figures("10", BACKOFF_DBM, -26.0))
     shutil.copy(CASES / case, tmp_path / "run" / "spec" / "twotone" / "tt" / "command.log")

@@ -10,7 +10,7 @@ import pytest
 
 from enkamp import MeasurementError
 from enkamp import spectrum as spectra
-from enkamp.model import twotone
+from enkamp.model import behaviour, twotone
 from enkamp.model.behaviour import Params
 
 F0 = 2.44e9
@@ -263,9 +263,9 @@ def test_given_drive_sets_the_code_after_the_deck(monkeypatch, tmp_path):
     assert lines.index(".param code_ib1=0") > own
     assert lines.index(".param code_ib0=1") > own
     assert lines.index(".param code_ib0=1") < lines.index(".control")
-    amplitude = twotone.tone_amplitude(-20.3)
+    amplitude = behaviour.tone_amplitude(-20.3)
     assert f"alterparam tone_amp={amplitude:.9g}" in lines
-    assert twotone.tone_amplitude(-17.3) == pytest.approx(amplitude * 10 ** (3 / 20))
+    assert behaviour.tone_amplitude(-17.3) == pytest.approx(amplitude * 10 ** (3 / 20))
 
 
 def test_given_drive_needs_a_drive(monkeypatch, tmp_path):

@@ -1,5 +1,7 @@
 """Output spectra of two-tone runs, and their intermodulation figures."""
 
+import csv
+
 import numpy as np
 
 from enkamp import MeasurementError
@@ -75,3 +77,13 @@ def twotone_figures(spectrum, f0, spacing):
         if not np.isfinite(value):
             raise MeasurementError(f"two-tone {name} is not finite")
     return figures
+
+
+def write_spectrum(path, spectrum, low=0.0, high=np.inf):
+    """A spectrum's rows from low to high as a CSV file of frequency_hz, pout_dbm."""
+    band = (spectrum[:, 0] >= low) & (spectrum[:, 0] <= high)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz", "pout_dbm"])
+        for frequency, power in spectrum[band]:
+            writer.writerow([f"{frequency:.9g}", f"{power:.6g}"])

@@ -81,7 +81,10 @@ def read_params(path):
                 raise ValueError("no '='")
             if name in params:
                 raise ValueError(f"{name} given twice")
-            params[name] = float(value)
+            try:
+                params[name] = float(value)
+            except ValueError:
+                raise ValueError(f"{name} = {value.strip()!r} is not a number") from None
             if not np.isfinite(params[name]):
                 raise ValueError(f"{name} is not finite")
         except ValueError as error:

@@ -110,6 +110,11 @@ def leg_amplitude(pin_dbm):
     return np.sqrt(4 * SOURCE_OHM * 1e-3 * 10 ** (np.asarray(pin_dbm, dtype=float) / 10))
 
 
+def tone_amplitude(pin_dbm_total):
+    """Open-circuit amplitude per tone and leg for pin_dbm_total available from two equal tones."""
+    return float(leg_amplitude(pin_dbm_total - 10 * np.log10(2)))
+
+
 def dbm_of(amplitude, ohm=LOAD_OHM):
     return 10 * np.log10(np.asarray(amplitude, dtype=float) ** 2 / (2 * ohm) / 1e-3)
 
@@ -289,7 +294,7 @@ def drive_for(sweep, pout_dbm):
 
 def twotone_deck(params, pin_dbm_total, spacing):
     low, high = params.f0 - spacing / 2, params.f0 + spacing / 2
-    amplitude = float(leg_amplitude(pin_dbm_total - 10 * np.log10(2)))
+    amplitude = tone_amplitude(pin_dbm_total)
     lines = [
         "* enkamp_model: two-tone drive",
         circuit(params, [

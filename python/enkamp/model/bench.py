@@ -14,7 +14,8 @@ from enkamp import MeasurementError
 from enkamp.model import behaviour
 from enkamp.model.fit import fit_model
 from enkamp.model.runs import run_blocks, run_chain
-from enkamp.post.common import emit, main, run_dir
+from enkamp.post.common import emit, main, run_dir, write_figures, write_rows
+from enkamp.spectrum import write_spectrum
 from enkamp.waveform import compression_db, interpolate_at
 
 TARGET_DBM = 14.0
@@ -186,11 +187,8 @@ def measure():
                                cycles=BURST_CYCLES, name="bursts")
         changes, worst = burst_changes(blocks, long_rows)
         figures.update(worst)
-        with open(folder / "model_bursts.csv", "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(["pin_dbm", "gain_change_db", "phase_change_deg"])
-            for row in changes:
-                writer.writerow([f"{value:.6g}" for value in row])
+        write_rows(folder / "model_bursts.csv", ["pin_dbm", "gain_change_db", "phase_change_deg"],
+                   changes)
 
     # two tones at 6 dB output back-off from the model's P1dB
     spectrum, twotone = behaviour.im3_at_backoff(params, folder / "model_twotone", osdi)
@@ -204,14 +202,8 @@ def measure():
         "chain": amam_rows(levels, chain_pout, chain_phase),
         "model": amam_rows(model_pin, model_pout, sweep[:, 3] - sweep[0, 3]),
     })
-    with open(folder / "model_twotone.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["frequency_hz", "pout_dbm"])
-        for frequency, power in spectrum:
-            writer.writerow([f"{frequency:.9g}", f"{power:.6g}"])
-    with open(folder / "figures.txt", "w") as handle:
-        for name, value in figures.items():
-            handle.write(f"{name} = {value:.6g}\n")
+    write_spectrum(folder / "model_twotone.csv", spectrum)
+    write_figures(folder / "figures.txt", figures)
     for name in ("g", "vsat", "p", "a", "b", "ampm", "a2_knee", "rise", "sharpness", "fold",
                  "phi0"):
         emit(f"model_{name}", getattr(params, name))

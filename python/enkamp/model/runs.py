@@ -99,7 +99,7 @@ def run_blocks(folder, root, levels_dbm, cycles=CYCLES, name="blocks"):
     rows = []
     for level, path in zip(levels_dbm, level_files(folder, name, amps)):
         table = read_table(path)
-        wave = {name: np.real(column(table, name, path)) for name in BLOCK_SAVES}
+        wave = {node: np.real(column(table, node, path)) for node in BLOCK_SAVES}
         time = np.real(column(table, "time", path))
         check_idle(f"{path.name} at its start", float(wave["i(vsense)"][0]), nominal)
         source = phasor(time, wave["v(sp)"] - wave["v(sn)"], F0, READ_CYCLES)
@@ -108,6 +108,9 @@ def run_blocks(folder, root, levels_dbm, cycles=CYCLES, name="blocks"):
         rows.append({"pav_dbm": level, "source": source, "gate": gate, "load": load})
     return rows
 
+
+# the output-stage current from the balun's winding drop, as the power bench takes it
+IOUT = "let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw"
 
 CHAIN_SAVES = ("v(sp)", "v(sn)", "v(rfin_p)", "v(rfin_n)", "v(rfout_p)", "v(rfout_n)", "v(vsup)",
                "i(vsup)", "v(vdd_pin)", "v(xdut.xcore.xbal.np)", "v(xdut.xcore.xbal.nn)")
@@ -125,10 +128,8 @@ def run_chain(folder, root, levels_dbm, name="chain"):
     control = level_control(amps, CHAIN_SAVES, CHAIN_COLUMNS, name)
     control[3:3] = ["echo \"iout_nominal = $&iout_nominal\" > chain.param",
                     "echo \"balun_rw = $&balun_rw\" >> chain.param"]
-    # the output-stage current from the balun's winding drop, as the power bench takes it
-    iout = "let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw"
     control = [line for step in control
-               for line in ((step, iout) if step.startswith("tran ") else (step,))]
+               for line in ((step, IOUT) if step.startswith("tran ") else (step,))]
     deck = compose("model chain", "benches/power_drive.spice", control, root)
     simulate(deck, folder, name)
     params = read_params(folder / "chain.param")
@@ -136,7 +137,7 @@ def run_chain(folder, root, levels_dbm, name="chain"):
     for level, path in zip(levels_dbm, level_files(folder, name, amps)):
         table = read_table(path)
         time = np.real(column(table, "time", path))
-        waves = {key: np.real(column(table, name, path)) for key, name in CHAIN_WAVES.items()}
+        waves = {key: np.real(column(table, node, path)) for key, node in CHAIN_WAVES.items()}
         waves["time"] = time
         waves["isup"] = -np.real(column(table, "i(vsup)", path))
         check_idle(f"{path.name} at its start", float(np.real(column(table, "iout", path))[0]),

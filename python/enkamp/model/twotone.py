@@ -9,7 +9,6 @@ With --given-drive it fits nothing and drives the transistors alone at the run's
 (--at pin_dbm_total=DBM), at the bias code that the run sets (--at code_ib1=0 --at code_ib0=1).
 """
 
-import csv
 import os
 import sys
 from pathlib import Path
@@ -19,9 +18,9 @@ import numpy as np
 from enkamp import MeasurementError
 from enkamp.model import behaviour
 from enkamp.model.bench import compiled_model, fitted_model
-from enkamp.model.runs import compose, simulate
-from enkamp.post.common import check_idle, emit, main, run_dir
-from enkamp.spectrum import bin_at, spectrum_of, twotone_figures
+from enkamp.model.runs import CHAIN_COLUMNS, CHAIN_SAVES, CHAIN_WAVES, IOUT, compose, simulate
+from enkamp.post.common import check_idle, emit, main, run_dir, write_figures, write_rows
+from enkamp.spectrum import bin_at, spectrum_of, twotone_figures, write_spectrum
 from enkamp.waveform import pae_pct
 from enkamp.wrdata import column, read_params, read_table
 
@@ -53,16 +52,6 @@ TRANSISTOR_FIGURES = ("pout_dbm_total", "im3_low_dbc", "im3_high_dbc", "im3_dbc"
                       "im5_high_dbc", "im5_dbc", "floor_dbc", "pae_pct", "settle_tone_db",
                       "settle_im3_db", "settle_supply_ma")
 
-SAVES = ("v(sp)", "v(sn)", "v(rfin_p)", "v(rfin_n)", "v(rfout_p)", "v(rfout_n)", "v(vsup)",
-         "i(vsup)", "v(vdd_pin)", "v(xdut.xcore.xbal.np)", "v(xdut.xcore.xbal.nn)")
-COLUMNS = ("iout",) + SAVES
-
-
-def tone_amplitude(pin_dbm_total):
-    """Open-circuit amplitude per tone and leg for pin_dbm_total available from both tones."""
-    return float(behaviour.leg_amplitude(pin_dbm_total - 10 * np.log10(2)))
-
-
 def twotone_control(amplitude, spacing, name):
     stop = SETTLE + WINDOWS * WINDOW
     return [
@@ -75,10 +64,10 @@ def twotone_control(amplitude, spacing, name):
         f"alterparam tone_amp={amplitude:.9g}",
         f"alterparam spacing={spacing:.9g}",
         "reset",
-        f"save {' '.join(SAVES)}",
+        f"save {' '.join(CHAIN_SAVES)}",
         f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
-        "let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw",
-        f"wrdata {name}.data {' '.join(COLUMNS)}",
+        IOUT,
+        f"wrdata {name}.data {' '.join(CHAIN_COLUMNS)}",
         ".endc",
     ]
 
@@ -150,9 +139,8 @@ def read_transistors(path, params_path, spacing):
     table = read_table(path)
     params = read_params(params_path)
     time = np.real(column(table, "time", path))
-    names = {"src_p": "v(sp)", "src_n": "v(sn)", "rfin_p": "v(rfin_p)", "rfin_n": "v(rfin_n)",
-             "rfout_p": "v(rfout_p)", "rfout_n": "v(rfout_n)", "vsup": "v(vsup)", "iout": "iout"}
-    waves = {key: np.real(column(table, name, path)) for key, name in names.items()}
+    waves = {key: np.real(column(table, node, path))
+             for key, node in {**CHAIN_WAVES, "iout": "iout"}.items()}
     waves["isup"] = -np.real(column(table, "i(vsup)", path))
     stop = SETTLE + WINDOWS * WINDOW
     if time[-1] < stop * (1 - 1e-6):
@@ -199,19 +187,14 @@ def run_transistors(folder, root, pin_dbm_total, spacing=SPACING, name="twotone"
         stale.unlink(missing_ok=True)
     # after the circuit, because the deck's own code comes later than the header's
     control = [f".param {bit}={level}" for bit, level in (code or {}).items()]
-    control += twotone_control(tone_amplitude(pin_dbm_total), spacing, name)
+    control += twotone_control(behaviour.tone_amplitude(pin_dbm_total), spacing, name)
     deck = compose("transistor two-tone", "benches/twotone.spice", control, root)
     simulate(deck, folder, name)
     return read_transistors(folder / f"{name}.data", folder / f"{name}.param", spacing)
 
 
-def write_spectrum(path, spectrum, low=2.3e9, high=2.6e9):
-    band = (spectrum[:, 0] >= low) & (spectrum[:, 0] <= high)
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["frequency_hz", "pout_dbm"])
-        for frequency, power in spectrum[band]:
-            writer.writerow([f"{frequency:.9g}", f"{power:.6g}"])
+# the spectra kept beside the figures
+BAND_HZ = (2.3e9, 2.6e9)
 
 
 # the model's IM3 and IM5 against output, in drive steps about the back-off drive
@@ -228,14 +211,6 @@ def model_sweep(params, folder, osdi, drive, offsets=SWEEP_OFFSETS_DB):
                                            drive + offset, osdi, SPACING)
         rows.append([figures[name] for name in SWEEP_FIGURES])
     return rows
-
-
-def write_rows(path, header, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(header)
-        for row in rows:
-            writer.writerow([f"{value:.6g}" for value in row])
 
 
 def transistor_figures(transistors):
@@ -257,7 +232,7 @@ def measure_given_drive():
     figures.update(transistor_figures(transistors))
     for bit in CODE_BITS:
         figures[bit] = code.get(bit, FITTED_CODE[bit])
-    write_spectrum(folder / "twotone_transistors.csv", spectrum)
+    write_spectrum(folder / "twotone_transistors.csv", spectrum, *BAND_HZ)
     for key, value in figures.items():
         emit(key, value)
 
@@ -281,13 +256,11 @@ def measure():
     figures.update(transistor_figures(transistors))
     figures["im3_error_db"] = abs(model["im3_dbc"] - transistors["im3_dbc"])
 
-    write_spectrum(folder / "twotone_transistors.csv", spectrum)
-    write_spectrum(folder / "twotone_model.csv", model_spectrum)
+    write_spectrum(folder / "twotone_transistors.csv", spectrum, *BAND_HZ)
+    write_spectrum(folder / "twotone_model.csv", model_spectrum, *BAND_HZ)
     write_rows(folder / "twotone_model_sweep.csv", SWEEP_FIGURES,
                model_sweep(params, folder / "model_sweep", osdi, model["pin_dbm_total"]))
-    with open(folder / "figures.txt", "w") as handle:
-        for key, value in figures.items():
-            handle.write(f"{key} = {value:.6g}\n")
+    write_figures(folder / "figures.txt", figures)
     for key, value in figures.items():
         emit(key, value)
 

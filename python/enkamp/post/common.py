@@ -32,6 +32,22 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def write_figures(path, figures):
+    """Figures as 'name = value' lines, six digits as they are printed."""
+    with open(path, "w") as handle:
+        for name, value in figures.items():
+            handle.write(f"{name} = {value:.6g}\n")
+
+
+def write_rows(path, header, rows):
+    """Rows of numbers under a header, as a CSV file to six digits."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" for value in row])
+
+
 def single(table, name, path):
     """A value that the deck wrote as a constant column."""
     values = np.real(column(table, name, path))

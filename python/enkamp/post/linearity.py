@@ -1,7 +1,5 @@
 """Bias code against linearity: the two-tone and continuous-wave runs of make linearity in one table."""
 
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -31,34 +29,6 @@ TABLE_HEADER = ("bench", "code", "pin_dbm_total", "drive_db", "pout_dbm_total", 
 # drives written by --drive carry four decimals
 SAME_DRIVE_DB = 0.01
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def read_figures(path):
-    """The 'name = value' lines of a log; any other line, or a value that is no number, fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = FIGURE.match(line.strip())
-        if not match:
-            raise MeasurementError(f"{path}:{number}: not a figure line: {line.strip()[:80]!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: {name} = {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number}: {name} is not finite")
-        figures[name] = value
-    if not figures:
-        raise MeasurementError(f"{path}: no figures")
-    return figures
-
-
 def code_of(iout_nominal):
     """The bias code that a run's nominal output-stage current stands for, as '00' to '11'."""
     steps = iout_nominal / NOMINAL_STEP_A - 2
@@ -84,7 +54,7 @@ def read_run(folder):
     """A table row from one run, with the drive still absolute."""
     bench, path = run_folder(folder)
     log, param = BENCHES[bench]
-    figures = read_figures(path / log)
+    figures = read_params(path / log)
     params = read_params(path / param)
     if "iout_nominal" not in params:
         raise MeasurementError(f"{path / param}: no iout_nominal")
