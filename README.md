@@ -87,25 +87,27 @@ specification's. Items not met or not built stand in `signoff/pending` with thei
 | Largest gate-to-source or gate-to-drain voltage of the driver, output-stage and replica devices with en low (project's row) | at most 3.3 V | 3.046 V at ff_cold | yes | disabled |
 | Largest reverse drain or source to body voltage of any MOS device with en low (project's row) | at most 5.3 V | 3.600 V at ff_hot | yes | disabled |
 
-The stretch rows on IM3 at 6 dB back-off miss: the transistor two-tone (tones 20 MHz apart at the
-model's own back-off drive) reads -26.9 dBc at tt and -24.2 dBc at ss_hot, and the model, whose
-AM-PM now follows the transistors' knee, agrees within 0.3 dB. Almost all of the IM3 is AM-PM, and
-no bias code reaches -30 dBc (`make linearity`). A stretch row gates nothing, and both items stand in
-`signoff/pending`. With en low, the 17 inverter and switch devices of the
-enable and bias-code logic hold the whole supply (3.6 V at ff) gate to source or drain, as they do
-with en high; the gate row judges every other device, and the logic rail stands in
-`signoff/pending`.
+The stretch rows on IM3 at 6 dB back-off miss: the transistor two-tone (bench twotone of the run
+above, tones 20 MHz apart at the model's own back-off drive) reads -26.9 dBc at tt and -24.2 dBc at
+ss_hot, and the model, whose AM-PM now follows the transistors' knee, agrees within 0.3 dB. Almost
+all of the IM3 is AM-PM, and no bias code reaches -30 dBc (`make linearity`). A stretch row gates
+nothing, and both items stand in `signoff/pending`. With en low, the 17 inverter and switch devices
+of the enable and bias-code logic hold the whole supply (3.6 V at ff, bench disabled of the run
+above) gate to source or drain, as they do with en high; the gate row judges every other device, and
+the logic rail stands in `signoff/pending`.
 
 The output network is a low-pass match with a harmonic filter: a parallel LC resonant at 2f0 in
 series in each leg, a 3f0 trap at each drain and a common-mode 2f0 trap across the drains, all
-capacitors kit MIMs on the die. Each output pin faces a pad with the kit's ESD diode to vdd and a
-10 nH on-die spiral to vss, and the benches add each pad's capacitance and bond wire. The filter,
+capacitors kit MIMs on the die. Each output pin faces a pad with the kit's ESD diode to vdd and a 10
+nH on-die spiral to vss, and the benches add each pad's capacitance and bond wire. The filter,
 spirals, pads and wires cost 0.22 dB of small-signal gain and 0.24 to 0.33 dB of output at the same
-drive at ff_hot. The safe operating area from `make soa` holds the output at or below 16.2 dBm at
-3.6 V (ff_cold), and every corner's 14 dBm point lies inside its limit. The datasheet,
-`doc/datasheet.md`, gives every row with its run, the power, spectrum and S-parameter curves, the
-filter's parts, the pins, the safe operating area, the supply loop, the disabled state, the model's
-curves, the two-tone linearity against the model and by bias code, the drawn cells, the current ledger and the device stress.
+drive at ff_hot (`signoff sim signoff/enkamp.toml power_cw --corner ff_hot` with and without them,
+extracted core, recorded in the design notes). The safe operating area from `make soa` holds the
+output at or below 16.2 dBm at 3.6 V (ff_cold), and every corner's 14 dBm point lies inside its
+limit. The datasheet, `doc/datasheet.md`, gives every row with its run, the power, spectrum and
+S-parameter curves, the filter's parts, the pins, the safe operating area, the supply loop, the
+disabled state, the model's curves, the two-tone linearity against the model and by bias code, the
+drawn cells, the current ledger and the device stress.
 
 The power bench reads cycles 12 to 20 of each drive level, a burst. `power_cw` reads two levels of
 300 cycles about the 14 dBm drive at every corner, checks that the supply current has settled, and
