@@ -25,7 +25,7 @@ Vinn sn 0 dc 0 ac 0.5 180
 XCcp sp gp cap_cmim w=57.7u l=57.7u
 XCcn sn gn cap_cmim w=57.7u l=57.7u
 
-Xdut gp gn dp dn vsup 0 output_stage
+Xdut gp gp gp gp gn gn gn gn dp dn vsup 0 output_stage
 
 .control
 op

@@ -38,7 +38,7 @@ Bservo servo 0 V = max(0.2, min(2.0, 0.85 + 2000*(iout_nominal - i(Vsense))))
 Rservo servo rail 1meg
 Cservo rail 0 1u
 
-Xout gp gn dp dn vdd 0 output_stage
+Xout gp gp gp gp gn gn gn gn dp dn vdd 0 output_stage
 Vsense vdd tap 0
 Xbal dp dn tap balun
 Xtraps dp dn 0 drain_traps

@@ -20,6 +20,10 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
+# output-stage cells of each lower-gate segment, from the centre line out, as in
+# xschem/output_stage.sch
+SEGMENTS = (7, 3, 4, 6)
+
 DEVICE = {"w": "30u", "l": "0.45u", "ng": "6", "m": "1"}
 PITCH = 6.0
 FINGER = 0.83
@@ -104,7 +108,13 @@ def resistor(pen, x, top, w, l, segments=1):
     return top - l - 0.56
 
 
-def row(pen, x0, y0, roles, source_end, drain_end, dummy_end):
+def runs(real, breaks):
+    """(first, last) of each run of real devices, split before every device index in breaks"""
+    edges = [real[0]] + [k for k in real if k in breaks] + [real[-1] + 1]
+    return [(a, b - 1) for a, b in zip(edges, edges[1:])]
+
+
+def row(pen, x0, y0, roles, source_end, drain_end, dummy_end, breaks=()):
     """one device per role (D dummy, X real) at PITCH; real sources strap down to
     source_end and drains up to drain_end on Metal2, dummies short to Metal1 down to dummy_end"""
     gate_y = y0 + ACTIVE_H + 0.4
@@ -132,14 +142,15 @@ def row(pen, x0, y0, roles, source_end, drain_end, dummy_end):
                 pen.box("Metal2", centre - 0.145, source_end, centre + 0.145, bottom + ACTIVE_H / 2 - 0.05)
             else:
                 pen.box("Metal2", centre - 0.145, bottom + 0.05, centre + 0.145, drain_end)
-    pen.box("Metal1", x0 + real[0] * PITCH + 0.34, gate_y - 0.18, x0 + real[-1] * PITCH + 4.94, gate_y + 0.18)
+    for first, last in runs(real, breaks):
+        pen.box("Metal1", x0 + first * PITCH + 0.34, gate_y - 0.18, x0 + last * PITCH + 4.94, gate_y + 0.18)
     pen.box("ThickGateOx", x0 - 0.27, y0 - 0.52, x0 + (len(roles) - 1) * PITCH + ACTIVE_W + 0.27, gate_y + 0.4)
     return gate_y
 
 
-def gate_bus(pen, x0, count, gate_y):
-    """Metal3 over a gate strap, tapped in the Metal2-free gap between real devices"""
-    spots = [x0 + k * PITCH + 5.64 for k in range(1, count)]
+def gate_bus(pen, x0, first, last, gate_y):
+    """Metal3 over a gate strap of devices first to last, tapped in the Metal2-free gaps between them"""
+    spots = [x0 + k * PITCH + 5.64 for k in range(first, last)]
     for x in spots:
         pen.stack(x, gate_y, "Metal1", "Metal3", pad_low=False)
     pen.box("Metal3", spots[0] - 0.35, gate_y - 0.3, spots[-1] + 0.35, gate_y + 0.3)
@@ -147,24 +158,32 @@ def gate_bus(pen, x0, count, gate_y):
 
 
 def cascode_half(pen, x0, count, nets):
-    """lower row on the vss bar, upper row above the middle bar, drain bar on top"""
-    lower_net, upper_net, drain_net = nets
+    """lower row on the vss bar, upper row above the middle bar, drain bar on top; lower_nets
+    holds (net, cells) of each lower-gate segment from the inner end out"""
+    lower_nets, upper_net, drain_net = nets
     roles = "D" + "X" * count + "D"
+    breaks, start = [], 1
+    for _, cells in lower_nets[:-1]:
+        start += cells
+        breaks.append(start)
+    if sum(cells for _, cells in lower_nets) != count:
+        raise ValueError(f"segments {lower_nets} don't add up to {count} cells")
     outer = x0 + (count + 1) * PITCH + ACTIVE_W
 
     pen.box("Metal2", x0, 0, outer, BAR)
     ptap(pen, x0, VSS_TAP, outer, VSS_TAP + 0.78)
     pen.cuts("Via1", x0 + 0.3, VSS_TAP + 0.2, outer - 0.3, VSS_TAP + 0.58)
-    lower_gate = row(pen, x0, LOWER, roles, BAR - 0.5, MID_Y + 1.5, VSS_TAP + 0.2)
+    lower_gate = row(pen, x0, LOWER, roles, BAR - 0.5, MID_Y + 1.5, VSS_TAP + 0.2, breaks)
     for x in (x0, outer - ACTIVE_W):
         pen.box("Metal1", x, lower_gate, x + ACTIVE_W, MID_TAP + 0.6)
-    spots = gate_bus(pen, x0, count, lower_gate)
-    pen.label(lower_net, "Metal3", spots[0], lower_gate - 0.3, spots[-1], lower_gate + 0.3)
+    for (net, _), (first, last) in zip(lower_nets, runs(list(range(1, count + 1)), breaks)):
+        spots = gate_bus(pen, x0, first, last, lower_gate)
+        pen.label(net, "Metal3", spots[0], lower_gate - 0.3, spots[-1], lower_gate + 0.3)
 
     pen.box("Metal2", x0 + PITCH, MID_Y, outer - PITCH, MID_Y + MID_BAR)
     ptap(pen, x0, MID_TAP, outer, MID_TAP + 0.78)
     upper_gate = row(pen, x0, UPPER, roles, MID_Y + 1.5, DRAIN_Y + 1.0, MID_TAP + 0.2)
-    spots = gate_bus(pen, x0, count, upper_gate)
+    spots = gate_bus(pen, x0, 1, count, upper_gate)
     if upper_net:
         pen.label(upper_net, "Metal3", spots[0], upper_gate - 0.3, spots[-1], upper_gate + 0.3)
 
@@ -227,7 +246,9 @@ def cascode_cell(name, count, gap, nets_p, nets_n, crossing=BAR):
 # output stage
 
 output, pen, cap_y, top_row, edge = cascode_cell(
-    "output_stage", 20, 32.0, ("gp", None, "dp"), ("gn", None, "dn"))
+    "output_stage", 20, 32.0,
+    ([(f"gp{k}", cells) for k, cells in enumerate(SEGMENTS)], None, "dp"),
+    ([(f"gn{k}", cells) for k, cells in enumerate(SEGMENTS)], None, "dn"))
 for x in (-2.0, 2.0):
     pen.box("Metal3", x - 0.3, cap_y - 2.6, x + 0.3, cap_y + 1.4)
 pen.place("rppd", {"w": "1u", "l": "19u", "b": "0"}, 9.5, 40.0, angle=90)
@@ -241,7 +262,7 @@ pen.label("vcas", "Metal1", -11.2, 40.2, -9.63, 40.8)
 # driver
 
 driver, pen, cap_y, top_row, edge = cascode_cell(
-    "driver", 10, 14.0, ("inp", "vcas", "outp"), ("inn", "vcas", "outn"), crossing=8.0)
+    "driver", 10, 14.0, ([("inp", 10)], "vcas", "outp"), ([("inn", 10)], "vcas", "outn"), crossing=8.0)
 if RSH_L > 12.0:
     raise ValueError(f"Rsh l = {RSH_L} um reaches the vss crossing; move the shunts")
 pen.box("Metal3", -2.3, cap_y - 2.6, -1.7, cap_y + 1.4)

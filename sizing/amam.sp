@@ -21,7 +21,7 @@ Vgn gn b dc 0 sin(0 10m {f0} 0 0 180)
 * stage with its cascode gates at the supply, balun, drain traps and low-pass legs, then the
 * output pads and bond wires into 50 ohm per leg
 Vdd vdd 0 {vdd}
-Xout gp gn dp dn vdd 0 output_stage
+Xout gp gp gp gp gn gn gn gn dp dn vdd 0 output_stage
 Xbal dp dn vdd balun
 Xtraps dp dn 0 drain_traps
 Xlegp dp pad_p 0 output_leg

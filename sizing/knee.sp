@@ -13,7 +13,7 @@
 .csparam balun_rw = {balun_rw}
 
 * the p half under test, the n half off
-Xout g 0 d dn vcas 0 output_stage
+Xout g g g g 0 0 0 0 d dn vcas 0 output_stage
 Vg g 0 1.3
 Vd d 0 {vdd}
 Vdn dn 0 {vdd}

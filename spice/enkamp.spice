@@ -26,7 +26,7 @@ XRgn rail gn vss rppd w=1u l=38u b=0 m=1
 * output stage, balun, drain traps and low-pass legs
 * The traps return to the output stage's own sources, so their harmonic currents stay out of the
 * supply loop.
-Xout gp gn dp dn vdd vss_out output_stage
+Xout gp gp gp gp gn gn gn gn dp dn vdd vss_out output_stage
 Xbal dp dn vdd_tap balun
 Xtraps dp dn vss_out drain_traps
 Xoutp dp rfout_p vss output_leg
