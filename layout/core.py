@@ -281,28 +281,28 @@ pen.box("Metal2", -edge, top_row + 2.0, edge, top_row + 4.0)
 pen.label("vdd", "Metal2", -edge, top_row + 2.0, edge, top_row + 4.0)
 
 
-# replica: Mr centred on x = 0 in the output stage's lower row, Mr2 beside it,
-# Mrc2 above Mr2, the resistors and the start-up sink below the vss bar
+# replica: the four Mr cells left of x = 3 in the output stage's lower row, Mr2 beside
+# them, Mrc2 above Mr2, the resistors and the start-up sink below the vss bar
 
 replica = layout.create_cell("replica")
 pen = Pen(replica)
-x0 = -PITCH - ACTIVE_W / 2
-right = x0 + 3 * PITCH + ACTIVE_W
+x0 = -4 * PITCH - ACTIVE_W / 2
+right = x0 + 6 * PITCH + ACTIVE_W
 pen.box("Metal2", x0, 0, right, BAR)
 pen.label("vss", "Metal2", x0, 0, right, BAR)
 ptap(pen, x0, VSS_TAP, right, VSS_TAP + 0.78)
 pen.cuts("Via1", x0 + 0.3, VSS_TAP + 0.2, right - 0.3, VSS_TAP + 0.58)
-g_y = row(pen, x0, LOWER, "DXXD", BAR - 0.5, MID_Y + 1.5, VSS_TAP + 0.2)
+g_y = row(pen, x0, LOWER, "DXXXXXD", BAR - 0.5, MID_Y + 1.5, VSS_TAP + 0.2)
 for x in (x0, right - ACTIVE_W):
     pen.box("Metal1", x, g_y, x + ACTIVE_W, MID_TAP + 0.6)
 ptap(pen, x0, MID_TAP, right, MID_TAP + 0.78)
-pen.box("Metal2", x0 + PITCH, MID_Y, x0 + PITCH + ACTIVE_W, MID_Y + MID_BAR)
-pen.box("Metal2", x0 + 2 * PITCH, MID_Y, x0 + 2 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
-pen.label("x", "Metal2", x0 + PITCH, MID_Y, x0 + PITCH + ACTIVE_W, MID_Y + MID_BAR)
-pen.label("y", "Metal2", x0 + 2 * PITCH, MID_Y, x0 + 2 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
-gc_y = row(pen, x0, UPPER, "DDXD", MID_Y + 1.5, DRAIN_Y + 1.0, MID_TAP + 0.2)
-pen.box("Metal2", x0 + 2 * PITCH, DRAIN_Y, x0 + 2 * PITCH + ACTIVE_W, DRAIN_Y + 3.0)
-pen.label("vdd", "Metal2", x0 + 2 * PITCH, DRAIN_Y, x0 + 2 * PITCH + ACTIVE_W, DRAIN_Y + 3.0)
+pen.box("Metal2", x0 + PITCH, MID_Y, x0 + 4 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
+pen.box("Metal2", x0 + 5 * PITCH, MID_Y, x0 + 5 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
+pen.label("x", "Metal2", x0 + PITCH, MID_Y, x0 + 4 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
+pen.label("y", "Metal2", x0 + 5 * PITCH, MID_Y, x0 + 5 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
+gc_y = row(pen, x0, UPPER, "DDDDDXD", MID_Y + 1.5, DRAIN_Y + 1.0, MID_TAP + 0.2)
+pen.box("Metal2", x0 + 5 * PITCH, DRAIN_Y, x0 + 5 * PITCH + ACTIVE_W, DRAIN_Y + 3.0)
+pen.label("vdd", "Metal2", x0 + 5 * PITCH, DRAIN_Y, x0 + 5 * PITCH + ACTIVE_W, DRAIN_Y + 3.0)
 
 top = -2.0
 pen.stack(3.0, g_y, "Metal1", "Metal3", pad_low=False)

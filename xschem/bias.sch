@@ -13,11 +13,11 @@ T {PMOS gates to VDD when off} 710 -256 0 0 0.2 0.2 {}
 T {driver finger / 60 at 50 uA} 950 304 0 0 0.2 0.2 {}
 T {vbias_d to VSS when off} 1150 224 0 0 0.2 0.2 {}
 T {divider switch: vcas_d rests at vdd when off, as the output cascode gate} 1350 284 0 0 0.2 0.2 {}
-T {i_rep base, 24 units = 150 uA: 6 mA a side at code 10, from the AM-AM sweep} 390 684 0 0 0.2 0.2 {}
+T {i_rep base, 96 units = 600 uA into four replica cells: 6 mA a side at code 10, from the AM-AM sweep} 390 684 0 0 0.2 0.2 {}
 T {cascode} 390 844 0 0 0.2 0.2 {}
-T {ib0 step, 12 units = 75 uA} -250 684 0 0 0.2 0.2 {}
+T {ib0 step, 48 units = 300 uA} -250 684 0 0 0.2 0.2 {}
 T {cascode} -250 844 0 0 0.2 0.2 {}
-T {ib1 step, 24 units = 150 uA} 70 684 0 0 0.2 0.2 {}
+T {ib1 step, 96 units = 600 uA} 70 684 0 0 0.2 0.2 {}
 T {cascode} 70 844 0 0 0.2 0.2 {}
 T {i_tail, 4 units = 25 uA} 1650 -396 0 0 0.2 0.2 {}
 T {cascode} 1650 -236 0 0 0.2 0.2 {}
@@ -215,14 +215,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 380 -440 0 1 {name=Mp0 l=2u w=16u ng=8 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -280 0 0 {name=Mpc0 l=1u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 360 -120 0 0 {name=Rp w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 -300 0 0 {name=Msp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 640 0 0 {name=Mp1 l=2u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 800 0 0 {name=Mpc1 l=1u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 640 0 0 {name=Mp2 l=2u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 800 0 0 {name=Mpc2 l=1u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 960 0 0 {name=Msw0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 640 0 0 {name=Mp3 l=2u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 800 0 0 {name=Mpc3 l=1u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 960 0 0 {name=Msw1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 640 0 0 {name=Mp1 l=2u w=192u ng=96 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 800 0 0 {name=Mpc1 l=1u w=192u ng=96 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 640 0 0 {name=Mp2 l=2u w=96u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 800 0 0 {name=Mpc2 l=1u w=96u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 960 0 0 {name=Msw0 l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 640 0 0 {name=Mp3 l=2u w=192u ng=96 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 800 0 0 {name=Mpc3 l=1u w=192u ng=96 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 960 0 0 {name=Msw1 l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -440 0 0 {name=Mp4 l=2u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -280 0 0 {name=Mpc4 l=1u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -440 0 0 {name=Mp5 l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}

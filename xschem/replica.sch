@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {30u: output half / 20, same 5u finger} 30 212 0 0 0.2 0.2 {}
+T {4 x 30u: output half / 5, four cells so that each draws its own offsets} 30 212 0 0 0.2 0.2 {}
 T {2k: replica gain about 6, no current at balance} 260 150 0 0 0.2 0.2 {}
 T {output cascode / 20, sets y} 520 -60 0 1 0.2 0.2 {}
 T {copy of Mr under the cascode copy} 590 315 0 0 0.2 0.2 {}
@@ -47,7 +47,7 @@ C {devices/iopin.sym} 680 -150 0 0 {name=p4 lab=vcas}
 C {devices/iopin.sym} 1200 260 0 0 {name=p5 lab=en}
 C {devices/iopin.sym} -360 -200 0 1 {name=p6 lab=vdd}
 C {devices/iopin.sym} -360 400 0 1 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 160 0 0 {name=Mr l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 160 0 0 {name=Mr[3:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 260 0 0 {name=Mr2 l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 0 0 1 {name=Mrc2 l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 680 -60 0 0 {name=Rc w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
