@@ -34,3 +34,25 @@ Rib0 ib0 0 1k
 .else
 Dcode ib0 0 code_ib0_must_be_0_or_1
 .endif
+
+* segment pins, thermometer from code_pc (benches/nominal.spice): code N turns on the first N of
+* pc0, pc1 and pc2
+.if (code_pc == 3)
+Rpc0 vsup pc0 1k
+Rpc1 vsup pc1 1k
+Rpc2 vsup pc2 1k
+.elseif (code_pc == 2)
+Rpc0 vsup pc0 1k
+Rpc1 vsup pc1 1k
+Rpc2 pc2 0 1k
+.elseif (code_pc == 1)
+Rpc0 vsup pc0 1k
+Rpc1 pc1 0 1k
+Rpc2 pc2 0 1k
+.elseif (code_pc == 0)
+Rpc0 pc0 0 1k
+Rpc1 pc1 0 1k
+Rpc2 pc2 0 1k
+.else
+Dcode pc0 0 code_pc_must_be_0_to_3
+.endif

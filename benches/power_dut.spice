@@ -13,7 +13,7 @@ Rsp sp rfin_p 50
 Rsn sn rfin_n 50
 Rlp rfout_p 0 50
 Rln rfout_n 0 50
-Xdut rfin_p rfin_n pad_p pad_n vdd_pin vss_pin iref en_pin ib0 ib1 enkamp
+Xdut rfin_p rfin_n pad_p pad_n vdd_pin vss_pin iref en_pin ib0 ib1 pc0 pc1 pc2 enkamp
 .include benches/output_pads.spice
 
 * The whole circuit's operating point can miss the replica loop's state at ss_cold. A hint at the

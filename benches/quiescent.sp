@@ -10,7 +10,7 @@ Rsp rfin_p 0 50
 Rsn rfin_n 0 50
 Rlp rfout_p 0 50
 Rln rfout_n 0 50
-Xdut rfin_p rfin_n pad_p pad_n vdd_pin vss_pin iref en_pin ib0 ib1 enkamp
+Xdut rfin_p rfin_n pad_p pad_n vdd_pin vss_pin iref en_pin ib0 ib1 pc0 pc1 pc2 enkamp
 .include benches/output_pads.spice
 
 .control

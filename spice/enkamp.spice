@@ -6,7 +6,7 @@
 * core was signed off with; the power_loop bench runs the largest loop the datasheet states.
 .param supply_loop_l=1p supply_decap_w=70u
 
-.subckt enkamp_core rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 rail_drv rail
+.subckt enkamp_core rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 pc0 pc1 pc2 rail_drv rail
 + stab_ap stab_bp stab_an stab_bn
 
 * input networks, whose stability networks sit in the wrapper
@@ -17,16 +17,39 @@ Xinn rfin_n stab_an stab_bn gdn vss input_leg
 Xdrv gdp gdn ddp ddn vcas_d vbias_d vdd vss driver
 Xld ddp ddn vdd driver_load
 
-* coupling to the output gates, bias from the rail
-XCcp ddp gp cap_cmim w=57.7u l=57.7u
-XCcn ddn gn cap_cmim w=57.7u l=57.7u
-XRgp rail gp vss rppd w=1u l=38u b=0 m=1
-XRgn rail gn vss rppd w=1u l=38u b=0 m=1
+* Coupling to the output gates, a capacitor and a bias resistor for each segment of 7, 3, 4 and 6
+* cells, sized as the segment's share of the 57.7 um square and 38 um that served all 20. Segment 0
+* is always on; pc0, pc1 and pc2 turn on segments 1 to 3.
+XCcp0 ddp gp0 cap_cmim w=34.13u l=34.13u
+XCcn0 ddn gn0 cap_cmim w=34.13u l=34.13u
+XCcp1 ddp gp1 cap_cmim w=22.35u l=22.35u
+XCcn1 ddn gn1 cap_cmim w=22.35u l=22.35u
+XCcp2 ddp gp2 cap_cmim w=25.8u l=25.8u
+XCcn2 ddn gn2 cap_cmim w=25.8u l=25.8u
+XCcp3 ddp gp3 cap_cmim w=31.6u l=31.6u
+XCcn3 ddn gn3 cap_cmim w=31.6u l=31.6u
+XRgp0 rail gp0 vss rppd w=1u l=108.6u b=0 m=1
+XRgn0 rail gn0 vss rppd w=1u l=108.6u b=0 m=1
+XRgp1 rail1 gp1 vss rppd w=1u l=253.3u b=0 m=1
+XRgn1 rail1 gn1 vss rppd w=1u l=253.3u b=0 m=1
+XRgp2 rail2 gp2 vss rppd w=1u l=190u b=0 m=1
+XRgn2 rail2 gn2 vss rppd w=1u l=190u b=0 m=1
+XRgp3 rail3 gp3 vss rppd w=1u l=126.7u b=0 m=1
+XRgn3 rail3 gn3 vss rppd w=1u l=126.7u b=0 m=1
+
+* Segment switches at the resistors' rail end, where no RF flows. An off segment's gates go to
+* vss through their resistors and the pull-down, and keep their coupling capacitors.
+XMs1 rail1 pc0 rail vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMs2 rail2 pc1 rail vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XMs3 rail3 pc2 rail vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XRd1 rail1 vss vss rhigh w=0.5u l=500u b=0 m=1
+XRd2 rail2 vss vss rhigh w=0.5u l=500u b=0 m=1
+XRd3 rail3 vss vss rhigh w=0.5u l=500u b=0 m=1
 
 * output stage, balun, drain traps and low-pass legs
 * The traps return to the output stage's own sources, so their harmonic currents stay out of the
 * supply loop.
-Xout gp gp gp gp gn gn gn gn dp dn vdd vss_out output_stage
+Xout gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 dp dn vdd vss_out output_stage
 Xbal dp dn vdd_tap balun
 Xtraps dp dn vss_out drain_traps
 Xoutp dp rfout_p vss output_leg
@@ -51,8 +74,8 @@ XCd3 vdd vss cap_cmim w={supply_decap_w} l={supply_decap_w}
 XCd4 vdd vss cap_cmim w={supply_decap_w} l={supply_decap_w}
 .ends
 
-.subckt enkamp rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1
-Xcore rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 rail rail
+.subckt enkamp rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 pc0 pc1 pc2
+Xcore rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 pc0 pc1 pc2 rail rail
 + stab_ap stab_bp stab_an stab_bn enkamp_core
 
 * Stability networks outside the core, so that sparam_nostab can join their nodes instead.
