@@ -948,16 +948,37 @@ moved by 0.01 %). The larger op-amp load and reference pair cost about 4 deg of 
 Quiescent current under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The locked row samples 30 fixed seeds at tt: -6.41 to +5.81 % extracted (``signoff run``, with the
-harmonic filter and the ESD diodes, 2026-12-23), -7.05 to +6.78 % on the schematic of the signed-off
-revision. The spread is widest at ff_cold, so the project adds its own row there: -9.04 to +7.54 %
-extracted in the same run, inside the 10 % limit by only 0.96 points (+9.75 % at worst in the
-signed-off revision, +8.64 % on its schematic). The worst sample is a different one in the two
-revisions. The replica's ``Mr`` dominates (2.7 % sigma alone at tt,
-4.2 % at ff_cold, schematic), mostly through the kit's gate-length error, which is drawn once for a
-whole 6-finger instance. The op-amp load and the reference pair were made larger, which halved their
-share but barely moved the total. Real margin at ff_cold needs a larger replica at more current,
-about 1 mW more. It has not been done in this revision.
+The replica's ``Mr`` used to be one 30 um instance, and it dominated the mismatch (2.7 % sigma
+alone at tt, 4.2 % at ff_cold, schematic), mostly through the kit's gate-length error, which is
+drawn once per instance. Each output half averages 20 such draws. ``Mr`` is now four repeated
+30 um instances (no ``m``), so each cell draws its own offsets, and ``i_rep`` is four times larger
+to keep the 1:5 ratio to an output half (1.2 mA at code 10, 0.9 mA more than before).
+
+Thirty fixed seeds, ``signoff sim signoff/enkamp.toml quiescent --corner CORNER --samples 30``,
+with ``driver``, ``output_stage`` and ``replica`` from their extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma
+     - Range over 30 samples
+   * - tt
+     - 1.25 %
+     - -1.65 to +2.85 %
+   * - ff_cold
+     - 1.75 %
+     - -2.00 to +3.91 % (sample 23)
+   * - ff_cold, ``--schematic``
+     - 1.50 %
+     - -3.41 to +2.71 % (sample 12)
+
+With a single ``Mr`` the worst sample at ff_cold was -9.04 % extracted. The project's ff_cold row
+is now held to 8 %, which leaves about 4 points of margin. The bias codes keep their nominal
+current at tt (``--at code_ib1=B1 --at code_ib0=B0``): +0.02 % at code 00 (6.00 mA), -0.05 % at
+01, -0.13 % at 10 and -0.14 % at 11, and each code's 30 samples at tt stay within -1.7 to +4.1 %.
+The replica loop keeps its margins (71.4 deg and 17.4 dB at tt, 83.0 deg and 16.1 dB at ss_cold,
+``loop``), and start-up settles in 0.74 us at tt and 0.85 us at ss_cold (``startup``).
 
 Disabled state
 --------------
