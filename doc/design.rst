@@ -1461,6 +1461,85 @@ moved the agreement by only 0.25 to 0.36 dB once the common-mode trap returned t
 beside the output stage, so that slip is now judged by ``compression_supply_loop`` (see the failure
 notes). Both faults run in the faults check of ``signoff run signoff/enkamp.toml``.
 
+Model per output step
+~~~~~~~~~~~~~~~~~~~~~
+
+The model's ``fraction`` parameter is the share of output-stage cells that the segment code turns
+on. We take the load line as fixed, so a fraction f scales the output stage's gm and its peak
+current alike. In the equations above g and Vsat both become f g and f Vsat, u is unchanged, and
+the output is f times the whole stage's at every drive. Small-signal gain and the output at which
+the stage compresses both move by 20 log f, and the drive at which it compresses stays put.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code (pc2:0)
+     - Cells on a half
+     - f
+     - 20 log f
+   * - 3 (111)
+     - 20
+     - 1
+     - 0
+   * - 2 (011)
+     - 14
+     - 0.70
+     - -3.10 dB
+   * - 1 (001)
+     - 10
+     - 0.50
+     - -6.02 dB
+   * - 0 (000)
+     - 7
+     - 0.35
+     - -9.12 dB
+
+The ``model_steps`` bench fits the model at the top step as the model bench does, finds the model's
+14 dBm drive there (-14.07 dBm available at tt), and runs the whole amplifier's transistors and the
+model with each code's fraction at small signal (-30 dBm) and at that drive. At tt, with
+``driver``, ``output_stage`` and ``replica`` from their extraction
+(``signoff sim signoff/enkamp.toml model_steps --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Transistors at the drive
+     - Model at the drive
+     - Transistors, small signal
+     - Model, small signal
+   * - 3
+     - 13.80 dBm
+     - 14.00 dBm
+     - 27.50 dB
+     - 28.04 dB
+   * - 2
+     - 12.09 dBm
+     - 10.90 dBm
+     - 25.59 dB
+     - 24.94 dB
+   * - 1
+     - 9.13 dBm
+     - 7.98 dBm
+     - 22.05 dB
+     - 22.02 dB
+   * - 0
+     - 5.53 dBm
+     - 4.88 dBm
+     - 17.91 dB
+     - 18.92 dB
+
+The model's output is within 1.19 dB of the transistors' at every lower code, so the stretch row
+``model_steps_against_transistors`` (1 dB) is missed. The transistors' steps at the drive are
+-1.70, -4.66 and -8.26 dB against the equation's -3.10, -6.02 and -9.12 dB. Two things in the
+circuit are outside the equation. The small-signal steps (-1.91, -5.45 and -9.59 dB) are uneven,
+because the off cells' gate capacitance leaves the driver tank and moves its peak. And at the same
+drive the gain rises above its small-signal value by 0.36 dB at code 3, 0.57 dB at code 2, 1.15 dB
+at code 1 and 1.69 dB at code 0. The class-AB expansion is the same per cell at every code, but at
+the top step the drain swing already compresses it, and that swing falls with f. The load line is
+therefore not fixed between steps. The fraction is kept as the plain equation, and the steps are
+judged on the transistors.
+
 Bias code and linearity
 -----------------------
 

@@ -22,6 +22,10 @@ module enkamp_model(inp, inn, outp, outn);
     parameter real a = 0 from [0:inf);
     parameter real b = 0 from [0:inf);
 
+    // share of the output stage's cells that are on (pc2:0), which scales gm and the peak
+    // current alike on a fixed load line
+    parameter real fraction = 1 from (0:1];
+
     // AM-PM scale, its knee in A^2, rise, sharpness and fold-back (bounded for fold >= 1), and
     // the small-signal phase
     parameter real ampm = 0;
@@ -49,10 +53,12 @@ module enkamp_model(inp, inn, outp, outn);
         a2 = x * x + V(q) * V(q) + a2_floor;
 
         // Vout = vsat u / (1 + u^(2p))^(1/(2p)), u = g A (1 + a A^2) / (1 + b A^2) / vsat,
-        // as the ratio r = Vout / A
+        // as the ratio r = Vout / A. A segment fraction f takes g and vsat to f g and f vsat,
+        // so u is unchanged and the output scales by f: gain and the compression output both
+        // move by 20 log f, at the same drive.
         expand = (1 + a * a2) / (1 + b * a2);
         u2 = g * g * a2 * expand * expand / (vsat * vsat);
-        r = g * expand / pow(1 + pow(u2, p), 1 / (2 * p));
+        r = fraction * g * expand / pow(1 + pow(u2, p), 1 / (2 * p));
 
         // phi = phi0 + ampm s^rise / (1 + s^(2 sharpness rise))^(fold / (2 sharpness)),
         // s = A^2 / a2_knee, in logs. ln(1 + e^z) is taken as max(z, 0) + ln(1 + e^-|z|), so a

@@ -66,7 +66,7 @@ def test_card_names_every_parameter():
     assert line.startswith(".model amp enkamp_model ")
     names = [pair.split("=")[0] for pair in line.split()[3:]]
     expected = ["g", "vsat", "p", "a", "b", "ampm", "a2_knee", "rise", "sharpness", "fold",
-                "phi0", "f0", "rin", "rout", "a2_floor"]
+                "phi0", "fraction", "f0", "rin", "rout", "a2_floor"]
     assert sorted(names) == sorted(expected)
     assert "vsat=4.1" in line
 
@@ -84,6 +84,46 @@ def test_model_matches_equations(tmp_path, params, osdi):
     np.testing.assert_allclose(sweep[:, 0], levels)
     np.testing.assert_allclose(sweep[:, 2], mirror[:, 2], atol=0.05)
     np.testing.assert_allclose(sweep[:, 3], mirror[:, 3], atol=0.5)
+
+
+@pytest.mark.parametrize("fraction", [0.35, 0.5, 0.7])
+def test_fraction_moves_gain_and_compression_by_20_log_f(tmp_path, fraction, osdi):
+    levels = np.array([-30.0, -15.0, -8.0, -4.0, 0.0, 5.0])
+    whole = behaviour.mirror_sweep(PLAUSIBLE, levels)
+    part = replace(PLAUSIBLE, fraction=fraction)
+    sweep = behaviour.run_sweep(part, tmp_path, levels, osdi)
+    step = 20 * np.log10(fraction)
+    np.testing.assert_allclose(sweep[:, 1] - whole[:, 1], step, atol=0.05)
+
+    # the compression point moves in output only, so the drive that reaches it is the same
+    fine = np.arange(-30.0, 10.0, 0.25)
+    whole_fine = behaviour.mirror_sweep(PLAUSIBLE, fine)
+    part_fine = behaviour.mirror_sweep(part, fine)
+    assert behaviour.p1db(part_fine) - behaviour.p1db(whole_fine) == pytest.approx(step, abs=0.01)
+    assert behaviour.drive_for(part_fine, behaviour.p1db(part_fine)) == pytest.approx(
+        behaviour.drive_for(whole_fine, behaviour.p1db(whole_fine)), abs=0.01)
+
+
+def test_segment_fraction_per_code():
+    assert [behaviour.segment_fraction(code) for code in (3, 2, 1, 0)] == pytest.approx(
+        [1.0, 0.7, 0.5, 0.35])
+
+
+@pytest.mark.parametrize("code", [4, -1, 1.5, None])
+def test_segment_code_out_of_range_fails(code):
+    with pytest.raises(MeasurementError, match="segment code"):
+        behaviour.segment_fraction(code)
+
+
+@pytest.mark.parametrize("fraction", [0.0, -0.5, 1.2])
+def test_fraction_out_of_range_fails(fraction):
+    with pytest.raises(MeasurementError, match="segment fraction"):
+        behaviour.mirror_sweep(replace(PLAUSIBLE, fraction=fraction), [-30.0])
+
+
+def test_fraction_out_of_range_stops_the_model(tmp_path, osdi):
+    with pytest.raises(MeasurementError):
+        behaviour.run_sweep(replace(PLAUSIBLE, fraction=1.5), tmp_path, [-30.0, -20.0], osdi)
 
 
 def test_floor_reaches_the_model(tmp_path, osdi):

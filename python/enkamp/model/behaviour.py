@@ -33,10 +33,15 @@ TWOTONE_SAVE = 0.99e-6
 NGSPICE_TIMEOUT_S = 120
 
 
+# output-stage cells a half that each segment code turns on, pc2:0 as a thermometer
+CELLS_ON = {0: 7, 1: 10, 2: 14, 3: 20}
+
+
 @dataclass
 class Params:
     """Gain g into rout, limit vsat, knee p, expansion a and b; AM-PM scale ampm (rad), its knee
-    a2_knee (V^2), rise, sharpness and fold; small-signal phase phi0."""
+    a2_knee (V^2), rise, sharpness and fold; small-signal phase phi0; the share of output-stage
+    cells on, fraction."""
 
     g: float = 1.0
     vsat: float = 1.0
@@ -49,6 +54,7 @@ class Params:
     sharpness: float = 0.5
     fold: float = 1.0
     phi0: float = 0.0
+    fraction: float = 1.0
     f0: float = 2.44e9
     rin: float = 100.0
     rout: float = 100.0
@@ -68,8 +74,23 @@ class Params:
 
 # equations
 
+def segment_fraction(code):
+    """Share of the output stage's cells that segment code 0 to 3 turns on."""
+    if code not in CELLS_ON:
+        raise MeasurementError(f"segment code {code!r}, 0 to 3 expected")
+    return CELLS_ON[code] / CELLS_ON[3]
+
+
 def ratio(params, a2):
-    """Output over input amplitude at a squared input amplitude a2."""
+    """Output over input amplitude at a squared input amplitude a2.
+
+    A fraction f of the output stage on a fixed load line scales gm and the peak current alike,
+    so g and vsat both become f times larger: the knee stays at the same drive and the output
+    is f times the whole stage's.
+    """
+    if not 0 < params.fraction <= 1:
+        raise MeasurementError(f"segment fraction {params.fraction}, above 0 and at most 1 "
+                               f"expected")
     a2 = np.asarray(a2, dtype=float)
     expand = (1 + params.a * a2) / (1 + params.b * a2)
     u2 = params.g ** 2 * a2 * expand ** 2 / params.vsat ** 2
@@ -77,7 +98,7 @@ def ratio(params, a2):
     # (1 + u2^p)^(1/(2p)) in logs, so a large p can't overflow
     with np.errstate(divide="ignore"):
         limit = np.exp(np.logaddexp(0.0, params.p * np.log(u2)) / (2 * params.p))
-    return params.g * expand / limit
+    return params.fraction * params.g * expand / limit
 
 
 def phase(params, a2):

@@ -33,8 +33,11 @@ def inline(path, root):
     return lines
 
 
-def compose(title, circuit, control, root):
-    """A deck on the corner's header and the configured cells, as signoff gives them."""
+def compose(title, circuit, control, root, params=None):
+    """A deck on the corner's header and the configured cells, as signoff gives them.
+
+    params, {name: value}, are set after the circuit, so they override its own .param lines.
+    """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -44,6 +47,7 @@ def compose(title, circuit, control, root):
             raise MeasurementError(f"{path}: no such file")
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += inline(circuit, root)
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     lines += control
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -119,10 +123,11 @@ CHAIN_WAVES = {"src_p": "v(sp)", "src_n": "v(sn)", "rfin_p": "v(rfin_p)", "rfin_
                "rfout_p": "v(rfout_p)", "rfout_n": "v(rfout_n)", "vsup": "v(vsup)"}
 
 
-def run_chain(folder, root, levels_dbm, name="chain"):
+def run_chain(folder, root, levels_dbm, name="chain", code_pc=None):
     """The whole amplifier's transistors, as the power bench drives and loads them.
 
-    name is the run's deck and the prefix of its level files.
+    name is the run's deck and the prefix of its level files. code_pc sets the segment code in
+    place of the fixture's.
     """
     amps = [float(leg_amplitude(level)) for level in levels_dbm]
     control = level_control(amps, CHAIN_SAVES, CHAIN_COLUMNS, name)
@@ -130,7 +135,8 @@ def run_chain(folder, root, levels_dbm, name="chain"):
                     "echo \"balun_rw = $&balun_rw\" >> chain.param"]
     control = [line for step in control
                for line in ((step, IOUT) if step.startswith("tran ") else (step,))]
-    deck = compose("model chain", "benches/power_drive.spice", control, root)
+    overrides = None if code_pc is None else {"code_pc": code_pc}
+    deck = compose("model chain", "benches/power_drive.spice", control, root, overrides)
     simulate(deck, folder, name)
     params = read_params(folder / "chain.param")
     rows = []
