@@ -327,3 +327,26 @@ supply current also moved 0.164 mA between the last two 50-cycle windows after 3
 the 0.15 mA bound. The bench now takes the expected expansion and the length as parameters
 (``cw_expansion_db``, ``cw_cycles``, defaults 0.2 dB and 300 cycles), and ``make linearity`` runs
 code 00 with 2.0 dB and 400 cycles.
+
+Operating point by the transient fallback
+-----------------------------------------
+
+Every bench whose analysis starts from an operating point (``loop``, ``tone``, ``power`` and the
+model's chain runs among them) fails direct Newton, dynamic and true gmin stepping and source
+stepping, and ngspice falls back to a transient operating point. It lands on the right bias (11.98
+mA at tt), but it is not a solved operating point. The logs show singular-matrix warnings at the
+extracted replica's folded ``Rs`` segments and at the output segments' gate nodes, so we first
+took those nodes for the cause. They are not. A 1 Gohm shunt on every node (``rshunt``) removes the
+warnings at tt and the fallback stays. The warnings come from Newton steps that throw those
+resistor-only nodes far out, where the kit's ``rppd`` model all but stops conducting.
+
+The cause is the replica loop. With the gate rail held at its solved value, dynamic gmin stepping
+converges at tt and at ss_cold. The replica and the op-amp alone, with ideal bias currents, fail
+gmin stepping as well, with the schematic replica too and with the op-amp's start-up detector
+removed. Even the op-amp alone as a buffer needs gmin stepping. A nodeset on every node of the bias
+cell and the op-amp, at the corner's own solved values, converges directly at tt and at ss_cold.
+With the bias cell's values rounded to 10 mV it still does, but with the op-amp's rounded to 10 mV
+it falls back again. A nodeset with fixed offsets from vdd, taken from tt, converges directly at
+tt and ff_hot and falls back at ss_cold, where the op-amp's nodes sit about 70 mV lower. No fixed
+nodeset covers the corners, so none has been added, and the benches still rely on the fallback and
+on the idle-current check at the start of every transient. This is not fixed.
