@@ -245,8 +245,9 @@ def cascode_cell(name, count, gap, nets_p, nets_n, crossing=BAR):
 
 # output stage
 
+# The 50 um gap between the halves holds the replica and its tap ring in the composite.
 output, pen, cap_y, top_row, edge = cascode_cell(
-    "output_stage", 20, 32.0,
+    "output_stage", 20, 50.0,
     ([(f"gp{k}", cells) for k, cells in enumerate(SEGMENTS)], None, "dp"),
     ([(f"gn{k}", cells) for k, cells in enumerate(SEGMENTS)], None, "dn"))
 for x in (-2.0, 2.0):
@@ -281,74 +282,112 @@ pen.box("Metal2", -edge, top_row + 2.0, edge, top_row + 4.0)
 pen.label("vdd", "Metal2", -edge, top_row + 2.0, edge, top_row + 4.0)
 
 
-# replica: the four Mr cells left of x = 3 in the output stage's lower row, Mr2 beside
-# them, Mrc2 above Mr2, the resistors and the start-up sink below the vss bar
+# replica: on the centre line in the output stage's row heights, two Mr cells either side of
+# Mr2 and Mrc2 above it, inside a ptap ring; resistors and the start-up sink below the vss bar
+
+RING = 0.8
+RING_TOP = DRAIN_Y + 3.8
 
 replica = layout.create_cell("replica")
 pen = Pen(replica)
-x0 = -4 * PITCH - ACTIVE_W / 2
-right = x0 + 6 * PITCH + ACTIVE_W
+x0 = -3 * PITCH - ACTIVE_W / 2
+right = -x0
 pen.box("Metal2", x0, 0, right, BAR)
 pen.label("vss", "Metal2", x0, 0, right, BAR)
-ptap(pen, x0, VSS_TAP, right, VSS_TAP + 0.78)
-pen.cuts("Via1", x0 + 0.3, VSS_TAP + 0.2, right - 0.3, VSS_TAP + 0.58)
 g_y = row(pen, x0, LOWER, "DXXXXXD", BAR - 0.5, MID_Y + 1.5, VSS_TAP + 0.2)
 for x in (x0, right - ACTIVE_W):
     pen.box("Metal1", x, g_y, x + ACTIVE_W, MID_TAP + 0.6)
 ptap(pen, x0, MID_TAP, right, MID_TAP + 0.78)
-pen.box("Metal2", x0 + PITCH, MID_Y, x0 + 4 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
-pen.box("Metal2", x0 + 5 * PITCH, MID_Y, x0 + 5 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
-pen.label("x", "Metal2", x0 + PITCH, MID_Y, x0 + 4 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
-pen.label("y", "Metal2", x0 + 5 * PITCH, MID_Y, x0 + 5 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
-gc_y = row(pen, x0, UPPER, "DDDDDXD", MID_Y + 1.5, DRAIN_Y + 1.0, MID_TAP + 0.2)
-pen.box("Metal2", x0 + 5 * PITCH, DRAIN_Y, x0 + 5 * PITCH + ACTIVE_W, DRAIN_Y + 3.0)
-pen.label("vdd", "Metal2", x0 + 5 * PITCH, DRAIN_Y, x0 + 5 * PITCH + ACTIVE_W, DRAIN_Y + 3.0)
+gc_y = row(pen, x0, UPPER, "DDDXDDD", MID_Y + 1.5, DRAIN_Y + 1.0, MID_TAP + 0.2)
 
-top = -2.0
-pen.stack(3.0, g_y, "Metal1", "Metal3", pad_low=False)
-pen.box("Metal3", 2.8, top, 3.2, g_y)
-pen.label("g", "Metal3", 2.8, top, 3.2, top + 2.0)
-pen.stack(5.17, gc_y, "Metal1", "Metal3", pad_low=False)
-pen.box("Metal3", 4.97, top, 5.37, gc_y)
-pen.stack(-1.0, MID_Y + 1.5, "Metal2", "Metal3")
-pen.box("Metal3", -1.2, top, -0.8, MID_Y + 1.5)
-pen.stack(8.0, MID_Y + 1.5, "Metal2", "Metal3")
+# tap ring
+ring_left, ring_right = x0 - RING - 0.78, right + RING + 0.78
+ptap(pen, ring_left, VSS_TAP, ring_right, VSS_TAP + 0.78)
+pen.cuts("Via1", x0 + 0.3, VSS_TAP + 0.2, right - 0.3, VSS_TAP + 0.58)
+for x in (ring_left, right + RING):
+    ptap(pen, x, VSS_TAP + 0.78, x + 0.78, RING_TOP)
+ptap(pen, ring_left, RING_TOP, ring_right, RING_TOP + 0.78)
 
-rx_bottom = resistor(pen, -2.0, top, 2.0, 15.0)
-pen.stack(-1.0, top, "Metal1", "Metal3", pad_low=False)
-rc_bottom = resistor(pen, 4.67, top, 1.0, 20.0)
-pen.stack(5.17, top, "Metal1", "Metal3", pad_low=False)
-pen.label("vcas", "Metal1", 4.69, rc_bottom - 0.15, 5.65, rc_bottom + 0.15)
+# middle bars: x under the four Mr cells, joined on Metal4 over y under Mr2
+mr2 = x0 + 3 * PITCH
+pen.box("Metal2", x0 + PITCH, MID_Y, x0 + 2 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
+pen.box("Metal2", mr2, MID_Y, mr2 + ACTIVE_W, MID_Y + MID_BAR)
+pen.box("Metal2", x0 + 4 * PITCH, MID_Y, x0 + 5 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
+pen.label("x", "Metal2", x0 + PITCH, MID_Y, x0 + 2 * PITCH + ACTIVE_W, MID_Y + MID_BAR)
+pen.label("y", "Metal2", mr2, MID_Y, mr2 + ACTIVE_W, MID_Y + MID_BAR)
+x_tap, y_tap, gc_tap = -6.0, mr2 + 1.81, mr2 + 3.47
+for x in (x_tap, 8.0):
+    pen.stack(x, MID_Y + 1.5, "Metal2", "Metal4")
+pen.box("Metal4", x_tap, MID_Y + 1.2, 8.0, MID_Y + 1.8)
+pen.box("Metal2", mr2, DRAIN_Y, mr2 + ACTIVE_W, DRAIN_Y + 3.0)
+pen.label("vdd", "Metal2", mr2, DRAIN_Y, mr2 + ACTIVE_W, DRAIN_Y + 3.0)
+
+# Everything below the bar starts at y = -10, clear of the output stage's vss crossing.
+top = -10.0
+g_tap = x0 + 2 * PITCH + 5.64
+pen.stack(g_tap, g_y, "Metal1", "Metal3", pad_low=False)
+pen.box("Metal3", g_tap - 0.2, top, g_tap + 0.2, g_y)
+pen.label("g", "Metal3", g_tap - 0.2, top, g_tap + 0.2, top + 2.0)
+pen.stack(gc_tap, gc_y, "Metal1", "Metal3", pad_low=False)
+pen.box("Metal3", gc_tap - 0.2, top, gc_tap + 0.2, gc_y)
+pen.box("Metal3", x_tap - 0.2, top, x_tap + 0.2, MID_Y + 1.5)
+pen.stack(y_tap, MID_Y + 1.5, "Metal2", "Metal3")
+
+rx_bottom = resistor(pen, x_tap - 1.0, top, 2.0, 15.0)
+pen.stack(x_tap, top, "Metal1", "Metal3", pad_low=False)
+rc_bottom = resistor(pen, gc_tap - 0.5, top, 1.0, 20.0)
+pen.stack(gc_tap, top, "Metal1", "Metal3", pad_low=False)
+pen.label("vcas", "Metal1", gc_tap - 0.48, rc_bottom - 0.15, gc_tap + 0.48, rc_bottom + 0.15)
 
 # Rs folded into eight 23.75 um segments; with an even count both ends come out on top
-resistor(pen, 9.0, top, 0.5, 23.75, segments=8)
-pen.box("Metal3", 7.8, rx_bottom - 0.2, 8.2, MID_Y + 1.5)
-pen.box("Metal3", -1.0, rx_bottom - 0.2, 8.2, rx_bottom + 0.2)
-pen.stack(-1.0, rx_bottom, "Metal1", "Metal3", pad_low=False)
-pen.box("Metal3", 7.8, top - 0.2, 9.25, top + 0.2)
-pen.stack(9.25, top, "Metal1", "Metal3", pad_low=False)
+rs_x = 3.0
+resistor(pen, rs_x, top, 0.5, 23.75, segments=8)
+pen.box("Metal3", y_tap - 0.2, rx_bottom - 0.2, y_tap + 0.2, MID_Y + 1.5)
+pen.box("Metal3", x_tap, rx_bottom - 0.2, 2.9, rx_bottom + 0.2)
+pen.stack(x_tap, rx_bottom, "Metal1", "Metal3", pad_low=False)
+pen.box("Metal3", 2.5, rx_bottom - 0.2, 2.9, top + 0.2)
+pen.stack(rs_x + 0.25, top, "Metal1", "Metal3", pad_low=False)
 
 # start-up sink Ms, mirrored so that its drain faces the last Rs segment
-sink_x, sink_y = 26.5, -4.0
+sink_x, sink_y = rs_x + 17.5, top - 2.0
 pen.place("nmosHV", {"w": "2u", "l": "0.45u", "ng": "1", "m": "1"}, sink_x, sink_y, angle=180, mirror=True)
-pen.box("Metal1", 23.02, top - 0.15, sink_x - 0.9, top + 0.15)
+pen.box("Metal1", rs_x + 14.02, top - 0.15, sink_x - 0.9, top + 0.15)
 pen.box("GatPoly", sink_x - 0.79, sink_y - 0.75, sink_x - 0.34, sink_y)
 pen.box("Cont", sink_x - 0.645, sink_y - 0.63, sink_x - 0.485, sink_y - 0.47)
 pen.box("Metal1", sink_x - 0.865, sink_y - 0.75, sink_x - 0.265, sink_y - 0.35)
 pen.label("en", "Metal1", sink_x - 0.865, sink_y - 0.75, sink_x - 0.265, sink_y - 0.35)
 ptap(pen, sink_x + 0.6, sink_y, sink_x + 1.38, sink_y + 2.0)
 pen.box("Metal1", sink_x - 0.23, sink_y + 1.7, sink_x + 1.28, sink_y + 2.3)
-pen.box("Metal1", sink_x - 0.23, sink_y + 1.7, sink_x + 0.07, -0.6)
-pen.box("Metal1", right - 1.2, -1.0, sink_x - 0.07, -0.6)
-pen.box("Metal1", right - 1.2, -1.0, right - 0.4, 0.6)
-pen.cuts("Via1", right - 1.1, 0.1, right - 0.5, 0.5)
+pen.box("Metal1", sink_x - 0.23, sink_y + 1.7, sink_x + 0.07, 1.0)
+pen.box("Metal1", sink_x - 1.0, 0.2, sink_x + 0.07, 1.0)
+pen.cuts("Via1", sink_x - 0.9, 0.3, sink_x - 0.03, 0.9)
 
 
 # floorplan and pictures
 
+# The replica sits in the output stage's gap and the driver below both. Each cell's port labels
+# are repeated in the composite, renamed where two cells use one name for different nets, each
+# over a copy of its pin shape so that the port lies on a drawn shape of the top cell.
 core = layout.create_cell("core")
-for cell, y in ((output, 0.0), (replica, 0.0), (driver, -152.0)):
+driver_y = replica.dbbox().bottom - 10.0 - driver.dbbox().top
+placement = (
+    (output, 0.0, {"vcas": "vcas_out"}),
+    (replica, 0.0, {"vcas": "vcas_rep", "vdd": "vdd_rep"}),
+    (driver, driver_y, {"vcas": "vcas_drv", "vdd": "vdd_drv"}),
+)
+for cell, y, renamed in placement:
     core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0.0, y)))
+    shift = pya.DTrans(0.0, y)
+    for number in {spec[0] for spec in LAYERS.values()}:
+        pins = cell.shapes(layout.layer(number, 2))
+        texts = cell.shapes(layout.layer(number, 25))
+        for pin, text in zip(pins.each(), texts.each()):
+            box = shift * pin.dbox
+            net = renamed.get(text.text_string, text.text_string)
+            core.shapes(layout.layer(number, 0)).insert(box)
+            core.shapes(layout.layer(number, 2)).insert(box)
+            centre = box.center()
+            core.shapes(layout.layer(number, 25)).insert(pya.DText(net, centre.x, centre.y))
 
 os.makedirs(OUT, exist_ok=True)
 os.makedirs(PICTURES, exist_ok=True)
