@@ -15,7 +15,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
@@ -29,10 +29,13 @@ PITCH = 6.0
 FINGER = 0.83
 ACTIVE_W, ACTIVE_H = 5.28, 5.0
 
-# Each side carries up to 30 mA. Metal2 is good for 2 mA/um (11 years at 105 C),
-# so the vss and drain bars are 16 um wide (32 mA). The middle bar only passes each
-# device's own 1.5 mA from one row to the row above it, so 3 um is plenty there.
+# Each side carries up to 32 mA, and Metal2 is good for 2 mA/um (11 years at 105 C). For 1.5
+# times margin the vss bar grows 8 um below the cell's old edge (24 um), and the 16 um drain
+# bar gets a 10 um Metal3 strap along its top (26 um). The middle bar only passes each device's own
+# 1.5 mA from one row to the row above it, so 3 um is plenty there.
 BAR = 16.0
+VSS_W = 24.0
+STRAP = 10.0
 MID_BAR = 3.0
 
 # heights shared by every cell, so that the replica lines up with the output stage
@@ -148,18 +151,46 @@ def row(pen, x0, y0, roles, source_end, drain_end, dummy_end, breaks=()):
     return gate_y
 
 
-def gate_bus(pen, x0, first, last, gate_y):
-    """Metal3 over a gate strap of devices first to last, tapped in the Metal2-free gaps between them"""
+def gate_bus(pen, x0, first, last, gate_y, depth=0.3):
+    """Metal3 over a gate strap of devices first to last, tapped in the Metal2-free gaps between
+    them; the bus reaches depth below the strap's centre"""
     spots = [x0 + k * PITCH + 5.64 for k in range(first, last)]
     for x in spots:
-        pen.stack(x, gate_y, "Metal1", "Metal3", pad_low=False)
-    pen.box("Metal3", spots[0] - 0.35, gate_y - 0.3, spots[-1] + 0.35, gate_y + 0.3)
+        # The drain stripes either side leave 1.97 um of Metal2 free at the strap. The pads
+        # keep 0.45 um from them and stay low, because a gate tap beside the drain stripes or
+        # under the bar above them is Miller capacitance (the first taps added 3 fF a segment).
+        for metal in METALS[:3]:
+            pen.box(metal, x - 0.75, gate_y - 0.18, x + 0.75, gate_y + 0.35)
+        for cut in CUTS[:2]:
+            pen.cuts(cut, x - 0.7, gate_y - 0.1, x + 0.7, gate_y + 0.29)
+    pen.box("Metal3", spots[0] - 0.75, gate_y - depth, spots[-1] + 0.75, gate_y + 0.35)
     return spots
 
 
-def cascode_half(pen, x0, count, nets):
+def gate_exit(pen, spots, gate_y, bottom, net):
+    """Metal4 from the middle tap of a gate bus down to the cell's lower edge, labelled there"""
+    x = spots[len(spots) // 2]
+    pen.box("Metal3", x - 1.0, gate_y - 1.5, x + 1.0, gate_y + 0.35)
+    pen.cuts("Via3", x - 0.9, gate_y - 1.4, x + 0.9, gate_y + 0.25)
+    pen.box("Metal4", x - 1.0, bottom, x + 1.0, gate_y + 0.35)
+    pen.label(net, "Metal4", x - 1.0, bottom, x + 1.0, bottom + 2.0)
+
+
+def top_exit(pen, x1, y1, x2, y2, net):
+    """via arrays from a Metal2 bar with its Metal3 strap up to a TopMetal2 pad, labelled there"""
+    for metal in METALS[2:] + ["TopMetal1", "TopMetal2"]:
+        pen.box(metal, x1, y1, x2, y2)
+    for cut in CUTS[1:]:
+        pen.cuts(cut, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+    pen.cuts("TopVia1", x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42, size=0.42, space=0.42)
+    pen.cuts("TopVia2", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5, size=0.9, space=1.06)
+    pen.label(net, "TopMetal2", x1, y1, x2, y2)
+
+
+def cascode_half(pen, x0, count, nets, exits=False):
     """lower row on the vss bar, upper row above the middle bar, drain bar on top; lower_nets
-    holds (net, cells) of each lower-gate segment from the inner end out"""
+    holds (net, cells) of each lower-gate segment from the inner end out; with exits, each
+    segment's bus runs down to the lower edge on Metal4 and the drain goes up to TopMetal2"""
     lower_nets, upper_net, drain_net = nets
     roles = "D" + "X" * count + "D"
     breaks, start = [], 1
@@ -170,7 +201,7 @@ def cascode_half(pen, x0, count, nets):
         raise ValueError(f"segments {lower_nets} don't add up to {count} cells")
     outer = x0 + (count + 1) * PITCH + ACTIVE_W
 
-    pen.box("Metal2", x0, 0, outer, BAR)
+    pen.box("Metal2", x0, BAR - VSS_W, outer, BAR)
     ptap(pen, x0, VSS_TAP, outer, VSS_TAP + 0.78)
     pen.cuts("Via1", x0 + 0.3, VSS_TAP + 0.2, outer - 0.3, VSS_TAP + 0.58)
     lower_gate = row(pen, x0, LOWER, roles, BAR - 0.5, MID_Y + 1.5, VSS_TAP + 0.2, breaks)
@@ -178,18 +209,32 @@ def cascode_half(pen, x0, count, nets):
         pen.box("Metal1", x, lower_gate, x + ACTIVE_W, MID_TAP + 0.6)
     for (net, _), (first, last) in zip(lower_nets, runs(list(range(1, count + 1)), breaks)):
         spots = gate_bus(pen, x0, first, last, lower_gate)
-        pen.label(net, "Metal3", spots[0], lower_gate - 0.3, spots[-1], lower_gate + 0.3)
+        if exits:
+            gate_exit(pen, spots, lower_gate, BAR - VSS_W, net)
+        else:
+            pen.label(net, "Metal3", spots[0], lower_gate - 0.3, spots[-1], lower_gate + 0.3)
 
     pen.box("Metal2", x0 + PITCH, MID_Y, outer - PITCH, MID_Y + MID_BAR)
     ptap(pen, x0, MID_TAP, outer, MID_TAP + 0.78)
     upper_gate = row(pen, x0, UPPER, roles, MID_Y + 1.5, DRAIN_Y + 1.0, MID_TAP + 0.2)
-    spots = gate_bus(pen, x0, 1, count, upper_gate)
+    # the cascode gate bus is fed from one end, so it is 1.9 um wide
+    spots = gate_bus(pen, x0, 1, count, upper_gate, depth=1.2)
     if upper_net:
         pen.label(upper_net, "Metal3", spots[0], upper_gate - 0.3, spots[-1], upper_gate + 0.3)
 
     pen.box("Metal2", x0, DRAIN_Y, outer, DRAIN_Y + BAR)
-    pen.label(drain_net, "Metal2", x0, DRAIN_Y, outer, DRAIN_Y + BAR)
-    pen.box("Metal3", x0 - 1.3, upper_gate - 0.3, spots[0], upper_gate + 0.3)
+
+    # The strap keeps to the top of the bar, away from the cascode gate bus, because
+    # capacitance between the two detunes the drain.
+    pen.box("Metal3", x0, DRAIN_Y + BAR - STRAP, outer, DRAIN_Y + BAR)
+    for k in range(1 if exits else 0, count + 2):
+        x = x0 + k * PITCH + 1.0
+        pen.cuts("Via2", x, DRAIN_Y + BAR - STRAP + 0.3, x + 3.0, DRAIN_Y + BAR - 0.3)
+    if exits:
+        top_exit(pen, x0 + 0.3, DRAIN_Y + 0.5, x0 + 6.3, DRAIN_Y + BAR - 0.5, drain_net)
+    else:
+        pen.label(drain_net, "Metal2", x0, DRAIN_Y, outer, DRAIN_Y + BAR)
+    pen.box("Metal3", x0 - 3.0, upper_gate - 1.2, spots[0], upper_gate + 0.35)
     return outer, upper_gate
 
 
@@ -202,19 +247,28 @@ def outer_column(pen, outer, top_row):
     return x + 0.78
 
 
+ISLAND = (0.4, 3.0)
+
+
 def cap_pair(pen, cap_y, top_row):
     """two MIMs either side of the centre line; each top plate comes down through a Metal5
-    island to a Metal3 pad at x = -/+2, each bottom plate goes up to the vss row"""
+    island at x = 0.4 to 3.0 (and mirrored) to Metal3, each bottom plate goes up to the vss row"""
+    low, high = cap_y - 1.0, cap_y + 3.0
     for sign in (-1, 1):
         x = 4.0 if sign > 0 else -4.0 - CAP
         pen.place("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"}, x, cap_y)
-        island = 2.0 * sign
-        via_y = cap_y + 1.4
-        pen.box("Metal5", island - 0.5, via_y - 0.5, island + 0.5, via_y + 0.5)
-        pen.box("TopVia1", island - 0.21, via_y - 0.21, island + 0.21, via_y + 0.21)
+        inner, outer = ISLAND[0] * sign, ISLAND[1] * sign
+        for metal in METALS[2:]:
+            pen.box(metal, inner, low, outer, high)
+        for cut in CUTS[2:]:
+            pen.cuts(cut, min(inner, outer) + 0.1, low + 0.1, max(inner, outer) - 0.1, high - 0.1)
+
+        # The two plates' TopMetal1 must stay 1.64 um apart, which leaves two TopVia1 columns.
         plate = x + CAP - 1.0 if sign < 0 else x + 1.0
-        pen.box("TopMetal1", plate, cap_y + 0.5, island - 0.63 * sign, cap_y + 2.3)
-        pen.stack(island, via_y, "Metal3", "Metal5")
+        strap = 0.82 * sign
+        pen.box("TopMetal1", plate, low, strap, high)
+        left, right = sorted((strap + 0.42 * sign, outer - 0.1 * sign))
+        pen.cuts("TopVia1", left, low + 0.42, right, high - 0.42, size=0.42, space=0.42)
         pen.box("Metal5", x + 8, cap_y + CAP, x + CAP - 8, top_row + 0.68)
         for column in range(4):
             centre = x + 12 + column * 11
@@ -224,21 +278,21 @@ def cap_pair(pen, cap_y, top_row):
                 pen.cuts(cut, centre - 1.9, top_row + 0.2, centre + 1.9, top_row + 0.58)
 
 
-def cascode_cell(name, count, gap, nets_p, nets_n, crossing=BAR):
+def cascode_cell(name, count, gap, nets_p, nets_n, crossing=(BAR - VSS_W, BAR), exits=False):
     cell = layout.create_cell(name)
     pen = Pen(cell)
     cap_y = DRAIN_Y + BAR + 3.5
     top_row = cap_y + CAP + 1.5
     for half, nets in ((pen.mirrored(), nets_p), (pen, nets_n)):
-        outer, upper_gate = cascode_half(half, gap / 2, count, nets)
+        outer, upper_gate = cascode_half(half, gap / 2, count, nets, exits)
         edge = outer_column(half, outer, top_row)
 
         # upper gate bus from the inner end up to the crossing below the caps
-        half.box("Metal3", gap / 2 - 1.6, upper_gate - 0.3, gap / 2 - 1.0, cap_y - 2.0)
-    pen.box("Metal3", -gap / 2 + 1.0, cap_y - 2.6, gap / 2 - 1.0, cap_y - 2.0)
+        half.box("Metal3", gap / 2 - 3.0, upper_gate - 1.2, gap / 2 - 1.0, cap_y - 1.6)
+    pen.box("Metal3", -gap / 2 + 1.0, cap_y - 3.5, gap / 2 - 1.0, cap_y - 1.6)
     ptap(pen, -edge, top_row, edge, top_row + 0.78)
-    pen.box("Metal2", -gap / 2 - 0.5, 0, gap / 2 + 0.5, crossing)
-    pen.label("vss", "Metal2", -gap / 2, 0, gap / 2, crossing)
+    pen.box("Metal2", -gap / 2 - 0.5, crossing[0], gap / 2 + 0.5, crossing[1])
+    pen.label("vss", "Metal2", -gap / 2, crossing[0], gap / 2, crossing[1])
     cap_pair(pen, cap_y, top_row)
     return cell, pen, cap_y, top_row, edge
 
@@ -249,13 +303,13 @@ def cascode_cell(name, count, gap, nets_p, nets_n, crossing=BAR):
 output, pen, cap_y, top_row, edge = cascode_cell(
     "output_stage", 20, 50.0,
     ([(f"gp{k}", cells) for k, cells in enumerate(SEGMENTS)], None, "dp"),
-    ([(f"gn{k}", cells) for k, cells in enumerate(SEGMENTS)], None, "dn"))
-for x in (-2.0, 2.0):
-    pen.box("Metal3", x - 0.3, cap_y - 2.6, x + 0.3, cap_y + 1.4)
+    ([(f"gn{k}", cells) for k, cells in enumerate(SEGMENTS)], None, "dn"), exits=True)
+for sign in (-1, 1):
+    pen.box("Metal3", ISLAND[0] * sign, cap_y - 3.5, ISLAND[1] * sign, cap_y - 1.0)
 pen.place("rppd", {"w": "1u", "l": "19u", "b": "0"}, 9.5, 40.0, angle=90)
 pen.box("Metal1", 9.63, 40.2, 11.2, 40.8)
 pen.stack(10.85, 40.5, "Metal1", "Metal3")
-pen.box("Metal3", 10.55, 40.5, 11.15, cap_y - 2.0)
+pen.box("Metal3", 10.55, 40.5, 11.15, cap_y - 3.5)
 pen.box("Metal1", -11.2, 40.2, -9.63, 40.8)
 pen.label("vcas", "Metal1", -11.2, 40.2, -9.63, 40.8)
 
@@ -263,10 +317,10 @@ pen.label("vcas", "Metal1", -11.2, 40.2, -9.63, 40.8)
 # driver
 
 driver, pen, cap_y, top_row, edge = cascode_cell(
-    "driver", 10, 14.0, ([("inp", 10)], "vcas", "outp"), ([("inn", 10)], "vcas", "outn"), crossing=8.0)
+    "driver", 10, 14.0, ([("inp", 10)], "vcas", "outp"), ([("inn", 10)], "vcas", "outn"), crossing=(0.0, 8.0))
 if RSH_L > 12.0:
     raise ValueError(f"Rsh l = {RSH_L} um reaches the vss crossing; move the shunts")
-pen.box("Metal3", -2.3, cap_y - 2.6, -1.7, cap_y + 1.4)
+pen.box("Metal3", -ISLAND[1], cap_y - 3.5, -ISLAND[0], cap_y - 1.0)
 for sign in (-1, 1):
     junction = resistor(pen, 4.0 * sign - RSH_W / 2, 21.88, RSH_W, RSH_L)
     pen.stack(4.0 * sign, 21.88, "Metal1", "Metal3", pad_low=False)
@@ -275,7 +329,7 @@ pen.box("Metal1", -4.0 - RSH_W / 2 + 0.02, junction - 0.15, 4.0 + RSH_W / 2 - 0.
 bias = resistor(pen, -0.5, junction, 1.0, 38.0)
 pen.label("vbias", "Metal1", -0.48, bias - 0.15, 0.48, bias + 0.15)
 pen.stack(2.0, junction, "Metal1", "Metal4", pad_low=False)
-pen.box("Metal4", 1.7, junction, 2.3, cap_y + 1.4)
+pen.box("Metal4", 1.7, junction, 2.3, cap_y - 1.0)
 
 # nothing in the driver uses vdd, so its pin is a bare rail for the tank feed above
 pen.box("Metal2", -edge, top_row + 2.0, edge, top_row + 4.0)
