@@ -1209,14 +1209,37 @@ Drawn core
 ----------
 
 ``layout/core.py`` draws ``driver``, ``output_stage`` and ``replica`` from the kit's PCells
-(``make layout``, GDS in ``build/layout``), and ``doc/layout`` holds a picture of each with the
-floorplan (``make layout-pictures``). Each cascode half is built from the bottom up: a 16 um Metal2 vss bar over a ptap row,
-the lower row of 30 um cells, a 3 um middle bar over a second ptap row, the cascode row and a 16 um
-Metal2 drain bar. Metal2 is rated at 2 mA/um (process specification, 11 years at 105 C), so the
-vss and drain bars carry 32 mA against the 30 mA a side. Each row ends in a tied-off dummy, and
-one ThickGateOx rectangle covers it. The two halves are mirrored about x = 0, and in the floorplan
-``Mr`` sits on that line in the output stage's lower row, with the same cell and orientation as
-the devices it copies. Gates are strapped on Metal1 and fed from a Metal3 bus.
+(``make layout``, GDS in ``build/layout``), and ``doc/layout`` holds a picture of each and of the
+composite ``core`` (``make layout-pictures``). Each cascode half is built from the bottom up: a
+24 um Metal2 vss bar under a ptap row, the lower row of 30 um cells, a 3 um middle bar over a second
+ptap row, the cascode row and a 16 um Metal2 drain bar with a 10 um Metal3 strap along its top. Each
+row ends in a tied-off dummy, and one ThickGateOx rectangle covers it. The two halves are mirrored
+about x = 0. Gates are strapped on Metal1 and fed from a Metal3 bus that is tapped in the gap
+between every pair of cells.
+
+In the output stage the lower gates form four segments a half (7, 3, 4 and 6 cells from the centre
+out). Each segment's bus leaves from its middle tap on a 2 um Metal4 line down to the cell's lower
+edge, where its pin (gp0 to gp3, gn0 to gn3) is labelled, so that the segment's coupling
+capacitor can be placed between the driver and the output stage. The drains go up to TopMetal2
+through a 6 um by 15 um via stack at the inner end of each drain bar, either side of the centre
+line, and dp and dn are labelled there on TopMetal2.
+
+The halves of the output stage are 50 um apart, and the replica sits in that gap on the centre
+line, in the same row heights as the output devices. Its lower row is Mr, Mr, Mr2, Mr, Mr between
+two dummies, so a linear gradient across the row reaches Mr's four cells and Mr2 alike, and Mrc2
+sits above Mr2. A ptap ring tied to vss encloses both rows, 0.8 um outside the replica's outer
+dummies (0.53 um from its ThickGateOx), and leaves 2.5 um to the output stage's ThickGateOx. The
+resistors and the start-up sink sit below the vss bar. The driver is placed 10 um below the
+replica's lowest shape.
+
+The composite ``core`` is judged on its own in ``signoff/core_top.toml``, against
+``layout/core.spice``, which instantiates the three cells with the nets as labelled in the
+composite. Every port of a cell is labelled again in the composite, renamed where two cells use
+the same name for different nets (vcas_out, vcas_drv and vcas_rep, vdd_drv and vdd_rep). Its one
+row closes the replica loop with an ideal amplifier at i_rep = 0.3 mA and ties every output gate
+to the replica's rail, so the output stage must idle at ten times i_rep (40 output cells against
+Mr's four). It reads 10.05 at tt, 10.04 at ss_hot and 10.07 at ff_cold (``signoff run
+signoff/core_top.toml``, extracted composite).
 
 .. list-table::
    :header-rows: 1
@@ -1227,21 +1250,111 @@ the devices it copies. Gates are strapped on Metal1 and fed from a Metal3 bus.
      - Main nets
    * - driver
      - 22,253 um2
-     - 423 fF
-     - outp/outn 64 fF each (the estimate was 50 fF)
+     - 448 fF
+     - outp/outn 70 fF each (the estimate was 50 fF)
    * - output_stage
-     - 33,503 um2
-     - 739 fF
-     - dp/dn 120 fF each (the estimate was 80 fF), 39 fF of it to mp
+     - 38,055 um2
+     - 805 fF
+     - dp/dn 136 fF each (the estimate was 80 fF), 38 fF of it to mp
    * - replica
-     - 2,306 um2
-     - 73 fF
-     - g 12 fF
+     - 3,215 um2
+     - 100 fF
+     - g 26 fF
+   * - core
+     - 93,604 um2
+     - 1,355 fF
+     - the three cells placed together
 
-Areas are from ``signoff run signoff/core.toml``, wiring from ``signoff extract`` (both on the drawn
-cells). That configuration runs DRC, LVS and extraction of the three cells, one row on each block
-alone at the five corners (driver gain into its tanks, output-stage gain into balun and load, the
-replica's headroom under VDD), and the layout fault. It took 21 s of wall time on this machine.
+Areas are from ``signoff run signoff/core.toml`` and ``signoff run signoff/core_top.toml``, wiring
+from ``signoff extract`` (both on the drawn cells). The first configuration runs DRC, LVS and
+extraction of the three cells, one row on each block alone at the five corners (driver gain into
+its tanks, output-stage gain into balun and load, the replica's headroom under VDD), and the layout
+fault. It took 27 s of wall time on this machine, and the composite took 45 s.
+
+The redraw added about 16 fF to each drain and 4 to 5 fF to each lower-gate segment. On the whole
+amplifier at tt (``sparam`` and ``quiescent``, extracted driver, output stage and replica), S21 went
+from 26.90 to 26.41 dB, S11 from -15.75 to -15.90 dB, mu_cc from 1.174 to 1.175, while mu_dd
+(1.227) and the idle current (11.98 mA) did not move.
+
+Wiring resistance and current density
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extraction carries capacitance only, so the resistance of the paths that carry RF or the DC
+current is estimated by hand. The kit's figures are from the SG13G2 Process Specification
+(sections 2.13 to 2.15). We use the typical values and give the maximum in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Sheet or cut resistance
+     - Current rating (11 years at 105 C)
+   * - Metal1
+     - 110 mohm/sq (135)
+     - 1 mA/um
+   * - Metal2 to Metal5
+     - 88 mohm/sq (103)
+     - 2 mA/um
+   * - Via1 to Via4
+     - 9 ohm each (20)
+     - 0.4 mA each
+   * - TopVia1
+     - 2.2 ohm each (4)
+     - 1.4 mA each
+   * - TopVia2
+     - 1.1 ohm each (2.2)
+     - 10 mA each
+
+Each capacitor's top plate reaches Metal3 through its own island with 8 TopVia1 and 40 each of
+Via4 and Via3, about 0.7 ohm (1.5 ohm) against 20 ohm for the single vias that were there before.
+Two TopVia1 columns are all that fit, because the two plates' TopMetal1 must stay 1.64 um apart.
+The paths below are taken to the middle of the devices they feed, and a bus fed from one end with
+its load spread along it counts as a third of its end-to-end resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance
+     - Impedance at 2.44 GHz
+   * - Output cascode gate cg to one half: both islands, the Metal3 crossing and riser, the row bus
+     - about 5 ohm (before: about 22 ohm)
+     - 6.5 ohm, Cg of 2 x 5 pF
+   * - Driver cascode gate vcas: one island, crossing, riser and bus
+     - about 4 ohm
+     - 13 ohm, Cc of 5 pF
+   * - Driver gate bias vbi: one island, the 2.1 um Metal4 line and a 3 by 3 via stack at the shunts
+     - about 5 ohm (before: about 52 ohm)
+     - 13 ohm, Cb of 5 pF
+   * - Segment gp0/gn0 (7 cells): Metal4 exit, 16 Via3, bus, 6 taps
+     - about 3.8 ohm
+     - 37 ohm, its 1.75 pF coupling capacitor
+   * - Segment gp1/gn1 (3 cells), 2 taps
+     - about 5.3 ohm
+     - 87 ohm, 0.75 pF
+   * - Segment gp2/gn2 (4 cells), 3 taps
+     - about 4.6 ohm
+     - 65 ohm, 1.0 pF
+   * - Segment gp3/gn3 (6 cells), 5 taps
+     - about 3.9 ohm
+     - 44 ohm, 1.5 pF
+   * - Drain exit dp/dn: 372 each of Via2 to Via4, 102 TopVia1, 21 TopVia2
+     - under 0.15 ohm
+     - the drain's load, tens of ohms
+
+Each gate tap holds three Via1 and three Via2 (6 ohm), and the 2 um Metal4 exit is 1.3 ohm. The
+taps are small because the Metal2 between two cells is only 1.97 um wide between drain stripes,
+and a wider or taller tap adds Miller capacitance (see the failure notes). The cascode gate's
+share is still most of its capacitor's reactance. Only the common mode sees it, because the two
+halves' cascode gate currents cancel at the crossing in the differential mode.
+
+Each output half carries up to 32 mA. The vss bar is 24 um of Metal2 (48 mA) and the drain bar 16 um
+of Metal2 with 10 um of Metal3 (52 mA), so they have 1.5 and 1.63 times margin on the rating,
+which is given at 105 C and is higher at 85 C. The drain exit's cuts carry at most 0.09 mA each
+(Via2 to Via4), 0.31 mA (TopVia1) and 1.5 mA (TopVia2). The vss crossing between the halves is
+24 um by 51 um, so the two halves' 64 mA can leave through its lower edge at 1.25 mA/um. A vss
+connection at one corner of the crossing would not hold that, so the supply pads must reach the
+crossing or the outer ends of the bars along their width.
 
 Magic extracts every finger as a device of its own, and the kit's card then gives each 5 um finger
 its own gate-resistance offset and internal nodes. Simulated that way, the power bench took about

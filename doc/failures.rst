@@ -327,3 +327,32 @@ supply current also moved 0.164 mA between the last two 50-cycle windows after 3
 the 0.15 mA bound. The bench now takes the expected expansion and the length as parameters
 (``cw_expansion_db``, ``cw_cycles``, defaults 0.2 dB and 300 cycles), and ``make linearity`` runs
 code 00 with 2.0 dB and 400 cycles.
+
+Thick oxide too close in the composite core
+-------------------------------------------
+
+With the replica beside the output stage's p half, the three cells placed together had two TGO.e
+errors (thick-oxide edges 0.82 um apart against 0.86 um). The sign-off judged each cell alone, so
+it never saw them. The output halves are now 50 um apart with the replica and its ptap ring on the
+centre line between them, 2.5 um from the output stage's thick oxide, and the composite has its own
+configuration (``signoff/core_top.toml``) with DRC, LVS and one row.
+
+Gain lost to the first via arrays
+---------------------------------
+
+The first cut of the redrawn core cost 0.93 dB of S21 (25.97 dB against 26.90 dB at tt, ``sparam``,
+extracted core). Each drain had gained 23 fF and each lower-gate segment 4 to 8 fF. The gate taps
+were 1.8 um wide and reached 0.7 um above the gate strap, so they sat 0.09 um from the drain stripes
+and 0.3 um under the bar above them, and the Metal3 strap covered the whole drain bar 0.3 um from
+the cascode gate bus (which also broke M3.f, 0.6 um for wide lines). The taps are now 1.5 um wide
+and reach 0.35 um above the strap, and the strap is 10 um along the top of the drain bar. S21 came
+back to 26.41 dB. The rest, about 16 fF on each drain, comes from the TopMetal2 exit, the strap and
+the wider cascode gate bus, which the repairs need.
+
+Layout fault lost to the redraw
+-------------------------------
+
+After the redraw, ``tests/faults/drain_bar_left_out.patch`` no longer applied, and signoff reported
+the fault as an error rather than as caught. The patch now matches the new script. The strap's vias
+start above the ends of the drain stripes, so that the stripes reach the strap only through the
+Metal2 bar and leaving the bar out still floats every upper-row drain.

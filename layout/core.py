@@ -328,8 +328,11 @@ for sign in (-1, 1):
 pen.box("Metal1", -4.0 - RSH_W / 2 + 0.02, junction - 0.15, 4.0 + RSH_W / 2 - 0.02, junction + 0.15)
 bias = resistor(pen, -0.5, junction, 1.0, 38.0)
 pen.label("vbias", "Metal1", -0.48, bias - 0.15, 0.48, bias + 0.15)
-pen.stack(2.0, junction, "Metal1", "Metal4", pad_low=False)
-pen.box("Metal4", 1.7, junction, 2.3, cap_y - 1.0)
+for metal in METALS[:4]:
+    pen.box(metal, 1.0, junction - 0.8, 2.8, junction + 0.8)
+for cut in CUTS[:3]:
+    pen.cuts(cut, 1.1, junction - 0.7, 2.7, junction + 0.7)
+pen.box("Metal4", 0.9, junction, 3.0, cap_y - 1.0)
 
 # nothing in the driver uses vdd, so its pin is a bare rail for the tank feed above
 pen.box("Metal2", -edge, top_row + 2.0, edge, top_row + 4.0)
