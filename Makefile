@@ -161,6 +161,25 @@ build/soa/%.log: venv netlist pex model-osdi
 	  --out build/soa/$* > $@.part
 	@mv $@.part $@
 
+# PAE against output at each output-power step, the power bench at STEPS_CORNER for codes 3 to 0.
+# Its rows hold the specification at the top step, so signoff's exit 1 for a row missed at a
+# lower step is let through; a bench that failed leaves no levels, and the table fails on it.
+STEPS_CORNER ?= ff_hot
+STEP_CODES := 3 2 1 0
+
+.PHONY: steps-pae
+steps-pae: $(STEP_CODES:%=build/steps/power_%.log)
+	$(PYTHON) -m enkamp.post.steps_pae --table doc/datasheet/steps_pae.csv $(STEPS_CORNER) \
+	  $(STEP_CODES:%=build/steps/power_%)
+
+build/steps/power_%.log: venv netlist pex model-osdi
+	@mkdir -p build/steps
+	signoff sim $(CONFIG) power --corner $(STEPS_CORNER) --at code_pc=$* \
+	  --out build/steps/power_$* > $@.part; \
+	  test $$? -le 1
+	@mv $@.part $@
+
+
 # Bias code against linearity at tt, recorded in doc/datasheet/linearity.csv: the twotone bench at
 # code 10 finds the model's 6 dB back-off drive, and twotone_drive takes that drive as given at
 # the other codes (CODE) and at code 10 with the drive moved (CODE@DB). power_cw runs at every code.

@@ -242,6 +242,11 @@ extracted core. Figures of the behavioural model are marked as such. The corners
             ["ib1, ib0", "input", "vdd or vss", "no, on-die", "Bias code. It scales the replica "
              "current, and with it the output stage's quiescent current, by 0.5, 0.75, 1 and "
              f"1.25 for codes 00 to 11. Every figure here is at code 10 ({fmt(nominal, 3)} mA)."],
+            ["pc0, pc1, pc2", "input", "vdd or vss", "no, on-die", "Output-power step. Each pin "
+             "turns on one segment of the output stage (3, 4 and 6 of its 20 cells a half) beside "
+             "the 7-cell base, which is always on. The steps are the thermometer codes: all three "
+             "high for the top step, then pc0 and pc1, pc0 alone, and none. Every figure outside "
+             "the steps' own section is at the top step."],
         ]
         return f"""## Pins
 
