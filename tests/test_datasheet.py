@@ -50,6 +50,27 @@ figure = "sparam.mu_dd_min"
 min = 1.05
 
 [[spec]]
+name = "s11"
+about = "Differential S11"
+figure = "sparam.s11_db_max"
+max = -8
+unit = "dB"
+
+[[spec]]
+name = "mu_common"
+about = "Common-mode mu"
+figure = "sparam.mu_cc_min"
+min = 1.05
+
+[[spec]]
+name = "quiescent_current"
+about = "Quiescent current error"
+figure = "quiescent.iout_error_pct"
+min = -10
+max = 10
+unit = "%"
+
+[[spec]]
 name = "pae"
 about = "PAE at 14 dBm"
 figure = "power.pae_pct"
@@ -98,6 +119,69 @@ max = -30
 unit = "dBc"
 stretch = true
 corners = ["tt"]
+reason = "the corner of the made-up project"
+
+[[spec]]
+name = "s11_lower_steps"
+about = "S11 at each lower step"
+figure = "sparam.s11_db_max"
+max = -8
+unit = "dB"
+at = {code_pc = [0, 1, 2]}
+
+[[spec]]
+name = "mu_differential_lower_steps"
+about = "mu_dd at each lower step"
+figure = "sparam.mu_dd_min"
+min = 1.05
+at = {code_pc = [0, 1, 2]}
+
+[[spec]]
+name = "mu_common_lower_steps"
+about = "mu_cc at each lower step"
+figure = "sparam.mu_cc_min"
+min = 1.05
+at = {code_pc = [0, 1, 2]}
+
+[[spec]]
+name = "quiescent_current_lower_steps"
+about = "Quiescent current at each lower step"
+figure = "quiescent.iout_error_pct"
+min = -10
+max = 10
+unit = "%"
+at = {code_pc = [0, 1, 2]}
+
+[[spec]]
+name = "step_size"
+about = "Step less its nominal"
+figure = "steps.step_error_db"
+min = -1
+max = 1
+unit = "dB"
+at = {code_pc = [0, 1, 2]}
+corners = ["ff_hot"]
+reason = "the corner of the made-up project"
+
+[[spec]]
+name = "step_compression"
+about = "Compression of each lower step"
+figure = "steps.compression_db"
+max = 1
+unit = "dB"
+at = {code_pc = [0, 1, 2]}
+corners = ["ff_hot"]
+reason = "the corner of the made-up project"
+
+[[spec]]
+name = "step_pae"
+about = "PAE of each lower step"
+figure = "steps.pae_pct"
+min = 4.5
+unit = "%"
+stretch = true
+at = {code_pc = [0, 1, 2]}
+corners = ["ff_hot"]
 reason = "the corner of the made-up project"
 
 [[cell]]
@@ -219,7 +303,17 @@ def project(tmp_path):
         figures = sparam_folder(run / "spec" / "sparam" / corner)
         sparam_folder(run / "spec" / "sparam_nostab" / corner)
         lines += [("s21", corner, figures["s21_db_min"], "dB"),
-                  ("mu_differential", corner, figures["mu_dd_min"], "")]
+                  ("mu_differential", corner, figures["mu_dd_min"], ""),
+                  ("s11", corner, figures["s11_db_max"], "dB"),
+                  ("mu_common", corner, figures["mu_cc_min"], ""),
+                  ("quiescent_current", corner, 0.5, "%")]
+        for code in range(3):
+            where = f"{corner} code_pc={code}.0"
+            figures = sparam_folder(run / "spec" / "sparam" / f"{corner}_code_pc_{code}.0")
+            lines += [("s11_lower_steps", where, figures["s11_db_max"], "dB"),
+                      ("mu_differential_lower_steps", where, figures["mu_dd_min"], ""),
+                      ("mu_common_lower_steps", where, figures["mu_cc_min"], ""),
+                      ("quiescent_current_lower_steps", where, -1.0 - code, "%")]
     for corner, supply in zip(CORNERS, (1.0, 1.1)):
         figures = power_folder(run / "spec" / "power" / corner, supply)
         lines.append(("pae", corner, float(f"{figures['pae_pct']:.6g}"), "%"))
@@ -228,6 +322,10 @@ def project(tmp_path):
         figures = cw_folder(run / "spec" / "power_cw" / corner)
         lines.append(("pae_continuous_wave", corner, float(f"{figures['pae_pct']:.6g}"), "%"))
     lines.append(("compression_supply_loop", "ff_hot", 0.4, "dB"))
+    for code, error, compression, pae in ((0, 0.3, 0.4, 4.1), (1, -0.2, 0.5, 7.2), (2, 0.1, 0.6, 11.0)):
+        where = f"ff_hot code_pc={code}.0"
+        lines += [("step_size", where, error, "dB"), ("step_compression", where, compression, "dB"),
+                  ("step_pae", where, pae, "%")]
     shutil.copytree(TWOTONE, run / "spec" / "twotone" / "tt")
     lines.append(("im3_transistors", "tt", -26.7183, "dBc"))
     write_values(run, lines)
@@ -248,6 +346,7 @@ def project(tmp_path):
     (root / "doc" / "datasheet").mkdir(parents=True)
     (root / "doc" / "datasheet" / "soa.csv").write_text(SOA_CSV)
     shutil.copy(CASES / "datasheet" / "linearity.csv", root / "doc" / "datasheet")
+    shutil.copy(CASES / "datasheet" / "steps_pae.csv", root / "doc" / "datasheet")
     for folder, names in (("layout", ("core", "driver", "output_stage", "replica")),
                           ("schematic", ("stab", "driver", "output_stage", "replica", "opamp",
                                          "bias"))):
@@ -621,4 +720,33 @@ def test_garbled_linearity_table_fails(project, change, message):
 def test_missing_linearity_table_fails(project):
     (project / "doc" / "datasheet" / "linearity.csv").unlink()
     with pytest.raises(DatasheetError, match="make linearity"):
+        Datasheet(project)
+
+
+def test_steps_section(project):
+    text = Datasheet(project).write()
+    section = text.split("## Output-power steps")[1].split("\n## ")[0]
+    assert "| 0 | 7 | -9 dB (5 dBm) | -8.70 dB | 0.40 dB | 4.10 % |" in section
+    assert "| 2 | 14 | -3 dB (11 dBm) | -2.90 dB | 0.60 dB | 11.0 % |" in section
+    # worst of the two corners at code 1, quiescent -2 %
+    assert "| 1 | -14.0 dB | 1.111 | 1.600 | -2.0 % |" in section
+    assert (project / "doc" / "datasheet" / "steps.png").is_file()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(",0,", ",7,", 1), "code"),
+    (lambda text: "\n".join(line for line in text.splitlines() if ",1," not in line), "code 1"),
+    (lambda text: text.replace("generated by", "written by"), "generator"),
+    (lambda text: text.replace("4.10", "many", 1), "not a number"),
+])
+def test_garbled_steps_table_fails(project, change, message):
+    path = project / "doc" / "datasheet" / "steps_pae.csv"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(DatasheetError, match=message):
+        Datasheet(project)
+
+
+def test_missing_steps_table_fails(project):
+    (project / "doc" / "datasheet" / "steps_pae.csv").unlink()
+    with pytest.raises(DatasheetError, match="make steps-pae"):
         Datasheet(project)

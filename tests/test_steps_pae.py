@@ -20,9 +20,10 @@ def test_code_from_the_nominal_current():
 
 
 def test_rows_sorted_by_step_then_drive_with_gain():
-    rows = steps_pae.table_rows([run(7, 1.0, 4.0), run(20, 3.0, 12.0), run(10, 2.0, 6.0),
+    rows = steps_pae.table_rows("ff_hot", [run(7, 1.0, 4.0), run(20, 3.0, 12.0), run(10, 2.0, 6.0),
                                  run(14, 2.5, 9.0)])
     assert [row["code"] for row in rows] == ["3", "3", "2", "2", "1", "1", "0", "0"]
+    assert {row["corner"] for row in rows} == {"ff_hot"}
     assert rows[0]["pav_dbm"] == -20.0 and rows[0]["pae_pct"] == 3.0
     assert rows[1]["gain_db"] == pytest.approx(22.0)
     assert rows[0]["gain_db"] == pytest.approx(25.0)
@@ -30,9 +31,9 @@ def test_rows_sorted_by_step_then_drive_with_gain():
 
 def test_a_missing_or_repeated_code_fails():
     with pytest.raises(MeasurementError, match="code 1"):
-        steps_pae.table_rows([run(7, 1, 4), run(20, 3, 12), run(14, 2, 9)])
+        steps_pae.table_rows("ff_hot", [run(7, 1, 4), run(20, 3, 12), run(14, 2, 9)])
     with pytest.raises(MeasurementError, match="twice"):
-        steps_pae.table_rows([run(7, 1, 4), run(7, 1, 4), run(20, 3, 12), run(10, 2, 6),
+        steps_pae.table_rows("ff_hot", [run(7, 1, 4), run(7, 1, 4), run(20, 3, 12), run(10, 2, 6),
                               run(14, 2, 9)])
 
 

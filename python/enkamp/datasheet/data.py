@@ -10,6 +10,7 @@ from enkamp.datasheet import DatasheetError
 from enkamp.datasheet.inputs import close, number, printed, printed_figures
 from enkamp.post import power
 from enkamp.post.linearity import CODES, TABLE_HEADER as LINEARITY_TABLE_HEADER
+from enkamp.post.steps_pae import CODES as STEP_CODES, TABLE_HEADER as STEPS_PAE_HEADER
 from enkamp.post.soa import TABLE_HEADER as SOA_TABLE_HEADER
 from enkamp.sparam import band_figures, db, merge_sweeps, mixed_mode, mu, read_sp, stability_figures
 from enkamp.waveform import harmonic
@@ -312,3 +313,23 @@ def linearity_table(path):
         raise DatasheetError(f"{path}: no two-tone at the back-off drive or no continuous wave "
                              f"at code {', '.join(missing)}")
     return twotones, waves
+
+
+STEPS_PAE_NUMBERS = ("pav_dbm", "pout_dbm", "gain_db", "pae_pct")
+
+
+def steps_pae_table(path):
+    """The rows that make steps-pae writes, each code with at least two levels."""
+    rows = []
+    for where, entry in generated_table(path, STEPS_PAE_HEADER, "make steps-pae"):
+        if entry["code"] not in STEP_CODES:
+            raise DatasheetError(f"{where}: code {entry['code']!r}")
+        for name in STEPS_PAE_NUMBERS:
+            entry[name] = number(entry[name], f"{where}: {name}")
+        rows.append(entry)
+    if len({row["corner"] for row in rows}) != 1:
+        raise DatasheetError(f"{path}: more than one corner")
+    short = [code for code in STEP_CODES if sum(row["code"] == code for row in rows) < 2]
+    if short:
+        raise DatasheetError(f"{path}: fewer than two levels at code {', '.join(short)}")
+    return rows

@@ -17,6 +17,7 @@ DOCUMENT = Path("doc/datasheet.md")
 PLOTS = Path("doc/datasheet")
 SOA = PLOTS / "soa.csv"
 LINEARITY = PLOTS / "linearity.csv"
+STEPS_PAE = PLOTS / "steps_pae.csv"
 SPECTRUM_CORNER = "tt"
 LINK = PLOTS.relative_to(DOCUMENT.parent).as_posix()
 LAYOUTS = ("core", "driver", "output_stage", "replica")
@@ -156,6 +157,7 @@ class Datasheet:
         self.twotones = [data.twotone_run(self.whole.bench_folder("twotone", corner), corner)
                          for corner in twotone_corners]
         self.linearity = data.linearity_table(self.root / LINEARITY)
+        self.steps_pae = data.steps_pae_table(self.root / STEPS_PAE)
         self._check_rows_against_data()
         self.layouts = [require_png(self.root / "doc" / "layout" / f"{cell}.png")
                         for cell in LAYOUTS]
@@ -173,6 +175,10 @@ class Datasheet:
                    "twotone": {twotone.corner: twotone.figures for twotone in self.twotones}}
         for row in self.whole.rows.values():
             for where, value in row.values if row.bench in figures else ():
+                if where not in figures[row.bench] and " " in where and row.bench == "sparam":
+                    # a run at one of a row's at= points, in signoff's folder for it
+                    folder = self.whole.bench_folder(row.bench, re.sub(r"[ =]", "_", where))
+                    figures[row.bench][where] = data.sparam_response(folder, where).figures
                 found = figures[row.bench].get(where, {}).get(row.figure)
                 if found is None or not close(found, value, rel=6e-6):
                     raise DatasheetError(f"row {row.name} at {where} reads {value:g} in values.csv, "
@@ -185,7 +191,7 @@ class Datasheet:
         (self.root / PLOTS).mkdir(parents=True, exist_ok=True)
         sections = [self.heading(), self.pins(), self.results(), self.power_section(),
                     self.output_network(), self.sparam_section(), self.model_section(),
-                    self.linearity_section(),
+                    self.linearity_section(), self.steps_section(),
                     self.drawn_cells(), self.ledger(), self.stress(), self.safe_operating_area(),
                     self.supply_and_disabled(), self.changes()]
         text = reflow("\n\n".join(sections)) + "\n"
@@ -490,6 +496,103 @@ not cover such tones. It shows no
 difference between the two sidebands (0.75 to 0.9 dB in the transistors), no harmonics, no change of
 the input match with drive and no supply current, so PAE comes from the transistors alone. It is
 fitted at bias code 10 only."""
+
+    def code_values(self, name):
+        """{(corner, code): value} of a row judged at each segment code."""
+        values = {}
+        for where, value in self.whole.rows[name].values:
+            corner, _, at = where.partition(" ")
+            match = re.fullmatch(r"code_pc=([0-3])(?:\.0)?", at)
+            if not match:
+                raise DatasheetError(f"row {name}: {where!r} names no segment code")
+            values[(corner, match.group(1))] = value
+        return values
+
+    def top_values(self, name):
+        """{corner: value} of a row judged at the top step only."""
+        return {where: value for where, value in self.whole.rows[name].values}
+
+    def steps_section(self):
+        cells = {"3": 20, "2": 14, "1": 10, "0": 7}
+        size = self.code_values("step_size")
+        compression = self.code_values("step_compression")
+        pae = self.code_values("step_pae")
+        step_corners = sorted({corner for corner, _ in size}, key=self.corners.index)
+        header = ["Code", "Cells on a half", "Nominal step"]
+        for corner in step_corners:
+            header += [f"Step, {corner}", f"Compression, {corner}", f"PAE, {corner}"]
+        rows = []
+        for code in ("3", "2", "1", "0"):
+            nominal = -3 * (3 - int(code))
+            row = [code, cells[code], f"{nominal} dB ({14 + nominal} dBm)"]
+            for corner in step_corners:
+                if code == "3":
+                    row += ["0 dB (reference)", "", ""]
+                else:
+                    row += [f"{fmt(nominal + size[(corner, code)], 3)} dB",
+                            f"{fmt(compression[(corner, code)], 2)} dB",
+                            f"{fmt(pae[(corner, code)], 3)} %"]
+            rows.append(row)
+
+        s11 = self.code_values("s11_lower_steps")
+        mu_dd = self.code_values("mu_differential_lower_steps")
+        mu_cc = self.code_values("mu_common_lower_steps")
+        quiescent = self.code_values("quiescent_current_lower_steps")
+        top = {name: self.top_values(name) for name in
+               ("s11", "mu_differential", "mu_common", "quiescent_current")}
+
+        def worst(values, code, pick):
+            found = [value for (corner, at), value in values.items() if at == code]
+            if len(found) != len(self.corners):
+                raise DatasheetError(f"{len(found)} corners at segment code {code}, "
+                                     f"{len(self.corners)} expected")
+            return pick(found)
+
+        small = []
+        for code in ("3", "2", "1", "0"):
+            if code == "3":
+                figures = (max(top["s11"].values()), min(top["mu_differential"].values()),
+                           min(top["mu_common"].values()),
+                           max(top["quiescent_current"].values(), key=abs))
+            else:
+                figures = (worst(s11, code, max), worst(mu_dd, code, min), worst(mu_cc, code, min),
+                           worst(quiescent, code, lambda found: max(found, key=abs)))
+            small.append([code, f"{fmt(figures[0], 3)} dB", fmt(figures[1], 4),
+                          fmt(figures[2], 4), f"{fmt(figures[3], 2)} %"])
+
+        pae_corner = self.steps_pae[0]["corner"]
+        plots.steps_plot(self.root / PLOTS / "steps.png", self.steps_pae,
+                         f"make steps-pae, bench power at {pae_corner} at each segment code, "
+                         f"extracted core")
+        return f"""## Output-power steps
+
+The output stage is built from 20 cells of 30 um a half, in four segments of 7, 3, 4 and 6
+cells. The 7-cell base is always on, and pc0, pc1 and pc2 turn on the other three. Each segment
+has its own coupling capacitor, its share of the gate bias resistance, and a switch at the
+resistor's rail end that takes the segment's gates to vss when it is off. The replica sets the
+current per unit width, so the quiescent current follows the cells on. An off cell's gate has
+less capacitance than an on cell's, so each segment brings a small switched MIM pair across the
+driver drains that is joined while the segment is off and keeps the driver tank centred.
+
+The steps below are taken at the drive that gives 14 dBm at the top step on a settled continuous
+wave, with compression and PAE at each step's nominal output
+({named(self.whole, "steps", step_corners, self.core)}).
+
+{table(header, rows)}
+
+Small signal and bias at every step, the worst over the corners
+({named(self.whole, "sparam", self.corners, self.core)}; quiescent current from the quiescent
+bench, against the step's share of the nominal):
+
+{table(["Code", "S11, highest in band", "mu_dd, lowest", "mu_cc, lowest", "Quiescent current error"], small)}
+
+![PAE and gain against output at each step]({LINK}/steps.png)
+
+PAE against output and gain against drive at each step come from the power bench's bursts at
+each code at {pae_corner} (`make steps-pae`, recorded in `{STEPS_PAE.as_posix()}` with its generator named there).
+The curve of code 3 is the top step's own back-off, so at a given output a lower step can be read
+against it. The driver does not scale with the steps, so PAE at the lower steps falls with the
+driver's share of the supply current."""
 
     def drawn_cells(self):
         base = (self.root / DOCUMENT).parent

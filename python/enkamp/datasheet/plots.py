@@ -197,3 +197,26 @@ def linearity_plot(path, twotones, sweep, spectrum_corner, limit_dbc, run):
                                        markersize=10, label="model")], loc="upper right")
         figure.tight_layout(rect=(0, 0.05, 1, 1))
         save(figure, path, run)
+
+
+def steps_plot(path, steps, run):
+    """PAE and gain against output at each output-power step, one curve a code."""
+    with plt.rc_context(matplotlib.rcParamsDefault), plt.rc_context(STYLE):
+        figure, axes = plt.subplots(1, 2, figsize=(10.0, 3.6))
+        codes = sorted({row["code"] for row in steps}, reverse=True)
+        palette = colours(codes)
+        for code in codes:
+            rows = [row for row in steps if row["code"] == code]
+            pout = [row["pout_dbm"] for row in rows]
+            axes[0].plot(pout, [row["pae_pct"] for row in rows], "o-", color=palette[code],
+                         label=f"code {code}")
+            axes[1].plot([row["pav_dbm"] for row in rows], [row["gain_db"] for row in rows], "o-",
+                         color=palette[code], label=f"code {code}")
+        axes[0].set_xlabel("Output (dBm)")
+        axes[0].set_ylabel("PAE (%)")
+        axes[0].legend(loc="upper left")
+        axes[1].set_xlabel("Available drive (dBm)")
+        axes[1].set_ylabel("Gain (dB)")
+        axes[1].legend(loc="lower left")
+        figure.tight_layout(rect=(0, 0.04, 1, 1))
+        save(figure, path, run)

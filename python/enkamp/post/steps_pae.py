@@ -14,7 +14,7 @@ TOTAL_CELLS = 20
 TOP_NOMINAL_A = 12e-3
 CODES = tuple(CELLS)
 
-TABLE_HEADER = ("code", "pav_dbm", "pout_dbm", "gain_db", "pae_pct")
+TABLE_HEADER = ("corner", "code", "pav_dbm", "pout_dbm", "gain_db", "pae_pct")
 
 
 def code_of(iout_nominal):
@@ -27,8 +27,8 @@ def code_of(iout_nominal):
                            f"code's at bias code 10")
 
 
-def table_rows(runs):
-    """A row per drive level of each (params, levels) run; every code exactly once."""
+def table_rows(corner, runs):
+    """A row per drive level of each (params, levels) run at one corner; every code exactly once."""
     rows, seen = [], []
     for params, levels in runs:
         code = code_of(params["iout_nominal"])
@@ -36,7 +36,7 @@ def table_rows(runs):
             raise MeasurementError(f"code {code} was given twice")
         seen.append(code)
         for level in sorted(levels, key=lambda level: level["pav_dbm"]):
-            rows.append({"code": code, "pav_dbm": level["pav_dbm"], "pout_dbm": level["pout_dbm"],
+            rows.append({"corner": corner, "code": code, "pav_dbm": level["pav_dbm"], "pout_dbm": level["pout_dbm"],
                          "gain_db": level["pout_dbm"] - level["pav_dbm"],
                          "pae_pct": level["pae_pct"]})
     missing = [code for code in CODES if code not in seen]
@@ -56,7 +56,7 @@ def power_run(folder):
 def write_table(path, corner, folders):
     write_generated_table(path, f"python -m enkamp.post.steps_pae (make steps-pae) from the power "
                           f"bench at {corner} at each segment code, extracted core",
-                          TABLE_HEADER, table_rows([power_run(folder) for folder in folders]))
+                          TABLE_HEADER, table_rows(corner, [power_run(folder) for folder in folders]))
 
 
 if __name__ == "__main__":
