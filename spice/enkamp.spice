@@ -6,6 +6,21 @@
 * core was signed off with; the power_loop bench runs the largest loop the datasheet states.
 .param supply_loop_l=1p supply_decap_w=70u
 
+* tank trims of segments 1 to 3, MIM side and switch width, about 20 fF per cell
+.param trim_side1=6.3u trim_side2=7.3u trim_side3=8.9u
+.param trim_switch_w1=24u trim_switch_w2=32u trim_switch_w3=48u
+
+* switched MIM pair for one segment's tank trim, on while pin is low
+.subckt segment_trim ddp ddn pin gate vss side=8u w=10u
+XCtp ddp tp cap_cmim w={side} l={side}
+XCtn ddn tn cap_cmim w={side} l={side}
+XMt tp gate tn vss sg13_hv_nmos w={w} l=0.45u ng=1 m=1
+XRbt pin bias vss rhigh w=0.5u l=125u b=0 m=1
+XRbb bias vss vss rhigh w=0.5u l=375u b=0 m=1
+XRtp bias tp vss rhigh w=0.5u l=100u b=0 m=1
+XRtn bias tn vss rhigh w=0.5u l=100u b=0 m=1
+.ends
+
 .subckt enkamp_core rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 pc0 pc1 pc2 rail_drv rail
 + stab_ap stab_bp stab_an stab_bn
 
@@ -18,8 +33,11 @@ Xdrv gdp gdn ddp ddn vcas_d vbias_d vdd vss driver
 Xld ddp ddn vdd driver_load
 
 * Coupling to the output gates, a capacitor and a bias resistor for each segment of 7, 3, 4 and 6
-* cells, sized as the segment's share of the 57.7 um square and 38 um that served all 20. Segment 0
-* is always on; pc0, pc1 and pc2 turn on segments 1 to 3.
+* cells. Each capacitor is the segment's share of the 57.7 um square, and each resistor keeps the
+* segment's share of the 9.9 kohm that served all 20 (28 kohm for 7 cells). Segment 0 is always on;
+* pc0, pc1 and pc2 turn on segments 1 to 3.
+* The resistors are rhigh, not rppd: in rppd they came to 680 um a side, whose body capacitance
+* pulled the driver tank 40 MHz low and cost 0.7 dB of S21 at tt.
 XCcp0 ddp gp0 cap_cmim w=34.13u l=34.13u
 XCcn0 ddn gn0 cap_cmim w=34.13u l=34.13u
 XCcp1 ddp gp1 cap_cmim w=22.35u l=22.35u
@@ -28,14 +46,14 @@ XCcp2 ddp gp2 cap_cmim w=25.8u l=25.8u
 XCcn2 ddn gn2 cap_cmim w=25.8u l=25.8u
 XCcp3 ddp gp3 cap_cmim w=31.6u l=31.6u
 XCcn3 ddn gn3 cap_cmim w=31.6u l=31.6u
-XRgp0 rail gp0 vss rppd w=1u l=108.6u b=0 m=1
-XRgn0 rail gn0 vss rppd w=1u l=108.6u b=0 m=1
-XRgp1 rail1 gp1 vss rppd w=1u l=253.3u b=0 m=1
-XRgn1 rail1 gn1 vss rppd w=1u l=253.3u b=0 m=1
-XRgp2 rail2 gp2 vss rppd w=1u l=190u b=0 m=1
-XRgn2 rail2 gn2 vss rppd w=1u l=190u b=0 m=1
-XRgp3 rail3 gp3 vss rppd w=1u l=126.7u b=0 m=1
-XRgn3 rail3 gn3 vss rppd w=1u l=126.7u b=0 m=1
+XRgp0 rail gp0 vss rhigh w=0.5u l=9.49u b=0 m=1
+XRgn0 rail gn0 vss rhigh w=0.5u l=9.49u b=0 m=1
+XRgp1 rail1 gp1 vss rhigh w=0.5u l=22.1u b=0 m=1
+XRgn1 rail1 gn1 vss rhigh w=0.5u l=22.1u b=0 m=1
+XRgp2 rail2 gp2 vss rhigh w=0.5u l=16.6u b=0 m=1
+XRgn2 rail2 gn2 vss rhigh w=0.5u l=16.6u b=0 m=1
+XRgp3 rail3 gp3 vss rhigh w=0.5u l=11.1u b=0 m=1
+XRgn3 rail3 gn3 vss rhigh w=0.5u l=11.1u b=0 m=1
 
 * Segment switches at the resistors' rail end, where no RF flows. An off segment's gates go to
 * vss through their resistors and the pull-down, and keep their coupling capacitors.
@@ -45,6 +63,17 @@ XMs3 rail3 pc2 rail vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XRd1 rail1 vss vss rhigh w=0.5u l=500u b=0 m=1
 XRd2 rail2 vss vss rhigh w=0.5u l=500u b=0 m=1
 XRd3 rail3 vss vss rhigh w=0.5u l=500u b=0 m=1
+
+* Tank trims. An off segment's gates have less capacitance than on ones, so the driver tank would
+* move up by 140 to 335 MHz. Each segment brings its own MIM pair on the driver drains, joined by a
+* switch that is on while the segment is off. The switch has no ground, so its sources and drains
+* sit at 0.75 of their pin through the bias divider and its gate at half the supply: a high pin
+* turns it off with 0.75 to 0.9 V to spare and a low pin turns it on with 1.5 to 1.8 V.
+XRtg1 vdd trim_gate vss rhigh w=0.5u l=500u b=0 m=1
+XRtg2 trim_gate vss vss rhigh w=0.5u l=500u b=0 m=1
+Xtrim1 ddp ddn pc0 trim_gate vss segment_trim side={trim_side1} w={trim_switch_w1}
+Xtrim2 ddp ddn pc1 trim_gate vss segment_trim side={trim_side2} w={trim_switch_w2}
+Xtrim3 ddp ddn pc2 trim_gate vss segment_trim side={trim_side3} w={trim_switch_w3}
 
 * output stage, balun, drain traps and low-pass legs
 * The traps return to the output stage's own sources, so their harmonic currents stay out of the

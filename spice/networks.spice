@@ -4,7 +4,9 @@
 .param balun_l = 2.1n balun_k = 0.8
 * each half carries (1+k) of the Q7 loss, so the complete winding has a differential Q of 7
 .param balun_rw = {twopi*f0*balun_l*(1+balun_k)/7}
-.param driver_l = 2.33n driver_k = 0.8
+* 2.15 nH since the output stage was split (2.33 nH before): the segment trims' off switches load
+* the driver drains, and at the top step the tank peaked 60 MHz low without this
+.param driver_l = 2.15n driver_k = 0.8
 .param driver_rw = {twopi*f0*driver_l*(1+driver_k)/7}
 
 .subckt l_q7 a b l=1n
