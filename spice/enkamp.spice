@@ -10,13 +10,22 @@
 .param trim_side1=6.3u trim_side2=7.3u trim_side3=8.9u
 .param trim_switch_w1=24u trim_switch_w2=32u trim_switch_w3=48u
 
-* switched MIM pair for one segment's tank trim, on while pin is low
-.subckt segment_trim ddp ddn pin gate vss side=8u w=10u
-XCtp ddp tp cap_cmim w={side} l={side}
-XCtn ddn tn cap_cmim w={side} l={side}
-XMt tp gate tn vss sg13_hv_nmos w={w} l=0.45u ng=1 m=1
+* One segment's switch, on while pin is high. Every gate here is fed from 0.75 of the pin or half
+* of en, so no device sees the whole supply at 3.6 V, enabled or not.
+.subckt segment_switch rail seg_rail ddp ddn pin trim_gate vss side=8u w=10u
 XRbt pin bias vss rhigh w=0.5u l=125u b=0 m=1
 XRbb bias vss vss rhigh w=0.5u l=375u b=0 m=1
+
+* bias resistors' rail end, where no RF flows; off, the pull-down takes the gates to vss
+XMs seg_rail bias rail vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XRd seg_rail vss vss rhigh w=0.5u l=500u b=0 m=1
+
+* Tank trim, on while the segment is off. The switch has no ground, so its source and drain rest
+* at the bias node: a high pin holds it off with 0.75 to 0.9 V to spare, a low pin leaves it on
+* with 1.5 to 1.8 V.
+XCtp ddp tp cap_cmim w={side} l={side}
+XCtn ddn tn cap_cmim w={side} l={side}
+XMt tp trim_gate tn vss sg13_hv_nmos w={w} l=0.45u ng=1 m=1
 XRtp bias tp vss rhigh w=0.5u l=100u b=0 m=1
 XRtn bias tn vss rhigh w=0.5u l=100u b=0 m=1
 .ends
@@ -38,16 +47,16 @@ Xld ddp ddn vdd driver_load
 * pc0, pc1 and pc2 turn on segments 1 to 3.
 * The resistors are rhigh, not rppd: in rppd they came to 680 um a side, whose body capacitance
 * pulled the driver tank 40 MHz low and cost 0.7 dB of S21 at tt.
-XCcp0 ddp gp0 cap_cmim w=34.13u l=34.13u
-XCcn0 ddn gn0 cap_cmim w=34.13u l=34.13u
+XCcp0 ddp gp cap_cmim w=34.13u l=34.13u
+XCcn0 ddn gn cap_cmim w=34.13u l=34.13u
 XCcp1 ddp gp1 cap_cmim w=22.35u l=22.35u
 XCcn1 ddn gn1 cap_cmim w=22.35u l=22.35u
 XCcp2 ddp gp2 cap_cmim w=25.8u l=25.8u
 XCcn2 ddn gn2 cap_cmim w=25.8u l=25.8u
 XCcp3 ddp gp3 cap_cmim w=31.6u l=31.6u
 XCcn3 ddn gn3 cap_cmim w=31.6u l=31.6u
-XRgp0 rail gp0 vss rhigh w=0.5u l=9.49u b=0 m=1
-XRgn0 rail gn0 vss rhigh w=0.5u l=9.49u b=0 m=1
+XRgp0 rail gp vss rhigh w=0.5u l=9.49u b=0 m=1
+XRgn0 rail gn vss rhigh w=0.5u l=9.49u b=0 m=1
 XRgp1 rail1 gp1 vss rhigh w=0.5u l=22.1u b=0 m=1
 XRgn1 rail1 gn1 vss rhigh w=0.5u l=22.1u b=0 m=1
 XRgp2 rail2 gp2 vss rhigh w=0.5u l=16.6u b=0 m=1
@@ -55,30 +64,19 @@ XRgn2 rail2 gn2 vss rhigh w=0.5u l=16.6u b=0 m=1
 XRgp3 rail3 gp3 vss rhigh w=0.5u l=11.1u b=0 m=1
 XRgn3 rail3 gn3 vss rhigh w=0.5u l=11.1u b=0 m=1
 
-* Segment switches at the resistors' rail end, where no RF flows. An off segment's gates go to
-* vss through their resistors and the pull-down, and keep their coupling capacitors.
-XMs1 rail1 pc0 rail vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-XMs2 rail2 pc1 rail vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-XMs3 rail3 pc2 rail vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-XRd1 rail1 vss vss rhigh w=0.5u l=500u b=0 m=1
-XRd2 rail2 vss vss rhigh w=0.5u l=500u b=0 m=1
-XRd3 rail3 vss vss rhigh w=0.5u l=500u b=0 m=1
-
-* Tank trims. An off segment's gates have less capacitance than on ones, so the driver tank would
-* move up by 140 to 335 MHz. Each segment brings its own MIM pair on the driver drains, joined by a
-* switch that is on while the segment is off. The switch has no ground, so its sources and drains
-* sit at 0.75 of their pin through the bias divider and its gate at half the supply: a high pin
-* turns it off with 0.75 to 0.9 V to spare and a low pin turns it on with 1.5 to 1.8 V.
-XRtg1 vdd trim_gate vss rhigh w=0.5u l=500u b=0 m=1
+* Segment switches and tank trims. An off segment's gates have less capacitance than on ones, so
+* without a trim the driver tank would move up by 140 to 335 MHz; each trim is about 20 fF a cell.
+* The trims' gate divider hangs from en, not vdd, so that it draws nothing while the part is off.
+XRtg1 en trim_gate vss rhigh w=0.5u l=500u b=0 m=1
 XRtg2 trim_gate vss vss rhigh w=0.5u l=500u b=0 m=1
-Xtrim1 ddp ddn pc0 trim_gate vss segment_trim side={trim_side1} w={trim_switch_w1}
-Xtrim2 ddp ddn pc1 trim_gate vss segment_trim side={trim_side2} w={trim_switch_w2}
-Xtrim3 ddp ddn pc2 trim_gate vss segment_trim side={trim_side3} w={trim_switch_w3}
+Xseg1 rail rail1 ddp ddn pc0 trim_gate vss segment_switch side={trim_side1} w={trim_switch_w1}
+Xseg2 rail rail2 ddp ddn pc1 trim_gate vss segment_switch side={trim_side2} w={trim_switch_w2}
+Xseg3 rail rail3 ddp ddn pc2 trim_gate vss segment_switch side={trim_side3} w={trim_switch_w3}
 
 * output stage, balun, drain traps and low-pass legs
 * The traps return to the output stage's own sources, so their harmonic currents stay out of the
 * supply loop.
-Xout gp0 gp1 gp2 gp3 gn0 gn1 gn2 gn3 dp dn vdd vss_out output_stage
+Xout gp gp1 gp2 gp3 gn gn1 gn2 gn3 dp dn vdd vss_out output_stage
 Xbal dp dn vdd_tap balun
 Xtraps dp dn vss_out drain_traps
 Xoutp dp rfout_p vss output_leg
