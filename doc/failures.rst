@@ -327,3 +327,38 @@ supply current also moved 0.164 mA between the last two 50-cycle windows after 3
 the 0.15 mA bound. The bench now takes the expected expansion and the length as parameters
 (``cw_expansion_db``, ``cw_cycles``, defaults 0.2 dB and 300 cycles), and ``make linearity`` runs
 code 00 with 2.0 dB and 400 cycles.
+
+Top step's gain after the output stage was split
+------------------------------------------------
+
+Splitting the output gates into four segments, each with its own bias resistor of 38 um times
+20 over its cells in rppd, took S21 at the top step from 27.58 to 26.90 dB (``sparam``, tt,
+extracted core). The four resistors came to 680 um of rppd a side against 38 um before, and their
+body capacitance at the gate ends pulled the driver tank 40 MHz low. With ideal resistors in their
+place S21 came back to 27.68 dB. The resistors are now rhigh, 0.5 um wide and 9.5 to 22 um long,
+with the same values.
+
+Tank trims at the top step
+--------------------------
+
+The first trims, a switched MIM pair per segment with switches of 12 to 24 um, put the steps within
+0.5 dB of their targets but took S21 at the top step to 26.74 dB (tt): each off switch still
+loads the driver drains through its MIMs. Doubling the switches' width, which cut their loss at the
+lowest step by 0.45 dB, moved the top step's tank peak to 2.34 GHz. The driver load is now
+2.15 nH (2.33 nH before), which puts the top step at 27.59 dB with its peak at 2.40 to 2.42 GHz.
+
+Segment switches with en low
+----------------------------
+
+The segment switches first took their gates straight from pc0 to pc2. With en low the gate rail
+falls to vss, so a switch with its pin at vdd held 3.6 V gate to source at ff_cold, and the trim
+switches' gate divider, hung from vdd, drew 1.28 uA against the 1 uA row (``disabled``, ff_cold).
+The gates now come from 0.75 of the pin, and the trim gates from half of en, which leaves 2.90 V
+as the largest gate stress and 3.2 nA of supply current.
+
+Power benches after the split
+-----------------------------
+
+The power, power_cw and soa benches probe the output gates as ``gp`` and ``gn``, which the split
+renamed. Segment 0, which is always on, keeps those names at the top level, so the benches and their
+post scripts still read the gate of an on device.

@@ -12,13 +12,21 @@
 
 * One segment's switch, on while pin is high. Every gate here is fed from 0.75 of the pin or half
 * of en, so no device sees the whole supply at 3.6 V, enabled or not.
-.subckt segment_switch rail seg_rail ddp ddn pin trim_gate vss side=8u w=10u
+.subckt segment_switch rail seg_rail ddp ddn pin en trim_gate vss side=8u w=10u
 XRbt pin bias vss rhigh w=0.5u l=125u b=0 m=1
 XRbb bias vss vss rhigh w=0.5u l=375u b=0 m=1
 
-* bias resistors' rail end, where no RF flows; off, the pull-down takes the gates to vss
+* bias resistors' rail end, where no RF flows
 XMs seg_rail bias rail vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XRd seg_rail vss vss rhigh w=0.5u l=500u b=0 m=1
+
+* Off, Md takes the gates to vss within about 50 ns. The rhigh pull-down alone took several us,
+* too slow for a code change and for the transient operating point at ss_cold. Md's gate comes from
+* a resistor-loaded inverter whose high level is half of en, so that Mi never holds the supply.
+XRi1 en inv vss rhigh w=0.5u l=500u b=0 m=1
+XRi2 inv vss vss rhigh w=0.5u l=500u b=0 m=1
+XMi inv bias vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMd seg_rail inv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 
 * Tank trim, on while the segment is off. The switch has no ground, so its source and drain rest
 * at the bias node: a high pin holds it off with 0.75 to 0.9 V to spare, a low pin leaves it on
@@ -69,9 +77,9 @@ XRgn3 rail3 gn3 vss rhigh w=0.5u l=11.1u b=0 m=1
 * The trims' gate divider hangs from en, not vdd, so that it draws nothing while the part is off.
 XRtg1 en trim_gate vss rhigh w=0.5u l=500u b=0 m=1
 XRtg2 trim_gate vss vss rhigh w=0.5u l=500u b=0 m=1
-Xseg1 rail rail1 ddp ddn pc0 trim_gate vss segment_switch side={trim_side1} w={trim_switch_w1}
-Xseg2 rail rail2 ddp ddn pc1 trim_gate vss segment_switch side={trim_side2} w={trim_switch_w2}
-Xseg3 rail rail3 ddp ddn pc2 trim_gate vss segment_switch side={trim_side3} w={trim_switch_w3}
+Xseg1 rail rail1 ddp ddn pc0 en trim_gate vss segment_switch side={trim_side1} w={trim_switch_w1}
+Xseg2 rail rail2 ddp ddn pc1 en trim_gate vss segment_switch side={trim_side2} w={trim_switch_w2}
+Xseg3 rail rail3 ddp ddn pc2 en trim_gate vss segment_switch side={trim_side3} w={trim_switch_w3}
 
 * output stage, balun, drain traps and low-pass legs
 * The traps return to the output stage's own sources, so their harmonic currents stay out of the
