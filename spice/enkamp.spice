@@ -10,11 +10,11 @@
 .param trim_side1=6.3u trim_side2=7.3u trim_side3=8.9u
 .param trim_switch_w1=24u trim_switch_w2=32u trim_switch_w3=48u
 
-* One segment's switch, on while pin is high. Every gate here is fed from 0.75 of the pin or half
-* of en, so no device sees the whole supply at 3.6 V, enabled or not.
+* One segment's switch, on while pin is high. Every gate here is fed from 0.85 of the pin or from a
+* divider on en, so no device sees the whole supply at 3.6 V, enabled or not.
 .subckt segment_switch rail seg_rail ddp ddn pin en trim_gate vss side=8u w=10u
-XRbt pin bias vss rhigh w=0.5u l=125u b=0 m=1
-XRbb bias vss vss rhigh w=0.5u l=375u b=0 m=1
+XRbt pin bias vss rhigh w=0.5u l=75u b=0 m=1
+XRbb bias vss vss rhigh w=0.5u l=425u b=0 m=1
 
 * bias resistors' rail end, where no RF flows
 XMs seg_rail bias rail vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
@@ -30,7 +30,7 @@ XMd seg_rail inv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 
 * Tank trim, on while the segment is off. The switch has no ground, so its source and drain rest
 * at the bias node: a high pin holds it off with 0.75 to 0.9 V to spare, a low pin leaves it on
-* with 1.5 to 1.8 V.
+* with 1.8 to 2.16 V from 0.6 of en.
 XCtp ddp tp cap_cmim w={side} l={side}
 XCtn ddn tn cap_cmim w={side} l={side}
 XMt tp trim_gate tn vss sg13_hv_nmos w={w} l=0.45u ng=1 m=1
@@ -74,9 +74,10 @@ XRgn3 rail3 gn3 vss rhigh w=0.5u l=11.1u b=0 m=1
 
 * Segment switches and tank trims. An off segment's gates have less capacitance than on ones, so
 * without a trim the driver tank would move up by 140 to 335 MHz; each trim is about 20 fF a cell.
-* The trims' gate divider hangs from en, not vdd, so that it draws nothing while the part is off.
-XRtg1 en trim_gate vss rhigh w=0.5u l=500u b=0 m=1
-XRtg2 trim_gate vss vss rhigh w=0.5u l=500u b=0 m=1
+* The trims' gate divider (0.6 of en) hangs from en, not vdd, so that it draws nothing while the
+* part is off.
+XRtg1 en trim_gate vss rhigh w=0.5u l=400u b=0 m=1
+XRtg2 trim_gate vss vss rhigh w=0.5u l=600u b=0 m=1
 Xseg1 rail rail1 ddp ddn pc0 en trim_gate vss segment_switch side={trim_side1} w={trim_switch_w1}
 Xseg2 rail rail2 ddp ddn pc1 en trim_gate vss segment_switch side={trim_side2} w={trim_switch_w2}
 Xseg3 rail rail3 ddp ddn pc2 en trim_gate vss segment_switch side={trim_side3} w={trim_switch_w3}
