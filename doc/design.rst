@@ -1505,6 +1505,245 @@ At code 10 the transistors' IM3 against drive is not a third-order curve. It rea
 -27.4 dBc at 3 dB over, following the AM-PM knee, whose phase rise sits over the 5 dB below the
 back-off drive.
 
+Stepped output power
+--------------------
+
+The output stage's lower gates are split into four segments a half, of 7, 3, 4 and 6 cells of
+30 um. Segment 0 is always on, and pins ``pc0``, ``pc1`` and ``pc2`` turn on segments 1 to 3, so a
+thermometer code on the three pins gives four steps. The cascodes are not split and their gates
+stay at the supply. With a fixed load line the gain and the output at which the stage compresses
+both move by about 20 log of the fraction that is on, so 20, 14, 10 and 7 cells aim at 0, -3.1,
+-6.0 and -9.1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code (pins ``pc2 pc1 pc0``)
+     - Cells on a half
+     - Nominal step
+     - Nominal output at the top step's 14 dBm drive
+   * - 3 (``111``)
+     - 20
+     - 0 dB
+     - 14 dBm
+   * - 2 (``011``)
+     - 14
+     - -3 dB
+     - 11 dBm
+   * - 1 (``001``)
+     - 10
+     - -6 dB
+     - 8 dBm
+   * - 0 (``000``)
+     - 7
+     - -9 dB
+     - 5 dBm
+
+Each segment has its own coupling capacitor (its share of the 57.7 um square) and its own gate
+bias resistor, whose value keeps its share of the 9.9 kohm that fed all 20 cells. The resistors are
+rhigh, 0.5 um wide. In rppd they came to 680 um a side, and their body capacitance cost the top step
+0.7 dB (see the failure notes). A segment is turned off at the rail end of its resistors, where no
+RF flows: ``Ms`` opens and ``Md`` pulls the resistors' common end to vss, so the off gates sit at
+vss and keep their coupling capacitors. ``Md`` takes the gates down in tens of ns. A weak rhigh
+pull-down alone took several us, and at ss_cold the transient operating point ended with the off
+segments still half on.
+
+An off gate has less capacitance than an on one, so the driver tank would move up by 140 to
+335 MHz. Each segment brings a trim, a MIM pair on the driver drains (about 20 fF a cell a side)
+joined by a switch that is on while the segment is off. The switch has no ground. Its source and
+drain rest at 0.85 of the segment's pin and its gate at 0.6 of ``en``, so a high pin holds it off
+with 0.75 to 0.9 V to spare, and a low pin turns it on with 1.8 to 2.2 V. The off switches still
+load the drains through their MIMs, so the driver load went from 2.33 to 2.15 nH to keep the top
+step's tank centred.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Pin
+     - Cells
+     - Coupling MIM
+     - Bias resistor (rhigh, 0.5 um)
+     - Trim MIM
+     - Trim switch
+   * - 0
+     - none
+     - 7
+     - 34.13 um square
+     - 9.49 um
+     - none
+     - none
+   * - 1
+     - ``pc0``
+     - 3
+     - 22.35 um square
+     - 22.1 um
+     - 6.3 um square
+     - 24 um
+   * - 2
+     - ``pc1``
+     - 4
+     - 25.8 um square
+     - 16.6 um
+     - 7.3 um square
+     - 32 um
+   * - 3
+     - ``pc2``
+     - 6
+     - 31.6 um square
+     - 11.1 um
+     - 8.9 um square
+     - 48 um
+
+Every gate in the switches is fed from 0.85 of a pin or from a divider on ``en``, so no device holds
+more than 3.06 V at 3.6 V, enabled or not, and with ``en`` low the dividers draw nothing from vdd
+(``disabled``, ff_cold: 3.2 nA and 3.06 V at code 3, 34.6 nA and 2.90 V at code 0). A pin draws
+about 3 uA from its driver when high, and ``en`` about 10 uA.
+
+Small-signal S21 per code, from ``signoff sim signoff/enkamp.toml sparam --corner C --at
+code_pc=N`` on the extracted core (before the trims' gate drive was raised, which added 0.16 dB at
+code 0, ss_hot). S11 stays at -14.4 dB or better and mu_dd and mu_cc at 1.146 or more at every
+code and corner run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 3
+     - Code 2
+     - Code 1
+     - Code 0
+   * - tt
+     - 27.59 dB
+     - 24.23 dB
+     - 21.09 dB
+     - 17.78 dB
+   * - ss_hot
+     - 24.54 dB
+     - 20.69 dB
+     - 17.26 dB
+     - 13.76 dB
+   * - ff_hot
+     - 25.68 dB
+     - 22.29 dB
+     - 18.96 dB
+     - 15.45 dB
+   * - ff_cold
+     - 30.63 dB
+     - 27.89 dB
+     - 24.76 dB
+     - 21.32 dB
+
+The small-signal steps are larger than 20 log of the fraction, by 0.7 dB at code 0 at tt and 1.7 dB
+at ss_hot, with the tank centred at every code. The cascodes are not split, so at the lower codes
+they carry a fraction of their current at their full width and the node under them loses more of
+the signal. On a continuous wave the lower codes expand more than the top one, which takes back
+part of it. The ``steps`` bench runs the top step at the drive for 14 dBm (from its small-signal
+gain, as ``power_cw`` does), the lower step at that drive, and a third level 0.5 dB across the
+step's nominal output for its compression and PAE (``signoff sim signoff/enkamp.toml steps
+--corner C --at code_pc=N``, extracted core, 300-cycle levels).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Step at the 14 dBm drive
+     - Against nominal
+     - Compression at the nominal output
+     - PAE at the nominal output
+   * - ss_hot
+     - 2
+     - -3.15 dB
+     - -0.15 dB
+     - -0.31 dB
+     - 13.1 %
+   * - ss_hot
+     - 1
+     - -6.64 dB
+     - -0.64 dB
+     - -0.30 dB
+     - 8.2 %
+   * - ss_hot
+     - 0
+     - -10.28 dB
+     - -1.28 dB
+     - -0.23 dB
+     - 4.9 %
+   * - ff_hot
+     - 2
+     - -2.93 dB
+     - +0.07 dB
+     - -0.62 dB
+     - 10.6 %
+   * - ff_hot
+     - 1
+     - -6.11 dB
+     - -0.11 dB
+     - -0.73 dB
+     - 6.7 %
+   * - ff_hot
+     - 0
+     - -9.59 dB
+     - -0.59 dB
+     - -0.88 dB
+     - 4.0 %
+
+Code 0 misses the 1 dB window at ss_hot. Its
+segment is too small for the loss under the unsplit cascodes, and 8 cells in segment 0 (about
+-8 dB by fraction) would centre it. That is a change to the output stage's segment sizes, which
+we leave to its schematic and layout. PAE at ff_hot falls a little short of the estimates of 11.3,
+7.2 and 4.5 % at codes 2, 1 and 0, because the driver's share is larger than estimated at the
+lower outputs.
+
+Off segments at high drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The off segments keep their coupling capacitors, so their gates carry the same RF as the on ones,
+a fixed fraction of the drive at every code. A drive staircase at code 0, ff_cold, 3.6 V (extracted
+core, device currents read by hand; see the failure notes) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Available drive
+     - Output
+     - Off segments' mean drain current
+     - Off gate peak
+     - Off lower devices' Vgd
+   * - -16 dBm
+     - 6.2 dBm
+     - 44 uA (0.56 % of their share)
+     - 0.57 V
+     - 3.16 V
+   * - -14 dBm
+     - 8.7 dBm
+     - 475 uA (6.1 %)
+     - 0.69 V
+     - 3.28 V
+   * - -12 dBm
+     - 11.4 dBm
+     - 1.96 mA (25 %)
+     - 0.83 V
+     - 3.42 V
+   * - 0 dBm
+     - 20.2 dBm
+     - 32.7 mA (419 %)
+     - 1.91 V
+     - 4.54 V
+
+The trim switches stay within 2.3 V at every level. A switch in each segment's gate path would
+need about 1 kohm um over its width at 2 V of overdrive, so hundreds of um to stay under 10 ohm,
+and its capacitance would sit on the top step's tank. A smaller driver swing at the lower codes
+can't both keep the off gates under the threshold at 0 dBm and let the on gates reach their step's
+output. We therefore state a drive limit for the lower codes: at ff_cold the off segments reach 1 %
+of their share near -15.5 dBm available and 3.3 V gate to drain near -14 dBm, just above the top
+step's 14 dBm drive there (about -16 dBm). The same staircase at ff_hot gave 0.67 % at -14 dBm,
+3.6 % at -12 dBm and 12.6 % at -10 dBm, with 3.10, 3.20 and 3.32 V gate to drain, so 1 % falls near
+-13.6 dBm. The top step needs -12.1 dBm for 14 dBm at ff_hot (``steps``, ff_hot), so the limit
+does not yet include the top step's drive at every corner. Code 0 is the worst case (13 cells
+off); codes 1 and 2 were not run.
+
 Bench CPU time
 --------------
 

@@ -362,3 +362,35 @@ Power benches after the split
 The power, power_cw and soa benches probe the output gates as ``gp`` and ``gn``, which the split
 renamed. Segment 0, which is always on, keeps those names at the top level, so the benches and their
 post scripts still read the gate of an on device.
+
+Off segments at ss_cold
+-----------------------
+
+At ss_cold the lower steps started 35 to 73 % above their share of the quiescent current
+(``sparam``, codes 0 to 2). The operating point there falls back to a transient one, which ended
+before the off segments' gates had discharged through the 1.4 Mohm rhigh pull-down (the off rails
+still at 0.30 to 0.90 V). A switch ``Md`` now pulls each off segment's resistors to vss, driven by a
+resistor-loaded inverter from the pin, and code 0 starts at 4.27 mA against 4.2 mA.
+
+Off segments at high drive
+--------------------------
+
+A drive staircase at code 0, ff_cold, 3.6 V (2 dB steps, 40 cycles each, extracted core, device
+currents read from the extracted devices by hand outside the sign-off) gave the off segments 44 uA
+of mean drain current at -16 dBm available (0.56 % of their 7.8 mA share) and 475 uA at -14 dBm
+(6.1 %), and the off lower devices 3.16 and 3.28 V gate to drain. At 0 dBm available they carried
+33 mA, more than four times their share, with 4.54 V gate to drain and the off gates swinging
+1.9 V peak. The gate swing is a fixed fraction of the drive, so the bias switches can't hold a
+segment off, and a series switch in each gate path would need hundreds of um to stay under 10 ohm
+at the top step. The lower steps therefore get a drive limit of their own (see the design notes).
+The same staircase at ff_hot gave 3.6 % of the share at -12 dBm available, the top step's 14 dBm
+drive there, so the drive limit for code 0 (near -13.6 dBm at ff_hot) still falls short of it.
+
+Lowest step at ss_hot
+---------------------
+
+At code 0 the step at the top step's 14 dBm drive came out at -10.47 dB at ss_hot against -9 dB
+nominal (``steps``, extracted core). The tank was centred at every code, and the trims' loss was
+only part of it: raising the trim switches' gate drive to 0.6 of en gave back 0.2 dB (-10.28 dB).
+The rest comes from the unsplit cascodes, which at code 0 carry 7/20 of their current at full width.
+Segment 0 needs about 8 cells for the step to land within 1 dB, a change to the output stage.
