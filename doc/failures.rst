@@ -379,3 +379,70 @@ After the redraw, ``tests/faults/drain_bar_left_out.patch`` no longer applied, a
 the fault as an error rather than as caught. The patch now matches the new script. The strap's vias
 start above the ends of the drain stripes, so that the stripes reach the strap only through the
 Metal2 bar and leaving the bar out still floats every upper-row drain.
+
+Top step's gain after the output stage was split
+------------------------------------------------
+
+Splitting the output gates into four segments, each with its own bias resistor of 38 um times
+20 over its cells in rppd, took S21 at the top step from 27.58 to 26.90 dB (``sparam``, tt,
+extracted core). The four resistors came to 680 um of rppd a side against 38 um before, and their
+body capacitance at the gate ends pulled the driver tank 40 MHz low. With ideal resistors in their
+place S21 came back to 27.68 dB. The resistors are now rhigh, 0.5 um wide and 9.5 to 22 um long,
+with the same values.
+
+Tank trims at the top step
+--------------------------
+
+The first trims, a switched MIM pair per segment with switches of 12 to 24 um, put the steps within
+0.5 dB of their targets but took S21 at the top step to 26.74 dB (tt): each off switch still
+loads the driver drains through its MIMs. Doubling the switches' width, which cut their loss at the
+lowest step by 0.45 dB, moved the top step's tank peak to 2.34 GHz. The driver load is now
+2.15 nH (2.33 nH before), which puts the top step at 27.59 dB with its peak at 2.40 to 2.42 GHz.
+
+Segment switches with en low
+----------------------------
+
+The segment switches first took their gates straight from pc0 to pc2. With en low the gate rail
+falls to vss, so a switch with its pin at vdd held 3.6 V gate to source at ff_cold, and the trim
+switches' gate divider, hung from vdd, drew 1.28 uA against the 1 uA row (``disabled``, ff_cold).
+The gates now come from 0.75 of the pin, and the trim gates from half of en, which leaves 2.90 V
+as the largest gate stress and 3.2 nA of supply current.
+
+Power benches after the split
+-----------------------------
+
+The power, power_cw and soa benches probe the output gates as ``gp`` and ``gn``, which the split
+renamed. Segment 0, which is always on, keeps those names at the top level, so the benches and their
+post scripts still read the gate of an on device.
+
+Off segments at ss_cold
+-----------------------
+
+At ss_cold the lower steps started 35 to 73 % above their share of the quiescent current
+(``sparam``, codes 0 to 2). The operating point there falls back to a transient one, which ended
+before the off segments' gates had discharged through the 1.4 Mohm rhigh pull-down (the off rails
+still at 0.30 to 0.90 V). A switch ``Md`` now pulls each off segment's resistors to vss, driven by a
+resistor-loaded inverter from the pin, and code 0 starts at 4.27 mA against 4.2 mA.
+
+Off segments at high drive
+--------------------------
+
+A drive staircase at code 0, ff_cold, 3.6 V (2 dB steps, 40 cycles each, extracted core, device
+currents read from the extracted devices by hand outside the sign-off) gave the off segments 44 uA
+of mean drain current at -16 dBm available (0.56 % of their 7.8 mA share) and 475 uA at -14 dBm
+(6.1 %), and the off lower devices 3.16 and 3.28 V gate to drain. At 0 dBm available they carried
+33 mA, more than four times their share, with 4.54 V gate to drain and the off gates swinging
+1.9 V peak. The gate swing is a fixed fraction of the drive, so the bias switches can't hold a
+segment off, and a series switch in each gate path would need hundreds of um to stay under 10 ohm
+at the top step. The lower steps therefore get a drive limit of their own (see the design notes).
+The same staircase at ff_hot gave 3.6 % of the share at -12 dBm available, the top step's 14 dBm
+drive there, so the drive limit for code 0 (near -13.6 dBm at ff_hot) still falls short of it.
+
+Lowest step at ss_hot
+---------------------
+
+At code 0 the step at the top step's 14 dBm drive came out at -10.47 dB at ss_hot against -9 dB
+nominal (``steps``, extracted core). The tank was centred at every code, and the trims' loss was
+only part of it: raising the trim switches' gate drive to 0.6 of en gave back 0.2 dB (-10.28 dB).
+The rest comes from the unsplit cascodes, which at code 0 carry 7/20 of their current at full width.
+Segment 0 needs about 8 cells for the step to land within 1 dB, a change to the output stage.
