@@ -470,3 +470,104 @@ The same review's finding on linearity, covered by the transistor two-tone built
      - ``im3_model_against_transistors`` and the stretch row ``im3_transistors`` at tt and ss_hot
        (bench ``twotone``, ``tests/test_twotone.py``); the bias-code table of ``make linearity``
 
+
+Stepped output power and the redrawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same review's findings on the output-power steps, the drawn core and the replica, with the run
+that covers each. Where a finding is still open, its item in ``signoff/pending`` says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A segment turned off at its cascode gate alone leaves 3.8 to 4.9 V across that gate and the
+       shared drains at 3.6 V, and still conducts at 1.8 V.
+     - serious
+     - Only the lower gates are segmented (7, 3, 4 and 6 cells a half). An off segment's gates go
+       to vss through their own bias resistor, switched at its rail end, and every cascode gate
+       stays at the supply.
+     - ``disabled`` rows at every corner and code 3; the off segments' stress at high drive is a
+       hand-run staircase (code 0, ff_cold and ff_hot, design notes), not yet a row
+       (``off_segments`` in ``signoff/pending``)
+   * - 27
+     - Off gates shorted at RF would put their coupling capacitors on the driver tank and move it
+       to about 1.6 GHz. Even biased off, an off gate has less capacitance, so the tank moves up and
+       the steps come out uneven.
+     - serious
+     - Each segment keeps its coupling capacitor and its gates are held only through their bias
+       resistor. A switched MIM pair of about 20 fF per cell across the driver drains is joined
+       while the segment is off, and the driver load went to 2.15 nH for the trim switches'
+       capacitance.
+     - ``step_size``, ``step_compression`` at ss_hot and ff_hot; ``s11_lower_steps``,
+       ``mu_differential_lower_steps``, ``mu_common_lower_steps`` and
+       ``quiescent_current_lower_steps`` at every corner (benches ``steps``, ``sparam``,
+       ``quiescent``). Code 0 at ss_hot misses by 0.28 dB (``signoff/pending``)
+   * - 28
+     - Power, ``sparam`` and ``quiescent`` at every code and corner, the code change and the model
+       per step would take CI past 30 minutes.
+     - minor
+     - The lower codes' power runs at ss_hot and ff_hot only, the model per step at tt only, and
+       the code change is a make target (not built yet, ``code_change`` in ``signoff/pending``).
+     - ``.ci/run`` prints its wall time and each configuration's; the CPU table in the design notes
+   * - 30
+     - The driver's share at 3.6 V is 8.0 mA, not 11 mA, so the step PAE estimates were wrong.
+     - minor
+     - Estimates of 11.3, 7.2 and 4.5 % at ff_hot.
+     - The stretch row ``step_pae`` at ss_hot and ff_hot; PAE against output at each step in the
+       datasheet (``make steps-pae``)
+   * - 34
+     - The three cells placed together had two TGO.e errors, which the sign-off of each cell alone
+       did not see.
+     - minor
+     - The replica was moved into a 50 um gap on the centre line, 2.5 um inside a tap ring from the
+       output stage's thick oxide.
+     - ``signoff/core_top.toml``: DRC and LVS of the composite ``core`` against
+       ``layout/core.spice``, and its row ``composite_mirror``
+   * - 35
+     - The coupling-capacitor islands were reached by single vias (about 20 ohm against 6.5 ohm of
+       reactance at f0) and the gate buses by about 11 ohm.
+     - serious
+     - Via arrays at every island (about 0.7 ohm) and gate tap, and a via array and wider line on
+       the driver's bias path.
+     - The wiring-resistance table in the design notes; ``s21`` and the power rows on the
+       extracted core
+   * - 36
+     - The drain and vss bars carried 32 mA on 16 um of Metal2, exactly at 2 mA/um.
+     - serious
+     - A 24 um vss bar and a 10 um Metal3 strap on each 16 um drain bar, 1.5 and 1.63 times margin.
+     - The current-density estimate in the design notes; LVS of ``signoff/core.toml`` and the
+       planted ``drain_bar_left_out``
+   * - 37
+     - The replica sat 1.36 um from one output half and 7.36 um from the other, with no tap between.
+     - serious
+     - The replica is centred between the halves inside a substrate tap ring, with Mr's four cells
+       two either side of Mr2.
+     - The layout picture, ``core_top`` DRC, ``quiescent_current_mismatch_ff_cold``
+   * - 38
+     - dp and dn reached only Metal2.
+     - minor
+     - A via stack to TopMetal2 at each drain bar's inner end, labelled there. They sit at about
+       25 to 31 um either side of the centre line, not on it, to keep the drain swing off the
+       replica.
+     - ``core_top`` LVS with the exits on the top metal; the layout picture
+   * - 40
+     - The quiescent current under mismatch reached 9.75 % at ff_cold, because ``Mr`` was one
+       instance and so one draw.
+     - serious
+     - ``Mr`` from four repeated 30 um instances with four times ``i_rep``.
+     - ``quiescent_current_mismatch_ff_cold``, now held to 8 %; the sigma per corner in the design
+       notes
+   * - 41
+     - Five or more benches reach their operating point only after singular-matrix warnings.
+     - minor
+     - Not fixed. The warnings at the extracted replica's resistor segments are a symptom; the
+       closed replica loop fails gmin stepping, and a nodeset works only within a few mV of the
+       answer at each corner.
+     - ``operating_point`` in ``signoff/pending``; the failure note on the transient fallback

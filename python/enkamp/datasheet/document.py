@@ -561,6 +561,10 @@ fitted at bias code 10 only."""
                           fmt(figures[2], 4), f"{fmt(figures[3], 2)} %"])
 
         pae_corner = self.steps_pae[0]["corner"]
+        top_drive = max(row["pav_dbm"] for row in self.steps_pae)
+        at_top = {row["code"]: row["pout_dbm"] for row in self.steps_pae
+                  if row["pav_dbm"] == top_drive}
+        lower_at_top = [at_top[code] for code in ("2", "1", "0")]
         plots.steps_plot(self.root / PLOTS / "steps.png", self.steps_pae,
                          f"make steps-pae, bench power at {pae_corner} at each segment code, "
                          f"extracted core")
@@ -592,7 +596,17 @@ PAE against output and gain against drive at each step come from the power bench
 each code at {pae_corner} (`make steps-pae`, recorded in `{STEPS_PAE.as_posix()}` with its generator named there).
 The curve of code 3 is the top step's own back-off, so at a given output a lower step can be read
 against it. The driver does not scale with the steps, so PAE at the lower steps falls with the
-driver's share of the supply current."""
+driver's share of the supply current.
+
+The steps hold only up to a drive limit. An off segment keeps its coupling capacitor, so its gates
+swing with the drive, and at high drive it conducts again. At {dbm(top_drive)} dBm available the
+lower steps give {dbm(min(lower_at_top))} to {dbm(max(lower_at_top))} dBm against {dbm(at_top["3"])}
+dBm at the top step. A hand-run drive staircase at code 0 on the extracted core (recorded in the
+design notes) found the off segments drawing 1 % of their on share from about -15.5 dBm available
+at ff_cold and -13.6 dBm at ff_hot, and 3.3 V gate to drain from about -14 dBm at ff_cold. At
+ff_hot that lies under the top step's 14 dBm drive. Keeping the RF from the off gates is not built
+yet, so no per-code drive limit is stated as held, and the off-segment rows stand in
+`signoff/pending`."""
 
     def drawn_cells(self):
         base = (self.root / DOCUMENT).parent

@@ -23,6 +23,7 @@ make test     # pytest beside signoff run on each configuration, then signoff/pe
 | iref | input | about 1.4 V | 50 uA reference current into the pin |
 | en | input | vdd or vss | High enables; low turns every bias branch off |
 | ib1, ib0 | input | vdd or vss | Bias code, 0.5 to 1.25 times the output stage's quiescent current; specified at 10 |
+| pc0, pc1, pc2 | input | vdd or vss | Output-power step: each turns on one segment of the output stage beside the always-on base; all high is the top step, which the specification's rows judge |
 
 The flow needs ngspice (with OSDI), OpenVAF, xschem, KLayout, Magic and netgen (through `signoff
 extract` and LVS), ImageMagick's `convert` (for `make schematics`), Python 3 with `venv`, GNU make,
@@ -38,7 +39,7 @@ command, whose last line is the verdict: only SIGNOFF PASS is signed off.
                                             ^ vbias_d         ^ rail    +------------+
   iref -->+------+                          |                 | via R_g
   en   -->| bias |--> i_rep, i_tail ---> replica ---> opamp (Miller) --+
-  ib1:0-->+------+
+  ib1:0-->+------+                                   pc0..pc2 --> output-stage segments
 ```
 
 ## Results
@@ -129,13 +130,14 @@ scripts/crossings                      # the shortest benches at the crossings o
 | `make test` | the project's tests beside `signoff run` on each configuration in `signoff/`, then prints the tests' log and `signoff/pending` |
 | `make soa` | the safe-operating-area staircase at every corner and at the lower supplies of ff_cold and ss_hot, written to `doc/datasheet/soa.csv` (about an hour of CPU; use `make -j8 soa`) |
 | `make linearity` | at tt, the transistor two-tone at each bias code and at code 10 at four drives, and `power_cw` at each code, written to `doc/datasheet/linearity.csv` (about 70 minutes of CPU; use `make -j6 linearity`) |
+| `make steps-pae` | the power bench at ff_hot at each output-power step, written to `doc/datasheet/steps_pae.csv` for the datasheet's PAE curves (about 10 minutes of CPU; use `make -j4 steps-pae`) |
 | `make model-bursts CORNER=tt` | the model bench with 200-cycle block bursts beside the 20-cycle ones at three levels of the AM-PM knee |
 | `make sizing` | the kit sweeps behind the design notes |
-| `make layout` | draws `driver`, `output_stage` and `replica` with `layout/core.py` into `build/layout` |
+| `make layout` | draws `driver`, `output_stage`, `replica` and the composite `core` that places them together with `layout/core.py` into `build/layout`; `signoff/core.toml` judges the three cells and `signoff/core_top.toml` the composite |
 | `make layout-pictures` | the pictures of the drawn cells in `doc/layout` |
 | `make pex` | extracts the three drawn cells (`signoff extract`) and merges their fingers into `build/pex` |
 | `make model` | compiles the Verilog-A model with OpenVAF and runs the `model` bench at tt: block runs, fit, the model's sweeps and the whole amplifier about 14 dBm |
-| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration (after `make test`) and from `doc/datasheet/soa.csv` and `doc/datasheet/linearity.csv` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration (after `make test`) and from `doc/datasheet/soa.csv`, `doc/datasheet/linearity.csv` and `doc/datasheet/steps_pae.csv` |
 | `make schematics` | exports the leaf schematics as `doc/schematic/*.png` |
 
 Logs of `make typ` and `make corners` are written to `build/figures/CORNER_VDDV_TC.log`, with each
