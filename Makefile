@@ -162,8 +162,8 @@ build/soa/%.log: venv netlist pex model-osdi
 	@mv $@.part $@
 
 # PAE against output at each output-power step, the power bench at STEPS_CORNER for codes 3 to 0.
-# Its rows hold the specification at the top step, so signoff's exit 1 for a row missed at a
-# lower step is let through; a bench that failed leaves no levels, and the table fails on it.
+# Its rows and its post's 14 dBm figures belong to the top step, so a lower step reaches signoff's
+# exit 1 and that is let through; the table reads the levels themselves and fails when one is missing.
 STEPS_CORNER ?= ff_hot
 STEP_CODES := 3 2 1 0
 
