@@ -1,6 +1,6 @@
 * model blocks: input network and driver, its Q7 tank loaded by the biased output stage on its
 * balun, drain traps, output legs, pads and 100 ohm load; no replica loop, bias cell or op-amp
-.include spice/networks.spice
+.include spice/enkamp.spice
 .include benches/nominal.spice
 .param f0=2.44g
 .param i_driver_ref=50u
@@ -27,18 +27,17 @@ Vcas vcas_d 0 {vdd*66/105}
 
 Xdrv gdp gdn ddp ddn vcas_d vbias_d vdd 0 driver
 Xld ddp ddn vdd driver_load
-XCcp ddp gp cap_cmim w=57.7u l=57.7u
-XCcn ddn gn cap_cmim w=57.7u l=57.7u
-XRgp rail gp 0 rppd w=1u l=38u b=0 m=1
-XRgn rail gn 0 rppd w=1u l=38u b=0 m=1
+* the core's own coupling, segment switches and trims, at the top step with en high
+Xcpl ddp ddn gp gp1 gp2 gp3 gn gn1 gn2 gn3 rail vdd vdd vdd vdd 0 output_coupling
 
 * The rail comes from a servo on the output-stage current in place of the replica loop. Its
-* 1 s time constant holds the rail at its idle value through every 8 ns burst.
+* 1 s time constant holds the rail at its idle value through every 8 ns burst, and its 1 kohm
+* carries the segment switches' pull-downs with a few mV of drop.
 Bservo servo 0 V = max(0.2, min(2.0, 0.85 + 2000*(iout_nominal - i(Vsense))))
-Rservo servo rail 1meg
-Cservo rail 0 1u
+Rservo servo rail 1k
+Cservo rail 0 1m
 
-Xout gp gp gp gp gn gn gn gn dp dn vdd 0 output_stage
+Xout gp gp1 gp2 gp3 gn gn1 gn2 gn3 dp dn vdd 0 output_stage
 Vsense vdd tap 0
 Xbal dp dn tap balun
 Xtraps dp dn 0 drain_traps

@@ -446,3 +446,16 @@ nominal (``steps``, extracted core). The tank was centred at every code, and the
 only part of it: raising the trim switches' gate drive to 0.6 of en gave back 0.2 dB (-10.28 dB).
 The rest comes from the unsplit cascodes, which at code 0 carry 7/20 of their current at full width.
 Segment 0 needs about 8 cells for the step to land within 1 dB, a change to the output stage.
+
+Model agreement after the segments
+----------------------------------
+
+With the segments, trims and the 2.15 nH driver load in the core, ``model_agreement`` rose to
+0.72 dB at ss_hot against 0.5 dB (``signoff run signoff/enkamp.toml``, extracted core). The model's
+block run still loaded the driver with the old single coupling capacitor and rppd resistors and no
+trims, so its tank sat about 60 MHz away from the whole amplifier's. The coupling, segment switches
+and trims are now one subcircuit, ``output_coupling``, which the core and the block run both
+place. Its switches' pull-downs then loaded the block run's 1 Mohm servo resistor and left the
+output stage at a quarter of its current, so the servo now feeds the rail through 1 kohm into 1 mF
+(the same 1 s). The agreement is 0.02 dB at tt, 0.04 dB at ss_hot and 0.13 dB at ff_hot
+(``signoff sim signoff/enkamp.toml model --corner C``).

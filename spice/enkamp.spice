@@ -38,17 +38,7 @@ XRtp bias tp vss rhigh w=0.5u l=100u b=0 m=1
 XRtn bias tn vss rhigh w=0.5u l=100u b=0 m=1
 .ends
 
-.subckt enkamp_core rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 pc0 pc1 pc2 rail_drv rail
-+ stab_ap stab_bp stab_an stab_bn
-
-* input networks, whose stability networks sit in the wrapper
-Xinp rfin_p stab_ap stab_bp gdp vss input_leg
-Xinn rfin_n stab_an stab_bn gdn vss input_leg
-
-* driver and its centre-tapped Q7 load, tuned with the output-stage gates
-Xdrv gdp gdn ddp ddn vcas_d vbias_d vdd vss driver
-Xld ddp ddn vdd driver_load
-
+.subckt output_coupling ddp ddn gp gp1 gp2 gp3 gn gn1 gn2 gn3 rail pc0 pc1 pc2 en vss
 * Coupling to the output gates, a capacitor and a bias resistor for each segment of 7, 3, 4 and 6
 * cells. Each capacitor is the segment's share of the 57.7 um square, and each resistor keeps the
 * segment's share of the 9.9 kohm that served all 20 (28 kohm for 7 cells). Segment 0 is always on;
@@ -81,6 +71,21 @@ XRtg2 trim_gate vss vss rhigh w=0.5u l=600u b=0 m=1
 Xseg1 rail rail1 ddp ddn pc0 en trim_gate vss segment_switch side={trim_side1} w={trim_switch_w1}
 Xseg2 rail rail2 ddp ddn pc1 en trim_gate vss segment_switch side={trim_side2} w={trim_switch_w2}
 Xseg3 rail rail3 ddp ddn pc2 en trim_gate vss segment_switch side={trim_side3} w={trim_switch_w3}
+.ends
+
+.subckt enkamp_core rfin_p rfin_n rfout_p rfout_n vdd vss iref en ib0 ib1 pc0 pc1 pc2 rail_drv rail
++ stab_ap stab_bp stab_an stab_bn
+
+* input networks, whose stability networks sit in the wrapper
+Xinp rfin_p stab_ap stab_bp gdp vss input_leg
+Xinn rfin_n stab_an stab_bn gdn vss input_leg
+
+* driver and its centre-tapped Q7 load, tuned with the output-stage gates
+Xdrv gdp gdn ddp ddn vcas_d vbias_d vdd vss driver
+Xld ddp ddn vdd driver_load
+
+* coupling to the output-stage segments, their bias and tank trims
+Xcpl ddp ddn gp gp1 gp2 gp3 gn gn1 gn2 gn3 rail pc0 pc1 pc2 en vss output_coupling
 
 * output stage, balun, drain traps and low-pass legs
 * The traps return to the output stage's own sources, so their harmonic currents stay out of the
