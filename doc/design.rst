@@ -1814,8 +1814,9 @@ more than 3.06 V at 3.6 V, enabled or not, and with ``en`` low the dividers draw
 about 3 uA from its driver when high, and ``en`` about 10 uA.
 
 Small-signal S21 per code, from ``signoff sim signoff/enkamp.toml sparam --corner C --at
-code_pc=N`` on the extracted core (before the trims' gate drive was raised, which added 0.16 dB at
-code 0, ss_hot). S11 stays at -14.4 dB or better and mu_dd and mu_cc at 1.146 or more at every
+code_pc=N`` on the extracted core of the earlier drawing (before the trims' gate drive was raised,
+which added 0.16 dB at code 0, ss_hot, and before the redrawn core, which took about 0.5 dB at tt).
+The datasheet has the figures of the final run. S11 stays at -14.4 dB or better and mu_dd and mu_cc at 1.146 or more at every
 code and corner run.
 
 .. list-table::
