@@ -2031,4 +2031,8 @@ faults took 410 s and the clean-clone CI 1648 s. ``make soa`` stays
 outside CI (about an hour of CPU). The ``twotone`` bench at tt and ss_hot (about 9 and 6 minutes of CPU, the
 block run and fit included) and the denser model block levels (141 s at tt, 103 s before) came next;
 in ``make test`` on this machine ``signoff run signoff/enkamp.toml`` then took 1254 s (spec 854 s,
-faults 399 s). ``make linearity`` stays outside CI (about 70 minutes of CPU).
+faults 399 s). ``make linearity`` stays outside CI (about 70 minutes of CPU). With the output-power steps (``sparam`` and
+``quiescent`` at three more codes at every corner, ``steps`` at three codes at ss_hot and ff_hot,
+about 8 minutes of wall time each on the shared machine, and ``model_steps`` at tt), the spec part
+of ``signoff run signoff/enkamp.toml`` took 2007 s in a clean-clone ``.ci/run``, so the whole run
+passes the 30 minutes aimed at.
