@@ -7,7 +7,6 @@ import pytest
 
 from enkamp import MeasurementError
 from enkamp.post import disabled
-from enkamp.post.common import main
 
 CASES = Path(__file__).parent / "cases" / "disabled"
 
@@ -150,14 +149,10 @@ def test_missing_files_fail(tmp_path):
         disabled.measure_folder(tmp_path)
 
 
-def test_post_script_exits_1_on_missing_node(tmp_path, monkeypatch, capsys):
+def test_post_script_exits_1_on_missing_node(tmp_path, failed_post):
     nodes = dict(NODES)
     del nodes["xdut.xbias.enb"]
     write_run(tmp_path, nodes)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        main(disabled.measure)
-    assert stop.value.code == 1
-    captured = capsys.readouterr()
+    captured = failed_post(disabled.measure, tmp_path)
     assert "xdut.xbias.enb" in captured.err
     assert "vgd_max" not in captured.out

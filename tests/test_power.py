@@ -8,7 +8,6 @@ import pytest
 
 from enkamp import MeasurementError
 from enkamp.post import power
-from enkamp.post.common import main
 from enkamp.waveform import (available_power, common_mode_2f0, cycle_mean, delivered_power,
                              drive_level, interpolate_at)
 
@@ -249,18 +248,13 @@ def test_garbled_level_fails(tmp_path):
         power.measure_folder(tmp_path)
 
 
-def test_wrong_starting_idle_current_fails(tmp_path, monkeypatch, capsys):
+def test_wrong_starting_idle_current_fails(tmp_path, failed_post):
     write_bench(tmp_path)
     # one level started from a failed operating point: half the idle current
     write_level(tmp_path, LEVELS_DBM[4], idle=3.5e-3)
     with pytest.raises(MeasurementError, match="verified bias"):
         power.measure_folder(tmp_path)
-    # and the post script exits 1
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        main(power.measure)
-    assert stop.value.code == 1
-    assert "verified bias" in capsys.readouterr().err
+    assert "verified bias" in failed_post(power.measure, tmp_path).err
 
 
 def test_continuous_wave_three_levels(tmp_path):

@@ -8,7 +8,6 @@ import pytest
 
 from enkamp import MeasurementError
 from enkamp.post import steps
-from enkamp.post.common import main
 
 F0 = 2.44e9
 W = 2 * np.pi * F0
@@ -127,16 +126,12 @@ def test_garbled_level_fails(tmp_path):
         steps.measure_folder(tmp_path)
 
 
-def test_unfinished_deck_fails(tmp_path, monkeypatch, capsys):
+def test_unfinished_deck_fails(tmp_path, failed_post):
     write_bench(tmp_path)
     shutil.copy(CASES / "steps" / "unfinished.param", tmp_path / "steps.param")
     with pytest.raises(MeasurementError, match="did not finish"):
         steps.measure_folder(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        main(steps.measure)
-    assert stop.value.code == 1
-    assert "did not finish" in capsys.readouterr().err
+    assert "did not finish" in failed_post(steps.measure, tmp_path).err
 
 
 def test_wrong_idle_current_fails(tmp_path):

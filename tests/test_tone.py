@@ -8,7 +8,6 @@ import pytest
 
 from enkamp import MeasurementError
 from enkamp.post import tone
-from enkamp.post.common import main
 
 F0 = 2.44e9
 CASES = Path(__file__).parent / "cases"
@@ -43,13 +42,9 @@ def test_wrong_starting_bias_fails(tmp_path, start_ma):
         tone.measure_folder(tmp_path)
 
 
-def test_post_script_exits_1_on_bad_bias(tmp_path, monkeypatch, capsys):
+def test_post_script_exits_1_on_bad_bias(tmp_path, failed_post):
     write_run(tmp_path, start_ma=6.0)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        main(tone.measure)
-    assert stop.value.code == 1
-    err = capsys.readouterr()
+    err = failed_post(tone.measure, tmp_path)
     assert "verified bias" in err.err
     assert "gain_db" not in err.out
 
