@@ -6,6 +6,11 @@
 set wr_singlescale
 set wr_vecnames
 
+* Newton and both stepping methods fail on the replica loop (see the failure notes), so the
+* operating point goes straight to ngspice's transient one, in 10 ns steps over 2 us. Its default
+* 100 ns steps stalled on the ESD diodes with the decoupling left out.
+optran 0 0 0 10n 2u 0
+
 * open-circuit volts per leg, sqrt(200 * 1e-3 * 10^(P/10)) for P dBm available:
 * -30 (small signal), -19 to -9 in 2.5 dB steps, 0 (near saturation)
 * 14 dBm out needs about -17 dBm at ff_cold and -10.6 dBm at ss_hot, so the middle five bracket

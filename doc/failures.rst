@@ -459,3 +459,18 @@ place. Its switches' pull-downs then loaded the block run's 1 Mohm servo resisto
 output stage at a quarter of its current, so the servo now feeds the rail through 1 kohm into 1 mF
 (the same 1 s). The agreement is 0.02 dB at tt, 0.04 dB at ss_hot and 0.13 dB at ff_hot
 (``signoff sim signoff/enkamp.toml model --corner C``).
+
+Decoupling fault stopped at the operating point
+-----------------------------------------------
+
+Once the segment switches and trims came in, the planted fault ``supply_decoupling_left_out`` no
+longer reached its row. With the decoupling left out, ``power_loop`` at ff_cold failed Newton and
+both stepping methods as every whole-amplifier bench does, and then ngspice's transient operating
+point stopped on the output pads' ESD diodes (timestep too small, default 100 ns steps over
+10 us). The fault gave no value at ff_cold instead of a miss. ``power`` and ``power_loop`` now go
+straight to the transient operating point in 10 ns steps over 2 us (``optran 0 0 0 10n 2u 0``),
+which converges with and without the decoupling and skips the stepping methods that fail anyway.
+With the fault, compression at 14 dBm is 0.79 dB at ff_cold and 1.15 dB at ss_hot, so the row
+catches it at ss_hot; without it, 0.27 dB at ff_cold, and ``power`` gives the same bias at tt and
+ss_cold (``signoff sim signoff/enkamp.toml power_loop --corner C`` on a patched copy and on the
+design).
