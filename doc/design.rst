@@ -1238,7 +1238,7 @@ row ends in a tied-off dummy, and one ThickGateOx rectangle covers it. The two h
 about x = 0. Gates are strapped on Metal1 and fed from a Metal3 bus that is tapped in the gap
 between every pair of cells.
 
-In the output stage the lower gates form four segments a half (7, 3, 4 and 6 cells from the centre
+In the output stage the lower gates form four segments a half (8, 2, 4 and 6 cells from the centre
 out). Each segment's bus leaves from its middle tap on a 2 um Metal4 line down to the cell's lower
 edge, where its pin (gp0 to gp3, gn0 to gn3) is labelled, so that the segment's coupling
 capacitor can be placed between the driver and the output stage. The drains go up to TopMetal2
@@ -1347,12 +1347,12 @@ its load spread along it counts as a third of its end-to-end resistance.
    * - Driver gate bias vbi: one island, the 2.1 um Metal4 line and a 3 by 3 via stack at the shunts
      - about 5 ohm (before: about 52 ohm)
      - 13 ohm, Cb of 5 pF
-   * - Segment gp0/gn0 (7 cells): Metal4 exit, 16 Via3, bus, 6 taps
-     - about 3.8 ohm
-     - 37 ohm, its 1.75 pF coupling capacitor
-   * - Segment gp1/gn1 (3 cells), 2 taps
-     - about 5.3 ohm
-     - 87 ohm, 0.75 pF
+   * - Segment gp0/gn0 (8 cells): Metal4 exit, 16 Via3, bus, 7 taps
+     - about 3.8 ohm (estimated for 7 cells)
+     - 33 ohm, its 2.0 pF coupling capacitor
+   * - Segment gp1/gn1 (2 cells), 1 tap
+     - about 5.3 ohm (estimated for 3 cells, 2 taps)
+     - 130 ohm, 0.5 pF
    * - Segment gp2/gn2 (4 cells), 3 taps
      - about 4.6 ohm
      - 65 ohm, 1.0 pF
@@ -1603,14 +1603,14 @@ the stage compresses both move by 20 log f, and the drive at which it compresses
      - 0.50
      - -6.02 dB
    * - 0 (000)
-     - 7
-     - 0.35
-     - -9.12 dB
+     - 8
+     - 0.40
+     - -7.96 dB
 
 The ``model_steps`` bench fits the model at the top step as the model bench does, finds the model's
-14 dBm drive there (-14.07 dBm available at tt), and runs the whole amplifier's transistors and the
+14 dBm drive there (-13.60 dBm available at tt), and runs the whole amplifier's transistors and the
 model with each code's fraction at small signal (-30 dBm) and at that drive. At tt, with
-``driver``, ``output_stage`` and ``replica`` from their extraction
+``driver``, ``output_stage`` and ``replica`` from their extraction and the 8-cell base segment
 (``signoff sim signoff/enkamp.toml model_steps --corner tt``):
 
 .. list-table::
@@ -1622,35 +1622,32 @@ model with each code's fraction at small signal (-30 dBm) and at that drive. At 
      - Transistors, small signal
      - Model, small signal
    * - 3
-     - 13.80 dBm
      - 14.00 dBm
-     - 27.50 dB
-     - 28.04 dB
+     - 14.00 dBm
+     - 27.71 dB
+     - 27.68 dB
    * - 2
-     - 12.09 dBm
+     - 11.17 dBm
      - 10.90 dBm
-     - 25.59 dB
-     - 24.94 dB
+     - 24.33 dB
+     - 24.58 dB
    * - 1
-     - 9.13 dBm
+     - 7.97 dBm
      - 7.98 dBm
-     - 22.05 dB
-     - 22.02 dB
+     - 21.18 dB
+     - 21.66 dB
    * - 0
-     - 5.53 dBm
-     - 4.88 dBm
-     - 17.91 dB
-     - 18.92 dB
+     - 5.83 dBm
+     - 6.04 dBm
+     - 19.11 dB
+     - 19.72 dB
 
-The model's output is within 1.19 dB of the transistors' at every lower code, so the stretch row
-``model_steps_against_transistors`` (1 dB) is missed. The transistors' steps at the drive are
--1.70, -4.66 and -8.26 dB against the equation's -3.10, -6.02 and -9.12 dB. Two things in the
-circuit are outside the equation. The small-signal steps (-1.91, -5.45 and -9.59 dB) are uneven,
-because the off cells' gate capacitance leaves the driver tank and moves its peak. And at the same
-drive the gain rises above its small-signal value by 0.36 dB at code 3, 0.57 dB at code 2, 1.15 dB
-at code 1 and 1.69 dB at code 0. The class-AB expansion is the same per cell at every code, but at
-the top step the drain swing already compresses it, and that swing falls with f. The load line is
-therefore not fixed between steps. The fraction is kept as the plain equation, and the steps are
+The model's output is within 0.26 dB of the transistors' at every lower code, so the stretch row
+``model_steps_against_transistors`` (1 dB) is met. The transistors' steps at the drive are -2.84,
+-6.03 and -8.17 dB against the equation's -3.10, -6.02 and -7.96 dB. The small-signal gain falls
+faster than 20 log f (0.61 dB more at code 0), because the unsplit cascodes lose more of the signal
+at a part of their current, and on the continuous wave the lower codes expand more than the top
+one, which takes most of that back. The fraction is kept as the plain equation, and the steps are
 judged on the transistors.
 
 Bias code and linearity
@@ -1721,12 +1718,15 @@ back-off drive.
 Stepped output power
 --------------------
 
-The output stage's lower gates are split into four segments a half, of 7, 3, 4 and 6 cells of
+The output stage's lower gates are split into four segments a half, of 8, 2, 4 and 6 cells of
 30 um. Segment 0 is always on, and pins ``pc0``, ``pc1`` and ``pc2`` turn on segments 1 to 3, so a
 thermometer code on the three pins gives four steps. The cascodes are not split and their gates
 stay at the supply. With a fixed load line the gain and the output at which the stage compresses
-both move by about 20 log of the fraction that is on, so 20, 14, 10 and 7 cells aim at 0, -3.1,
--6.0 and -9.1 dB.
+both move by about 20 log of the fraction that is on, so 20, 14, 10 and 8 cells give 0, -3.1,
+-6.0 and -8.0 dB by fraction. The cascodes are not split, so at the lower codes they run at a part
+of their current at full width and the node under them loses more of the signal. That loss is
+about 1 dB at code 0 at ss_hot, so the base segment has 8 cells, not the 7 that the fraction alone
+would give for -9 dB.
 
 .. list-table::
    :header-rows: 1
@@ -1748,7 +1748,7 @@ both move by about 20 log of the fraction that is on, so 20, 14, 10 and 7 cells 
      - -6 dB
      - 8 dBm
    * - 0 (``000``)
-     - 7
+     - 8
      - -9 dB
      - 5 dBm
 
@@ -1781,18 +1781,18 @@ step's tank centred.
      - Trim switch
    * - 0
      - none
-     - 7
-     - 34.13 um square
-     - 9.49 um
+     - 8
+     - 36.49 um square
+     - 8.31 um
      - none
      - none
    * - 1
      - ``pc0``
-     - 3
-     - 22.35 um square
-     - 22.1 um
-     - 6.3 um square
-     - 24 um
+     - 2
+     - 18.25 um square
+     - 33.1 um
+     - 5.15 um square
+     - 16 um
    * - 2
      - ``pc1``
      - 4
@@ -1880,10 +1880,10 @@ step's nominal output for its compression and PAE (``signoff sim signoff/enkamp.
      - 8.2 %
    * - ss_hot
      - 0
-     - -10.28 dB
-     - -1.28 dB
-     - -0.23 dB
-     - 4.9 %
+     - -8.97 dB
+     - +0.03 dB
+     - -0.17 dB
+     - 5.0 %
    * - ff_hot
      - 2
      - -2.93 dB
@@ -1898,15 +1898,15 @@ step's nominal output for its compression and PAE (``signoff sim signoff/enkamp.
      - 6.7 %
    * - ff_hot
      - 0
-     - -9.59 dB
+     - -8.22 dB
+     - +0.78 dB
      - -0.59 dB
-     - -0.88 dB
      - 4.0 %
 
-Code 0 misses the 1 dB window at ss_hot. Its
-segment is too small for the loss under the unsplit cascodes, and 8 cells in segment 0 (about
--8 dB by fraction) would centre it. That is a change to the output stage's segment sizes, which
-we leave to its schematic and layout. PAE at ff_hot falls a little short of the estimates of 11.3,
+Codes 2 and 1 are from the drawing with a 7-cell base and a 3-cell segment 1, and code 0 from the
+8-cell base (``signoff sim signoff/enkamp.toml steps --corner C --at code_pc=0``, extracted core).
+With 7 cells code 0 stepped -10.28 dB at ss_hot and missed the 1 dB window, and -9.59 dB at ff_hot.
+The datasheet has every code from the final run. PAE at ff_hot falls a little short of the estimates of 11.3,
 7.2 and 4.5 % at codes 2, 1 and 0, because the driver's share is larger than estimated at the
 lower outputs.
 
@@ -1914,7 +1914,7 @@ Off segments at high drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The off segments keep their coupling capacitors, so their gates carry the same RF as the on ones,
-a fixed fraction of the drive at every code. A drive staircase at code 0, ff_cold, 3.6 V (extracted
+a fixed fraction of the drive at every code. A drive staircase at code 0 with the 7-cell base, ff_cold, 3.6 V (extracted
 core, device currents read by hand; see the failure notes) gave:
 
 .. list-table::
@@ -1956,7 +1956,8 @@ step's 14 dBm drive there (about -16 dBm). The same staircase at ff_hot gave 0.6
 3.6 % at -12 dBm and 12.6 % at -10 dBm, with 3.10, 3.20 and 3.32 V gate to drain, so 1 % falls near
 -13.6 dBm. The top step needs -12.1 dBm for 14 dBm at ff_hot (``steps``, ff_hot), so the limit
 does not yet include the top step's drive at every corner. Code 0 is the worst case (13 cells
-off); codes 1 and 2 were not run.
+off in the drawing with the 7-cell base, 12 now); codes 1 and 2 were not run, and the staircase
+was not run again on the 8-cell base.
 
 Bench CPU time
 --------------

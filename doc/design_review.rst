@@ -490,7 +490,7 @@ that covers each. Where a finding is still open, its item in ``signoff/pending``
      - A segment turned off at its cascode gate alone leaves 3.8 to 4.9 V across that gate and the
        shared drains at 3.6 V, and still conducts at 1.8 V.
      - serious
-     - Only the lower gates are segmented (7, 3, 4 and 6 cells a half). An off segment's gates go
+     - Only the lower gates are segmented (8, 2, 4 and 6 cells a half). An off segment's gates go
        to vss through their own bias resistor, switched at its rail end, and every cascode gate
        stays at the supply.
      - ``disabled`` rows at every corner and code 3; the off segments' stress at high drive is a
@@ -508,7 +508,7 @@ that covers each. Where a finding is still open, its item in ``signoff/pending``
      - ``step_size``, ``step_compression`` at ss_hot and ff_hot; ``s11_lower_steps``,
        ``mu_differential_lower_steps``, ``mu_common_lower_steps`` and
        ``quiescent_current_lower_steps`` at every corner (benches ``steps``, ``sparam``,
-       ``quiescent``). Code 0 at ss_hot misses by 0.28 dB (``signoff/pending``)
+       ``quiescent``). Code 0 missed at ss_hot with a 7-cell base and lands within 0.78 dB with 8 cells
    * - 28
      - Power, ``sparam`` and ``quiescent`` at every code and corner, the code change and the model
        per step would take CI past 30 minutes.

@@ -445,7 +445,9 @@ At code 0 the step at the top step's 14 dBm drive came out at -10.47 dB at ss_ho
 nominal (``steps``, extracted core). The tank was centred at every code, and the trims' loss was
 only part of it: raising the trim switches' gate drive to 0.6 of en gave back 0.2 dB (-10.28 dB).
 The rest comes from the unsplit cascodes, which at code 0 carry 7/20 of their current at full width.
-Segment 0 needs about 8 cells for the step to land within 1 dB, a change to the output stage.
+Segment 0 now has 8 cells and segment 1 has 2, so codes 1 to 3 keep 10, 14 and 20 cells. Code 0
+steps -8.97 dB at ss_hot and -8.22 dB at ff_hot (``signoff sim signoff/enkamp.toml steps --corner C
+--at code_pc=0``, extracted core), within 0.78 dB of nominal at both.
 
 Model agreement after the segments
 ----------------------------------

@@ -22,7 +22,7 @@ CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
 # output-stage cells of each lower-gate segment, from the centre line out, as in
 # xschem/output_stage.sch
-SEGMENTS = (7, 3, 4, 6)
+SEGMENTS = (8, 2, 4, 6)
 
 DEVICE = {"w": "30u", "l": "0.45u", "ng": "6", "m": "1"}
 PITCH = 6.0

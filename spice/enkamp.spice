@@ -7,8 +7,8 @@
 .param supply_loop_l=1p supply_decap_w=70u
 
 * tank trims of segments 1 to 3, MIM side and switch width, about 20 fF per cell
-.param trim_side1=6.3u trim_side2=7.3u trim_side3=8.9u
-.param trim_switch_w1=24u trim_switch_w2=32u trim_switch_w3=48u
+.param trim_side1=5.15u trim_side2=7.3u trim_side3=8.9u
+.param trim_switch_w1=16u trim_switch_w2=32u trim_switch_w3=48u
 
 * One segment's switch, on while pin is high. Every gate here is fed from 0.85 of the pin or from a
 * divider on en, so no device sees the whole supply at 3.6 V, enabled or not.
@@ -39,24 +39,24 @@ XRtn bias tn vss rhigh w=0.5u l=100u b=0 m=1
 .ends
 
 .subckt output_coupling ddp ddn gp gp1 gp2 gp3 gn gn1 gn2 gn3 rail pc0 pc1 pc2 en vss
-* Coupling to the output gates, a capacitor and a bias resistor for each segment of 7, 3, 4 and 6
+* Coupling to the output gates, a capacitor and a bias resistor for each segment of 8, 2, 4 and 6
 * cells. Each capacitor is the segment's share of the 57.7 um square, and each resistor keeps the
-* segment's share of the 9.9 kohm that served all 20 (28 kohm for 7 cells). Segment 0 is always on;
+* segment's share of the 9.9 kohm that served all 20 (24.8 kohm for 8 cells). Segment 0 is always on;
 * pc0, pc1 and pc2 turn on segments 1 to 3.
 * The resistors are rhigh, not rppd: in rppd they came to 680 um a side, whose body capacitance
 * pulled the driver tank 40 MHz low and cost 0.7 dB of S21 at tt.
-XCcp0 ddp gp cap_cmim w=34.13u l=34.13u
-XCcn0 ddn gn cap_cmim w=34.13u l=34.13u
-XCcp1 ddp gp1 cap_cmim w=22.35u l=22.35u
-XCcn1 ddn gn1 cap_cmim w=22.35u l=22.35u
+XCcp0 ddp gp cap_cmim w=36.49u l=36.49u
+XCcn0 ddn gn cap_cmim w=36.49u l=36.49u
+XCcp1 ddp gp1 cap_cmim w=18.25u l=18.25u
+XCcn1 ddn gn1 cap_cmim w=18.25u l=18.25u
 XCcp2 ddp gp2 cap_cmim w=25.8u l=25.8u
 XCcn2 ddn gn2 cap_cmim w=25.8u l=25.8u
 XCcp3 ddp gp3 cap_cmim w=31.6u l=31.6u
 XCcn3 ddn gn3 cap_cmim w=31.6u l=31.6u
-XRgp0 rail gp vss rhigh w=0.5u l=9.49u b=0 m=1
-XRgn0 rail gn vss rhigh w=0.5u l=9.49u b=0 m=1
-XRgp1 rail1 gp1 vss rhigh w=0.5u l=22.1u b=0 m=1
-XRgn1 rail1 gn1 vss rhigh w=0.5u l=22.1u b=0 m=1
+XRgp0 rail gp vss rhigh w=0.5u l=8.31u b=0 m=1
+XRgn0 rail gn vss rhigh w=0.5u l=8.31u b=0 m=1
+XRgp1 rail1 gp1 vss rhigh w=0.5u l=33.1u b=0 m=1
+XRgn1 rail1 gn1 vss rhigh w=0.5u l=33.1u b=0 m=1
 XRgp2 rail2 gp2 vss rhigh w=0.5u l=16.6u b=0 m=1
 XRgn2 rail2 gn2 vss rhigh w=0.5u l=16.6u b=0 m=1
 XRgp3 rail3 gp3 vss rhigh w=0.5u l=11.1u b=0 m=1

@@ -106,7 +106,7 @@ def test_fraction_moves_gain_and_compression_by_20_log_f(tmp_path, fraction, osd
 
 def test_segment_fraction_per_code():
     assert [behaviour.segment_fraction(code) for code in (3, 2, 1, 0)] == pytest.approx(
-        [1.0, 0.7, 0.5, 0.35])
+        [1.0, 0.7, 0.5, 0.4])
 
 
 @pytest.mark.parametrize("code", [4, -1, 1.5, None])

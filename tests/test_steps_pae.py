@@ -13,14 +13,14 @@ def run(code_cells, pae_low, pae_high):
 
 def test_code_from_the_nominal_current():
     assert steps_pae.code_of(12e-3) == "3"
-    assert steps_pae.code_of(12e-3 * 7 / 20) == "0"
+    assert steps_pae.code_of(12e-3 * 8 / 20) == "0"
     assert steps_pae.code_of(12e-3 * 14 / 20) == "2"
     with pytest.raises(MeasurementError):
         steps_pae.code_of(5e-3)
 
 
 def test_rows_sorted_by_step_then_drive_with_gain():
-    rows = steps_pae.table_rows("ff_hot", [run(7, 1.0, 4.0), run(20, 3.0, 12.0), run(10, 2.0, 6.0),
+    rows = steps_pae.table_rows("ff_hot", [run(8, 1.0, 4.0), run(20, 3.0, 12.0), run(10, 2.0, 6.0),
                                  run(14, 2.5, 9.0)])
     assert [row["code"] for row in rows] == ["3", "3", "2", "2", "1", "1", "0", "0"]
     assert {row["corner"] for row in rows} == {"ff_hot"}
@@ -31,9 +31,9 @@ def test_rows_sorted_by_step_then_drive_with_gain():
 
 def test_a_missing_or_repeated_code_fails():
     with pytest.raises(MeasurementError, match="code 1"):
-        steps_pae.table_rows("ff_hot", [run(7, 1, 4), run(20, 3, 12), run(14, 2, 9)])
+        steps_pae.table_rows("ff_hot", [run(8, 1, 4), run(20, 3, 12), run(14, 2, 9)])
     with pytest.raises(MeasurementError, match="twice"):
-        steps_pae.table_rows("ff_hot", [run(7, 1, 4), run(7, 1, 4), run(20, 3, 12), run(10, 2, 6),
+        steps_pae.table_rows("ff_hot", [run(8, 1, 4), run(8, 1, 4), run(20, 3, 12), run(10, 2, 6),
                               run(14, 2, 9)])
 
 

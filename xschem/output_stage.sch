@@ -47,12 +47,12 @@ C {devices/lab_pin.sym} 640 100 2 0 {name=l3 lab=mn}
 C {devices/lab_pin.sym} 720 0 2 0 {name=l4 lab=vss}
 C {devices/lab_pin.sym} -200 0 0 0 {name=l5 lab=cg}
 T {20 x 30u a half: 600u, 43 mA peak at a 0.85 V knee} -610 480 0 0 0.2 0.2 {}
-T {segments of 7, 3, 4 and 6 cells: 1, 0.7, 0.5 and 0.35 of the stage on, 3 dB steps} -610 505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -250 260 0 0 {name=M3p0[6:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {segments of 8, 2, 4 and 6 cells: 1, 0.7, 0.5 and 0.4 of the stage on, 3 dB steps with the cascode loss at 0.4} -610 505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -250 260 0 0 {name=M3p0[7:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -230 230 0 0 {name=lpd0 lab=mp}
 C {devices/lab_pin.sym} -230 260 0 0 {name=lpb0 lab=vss}
 C {devices/lab_pin.sym} -230 290 0 0 {name=lps0 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -420 260 0 0 {name=M3p1[2:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -420 260 0 0 {name=M3p1[1:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -400 230 0 0 {name=lpd1 lab=mp}
 C {devices/lab_pin.sym} -400 260 0 0 {name=lpb1 lab=vss}
 C {devices/lab_pin.sym} -400 290 0 0 {name=lps1 lab=vss}
@@ -64,11 +64,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -760 260 0 0 {name=M3p3[5:0] l=0.45u w=30u ng=6 m
 C {devices/lab_pin.sym} -740 230 0 0 {name=lpd3 lab=mp}
 C {devices/lab_pin.sym} -740 260 0 0 {name=lpb3 lab=vss}
 C {devices/lab_pin.sym} -740 290 0 0 {name=lps3 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 260 0 1 {name=M3n0[6:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 260 0 1 {name=M3n0[7:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 230 230 0 1 {name=lnd0 lab=mn}
 C {devices/lab_pin.sym} 230 260 0 1 {name=lnb0 lab=vss}
 C {devices/lab_pin.sym} 230 290 0 1 {name=lns0 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 260 0 1 {name=M3n1[2:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 260 0 1 {name=M3n1[1:0] l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 230 0 1 {name=lnd1 lab=mn}
 C {devices/lab_pin.sym} 400 260 0 1 {name=lnb1 lab=vss}
 C {devices/lab_pin.sym} 400 290 0 1 {name=lns1 lab=vss}

@@ -249,8 +249,8 @@ extracted core. Figures of the behavioural model are marked as such. The corners
              "current, and with it the output stage's quiescent current, by 0.5, 0.75, 1 and "
              f"1.25 for codes 00 to 11. Every figure here is at code 10 ({fmt(nominal, 3)} mA)."],
             ["pc0, pc1, pc2", "input", "vdd or vss", "no, on-die", "Output-power step. Each pin "
-             "turns on one segment of the output stage (3, 4 and 6 of its 20 cells a half) beside "
-             "the 7-cell base, which is always on. The steps are the thermometer codes: all three "
+             "turns on one segment of the output stage (2, 4 and 6 of its 20 cells a half) beside "
+             "the 8-cell base, which is always on. The steps are the thermometer codes: all three "
              "high for the top step, then pc0 and pc1, pc0 alone, and none. Every figure outside "
              "the steps' own section is at the top step."],
         ]
@@ -513,7 +513,7 @@ fitted at bias code 10 only."""
         return {where: value for where, value in self.whole.rows[name].values}
 
     def steps_section(self):
-        cells = {"3": 20, "2": 14, "1": 10, "0": 7}
+        cells = {"3": 20, "2": 14, "1": 10, "0": 8}
         size = self.code_values("step_size")
         compression = self.code_values("step_compression")
         pae = self.code_values("step_pae")
@@ -570,8 +570,8 @@ fitted at bias code 10 only."""
                          f"extracted core")
         return f"""## Output-power steps
 
-The output stage is built from 20 cells of 30 um a half, in four segments of 7, 3, 4 and 6
-cells. The 7-cell base is always on, and pc0, pc1 and pc2 turn on the other three. Each segment
+The output stage is built from 20 cells of 30 um a half, in four segments of 8, 2, 4 and 6
+cells. The 8-cell base is always on, and pc0, pc1 and pc2 turn on the other three. Each segment
 has its own coupling capacitor, its share of the gate bias resistance, and a switch at the
 resistor's rail end that takes the segment's gates to vss when it is off. The replica sets the
 current per unit width, so the quiescent current follows the cells on. An off cell's gate has

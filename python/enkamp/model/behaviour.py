@@ -34,7 +34,7 @@ NGSPICE_TIMEOUT_S = 120
 
 
 # output-stage cells a half that each segment code turns on, pc2:0 as a thermometer
-CELLS_ON = {0: 7, 1: 10, 2: 14, 3: 20}
+CELLS_ON = {0: 8, 1: 10, 2: 14, 3: 20}
 
 
 @dataclass

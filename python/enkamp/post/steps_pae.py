@@ -9,7 +9,7 @@ from enkamp.post.power import read_folder
 
 # cells on a half at codes 0 to 3 (xschem/output_stage.sch), and the quiescent current at the
 # top step and bias code 10 that benches/nominal.spice scales by them
-CELLS = {"0": 7, "1": 10, "2": 14, "3": 20}
+CELLS = {"0": 8, "1": 10, "2": 14, "3": 20}
 TOTAL_CELLS = 20
 TOP_NOMINAL_A = 12e-3
 CODES = tuple(CELLS)
