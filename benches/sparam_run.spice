@@ -12,7 +12,9 @@ V4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 set wr_singlescale
 set wr_vecnames
 
-* bias point the small-signal runs start from
+* bias point the small-signal runs start from, straight by the transient operating point as in
+* the power benches, because the default one stalls at tt since the 8-cell base segment
+optran 0 0 0 10n 2u 0
 op
 let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw
 let inom = iout*0 + iout_nominal

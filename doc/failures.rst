@@ -476,3 +476,13 @@ With the fault, compression at 14 dBm is 0.79 dB at ff_cold and 1.15 dB at ss_ho
 catches it at ss_hot; without it, 0.27 dB at ff_cold, and ``power`` gives the same bias at tt and
 ss_cold (``signoff sim signoff/enkamp.toml power_loop --corner C`` on a patched copy and on the
 design).
+
+Operating points after the 8-cell base segment
+----------------------------------------------
+
+The first whole run with the 8-cell base segment (``make test``) lost three S-parameter runs,
+``sparam`` at tt and at ff_cold code 0 and ``sparam_nostab`` at ss_cold, to the same stall of
+ngspice's default transient operating point that the decoupling fault had met. The S-parameter
+runs now go straight to the transient operating point in 10 ns steps over 2 us as the power
+benches do, and all three converge to their verified bias (``signoff sim signoff/enkamp.toml
+sparam --corner C``).
