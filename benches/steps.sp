@@ -104,12 +104,16 @@ tran 4p $&tstop 0 4p
 let iout = (2*v(vdd_pin) - v(xdut.xcore.xbal.np) - v(xdut.xcore.xbal.nn)) / balun_rw
 wrdata steps_same.data iout v(sp) v(sn) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(vsup) i(vsup) v(vss_pin) v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.xout.mp) v(xdut.xcore.xout.mn) v(xdut.xcore.xout.cg)
 
-* its output over the last 8 cycles places the third level across the nominal output
-let vout = v(rfout_p) - v(rfout_n)
-let window_start = (cycles_cw - 8) / f0
-meas tran vout_max max vout from=$&window_start to=$&tstop
-meas tran vout_min min vout from=$&window_start to=$&tstop
-let pout_same = 10 * log10(((vout_max - vout_min) / 2)^2 / 200 / 1m)
+* Its fundamental over the last 8 cycles places the third level across the nominal output. The
+* half peak-to-peak swing read up to 0.05 dB off the fundamental that the post script takes, which
+* put both levels on one side when the step landed within that of its nominal.
+linearize v(rfout_p) v(rfout_n)
+let window_first = floor((tstop - 8 / f0) / 4e-12)
+let window_last = length(time) - 1
+let vout = v(rfout_p)[window_first,window_last] - v(rfout_n)[window_first,window_last]
+let phase = 2 * pi * f0 * time[window_first,window_last]
+let vout_1 = 2 * sqrt(mean(vout * cos(phase))^2 + mean(vout * sin(phase))^2)
+let pout_same = 10 * log10(vout_1^2 / 200 / 1m)
 let offset_db = pout_nominal - pout_same - across_db
 if pout_same lt pout_nominal
   let offset_db = pout_nominal - pout_same + across_db
