@@ -180,6 +180,20 @@ build/steps/power_%.log: venv netlist pex model-osdi
 	@mv $@.part $@
 
 
+# The segment pins switched from code 3 to code 0 and back on a continuous wave at 14 dBm, at
+# CODE_CHANGE_CORNER, recorded in doc/datasheet/code_change.csv and code_change.png. The run takes
+# about 40 minutes on one thread.
+CODE_CHANGE_CORNER ?= ff_cold
+
+.PHONY: code-change
+code-change: build/code_change.log
+	$(PYTHON) -m enkamp.post.code_change --table doc/datasheet/code_change.csv \
+	  doc/datasheet/code_change.png $(CODE_CHANGE_CORNER) build/code_change
+
+build/code_change.log: venv netlist pex model-osdi
+	signoff sim $(CONFIG) code_change --corner $(CODE_CHANGE_CORNER) --out build/code_change > $@.part
+	@mv $@.part $@
+
 # Bias code against linearity at tt, recorded in doc/datasheet/linearity.csv: the twotone bench at
 # code 10 finds the model's 6 dB back-off drive, and twotone_drive takes that drive as given at
 # the other codes (CODE) and at code 10 with the drive moved (CODE@DB). power_cw runs at every code.

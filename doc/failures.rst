@@ -486,3 +486,14 @@ ngspice's default transient operating point that the decoupling fault had met. T
 runs now go straight to the transient operating point in 10 ns steps over 2 us as the power
 benches do, and all three converge to their verified bias (``signoff sim signoff/enkamp.toml
 sparam --corner C``).
+
+Code change held too briefly
+----------------------------
+
+The first ``code_change`` run held code 0 for 400 cycles (164 ns). The post script refused it,
+because the output still moved 1.26 dB over the last 50 cycles before the pins rose again. The
+output takes about 250 to 300 ns to settle within 0.1 dB, which we put down to each segment's gates
+reaching their new bias through its rhigh bias resistors (25 to 99 kohm) into the coupling
+capacitors. The bench now
+holds each code for 1200 cycles (492 ns), and signoff's limit for it is 90 minutes, because the
+run took longer than the 30 minutes first allowed with a sign-off running beside it.

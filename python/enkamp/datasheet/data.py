@@ -10,6 +10,7 @@ from enkamp.datasheet import DatasheetError
 from enkamp.datasheet.inputs import close, number, printed, printed_figures
 from enkamp.post import power
 from enkamp.post.linearity import CODES, TABLE_HEADER as LINEARITY_TABLE_HEADER
+from enkamp.post.code_change import UNITS as CODE_CHANGE_UNITS
 from enkamp.post.steps_pae import CODES as STEP_CODES, TABLE_HEADER as STEPS_PAE_HEADER
 from enkamp.post.soa import TABLE_HEADER as SOA_TABLE_HEADER
 from enkamp.sparam import band_figures, db, merge_sweeps, mixed_mode, mu, read_sp, stability_figures
@@ -333,3 +334,29 @@ def steps_pae_table(path):
     if short:
         raise DatasheetError(f"{path}: fewer than two levels at code {', '.join(short)}")
     return rows
+
+
+CODE_CHANGE_HEADER = ("corner", "figure", "value", "unit")
+CODE_CHANGE_FIGURES = ("pout_top_dbm", "pout_code0_dbm", "pout_final_dbm", "step_db",
+                       "settle_down_ns", "settle_up_ns", "lower_vgd_max_v", "cascode_vgd_max_v",
+                       "cascode_vds_max_v", "spur_code0_dbc", "spur_code0_ghz", "spur_top_dbc",
+                       "spur_top_ghz")
+
+
+def code_change_table(path):
+    """The corner and {figure: value} that make code-change writes, every figure once."""
+    corners, figures = set(), {}
+    for where, entry in generated_table(path, CODE_CHANGE_HEADER, "make code-change"):
+        name = entry["figure"]
+        if name not in CODE_CHANGE_FIGURES or name in figures:
+            raise DatasheetError(f"{where}: figure {name!r} unknown or given twice")
+        if entry["unit"] != CODE_CHANGE_UNITS[name.rsplit("_", 1)[1]]:
+            raise DatasheetError(f"{where}: {name} in {entry['unit']!r}")
+        figures[name] = number(entry["value"], f"{where}: {name}")
+        corners.add(entry["corner"])
+    missing = [name for name in CODE_CHANGE_FIGURES if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    if len(corners) != 1:
+        raise DatasheetError(f"{path}: more than one corner")
+    return corners.pop(), figures

@@ -18,6 +18,7 @@ PLOTS = Path("doc/datasheet")
 SOA = PLOTS / "soa.csv"
 LINEARITY = PLOTS / "linearity.csv"
 STEPS_PAE = PLOTS / "steps_pae.csv"
+CODE_CHANGE = PLOTS / "code_change.csv"
 SPECTRUM_CORNER = "tt"
 LINK = PLOTS.relative_to(DOCUMENT.parent).as_posix()
 LAYOUTS = ("core", "driver", "output_stage", "replica")
@@ -158,6 +159,8 @@ class Datasheet:
                          for corner in twotone_corners]
         self.linearity = data.linearity_table(self.root / LINEARITY)
         self.steps_pae = data.steps_pae_table(self.root / STEPS_PAE)
+        self.code_change = data.code_change_table(self.root / CODE_CHANGE)
+        require_png(self.root / PLOTS / "code_change.png")
         self._check_rows_against_data()
         self.layouts = [require_png(self.root / "doc" / "layout" / f"{cell}.png")
                         for cell in LAYOUTS]
@@ -601,12 +604,48 @@ driver's share of the supply current.
 The steps hold only up to a drive limit. An off segment keeps its coupling capacitor, so its gates
 swing with the drive, and at high drive it conducts again. At {dbm(top_drive)} dBm available the
 lower steps give {dbm(min(lower_at_top))} to {dbm(max(lower_at_top))} dBm against {dbm(at_top["3"])}
-dBm at the top step. A hand-run drive staircase at code 0 on the extracted core (recorded in the
-design notes) found the off segments drawing 1 % of their on share from about -15.5 dBm available
+dBm at the top step. A hand-run drive staircase at code 0 on the extracted core with the earlier
+7-cell base (recorded in the design notes) found the off segments drawing 1 % of their on share from about -15.5 dBm available
 at ff_cold and -13.6 dBm at ff_hot, and 3.3 V gate to drain from about -14 dBm at ff_cold. At
 ff_hot that lies under the top step's 14 dBm drive. Keeping the RF from the off gates is not built
 yet, so no per-code drive limit is stated as held, and the off-segment rows stand in
-`signoff/pending`."""
+`signoff/pending`.
+
+{self.code_change_text()}"""
+
+    def code_change_text(self):
+        corner, figures = self.code_change
+        return f"""### Code change
+
+`make code-change` runs the code_change bench at {corner} (extracted core). It drives the top step
+on a continuous wave at the drive for 14 dBm, switches all three segment pins low with 1 ns edges,
+and raises them again 1200 cycles (492 ns) later. The output counts as settled once every later cycle is
+within 0.1 dB of its final level, and the spectrum is taken over the last 256 cycles at each code
+(recorded in `{CODE_CHANGE.as_posix()}` with its generator named there).
+
+{table(["Figure", "Value"], [
+    ["Output at code 3 before the change", f"{fmt(figures['pout_top_dbm'], 3)} dBm"],
+    ["Output at code 0, settled", f"{fmt(figures['pout_code0_dbm'], 3)} dBm"],
+    ["Step", f"{fmt(figures['step_db'], 3)} dB"],
+    ["Settling, code 3 to 0", f"{fmt(figures['settle_down_ns'], 3)} ns"],
+    ["Settling, code 0 to 3", f"{fmt(figures['settle_up_ns'], 3)} ns"],
+    ["Output at code 3 after the change back", f"{fmt(figures['pout_final_dbm'], 3)} dBm"],
+    ["Peak gate to drain of the lower devices, every segment", f"{fmt(figures['lower_vgd_max_v'], 3)} V"],
+    ["Peak gate to drain of the cascodes", f"{fmt(figures['cascode_vgd_max_v'], 3)} V"],
+    ["Peak drain to source of the cascodes", f"{fmt(figures['cascode_vds_max_v'], 3)} V"],
+    ["Largest component 0.1 to 10 GHz and 3 bins or more off a harmonic, code 0",
+     f"{fmt(figures['spur_code0_dbc'], 3)} dBc at {fmt(figures['spur_code0_ghz'], 3)} GHz"],
+    ["The same, code 3 after the change back",
+     f"{fmt(figures['spur_top_dbc'], 3)} dBc at {fmt(figures['spur_top_ghz'], 3)} GHz"],
+])}
+
+The 256-cycle window gives bins of f0/256 (9.5 MHz). A component within a few tens of MHz of the
+carrier comes from the output still creeping within the window, which the left plot shows cycle by
+cycle.
+The step here is at {corner}, where the step rows are not judged. This run does not read the off
+segments' current, so how much of the difference from the nominal -9 dB they carry is not known.
+
+![Output across the code change and the spectrum at each code]({LINK}/code_change.png)"""
 
     def drawn_cells(self):
         base = (self.root / DOCUMENT).parent

@@ -220,3 +220,29 @@ def steps_plot(path, steps, run):
         axes[1].legend(loc="lower left")
         figure.tight_layout(rect=(0, 0.04, 1, 1))
         save(figure, path, run)
+
+
+def code_change_plot(path, traces, run):
+    """Output power a cycle across a code change, and the output spectrum at each code."""
+    with plt.rc_context(matplotlib.rcParamsDefault), plt.rc_context(STYLE):
+        figure, axes = plt.subplots(1, 2, figsize=(10.0, 3.6))
+        axes[0].plot(traces["time"] * 1e9, traces["pout_dbm"], color="black")
+        for event, label in ((traces["t_down"], "code 3 to 0"), (traces["t_up"], "code 0 to 3")):
+            axes[0].axvline(event * 1e9, color="0.5", linestyle=":", linewidth=1)
+            axes[0].annotate(label, (event * 1e9, 0.02), xycoords=("data", "axes fraction"),
+                             fontsize=7, color="0.3", xytext=(3, 0), textcoords="offset points")
+        axes[0].set_xlabel("Time (ns)")
+        axes[0].set_ylabel("Output, each cycle (dBm)")
+        ghz = traces["frequency"] / 1e9
+        band = ghz <= 12
+        for name, colour, label in (("spectrum_top", "black", "code 3, after the change back"),
+                                    ("spectrum_code0", "tab:red", "code 0")):
+            spectrum = traces[name]
+            relative = 20 * np.log10(np.maximum(spectrum, 1e-12) / np.max(spectrum))
+            axes[1].plot(ghz[band], relative[band], color=colour, label=label, linewidth=0.8)
+        axes[1].set_ylim(-140, 5)
+        axes[1].set_xlabel("Frequency (GHz)")
+        axes[1].set_ylabel("Output against the carrier (dB)")
+        axes[1].legend(loc="upper right")
+        figure.tight_layout(rect=(0, 0.04, 1, 1))
+        save(figure, path, run)
