@@ -1868,15 +1868,15 @@ step's nominal output for its compression and PAE (``signoff sim signoff/enkamp.
      - PAE at the nominal output
    * - ss_hot
      - 2
-     - -3.15 dB
-     - -0.15 dB
-     - -0.31 dB
-     - 13.1 %
+     - -3.18 dB
+     - -0.18 dB
+     - -0.38 dB
+     - 13.0 %
    * - ss_hot
      - 1
-     - -6.64 dB
-     - -0.64 dB
-     - -0.30 dB
+     - -6.69 dB
+     - -0.69 dB
+     - -0.34 dB
      - 8.2 %
    * - ss_hot
      - 0
@@ -1886,15 +1886,15 @@ step's nominal output for its compression and PAE (``signoff sim signoff/enkamp.
      - 5.0 %
    * - ff_hot
      - 2
-     - -2.93 dB
-     - +0.07 dB
-     - -0.62 dB
+     - -2.92 dB
+     - +0.08 dB
+     - -0.68 dB
      - 10.6 %
    * - ff_hot
      - 1
      - -6.11 dB
      - -0.11 dB
-     - -0.73 dB
+     - -0.75 dB
      - 6.7 %
    * - ff_hot
      - 0
@@ -1903,10 +1903,9 @@ step's nominal output for its compression and PAE (``signoff sim signoff/enkamp.
      - -0.59 dB
      - 4.0 %
 
-Codes 2 and 1 are from the drawing with a 7-cell base and a 3-cell segment 1, and code 0 from the
-8-cell base (``signoff sim signoff/enkamp.toml steps --corner C --at code_pc=0``, extracted core).
-With 7 cells code 0 stepped -10.28 dB at ss_hot and missed the 1 dB window, and -9.59 dB at ff_hot.
-The datasheet has every code from the final run. PAE at ff_hot falls a little short of the estimates of 11.3,
+All six are from ``make test`` of 2026-12-23 (``signoff run signoff/enkamp.toml``, extracted core)
+with the 8-cell base. With 7 cells code 0 stepped -10.28 dB at ss_hot and missed the 1 dB window,
+and -9.59 dB at ff_hot. PAE at ff_hot falls a little short of the estimates of 11.3,
 7.2 and 4.5 % at codes 2, 1 and 0, because the driver's share is larger than estimated at the
 lower outputs.
 
@@ -1958,6 +1957,22 @@ step's 14 dBm drive there (about -16 dBm). The same staircase at ff_hot gave 0.6
 does not yet include the top step's drive at every corner. Code 0 is the worst case (13 cells
 off in the drawing with the 7-cell base, 12 now); codes 1 and 2 were not run, and the staircase
 was not run again on the 8-cell base.
+
+Code change
+~~~~~~~~~~~
+
+``make code-change`` runs the ``code_change`` bench at ff_cold: the top step on a continuous wave at
+the drive for 14 dBm (from its small-signal gain, as in ``steps``), then all three pins low with
+1 ns edges through 10 ohm, and high again 1200 cycles later. The post script takes the output of
+every cycle from its fundamental, the settling time to within 0.1 dB of the level of the last 50
+cycles at each code, the peak gate-to-drain of the lower devices of every segment and of the
+cascodes, and the largest spectral component 0.1 to 10 GHz away from the harmonics over the last
+256 cycles at each code. On the extracted core (``make code-change`` of 2026-12-23) the output
+went from 13.9 to 6.5 dBm and settled in 281 ns, and back to 14.1 dBm in 234 ns. The lower devices
+peaked at 3.11 V gate to drain and the cascodes at 1.61 V. We expect both waits to come from the
+segments' gate bias, rhigh resistors of 25 to 99 kohm into their coupling capacitors, though that
+was not run on its own. The component nearest the carrier, 28.6 MHz off, reads -72.8 dBc at code 0,
+and the output a cycle shows one dip and then a smooth creep, with no ringing.
 
 Bench CPU time
 --------------
@@ -2035,5 +2050,9 @@ in ``make test`` on this machine ``signoff run signoff/enkamp.toml`` then took 1
 faults 399 s). ``make linearity`` stays outside CI (about 70 minutes of CPU). With the output-power steps (``sparam`` and
 ``quiescent`` at three more codes at every corner, ``steps`` at three codes at ss_hot and ff_hot,
 about 8 minutes of wall time each on the shared machine, and ``model_steps`` at tt), the spec part
-of ``signoff run signoff/enkamp.toml`` took 2007 s in a clean-clone ``.ci/run``, so the whole run
-passes the 30 minutes aimed at.
+of ``signoff run signoff/enkamp.toml`` took 2007 s in a clean-clone ``.ci/run``, and the whole run
+2747 s. In ``make test`` of 2026-12-23 with ``make steps-pae`` and ``make code-change`` beside it,
+the spec part took 2041 s and the faults 788 s (2832 s in all). The spec part's runs of the first
+``make test`` that day add up to about 12300 s, so on 8 cores it can't come under about 26
+minutes, and CI stays over the 30 minutes aimed at. The largest shares are ``power_cw`` (five
+corners, about 3100 s), ``steps`` (six runs, about 2900 s), ``power`` and ``twotone``.

@@ -54,48 +54,67 @@ specification's. Items not met or not built stand in `signoff/pending` with thei
 
 | Row | Limit | Worst, extracted core | Met | Bench |
 |---|---|---|---|---|
-| Differential S21, minimum over 2.400 to 2.4835 GHz | at least 20 dB | 24.51 dB at ss_hot | yes | sparam |
-| Differential S11, maximum over 2.400 to 2.4835 GHz | at most -8 dB | -14.62 dB at ss_hot | yes | sparam |
+| Differential S21, minimum over 2.400 to 2.4835 GHz | at least 20 dB | 23.94 dB at ss_hot | yes | sparam |
+| Differential S11, maximum over 2.400 to 2.4835 GHz | at most -8 dB | -14.58 dB at ss_hot | yes | sparam |
 | Differential-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.227 at ff_hot | yes | sparam |
-| Common-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.144 at ff_cold | yes | sparam |
-| Gain compression at 14 dBm output into 100 ohm differential, 2.44 GHz | at most 1 dB | 0.3907 dB at ss_hot | yes | power |
-| Power-added efficiency at 14 dBm output, 2.44 GHz | at least 15 % | 16.87 % at ff_hot | yes | power |
-| Quiescent power from the supply, no RF drive | at most 190 mW | 63.30 mW at tt | yes | quiescent |
-| Untrimmed output-stage quiescent current, error against its nominal | -10 to 10 % | -0.6698 % at ss_hot | yes | quiescent |
-| Untrimmed output-stage quiescent current under mismatch, error against its nominal | -10 to 10 % | -6.407 to 5.809 % | yes | quiescent |
-| Phase margin of the replica bias loop | at least 45 deg | 67.56 deg at ff_hot | yes | loop |
-| Gain margin of the replica bias loop | at least 10 dB | 19.52 dB at ss_cold | yes | loop |
-| Time from enable until the output-stage current stays within 10% of its nominal value | at most 10 us | 0.7702 us at ss_hot | yes | startup |
-| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 28.00 dB at tt | yes | tone |
-| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 25.07 dB at ss_hot | yes | tone |
-| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.1407 dB at ff_hot | yes | model |
-| Saturated output power, 2.44 GHz | at least 18 dBm | 19.70 dBm at tt | yes (stretch) | power |
-| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -24.38 dBc at ss_hot | no (stretch) | model |
-| Start-up after enable under mismatch, 10 fixed-seed samples (project's row) | at most 10 us | 0.5271 to 0.7844 us | yes | startup |
-| Untrimmed output-stage quiescent current under mismatch at ff_cold, 30 fixed-seed samples (project's row) | -10 to 10 % | -9.044 to 7.539 % | yes | quiescent |
-| Model's two-tone IM3 less the transistors', at the model's 6 dB back-off drive, tones 20 MHz apart (project's row, tt and ss_hot) | at most 2 dB | 0.2563 dB at tt | yes | twotone |
-| Two-tone IM3 of the transistors, worse side, at the model's 6 dB output back-off drive, tones 20 MHz apart (project's row, tt and ss_hot) | at most -30 dBc | -24.24 dBc at ss_hot | no (stretch) | twotone |
-| Power-added efficiency at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz (project's row) | at least 15 % | 16.74 % at ff_hot | yes | power_cw |
-| Gain compression at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz (project's row) | at most 1 dB | 0.2164 dB at ss_hot | yes | power_cw |
-| Differential second harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz (project's row) | at most -40 dBc | -96.63 dBc at ss_cold | yes | power_cw |
-| Differential third harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz (project's row) | at most -40 dBc | -50.21 dBc at ff_cold | yes | power_cw |
-| Common-mode second harmonic power in the two 50 ohm legs against the differential output at 14 dBm, continuous wave, 2.44 GHz (project's row) | at most -30 dBc | -38.06 dBc at ss_hot | yes | power_cw |
-| Gain compression at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz (project's row) | at most 1 dB | 0.7124 dB at ss_hot | yes | power_loop |
-| Power-added efficiency at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz (project's row) | at least 15 % | 17.39 % at ff_cold | yes | power_loop |
+| Common-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.147 at ff_cold | yes | sparam |
+| Gain compression at 14 dBm output into 100 ohm differential, 2.44 GHz | at most 1 dB | 0.5154 dB at ss_hot | yes | power |
+| Power-added efficiency at 14 dBm output, 2.44 GHz | at least 15 % | 16.52 % at ff_hot | yes | power |
+| Quiescent power from the supply, no RF drive | at most 190 mW | 66.17 mW at tt | yes | quiescent |
+| Untrimmed output-stage quiescent current, error against its nominal | -10 to 10 % | -1.122 % at ss_hot | yes | quiescent |
+| Untrimmed output-stage quiescent current under mismatch, error against its nominal | -10 to 10 % | -2.897 % at tt sample 15 | yes | quiescent |
+| Phase margin of the replica bias loop | at least 45 deg | 59.56 deg at ff_hot | yes | loop |
+| Gain margin of the replica bias loop | at least 10 dB | 15.16 dB at ss_cold | yes | loop |
+| Time from enable until the output-stage current stays within 10% of its nominal value | at most 10 us | 1.023 us at ss_cold | yes | startup |
+| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 27.71 dB at tt | yes | tone |
+| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 24.71 dB at ss_hot | yes | tone |
+| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.1292 dB at ff_hot | yes | model |
+| Saturated output power, 2.44 GHz | at least 18 dBm | 19.68 dBm at tt | yes (stretch) | power |
+| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -24.37 dBc at ss_cold | no (stretch) | model |
+| Start-up after enable under mismatch, 10 fixed-seed samples (project's row) | at most 10 us | 0.6078 to 1.078 us | yes | startup |
+| Untrimmed output-stage quiescent current under mismatch at ff_cold, 30 fixed-seed samples (project's row) | -8 to 8 % | -3.746 to 3.745 % | yes | quiescent |
+| Model's two-tone IM3 less the transistors', at the model's 6 dB back-off drive, tones 20 MHz apart (project's row) | at most 2 dB | 0.1702 dB at tt | yes | twotone |
+| Two-tone IM3 of the transistors, worse side, at the model's 6 dB output back-off drive, tones 20 MHz apart (project's row) | at most -30 dBc | -24.32 dBc at ss_hot | no (stretch) | twotone |
+| Model's output less the transistors' at the top step's 14 dBm drive, worst of the three lower segment codes (project's row) | at most 1 dB | 0.2620 dB at tt | yes (stretch) | model_steps |
+| Power-added efficiency at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz (project's row) | at least 15 % | 16.35 % at ff_hot | yes | power_cw |
+| Gain compression at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz (project's row) | at most 1 dB | 0.3120 dB at ss_hot | yes | power_cw |
+| Differential second harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz (project's row) | at most -40 dBc | -97.58 dBc at ss_cold | yes | power_cw |
+| Differential third harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz (project's row) | at most -40 dBc | -50.59 dBc at ff_cold | yes | power_cw |
+| Common-mode second harmonic power in the two 50 ohm legs against the differential output at 14 dBm, continuous wave, 2.44 GHz (project's row) | at most -30 dBc | -38.14 dBc at ss_hot | yes | power_cw |
+| Gain compression at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz (project's row) | at most 1 dB | 0.8005 dB at ss_hot | yes | power_loop |
+| Power-added efficiency at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz (project's row) | at least 15 % | 17.03 % at ff_cold | yes | power_loop |
 | Differential-mode stability factor mu with the input stability networks left out, minimum over 10 MHz to 10 GHz (project's row) | at least 1.05 | 1.227 at ff_hot | yes (stretch) | sparam_nostab |
-| Supply current into vdd with en low, no drive (project's row) | 0 to 1000 nA | 31.86 nA at ff_hot (0.013 nA at ss_cold) | yes | disabled |
-| Largest gate-to-source or gate-to-drain voltage with en low of every MOS device outside the enable and bias-code logic (project's row) | at most 3.3 V | 3.047 V at ff_cold | yes | disabled |
-| Largest gate-to-source or gate-to-drain voltage of the driver, output-stage and replica devices with en low (project's row) | at most 3.3 V | 3.046 V at ff_cold | yes | disabled |
-| Largest reverse drain or source to body voltage of any MOS device with en low (project's row) | at most 5.3 V | 3.600 V at ff_hot | yes | disabled |
+| Supply current into vdd with en low, no drive (project's row) | 0 to 1000 nA | 0.01272 nA at ss_cold | yes | disabled |
+| Largest gate-to-source or gate-to-drain voltage with en low of every MOS device outside the enable and bias-code logic (project's row) | at most 3.3 V | 3.057 V at ff_cold | yes | disabled |
+| Largest gate-to-source or gate-to-drain voltage of the driver, output-stage and replica devices with en low (project's row) | at most 3.3 V | 3.009 V at ff_hot | yes | disabled |
+| Largest reverse drain or source to body voltage of any MOS device with en low (project's row) | at most 5.3 V | 3.600 V at ff_cold | yes | disabled |
+| Differential S11 at each lower output-power step, maximum over 2.400 to 2.4835 GHz (project's row) | at most -8 dB | -14.50 dB at ss_hot code_pc=0 | yes | sparam |
+| Differential-mode stability factor mu at each lower output-power step, minimum over 10 MHz to 10 GHz (project's row) | at least 1.05 | 1.227 at ss_hot code_pc=0 | yes | sparam |
+| Common-mode stability factor mu at each lower output-power step, minimum over 10 MHz to 10 GHz (project's row) | at least 1.05 | 1.146 at ff_cold code_pc=0 | yes | sparam |
+| Untrimmed output-stage quiescent current at each lower output-power step, error against its share of the nominal (project's row) | -10 to 10 % | 1.797 % at ff_hot code_pc=0 | yes | quiescent |
+| Output of each lower step at the top step's 14 dBm drive, less its nominal step (-3, -6 and -9 dB for codes 2, 1 and 0) (project's row) | -1 to 1 dB | 0.7838 dB at ff_hot code_pc=0 | yes | steps |
+| Gain compression of each lower step at its nominal output (11, 8 and 5 dBm for codes 2, 1 and 0) (project's row) | at most 1 dB | -0.1743 dB at ss_hot code_pc=0 | yes | steps |
+| Power-added efficiency of each lower step at its nominal output (project's row) | at least 4.5 % | 4.047 % at ff_hot code_pc=0 | no (stretch) | steps |
 
 The stretch rows on IM3 at 6 dB back-off miss: the transistor two-tone (bench twotone of the run
-above, tones 20 MHz apart at the model's own back-off drive) reads -26.9 dBc at tt and -24.2 dBc at
-ss_hot, and the model, whose AM-PM now follows the transistors' knee, agrees within 0.3 dB. Almost
+above, tones 20 MHz apart at the model's own back-off drive) reads -26.8 dBc at tt and -24.3 dBc at
+ss_hot, and the model, whose AM-PM now follows the transistors' knee, agrees within 0.2 dB. Almost
 all of the IM3 is AM-PM, and no bias code reaches -30 dBc (`make linearity`). A stretch row gates
 nothing, and both items stand in `signoff/pending`. With en low, the 17 inverter and switch devices
 of the enable and bias-code logic hold the whole supply (3.6 V at ff, bench disabled of the run
 above) gate to source or drain, as they do with en high; the gate row judges every other device, and
 the logic rail stands in `signoff/pending`.
+
+The output-power steps land within 0.78 dB of their nominal -3, -6 and -9 dB at ss_hot and ff_hot
+at the top step's 14 dBm drive (bench steps of the run above). PAE at code 0 at ff_hot, 4.05 %
+against 4.5 %, misses its stretch row. The off segments turn on again at high drive, and no per-code
+drive limit is held yet (`off_segments` in `signoff/pending`). The code change on a 14 dBm
+continuous wave at ff_cold settles in 281 ns down to code 0 and 234 ns back up (`make
+code-change`, recorded in the datasheet).
+
+That `make test` took 2832 s of wall time for `signoff run signoff/enkamp.toml` with two make
+targets running beside it. Its runs add up to more than 30 minutes on 8 cores, so CI stays over
+the 30 minutes aimed at (see the design notes, "Bench CPU time").
 
 The output network is a low-pass match with a harmonic filter: a parallel LC resonant at 2f0 in
 series in each leg, a 3f0 trap at each drain and a common-mode 2f0 trap across the drains, all
@@ -131,13 +150,14 @@ scripts/crossings                      # the shortest benches at the crossings o
 | `make soa` | the safe-operating-area staircase at every corner and at the lower supplies of ff_cold and ss_hot, written to `doc/datasheet/soa.csv` (about an hour of CPU; use `make -j8 soa`) |
 | `make linearity` | at tt, the transistor two-tone at each bias code and at code 10 at four drives, and `power_cw` at each code, written to `doc/datasheet/linearity.csv` (about 70 minutes of CPU; use `make -j6 linearity`) |
 | `make steps-pae` | the power bench at ff_hot at each output-power step, written to `doc/datasheet/steps_pae.csv` for the datasheet's PAE curves (about 10 minutes of CPU; use `make -j4 steps-pae`) |
+| `make code-change` | the code_change bench at ff_cold: a continuous wave at 14 dBm with the segment pins switched from the top step to code 0 and back, written to `doc/datasheet/code_change.csv` and `doc/datasheet/code_change.png` for the datasheet (about 40 minutes of CPU) |
 | `make model-bursts CORNER=tt` | the model bench with 200-cycle block bursts beside the 20-cycle ones at three levels of the AM-PM knee |
 | `make sizing` | the kit sweeps behind the design notes |
 | `make layout` | draws `driver`, `output_stage`, `replica` and the composite `core` that places them together with `layout/core.py` into `build/layout`; `signoff/core.toml` judges the three cells and `signoff/core_top.toml` the composite |
 | `make layout-pictures` | the pictures of the drawn cells in `doc/layout` |
 | `make pex` | extracts the three drawn cells (`signoff extract`) and merges their fingers into `build/pex` |
 | `make model` | compiles the Verilog-A model with OpenVAF and runs the `model` bench at tt: block runs, fit, the model's sweeps and the whole amplifier about 14 dBm |
-| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration (after `make test`) and from `doc/datasheet/soa.csv`, `doc/datasheet/linearity.csv` and `doc/datasheet/steps_pae.csv` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of each configuration (after `make test`) and from `doc/datasheet/soa.csv`, `doc/datasheet/linearity.csv`, `doc/datasheet/steps_pae.csv` and `doc/datasheet/code_change.csv` |
 | `make schematics` | exports the leaf schematics as `doc/schematic/*.png` |
 
 Logs of `make typ` and `make corners` are written to `build/figures/CORNER_VDDV_TC.log`, with each

@@ -37,6 +37,7 @@ the behavioural model are marked as such. The corners are:
 | iref | input | 1.34 to 1.54 V | no, on-die | Reference current of 50 uA into the pin, from a source referred to vdd. |
 | en | input | vdd or vss | no, on-die | High enables. Low turns every bias branch off, pulls the gate rails to vss and the driver's cascode gate to vdd. |
 | ib1, ib0 | input | vdd or vss | no, on-die | Bias code. It scales the replica current, and with it the output stage's quiescent current, by 0.5, 0.75, 1 and 1.25 for codes 00 to 11. Every figure here is at code 10 (12.0 mA). |
+| pc0, pc1, pc2 | input | vdd or vss | no, on-die | Output-power step. Each pin turns on one segment of the output stage (2, 4 and 6 of its 20 cells a half) beside the 8-cell base, which is always on. The steps are the thermometer codes: all three high for the top step, then pc0 and pc1, pc0 alone, and none. Every figure outside the steps' own section is at the top step. |
 
 The output pins face pads to the package. The supply pins face pads too, and the supply's own ESD
 clamp belongs to the pad ring, not to this block. The other pins are driven on the die.
@@ -60,39 +61,47 @@ From `signoff run signoff/enkamp.toml`, bench as listed.
 
 | Row | Limit | Worst | At | Range | From | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Differential S21, minimum over 2.400 to 2.4835 GHz | at least 20 dB | 24.51 dB | ss_hot | 24.51 to 30.43 dB | extracted core | sparam | met |
-| Differential S11, maximum over 2.400 to 2.4835 GHz | at most -8 dB | -14.62 dB | ss_hot | -16.75 to -14.62 dB | extracted core | sparam | met |
+| Differential S21, minimum over 2.400 to 2.4835 GHz | at least 20 dB | 23.94 dB | ss_hot | 23.94 to 30.24 dB | extracted core | sparam | met |
+| Differential S11, maximum over 2.400 to 2.4835 GHz | at most -8 dB | -14.58 dB | ss_hot | -16.58 to -14.58 dB | extracted core | sparam | met |
 | Differential-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.227 | ff_hot | 1.227 to 1.227 | extracted core | sparam | met |
-| Common-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.144 | ff_cold | 1.144 to 1.203 | extracted core | sparam | met |
-| Gain compression at 14 dBm output into 100 ohm differential, 2.44 GHz | at most 1 dB | 0.3907 dB | ss_hot | -0.1210 to 0.3907 dB | extracted core | power | met |
-| Power-added efficiency at 14 dBm output, 2.44 GHz | at least 15 % | 16.87 % | ff_hot | 16.87 to 21.08 % | extracted core | power | met |
-| Quiescent power from the supply, no RF drive | at most 190 mW | 63.30 mW | tt |  | extracted core | quiescent | met |
-| Untrimmed output-stage quiescent current, error against its nominal | -10 to 10 % | -0.6698 % | ss_hot | -0.6698 to 0.3596 % | extracted core | quiescent | met |
-| Untrimmed output-stage quiescent current under mismatch, error against its nominal | -10 to 10 % | -6.407 % | tt sample 15 | -6.407 to 5.809 % | extracted core | quiescent | met |
-| Phase margin of the replica bias loop | at least 45 deg | 67.56 deg | ff_hot | 67.56 to 80.33 deg | extracted core | loop | met |
-| Gain margin of the replica bias loop | at least 10 dB | 19.52 dB | ss_cold | 19.52 to 24.71 dB | extracted core | loop | met |
-| Time from enable until the output-stage current stays within 10% of its nominal value | at most 10 us | 0.7702 us | ss_hot | 0.4998 to 0.7702 us | extracted core | startup | met |
-| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 28.00 dB | tt |  | extracted core | tone | met |
-| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 25.07 dB | ss_hot | 25.07 to 31.01 dB | extracted core | tone | met |
-| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.1407 dB | ff_hot | 0.02125 to 0.1407 dB | model | model | met |
-| Saturated output power, 2.44 GHz | at least 18 dBm | 19.70 dBm | tt |  | extracted core | power | stretch, met |
-| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -24.38 dBc | ss_hot | -33.02 to -24.38 dBc | model | model | stretch, unmet |
-| Start-up after enable under mismatch, 10 fixed-seed samples | at most 10 us | 0.7844 us | ss_cold sample 6 | 0.5271 to 0.7844 us | extracted core | startup | met |
-| Untrimmed output-stage quiescent current under mismatch at ff_cold, 30 fixed-seed samples | -10 to 10 % | -9.044 % | ff_cold sample 15 | -9.044 to 7.539 % | extracted core | quiescent | met |
-| Model's two-tone IM3 less the transistors', at the model's 6 dB back-off drive, tones 20 MHz apart | at most 2 dB | 0.2563 dB | tt | 0.1448 to 0.2563 dB | extracted core | twotone | met |
-| Two-tone IM3 of the transistors, worse side, at the model's 6 dB output back-off drive, tones 20 MHz apart | at most -30 dBc | -24.24 dBc | ss_hot | -26.89 to -24.24 dBc | extracted core | twotone | stretch, unmet |
-| Power-added efficiency at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at least 15 % | 16.74 % | ff_hot | 16.74 to 20.94 % | extracted core | power_cw | met |
-| Gain compression at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at most 1 dB | 0.2164 dB | ss_hot | -0.3113 to 0.2164 dB | extracted core | power_cw | met |
-| Differential second harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz | at most -40 dBc | -96.63 dBc | ss_cold | -99.73 to -96.63 dBc | extracted core | power_cw | met |
-| Differential third harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz | at most -40 dBc | -50.21 dBc | ff_cold | -61.84 to -50.21 dBc | extracted core | power_cw | met |
-| Common-mode second harmonic power in the two 50 ohm legs against the differential output at 14 dBm, continuous wave, 2.44 GHz | at most -30 dBc | -38.06 dBc | ss_hot | -44.25 to -38.06 dBc | extracted core | power_cw | met |
-| Gain compression at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at most 1 dB | 0.7124 dB | ss_hot | -0.3829 to 0.7124 dB | extracted core | power_loop | met |
-| Power-added efficiency at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at least 15 % | 17.39 % | ff_cold | 17.39 to 20.39 % | extracted core | power_loop | met |
+| Common-mode stability factor mu, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.147 | ff_cold | 1.147 to 1.205 | extracted core | sparam | met |
+| Gain compression at 14 dBm output into 100 ohm differential, 2.44 GHz | at most 1 dB | 0.5154 dB | ss_hot | 0.02314 to 0.5154 dB | extracted core | power | met |
+| Power-added efficiency at 14 dBm output, 2.44 GHz | at least 15 % | 16.52 % | ff_hot | 16.52 to 20.65 % | extracted core | power | met |
+| Quiescent power from the supply, no RF drive | at most 190 mW | 66.17 mW | tt |  | extracted core | quiescent | met |
+| Untrimmed output-stage quiescent current, error against its nominal | -10 to 10 % | -1.122 % | ss_hot | -1.122 to 0.003417 % | extracted core | quiescent | met |
+| Untrimmed output-stage quiescent current under mismatch, error against its nominal | -10 to 10 % | -2.897 % | tt sample 15 | -2.897 to 2.529 % | extracted core | quiescent | met |
+| Phase margin of the replica bias loop | at least 45 deg | 59.56 deg | ff_hot | 59.56 to 85.29 deg | extracted core | loop | met |
+| Gain margin of the replica bias loop | at least 10 dB | 15.16 dB | ss_cold | 15.16 to 19.27 dB | extracted core | loop | met |
+| Time from enable until the output-stage current stays within 10% of its nominal value | at most 10 us | 1.023 us | ss_cold | 0.5987 to 1.023 us | extracted core | startup | met |
+| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 27.71 dB | tt |  | extracted core | tone | met |
+| Whole amplifier, transient gain of a 2.44 GHz tone at -25 dBm available input | at least 20 dB | 24.71 dB | ss_hot | 24.71 to 30.77 dB | extracted core | tone | met |
+| Behavioural model against the transistors: difference in gain compression at 14 dBm output | at most 0.5 dB | 0.1292 dB | ff_hot | 0.02202 to 0.1292 dB | model | model | met |
+| Saturated output power, 2.44 GHz | at least 18 dBm | 19.68 dBm | tt |  | extracted core | power | stretch, met |
+| Two-tone IM3 at 6 dB output back-off from the 1 dB compression point, behavioural model | at most -30 dBc | -24.37 dBc | ss_cold | -32.17 to -24.37 dBc | model | model | stretch, unmet |
+| Start-up after enable under mismatch, 10 fixed-seed samples | at most 10 us | 1.078 us | ss_cold sample 2 | 0.6078 to 1.078 us | extracted core | startup | met |
+| Untrimmed output-stage quiescent current under mismatch at ff_cold, 30 fixed-seed samples | -8 to 8 % | -3.746 % | ff_cold sample 15 | -3.746 to 3.745 % | extracted core | quiescent | met |
+| Model's two-tone IM3 less the transistors', at the model's 6 dB back-off drive, tones 20 MHz apart | at most 2 dB | 0.1702 dB | tt | 0.1363 to 0.1702 dB | extracted core | twotone | met |
+| Two-tone IM3 of the transistors, worse side, at the model's 6 dB output back-off drive, tones 20 MHz apart | at most -30 dBc | -24.32 dBc | ss_hot | -26.80 to -24.32 dBc | extracted core | twotone | stretch, unmet |
+| Model's output less the transistors' at the top step's 14 dBm drive, worst of the three lower segment codes | at most 1 dB | 0.2620 dB | tt |  | extracted core | model_steps | stretch, met |
+| Power-added efficiency at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at least 15 % | 16.35 % | ff_hot | 16.35 to 20.41 % | extracted core | power_cw | met |
+| Gain compression at 14 dBm output, continuous wave after 300 cycles, 2.44 GHz | at most 1 dB | 0.3120 dB | ss_hot | -0.1831 to 0.3120 dB | extracted core | power_cw | met |
+| Differential second harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz | at most -40 dBc | -97.58 dBc | ss_cold | -108.3 to -97.58 dBc | extracted core | power_cw | met |
+| Differential third harmonic at the 100 ohm load at 14 dBm output, continuous wave, 2.44 GHz | at most -40 dBc | -50.59 dBc | ff_cold | -62.53 to -50.59 dBc | extracted core | power_cw | met |
+| Common-mode second harmonic power in the two 50 ohm legs against the differential output at 14 dBm, continuous wave, 2.44 GHz | at most -30 dBc | -38.14 dBc | ss_hot | -44.38 to -38.14 dBc | extracted core | power_cw | met |
+| Gain compression at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at most 1 dB | 0.8005 dB | ss_hot | -0.2718 to 0.8005 dB | extracted core | power_loop | met |
+| Power-added efficiency at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at least 15 % | 17.03 % | ff_cold | 17.03 to 19.88 % | extracted core | power_loop | met |
 | Differential-mode stability factor mu with the input stability networks left out, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.227 | ff_hot | 1.227 to 1.227 | extracted core | sparam_nostab | stretch, met |
-| Supply current into vdd with en low, no drive | 0 to 1000 nA | 0.01271 nA | ss_cold | 0.01271 to 31.86 nA | extracted core | disabled | met |
-| Largest gate-to-source or gate-to-drain voltage with en low of every MOS device outside the enable and bias-code logic | at most 3.3 V | 3.047 V | ff_cold | 2.429 to 3.047 V | extracted core | disabled | met |
-| Largest gate-to-source or gate-to-drain voltage of the driver, output-stage and replica devices with en low | at most 3.3 V | 3.046 V | ff_cold | 2.429 to 3.046 V | extracted core | disabled | met |
-| Largest reverse drain or source to body voltage of any MOS device with en low | at most 5.3 V | 3.600 V | ff_hot | 3.000 to 3.600 V | extracted core | disabled | met |
+| Supply current into vdd with en low, no drive | 0 to 1000 nA | 0.01272 nA | ss_cold | 0.01272 to 33.32 nA | extracted core | disabled | met |
+| Largest gate-to-source or gate-to-drain voltage with en low of every MOS device outside the enable and bias-code logic | at most 3.3 V | 3.057 V | ff_cold | 2.548 to 3.057 V | extracted core | disabled | met |
+| Largest gate-to-source or gate-to-drain voltage of the driver, output-stage and replica devices with en low | at most 3.3 V | 3.009 V | ff_hot | 2.429 to 3.009 V | extracted core | disabled | met |
+| Largest reverse drain or source to body voltage of any MOS device with en low | at most 5.3 V | 3.600 V | ff_cold | 3.000 to 3.600 V | extracted core | disabled | met |
+| Differential S11 at each lower output-power step, maximum over 2.400 to 2.4835 GHz | at most -8 dB | -14.50 dB | ss_hot code_pc=0 | -16.33 to -14.50 dB | extracted core | sparam | met |
+| Differential-mode stability factor mu at each lower output-power step, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.227 | ss_hot code_pc=0 | 1.227 to 1.227 | extracted core | sparam | met |
+| Common-mode stability factor mu at each lower output-power step, minimum over 10 MHz to 10 GHz | at least 1.05 | 1.146 | ff_cold code_pc=0 | 1.146 to 1.205 | extracted core | sparam | met |
+| Untrimmed output-stage quiescent current at each lower output-power step, error against its share of the nominal | -10 to 10 % | 1.797 % | ff_hot code_pc=0 | -0.3752 to 1.797 % | extracted core | quiescent | met |
+| Output of each lower step at the top step's 14 dBm drive, less its nominal step (-3, -6 and -9 dB for codes 2, 1 and 0) | -1 to 1 dB | 0.7838 dB | ff_hot code_pc=0 | -0.6905 to 0.7838 dB | extracted core | steps | met |
+| Gain compression of each lower step at its nominal output (11, 8 and 5 dBm for codes 2, 1 and 0) | at most 1 dB | -0.1743 dB | ss_hot code_pc=0 | -0.7482 to -0.1743 dB | extracted core | steps | met |
+| Power-added efficiency of each lower step at its nominal output | at least 4.5 % | 4.047 % | ff_hot code_pc=0 | 4.047 to 13.04 % | extracted core | steps | stretch, unmet |
 
 ### Drawn cells alone
 
@@ -100,9 +109,9 @@ From `signoff run signoff/core.toml`, bench as listed, each cell simulated from 
 
 | Row | Limit | Worst | At | Range | From | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Driver alone at 3 mA a side, peak differential gain into its centre-tapped Q7 load and the output-stage gate load | at least 17 dB | 17.61 dB | ss_hot | 17.61 to 21.11 dB | extracted cell | core_driver | met |
-| Output stage alone at 6 mA a side, differential gain from its gates into the balun, drain traps, low-pass legs, pads and 50 ohm loads, 2.44 GHz | at least 3 dB | 4.635 dB | ss_hot | 4.635 to 7.515 dB | extracted cell | core_output | met |
-| Replica alone with the loop closed by an ideal amplifier at i_rep = 0.3 mA, supply minus the voltage at x | at least 0.8 V | 1.151 V | ff_cold | 1.151 to 1.240 V | extracted cell | core_replica | met |
+| Driver alone at 3 mA a side, peak differential gain into its centre-tapped Q7 load and the output-stage gate load | at least 17 dB | 17.53 dB | ss_hot | 17.53 to 21.04 dB | extracted cell | core_driver | met |
+| Output stage alone at 6 mA a side, differential gain from its gates into the balun, drain traps, low-pass legs, pads and 50 ohm loads, 2.44 GHz | at least 3 dB | 4.625 dB | ss_hot | 4.625 to 7.543 dB | extracted cell | core_output | met |
+| Replica alone with the loop closed by an ideal amplifier at i_rep = 0.3 mA, supply minus the voltage at x | at least 0.8 V | 1.048 V | ff_hot | 1.048 to 1.129 V | extracted cell | core_replica | met |
 
 ## Power sweep
 
@@ -114,11 +123,11 @@ extracted core. PAE is taken against the available input power.
 
 | Corner | Small-signal gain | Gain change at 14 dBm | PAE at 14 dBm | Supply current at 14 dBm | Drive for 14 dBm | Top output, at drive |
 |---|---|---|---|---|---|---|
-| tt | 27.98 dB | -0.0395 dB | 19.0 % | 40.0 mA | -14.0 dBm | 19.7 dBm at 0.0 dBm |
-| ss_hot | 25.06 dB | 0.391 dB | 20.5 % | 40.8 mA | -10.7 dBm | 18.1 dBm at 0.0 dBm |
-| ss_cold | 29.67 dB | 0.159 dB | 21.1 % | 39.7 mA | -15.5 dBm | 19.1 dBm at 0.0 dBm |
-| ff_hot | 26.05 dB | -0.0647 dB | 16.9 % | 41.3 mA | -12.1 dBm | 20.2 dBm at 0.0 dBm |
-| ff_cold | 30.94 dB | -0.121 dB | 17.2 % | 40.6 mA | -17.1 dBm | 21.1 dBm at 0.0 dBm |
+| tt | 27.69 dB | 0.128 dB | 18.5 % | 41.1 mA | -13.6 dBm | 19.7 dBm at 0.0 dBm |
+| ss_hot | 24.67 dB | 0.515 dB | 19.9 % | 41.8 mA | -10.2 dBm | 18.0 dBm at 0.0 dBm |
+| ss_cold | 29.19 dB | 0.290 dB | 20.7 % | 40.5 mA | -14.9 dBm | 19.1 dBm at 0.0 dBm |
+| ff_hot | 25.68 dB | 0.0687 dB | 16.5 % | 42.1 mA | -11.6 dBm | 20.2 dBm at 0.0 dBm |
+| ff_cold | 30.68 dB | 0.0231 dB | 16.9 % | 41.4 mA | -16.7 dBm | 21.1 dBm at 0.0 dBm |
 
 The gain change is the small-signal gain less the gain at 14 dBm output, so a negative value is
 expansion, which class AB shows before it compresses. The figures at 14 dBm are interpolated between
@@ -161,17 +170,17 @@ on those runs.
 ![Output spectrum at 14 dBm](datasheet/spectrum.png)
 
 Differential output power into 100 ohm and common-mode power in the two 50 ohm legs at each harmonic
-of the continuous-wave level nearest 14 dBm (14.8 dBm out) at tt, over its last 8 cycles. The dotted
+of the continuous-wave level nearest 14 dBm (14.7 dBm out) at tt, over its last 8 cycles. The dotted
 line is 40 dB under the fundamental. The strongest product that no row judges is the common mode at
-4f0, -36.9 dBc.
+4f0, -36.7 dBc.
 
 | Corner | H2 | H3 | Common-mode 2f0 | PAE | Gain change | Drive for 14 dBm | Supply-current drift |
 |---|---|---|---|---|---|---|---|
-| tt | -97.4 dBc | -61.8 dBc | -44.3 dBc | 18.8 % | -0.165 dB | -14.1 dBm | 0.10 mA |
-| ss_hot | -96.8 dBc | -52.4 dBc | -38.1 dBc | 20.4 % | 0.216 dB | -10.8 dBm | 0.11 mA |
-| ss_cold | -96.6 dBc | -56.1 dBc | -38.9 dBc | 20.9 % | 0.0430 dB | -15.6 dBm | 0.079 mA |
-| ff_hot | -98.7 dBc | -54.5 dBc | -38.6 dBc | 16.7 % | -0.299 dB | -12.4 dBm | 0.13 mA |
-| ff_cold | -99.7 dBc | -50.2 dBc | -39.7 dBc | 17.0 % | -0.311 dB | -17.2 dBm | 0.090 mA |
+| tt | -99.6 dBc | -62.5 dBc | -44.4 dBc | 18.3 % | -0.0395 dB | -13.7 dBm | 0.086 mA |
+| ss_hot | -97.9 dBc | -51.2 dBc | -38.1 dBc | 19.8 % | 0.312 dB | -10.4 dBm | 0.10 mA |
+| ss_cold | -97.6 dBc | -53.9 dBc | -38.9 dBc | 20.4 % | 0.163 dB | -15.3 dBm | 0.074 mA |
+| ff_hot | -108 dBc | -55.2 dBc | -38.8 dBc | 16.3 % | -0.183 dB | -11.9 dBm | 0.062 mA |
+| ff_cold | -104 dBc | -50.6 dBc | -39.8 dBc | 16.7 % | -0.168 dB | -16.9 dBm | 0.075 mA |
 
 Figures at 14 dBm output on a continuous wave, from `signoff run signoff/enkamp.toml`, bench
 power_cw, corners tt, ss_hot, ss_cold, ff_hot, ff_cold, extracted core. Each corner runs a short
@@ -194,14 +203,14 @@ ff_cold, extracted core). The band is shaded, and the dotted line is the mu limi
 
 | Corner | Sdd21 min in band (dB) | Sdd11 max in band (dB) | mu_dd min | mu_cc min |
 |---|---|---|---|---|
-| tt | 27.47 / 27.65 | -15.62 / -14.82 | 1.227 / 1.227 | 1.174 / 1.174 |
-| ss_hot | 24.51 / 24.70 | -14.62 / -13.65 | 1.227 / 1.227 | 1.203 / 1.203 |
-| ss_cold | 29.02 / 29.22 | -15.12 / -14.07 | 1.227 / 1.227 | 1.152 / 1.152 |
-| ff_hot | 25.68 / 25.87 | -16.40 / -15.81 | 1.227 / 1.227 | 1.193 / 1.193 |
-| ff_cold | 30.43 / 30.61 | -16.75 / -15.74 | 1.227 / 1.227 | 1.144 / 1.144 |
+| tt | 27.12 / 27.30 | -15.55 / -14.75 | 1.227 / 1.227 | 1.176 / 1.176 |
+| ss_hot | 23.94 / 24.14 | -14.58 / -13.62 | 1.227 / 1.227 | 1.205 / 1.205 |
+| ss_cold | 28.57 / 28.76 | -15.07 / -14.02 | 1.227 / 1.227 | 1.154 / 1.154 |
+| ff_hot | 25.33 / 25.52 | -16.31 / -15.71 | 1.227 / 1.227 | 1.195 / 1.195 |
+| ff_cold | 30.24 / 30.42 | -16.58 / -15.57 | 1.227 / 1.227 | 1.147 / 1.147 |
 
 Each cell gives the figure with the network / without it. The network costs 0.18 to 0.19 dB of Sdd21
-in band, lowers Sdd11 by 0.59 to 1.1 dB, and leaves both mu minima as they are to four digits,
+in band, lowers Sdd11 by 0.60 to 1.0 dB, and leaves both mu minima as they are to four digits,
 because the cascodes' reverse isolation, not the network, keeps mu above 1.
 
 ## Behavioural model
@@ -216,11 +225,11 @@ runs that the model is fitted from. Each phase is taken from its own small-signa
 
 | Corner | Compression error (dB) | IM3 (dBc) | P1dB (dBm) | AM-PM (deg) | Two-tone output (dBm) |
 |---|---|---|---|---|---|
-| tt | 0.02125 | -27.15 | 17.00 | 13.93 | 10.92 |
-| ss_hot | 0.02612 | -24.38 | 15.46 | 15.58 | 9.411 |
-| ss_cold | 0.03937 | -24.49 | 16.05 | 14.32 | 10.00 |
-| ff_hot | 0.1407 | -31.78 | 18.09 | 14.33 | 11.99 |
-| ff_cold | 0.07637 | -33.02 | 18.19 | 12.78 | 12.08 |
+| tt | 0.02202 | -26.97 | 16.80 | 13.68 | 10.75 |
+| ss_hot | 0.03777 | -24.46 | 15.25 | 15.36 | 9.214 |
+| ss_cold | 0.03487 | -24.37 | 15.86 | 14.30 | 9.824 |
+| ff_hot | 0.1292 | -31.98 | 17.94 | 13.75 | 11.89 |
+| ff_cold | 0.08601 | -32.17 | 17.98 | 12.56 | 11.89 |
 
 The compression error is the difference in gain compression at 14 dBm output between the model and
 the transistors, and IM3 is taken at 6 dB output back-off from the 1 dB compression point. The
@@ -243,11 +252,11 @@ transistors at the back-off drive, open marks the transistors at code 10 at othe
 
 | Corner | Drive, both tones (dBm) | Output (dBm) | IM3 low / high (dBc) | IM5 low / high (dBc) | Floor (dBc) | Model IM3 / IM5 (dBc) | Model IM3 error (dB) | PAE (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -17.1 | 11.1 | -26.89 / -27.79 | -31.52 / -32.36 | -79.4 | -27.15 / -31.41 | 0.26 | 12.6 |
-| ss_hot | -15.6 | 9.6 | -24.24 / -24.99 | -35.40 / -36.71 | -72.5 | -24.38 / -35.42 | 0.14 | 10.9 |
+| tt | -16.9 | 10.9 | -26.80 / -27.48 | -32.00 / -32.71 | -73.4 | -26.97 / -31.86 | 0.17 | 11.9 |
+| ss_hot | -15.4 | 9.4 | -24.32 / -24.94 | -36.20 / -37.51 | -73.4 | -24.46 / -36.29 | 0.14 | 10.1 |
 
-The stretch row on IM3 at 6 dB back-off reads -24.38 dBc at ss_hot from the model (bench model,
-every corner) and -24.24 dBc at ss_hot from the transistors (bench twotone, tt, ss_hot), against at
+The stretch row on IM3 at 6 dB back-off reads -24.37 dBc at ss_cold from the model (bench model,
+every corner) and -24.32 dBc at ss_hot from the transistors (bench twotone, tt, ss_hot), against at
 most -30.0 dBc. Almost all of the IM3 is AM-PM: the phase through the amplifier rises by 13 to 16
 deg between small signal and the 14 dBm drive, most of it over the 5 dB below the back-off drive,
 where the class-AB gain is nearly flat. IM3 is therefore worst a few dB below the back-off point and
@@ -286,6 +295,84 @@ not cover such tones. It shows no difference between the two sidebands (0.75 to 
 transistors), no harmonics, no change of the input match with drive and no supply current, so PAE
 comes from the transistors alone. It is fitted at bias code 10 only.
 
+## Output-power steps
+
+The output stage is built from 20 cells of 30 um a half, in four segments of 8, 2, 4 and 6 cells.
+The 8-cell base is always on, and pc0, pc1 and pc2 turn on the other three. Each segment has its own
+coupling capacitor, its share of the gate bias resistance, and a switch at the resistor's rail end
+that takes the segment's gates to vss when it is off. The replica sets the current per unit width,
+so the quiescent current follows the cells on. An off cell's gate has less capacitance than an on
+cell's, so each segment brings a small switched MIM pair across the driver drains that is joined
+while the segment is off and keeps the driver tank centred.
+
+The steps below are taken at the drive that gives 14 dBm at the top step on a settled continuous
+wave, with compression and PAE at each step's nominal output (`signoff run signoff/enkamp.toml`,
+bench steps, corners ss_hot, ff_hot, extracted core).
+
+| Code | Cells on a half | Nominal step | Step, ss_hot | Compression, ss_hot | PAE, ss_hot | Step, ff_hot | Compression, ff_hot | PAE, ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| 3 | 20 | 0 dB (14 dBm) | 0 dB (reference) |  |  | 0 dB (reference) |  |  |
+| 2 | 14 | -3 dB (11 dBm) | -3.18 dB | -0.38 dB | 13.0 % | -2.92 dB | -0.68 dB | 10.6 % |
+| 1 | 10 | -6 dB (8 dBm) | -6.69 dB | -0.34 dB | 8.15 % | -6.11 dB | -0.75 dB | 6.66 % |
+| 0 | 8 | -9 dB (5 dBm) | -8.97 dB | -0.17 dB | 4.96 % | -8.22 dB | -0.59 dB | 4.05 % |
+
+Small signal and bias at every step, the worst over the corners (`signoff run signoff/enkamp.toml`,
+bench sparam, corners tt, ss_hot, ss_cold, ff_hot, ff_cold, extracted core; quiescent current from
+the quiescent bench, against the step's share of the nominal):
+
+| Code | S11, highest in band | mu_dd, lowest | mu_cc, lowest | Quiescent current error |
+|---|---|---|---|---|
+| 3 | -14.6 dB | 1.227 | 1.147 | -1.1 % |
+| 2 | -14.5 dB | 1.227 | 1.146 | 0.73 % |
+| 1 | -14.5 dB | 1.227 | 1.146 | 1.4 % |
+| 0 | -14.5 dB | 1.227 | 1.146 | 1.8 % |
+
+![PAE and gain against output at each step](datasheet/steps.png)
+
+PAE against output and gain against drive at each step come from the power bench's bursts at each
+code at ff_hot (`make steps-pae`, recorded in `doc/datasheet/steps_pae.csv` with its generator named
+there). The curve of code 3 is the top step's own back-off, so at a given output a lower step can be
+read against it. The driver does not scale with the steps, so PAE at the lower steps falls with the
+driver's share of the supply current.
+
+The steps hold only up to a drive limit. An off segment keeps its coupling capacitor, so its gates
+swing with the drive, and at high drive it conducts again. At 0.0 dBm available the lower steps give
+18.3 to 19.6 dBm against 20.2 dBm at the top step. A hand-run drive staircase at code 0 on the
+extracted core with the earlier 7-cell base (recorded in the design notes) found the off segments
+drawing 1 % of their on share from about -15.5 dBm available at ff_cold and -13.6 dBm at ff_hot, and
+3.3 V gate to drain from about -14 dBm at ff_cold. At ff_hot that lies under the top step's 14 dBm
+drive. Keeping the RF from the off gates is not built yet, so no per-code drive limit is stated as
+held, and the off-segment rows stand in `signoff/pending`.
+
+### Code change
+
+`make code-change` runs the code_change bench at ff_cold (extracted core). It drives the top step on
+a continuous wave at the drive for 14 dBm, switches all three segment pins low with 1 ns edges, and
+raises them again 1200 cycles (492 ns) later. The output counts as settled once every later cycle is
+within 0.1 dB of its final level, and the spectrum is taken over the last 256 cycles at each code
+(recorded in `doc/datasheet/code_change.csv` with its generator named there).
+
+| Figure | Value |
+|---|---|
+| Output at code 3 before the change | 13.9 dBm |
+| Output at code 0, settled | 6.50 dBm |
+| Step | -7.43 dB |
+| Settling, code 3 to 0 | 281 ns |
+| Settling, code 0 to 3 | 234 ns |
+| Output at code 3 after the change back | 14.1 dBm |
+| Peak gate to drain of the lower devices, every segment | 3.11 V |
+| Peak gate to drain of the cascodes | 1.61 V |
+| Peak drain to source of the cascodes | 2.26 V |
+| Largest component 0.1 to 10 GHz and 3 bins or more off a harmonic, code 0 | -72.8 dBc at 2.47 GHz |
+| The same, code 3 after the change back | -87.9 dBc at 2.47 GHz |
+
+The 256-cycle window gives bins of f0/256 (9.5 MHz). A component within a few tens of MHz of the
+carrier comes from the output still creeping within the window, which the left plot shows cycle by
+cycle. The step here is at ff_cold, where the step rows are not judged. This run does not read the
+off segments' current, so how much of the difference from the nominal -9 dB they carry is not known.
+
+![Output across the code change and the spectrum at each code](datasheet/code_change.png)
+
 ## Drawn cells
 
 The drawn core holds `driver`, `output_stage` and `replica`, each half mirrored about the centre
@@ -295,9 +382,9 @@ wiring capacitance below is what the whole-amplifier benches carry
 
 | Cell | Area | Wiring capacitance, all nets |
 |---|---|---|
-| `driver` | 22,253 um2 | 426 fF |
-| `output_stage` | 33,503 um2 | 739 fF |
-| `replica` | 2306 um2 | 73.1 fF |
+| `driver` | 22,253 um2 | 448 fF |
+| `output_stage` | 38,055 um2 | 805 fF |
+| `replica` | 3215 um2 | 99.6 fF |
 
 The floorplan, then each drawn cell (`make layout-pictures`):
 
@@ -330,17 +417,17 @@ Supply current by branch at 3.6 V on ff_hot, the corner with the least PAE, in m
 
 | Branch | No drive | At 14 dBm output |
 |---|---|---|
-| Output stage | 12.04 | 33.19 |
-| Driver | 6.543 | 7.105 |
-| Bias cell, replica and op-amp | 0.968 | 0.974 |
-| Total | 19.55 | 41.27 |
+| Output stage | 12.00 | 33.13 |
+| Driver | 6.525 | 7.146 |
+| Bias cell, replica and op-amp | 1.88 | 1.84 |
+| Total | 20.41 | 42.12 |
 | Allowed by 15 % PAE |  | 46.4 |
 
 The output stage's and the driver's currents are read from the DC drop across their windings' loss
 resistance, and the bias branch is the rest of the supply current. No drive is the operating point
 each level starts from, and 14 dBm is interpolated between the two levels that bracket it. With
--12.1 dBm available for 14 dBm out, 15 % PAE allows 46.4 mA at 3.6 V, which leaves 5.1 mA. A
-continuous wave at 14 dBm draws 41.6 mA in all (`signoff run signoff/enkamp.toml`, bench power_cw,
+-11.6 dBm available for 14 dBm out, 15 % PAE allows 46.4 mA at 3.6 V, which leaves 4.3 mA. A
+continuous wave at 14 dBm draws 42.6 mA in all (`signoff run signoff/enkamp.toml`, bench power_cw,
 corner ff_hot, extracted core).
 
 ## Device stress
@@ -357,27 +444,27 @@ At 14 dBm output, interpolated between the levels that bracket it:
 
 | Device | Corner | abs(Vds) | abs(Vgs) | abs(Vgd) | Vdb |
 |---|---|---|---|---|---|
-| Output cascode (M4) | ff_hot | 2.27 | 1.92 | 1.59 | 4.90 |
-| Output cascode (M4) | ff_cold | 2.29 | 1.80 | 1.58 | 4.90 |
+| Output cascode (M4) | ff_hot | 2.27 | 1.91 | 1.58 | 4.89 |
+| Output cascode (M4) | ff_cold | 2.28 | 1.79 | 1.58 | 4.90 |
 | Output lower device (M3) | ff_hot | 2.72 | 1.37 | 2.51 | 2.72 |
-| Output lower device (M3) | ff_cold | 2.67 | 1.23 | 2.35 | 2.67 |
+| Output lower device (M3) | ff_cold | 2.68 | 1.22 | 2.35 | 2.68 |
 | Driver cascode (M2) | ff_hot | 2.96 | 1.11 | 2.10 | 4.37 |
-| Driver cascode (M2) | ff_cold | 2.82 | 1.05 | 1.91 | 4.18 |
-| Driver input device (M1) | ff_hot | 1.41 | 0.916 | 0.737 | 1.41 |
-| Driver input device (M1) | ff_cold | 1.36 | 0.866 | 0.636 | 1.36 |
+| Driver cascode (M2) | ff_cold | 2.81 | 1.05 | 1.91 | 4.18 |
+| Driver input device (M1) | ff_hot | 1.41 | 0.922 | 0.749 | 1.41 |
+| Driver input device (M1) | ff_cold | 1.37 | 0.868 | 0.644 | 1.37 |
 
 At the highest drive level of the sweep (0.0 dBm available):
 
 | Device | Corner | abs(Vds) | abs(Vgs) | abs(Vgd) | Vdb |
 |---|---|---|---|---|---|
-| Output cascode (M4) | ff_hot | 3.92 | 3.19 | 3.12 | **6.52** |
-| Output cascode (M4) | ff_cold | 4.52 | **3.32** | **3.75** | **7.12** |
-| Output lower device (M3) | ff_hot | 2.94 | 2.49 | **3.69** | 2.94 |
-| Output lower device (M3) | ff_cold | 3.01 | 2.89 | **4.09** | 3.01 |
-| Driver cascode (M2) | ff_hot | 4.27 | 1.43 | **3.63** | **5.88** |
-| Driver cascode (M2) | ff_cold | 4.83 | 1.53 | **4.22** | **6.44** |
-| Driver input device (M1) | ff_hot | 1.64 | 1.26 | 1.32 | 1.64 |
-| Driver input device (M1) | ff_cold | 1.65 | 1.24 | 1.31 | 1.65 |
+| Output cascode (M4) | ff_hot | 3.90 | 3.18 | 3.10 | **6.49** |
+| Output cascode (M4) | ff_cold | 4.52 | **3.32** | **3.74** | **7.12** |
+| Output lower device (M3) | ff_hot | 2.93 | 2.45 | **3.65** | 2.93 |
+| Output lower device (M3) | ff_cold | 2.99 | 2.83 | **4.04** | 2.99 |
+| Driver cascode (M2) | ff_hot | 4.25 | 1.43 | **3.59** | **5.83** |
+| Driver cascode (M2) | ff_cold | 4.78 | 1.51 | **4.15** | **6.37** |
+| Driver input device (M1) | ff_hot | 1.63 | 1.26 | 1.32 | 1.63 |
+| Driver input device (M1) | ff_cold | 1.63 | 1.24 | 1.32 | 1.63 |
 
 The burst sweep has no level between the 14 dBm drive and its top level, so the drive at which a
 rating is first reached is placed by the continuous-wave staircase of the next section.
@@ -415,8 +502,8 @@ ff_cold, ss_hot, extracted core) still meets the compression and PAE limits:
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| Gain compression at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at most 1 dB | 0.7124 dB | ss_hot | met |
-| Power-added efficiency at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at least 15 % | 17.39 % | ff_cold | met |
+| Gain compression at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at most 1 dB | 0.8005 dB | ss_hot | met |
+| Power-added efficiency at 14 dBm output with a 0.5 nH supply loop and 15 pF of decoupling, 2.44 GHz | at least 15 % | 17.03 % | ff_cold | met |
 
 With en low every bias branch is off and only leakage flows. The disabled bench holds en low for the
 whole run with no drive (`signoff run signoff/enkamp.toml`, bench disabled, corners tt, ss_hot,
@@ -424,10 +511,10 @@ ss_cold, ff_hot, ff_cold, extracted core):
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| Supply current into vdd with en low, no drive | 0 to 1000 nA | 0.01271 nA | ss_cold | met |
-| Largest gate-to-source or gate-to-drain voltage with en low of every MOS device outside the enable and bias-code logic | at most 3.3 V | 3.047 V | ff_cold | met |
-| Largest gate-to-source or gate-to-drain voltage of the driver, output-stage and replica devices with en low | at most 3.3 V | 3.046 V | ff_cold | met |
-| Largest reverse drain or source to body voltage of any MOS device with en low | at most 5.3 V | 3.600 V | ff_hot | met |
+| Supply current into vdd with en low, no drive | 0 to 1000 nA | 0.01272 nA | ss_cold | met |
+| Largest gate-to-source or gate-to-drain voltage with en low of every MOS device outside the enable and bias-code logic | at most 3.3 V | 3.057 V | ff_cold | met |
+| Largest gate-to-source or gate-to-drain voltage of the driver, output-stage and replica devices with en low | at most 3.3 V | 3.009 V | ff_hot | met |
+| Largest reverse drain or source to body voltage of any MOS device with en low | at most 5.3 V | 3.600 V | ff_cold | met |
 
 The supply current is taken through the vdd bond wires, without the bench's reference current.
 
