@@ -1968,7 +1968,7 @@ every cycle from its fundamental, the settling time to within 0.1 dB of the leve
 cycles at each code, the peak gate-to-drain of the lower devices of every segment and of the
 cascodes, and the largest spectral component 0.1 to 10 GHz away from the harmonics over the last
 256 cycles at each code. On the extracted core (``make code-change`` of 2026-12-23) the output
-went from 13.9 to 6.5 dBm and settled in 281 ns, and back to 14.1 dBm in 234 ns. The lower devices
+went from 13.9 to 6.5 dBm and settled in 279 ns, and back to 14.1 dBm in 233 ns. The lower devices
 peaked at 3.11 V gate to drain and the cascodes at 1.61 V. We expect both waits to come from the
 segments' gate bias, rhigh resistors of 25 to 99 kohm into their coupling capacitors, though that
 was not run on its own. The component nearest the carrier, 28.6 MHz off, reads -72.8 dBc at code 0,

@@ -7,11 +7,11 @@ import numpy as np
 
 from enkamp import MeasurementError
 from enkamp.post.common import check_idle, emit, main, run_dir, write_generated_table
+from enkamp.waveform import last_cycles, settling_time
 from enkamp.wrdata import column, read_params, read_table
 
 PARAMS = ("f0", "t_down", "t_up", "iout_nominal", "amp", "done")
 LOAD_OHM = 100.0
-POINTS_PER_CYCLE = 64
 
 # the output counts as settled once every later cycle is within this of its final level
 SETTLE_DB = 0.1
@@ -23,28 +23,27 @@ HARMONIC_GUARD_BINS = 2
 LOWER_GATES = ("gp", "gp1", "gp2", "gp3")
 
 
-def uniform(t, wave, f0, start, cycles):
-    """wave on POINTS_PER_CYCLE points a cycle over whole cycles from start."""
-    count = cycles * POINTS_PER_CYCLE
-    grid = start + np.arange(count) / (f0 * POINTS_PER_CYCLE)
-    if start < t[0] - 1e-15 or grid[-1] > t[-1] + 1e-15:
-        raise MeasurementError(f"the run covers {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns, not "
-                               f"{cycles} cycles from {start * 1e9:.3f} ns")
-    return np.interp(grid, t, wave)
+def before(t, wave, end):
+    """The part of a record up to end."""
+    keep = t <= end * (1 + 1e-12)
+    return t[keep], wave[keep]
 
 
 def cycle_power(t, vout, f0):
-    """Centre time and output power in dBm of each whole cycle, from its fundamental."""
+    """Centre time and output power in watts of each whole cycle, from its fundamental."""
     cycles = int(np.floor((t[-1] - t[0]) * f0 * (1 + 1e-9)))
     if cycles < 1:
         raise MeasurementError("the run is shorter than one cycle")
-    samples = uniform(t, vout, f0, t[0], cycles).reshape(cycles, POINTS_PER_CYCLE)
-    phase = 2 * np.pi * np.arange(POINTS_PER_CYCLE) / POINTS_PER_CYCLE
-    amplitude = 2 * np.abs(samples @ np.exp(-1j * phase)) / POINTS_PER_CYCLE
-    centres = t[0] + (np.arange(cycles) + 0.5) / f0
+    grid, samples = last_cycles(t, vout, f0, cycles)
+    rotation = np.exp(-2j * np.pi * f0 * grid).reshape(cycles, -1)
+    amplitude = 2 * np.abs(np.mean(samples.reshape(cycles, -1) * rotation, axis=1))
+    centres = grid.reshape(cycles, -1)[:, 0] + 0.5 / f0
+    return centres, amplitude ** 2 / (2 * LOAD_OHM)
+
+
+def dbm(watts):
     with np.errstate(divide="ignore"):
-        power = 10 * np.log10(amplitude ** 2 / (2 * LOAD_OHM) / 1e-3)
-    return centres, power
+        return 10 * np.log10(np.asarray(watts) / 1e-3)
 
 
 def settled_level(centres, power, end, f0):
@@ -52,31 +51,25 @@ def settled_level(centres, power, end, f0):
     window = (centres < end) & (centres > end - FINAL_CYCLES / f0)
     if np.count_nonzero(window) < FINAL_CYCLES - 1:
         raise MeasurementError(f"fewer than {FINAL_CYCLES} cycles before {end * 1e9:.2f} ns")
-    level = float(np.mean(power[window]))
-    if np.ptp(power[window]) > SETTLE_DB:
-        raise MeasurementError(f"the output still moves {np.ptp(power[window]):.3f} dB over the "
-                               f"{FINAL_CYCLES} cycles before {end * 1e9:.2f} ns, more than "
-                               f"{SETTLE_DB} dB")
-    return level
+    spread = float(np.ptp(dbm(power[window])))
+    if spread > SETTLE_DB:
+        raise MeasurementError(f"the output still moves {spread:.3f} dB over the {FINAL_CYCLES} "
+                               f"cycles before {end * 1e9:.2f} ns, more than {SETTLE_DB} dB")
+    return float(np.mean(power[window]))
 
 
-def settling_time(centres, power, event, end, level):
+def settling(centres, power, event, end, level):
     """Time from event until every cycle up to end stays within SETTLE_DB of level."""
-    after = (centres > event) & (centres < end)
-    if not np.any(after):
-        raise MeasurementError(f"no cycles between {event * 1e9:.2f} and {end * 1e9:.2f} ns")
-    outside = np.flatnonzero(after & (np.abs(power - level) > SETTLE_DB))
-    if len(outside) == 0:
-        return 0.0
-    return float(centres[outside[-1]] + 0.5 * (centres[1] - centres[0]) - event)
+    within = centres < end
+    return settling_time(centres[within], power[within], level, event,
+                         tolerance=10 ** (SETTLE_DB / 10) - 1)
 
 
 def largest_spur(t, vout, f0, end):
     """Largest component off the harmonics of f0, in dBc, over the SPECTRUM_CYCLES before end."""
-    start = end - SPECTRUM_CYCLES / f0
-    samples = uniform(t, vout, f0, start, SPECTRUM_CYCLES)
+    grid, samples = last_cycles(*before(t, vout, end), f0, SPECTRUM_CYCLES)
     spectrum = np.abs(np.fft.rfft(samples)) / len(samples)
-    frequency = np.fft.rfftfreq(len(samples), 1 / (f0 * POINTS_PER_CYCLE))
+    frequency = np.fft.rfftfreq(len(samples), grid[1] - grid[0])
     carrier = spectrum[SPECTRUM_CYCLES]
     bins = np.arange(len(spectrum))
     offset = np.abs((bins + SPECTRUM_CYCLES // 2) % SPECTRUM_CYCLES - SPECTRUM_CYCLES // 2)
@@ -126,12 +119,12 @@ def analyse(folder):
     spur_low, spur_low_hz, frequency, spectrum_low = largest_spur(t, vout, f0, t_up)
     spur_top, spur_top_hz, _, spectrum_top = largest_spur(t, vout, f0, t[-1])
     figures = {
-        "pout_top_dbm": top,
-        "pout_code0_dbm": low,
-        "pout_final_dbm": final,
-        "step_db": low - top,
-        "settle_down_ns": settling_time(centres, power, t_down, t_up, low) * 1e9,
-        "settle_up_ns": settling_time(centres, power, t_up, t[-1], final) * 1e9,
+        "pout_top_dbm": float(dbm(top)),
+        "pout_code0_dbm": float(dbm(low)),
+        "pout_final_dbm": float(dbm(final)),
+        "step_db": float(dbm(low) - dbm(top)),
+        "settle_down_ns": settling(centres, power, t_down, t_up, low) * 1e9,
+        "settle_up_ns": settling(centres, power, t_up, t[-1] + 1 / f0, final) * 1e9,
         "lower_vgd_max_v": lower,
         "cascode_vgd_max_v": cascode_gd,
         "cascode_vds_max_v": cascode_ds,
@@ -140,7 +133,7 @@ def analyse(folder):
         "spur_top_dbc": spur_top,
         "spur_top_ghz": spur_top_hz / 1e9,
     }
-    traces = {"time": centres, "pout_dbm": power, "frequency": frequency,
+    traces = {"time": centres, "pout_dbm": dbm(power), "frequency": frequency,
               "spectrum_code0": spectrum_low, "spectrum_top": spectrum_top,
               "t_down": t_down, "t_up": t_up}
     return figures, traces

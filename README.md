@@ -109,7 +109,7 @@ The output-power steps land within 0.78 dB of their nominal -3, -6 and -9 dB at 
 at the top step's 14 dBm drive (bench steps of the run above). PAE at code 0 at ff_hot, 4.05 %
 against 4.5 %, misses its stretch row. The off segments turn on again at high drive, and no per-code
 drive limit is held yet (`off_segments` in `signoff/pending`). The code change on a 14 dBm
-continuous wave at ff_cold settles in 281 ns down to code 0 and 234 ns back up (`make
+continuous wave at ff_cold settles in 279 ns down to code 0 and 233 ns back up (`make
 code-change`, recorded in the datasheet).
 
 That `make test` took 2832 s of wall time for `signoff run signoff/enkamp.toml` with two make

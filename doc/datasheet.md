@@ -357,8 +357,8 @@ within 0.1 dB of its final level, and the spectrum is taken over the last 256 cy
 | Output at code 3 before the change | 13.9 dBm |
 | Output at code 0, settled | 6.50 dBm |
 | Step | -7.43 dB |
-| Settling, code 3 to 0 | 281 ns |
-| Settling, code 0 to 3 | 234 ns |
+| Settling, code 3 to 0 | 279 ns |
+| Settling, code 0 to 3 | 233 ns |
 | Output at code 3 after the change back | 14.1 dBm |
 | Peak gate to drain of the lower devices, every segment | 3.11 V |
 | Peak gate to drain of the cascodes | 1.61 V |
