@@ -46,7 +46,8 @@ command, whose last line is the verdict: only SIGNOFF PASS is signed off.
 
 Each row shows its worst corner over the five corners of `signoff/enkamp.limits.toml`, on the
 extracted core, from `signoff run signoff/enkamp.toml` (as `make test` runs it) on 2026-12-23 on
-this machine. There `driver`, `output_stage` and `replica` are simulated from their extraction with
+this machine; the clean-clone `.ci/run` of commit e4cbb7f gave the same figures (its datasheet
+diff was clean). There `driver`, `output_stage` and `replica` are simulated from their extraction with
 the fingers merged back into the schematic's instances (`make pex`) and the other cells from their
 schematics; the model rows compare the Verilog-A model, fitted on that extracted core, with its
 transistors. Rows marked as the project's are its own, in `signoff/enkamp.toml`; the others are the
