@@ -571,3 +571,9 @@ that covers each. Where a finding is still open, its item in ``signoff/pending``
        closed replica loop fails gmin stepping, and a nodeset works only within a few mV of the
        answer at each corner.
      - ``operating_point`` in ``signoff/pending``; the failure note on the transient fallback
+   * - 46
+     - The datasheet did not say that en high without iref leaves the output stage unheld, nor
+       that its current surges at start-up.
+     - minor
+     - Both stated, in words.
+     - The datasheet's pin table and supply-current section

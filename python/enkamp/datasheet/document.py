@@ -247,7 +247,9 @@ extracted core. Figures of the behavioural model are marked as such. The corners
             ["iref", "input", f"{fmt(min(irefs), 3)} to {fmt(max(irefs), 3)} V", "no, on-die",
              "Reference current of 50 uA into the pin, from a source referred to vdd."],
             ["en", "input", "vdd or vss", "no, on-die", "High enables. Low turns every bias "
-             "branch off, pulls the gate rails to vss and the driver's cascode gate to vdd."],
+             "branch off, pulls the gate rails to vss and the driver's cascode gate to vdd. Raise "
+             "en only while iref flows. With en high and no iref the replica loop does not hold "
+             "the output stage, which then draws far more than its quiescent current."],
             ["ib1, ib0", "input", "vdd or vss", "no, on-die", "Bias code. It scales the replica "
              "current, and with it the output stage's quiescent current, by 0.5, 0.75, 1 and "
              f"1.25 for codes 00 to 11. Every figure here is at code 10 ({fmt(nominal, 3)} mA)."],
@@ -715,7 +717,10 @@ resistance, and the bias branch is the rest of the supply current. No drive is t
 each level starts from, and 14 dBm is interpolated between the two levels that bracket it. With
 {fmt(figures["pav_dbm_14"], 3)} dBm available for 14 dBm out, {pae_row.minimum:g} % PAE allows
 {fmt(allowed_ma, 3)} mA at {vdd:g} V, which leaves {fmt(allowed_ma - figures["idc_ma_14"], 2)} mA.
-{continuous.strip()}"""
+{continuous.strip()}
+
+During start-up, until the replica loop settles, the output stage's current peaks far above its
+quiescent value, and the supply must carry that peak."""
 
     def least_pae_corner(self):
         row = self.whole.row("power", "pae_pct")

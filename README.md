@@ -21,7 +21,7 @@ make test     # pytest beside signoff run on each configuration, then signoff/pe
 | vdd | supply | 3.0 to 3.6 V | Supply, also the tap of the balun and of the driver load |
 | vss | ground | 0 V | Ground and the body of every NMOS |
 | iref | input | about 1.4 V | 50 uA reference current into the pin |
-| en | input | vdd or vss | High enables; low turns every bias branch off |
+| en | input | vdd or vss | High enables; low turns every bias branch off. Raise en only while iref flows: with en high and no iref the replica loop does not hold the output stage, which then draws far more than its quiescent current |
 | ib1, ib0 | input | vdd or vss | Bias code, 0.5 to 1.25 times the output stage's quiescent current; specified at 10 |
 | pc0, pc1, pc2 | input | vdd or vss | Output-power step: each turns on one segment of the output stage beside the always-on base; all high is the top step, which the specification's rows judge |
 

@@ -35,7 +35,7 @@ the behavioural model are marked as such. The corners are:
 | vdd | supply | 3.0 to 3.6 V | yes | Supply, also the tap of the balun and of the driver load. |
 | vss | ground | 0 V | yes | Ground and the body of every NMOS. |
 | iref | input | 1.34 to 1.54 V | no, on-die | Reference current of 50 uA into the pin, from a source referred to vdd. |
-| en | input | vdd or vss | no, on-die | High enables. Low turns every bias branch off, pulls the gate rails to vss and the driver's cascode gate to vdd. |
+| en | input | vdd or vss | no, on-die | High enables. Low turns every bias branch off, pulls the gate rails to vss and the driver's cascode gate to vdd. Raise en only while iref flows. With en high and no iref the replica loop does not hold the output stage, which then draws far more than its quiescent current. |
 | ib1, ib0 | input | vdd or vss | no, on-die | Bias code. It scales the replica current, and with it the output stage's quiescent current, by 0.5, 0.75, 1 and 1.25 for codes 00 to 11. Every figure here is at code 10 (12.0 mA). |
 | pc0, pc1, pc2 | input | vdd or vss | no, on-die | Output-power step. Each pin turns on one segment of the output stage (2, 4 and 6 of its 20 cells a half) beside the 8-cell base, which is always on. The steps are the thermometer codes: all three high for the top step, then pc0 and pc1, pc0 alone, and none. Every figure outside the steps' own section is at the top step. |
 
@@ -429,6 +429,9 @@ each level starts from, and 14 dBm is interpolated between the two levels that b
 -11.6 dBm available for 14 dBm out, 15 % PAE allows 46.4 mA at 3.6 V, which leaves 4.3 mA. A
 continuous wave at 14 dBm draws 42.6 mA in all (`signoff run signoff/enkamp.toml`, bench power_cw,
 corner ff_hot, extracted core).
+
+During start-up, until the replica loop settles, the output stage's current peaks far above its
+quiescent value, and the supply must carry that peak.
 
 ## Device stress
 
