@@ -571,9 +571,22 @@ that covers each. Where a finding is still open, its item in ``signoff/pending``
        closed replica loop fails gmin stepping, and a nodeset works only within a few mV of the
        answer at each corner.
      - ``operating_point`` in ``signoff/pending``; the failure note on the transient fallback
+
+Datasheet
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 46
      - The datasheet did not say that en high without iref leaves the output stage unheld, nor
        that its current surges at start-up.
      - minor
-     - Both stated, in words.
-     - The datasheet's pin table and supply-current section
+     - The pin table and the supply-current section state both, in words.
+     - No run; a document change
